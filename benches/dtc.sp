@@ -9,126 +9,126 @@ xref_driver ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 cwire_ref ref 0 5f
 
 * Code register stand-in
-* Each code changes 6.5 ns after its reference edge, once ref_dly has risen and the ramp
-* rests low. At ss the longest delay is close to 5 ns, so an earlier change would land on
-* the ramp at the top codes.
+* Each code changes 7.5 ns after its reference edge, once ref_dly has risen and the ramp
+* rests low, and the bank settles before the reference falls. At ss the longest delay is
+* about 5.7 ns, so an earlier change would catch the ramp before the clamp has pulled it down.
 vcode0 code_source0 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  28.5n 0  28.6n {vdd}  48.5n {vdd}
-+ 48.6n 0  88.5n 0  88.6n {vdd}  108.5n {vdd}  108.6n 0  128.5n 0
-+ 128.6n {vdd}  148.5n {vdd}  148.6n 0  188.5n 0  188.6n {vdd}  208.5n {vdd}
-+ 208.6n 0  248.5n 0  248.6n {vdd}  268.5n {vdd}  268.6n 0  308.5n 0
-+ 308.6n {vdd}  328.5n {vdd}  328.6n 0  368.5n 0  368.6n {vdd}  388.5n {vdd}
-+ 388.6n 0  428.5n 0  428.6n {vdd}  448.5n {vdd}  448.6n 0  488.5n 0
-+ 488.6n {vdd}  508.5n {vdd}  508.6n 0  548.5n 0  548.6n {vdd}  568.5n {vdd}
-+ 568.6n 0  608.5n 0  608.6n {vdd}  628.5n {vdd}  628.6n 0  668.5n 0
-+ 668.6n {vdd}  688.5n {vdd}  688.6n 0  708.5n 0  708.6n {vdd}  748.5n {vdd}
-+ 748.6n 0  788.5n 0  788.6n {vdd}  808.5n {vdd}  808.6n 0  848.5n 0
-+ 848.6n {vdd}  868.5n {vdd}  868.6n 0  908.5n 0  908.6n {vdd}  928.5n {vdd}
-+ 928.6n 0  968.5n 0  968.6n {vdd}  988.5n {vdd}  988.6n 0  1008n 0
-+ 1009n {vdd}  1048n {vdd}  1049n 0  1088n 0  1089n {vdd}  1108n {vdd}
-+ 1109n 0)
++ 0 {vdd}  9.5n {vdd}  9.6n 0  29.5n 0  29.6n {vdd}  49.5n {vdd}
++ 49.6n 0  89.5n 0  89.6n {vdd}  109.5n {vdd}  109.6n 0  129.5n 0
++ 129.6n {vdd}  149.5n {vdd}  149.6n 0  189.5n 0  189.6n {vdd}  209.5n {vdd}
++ 209.6n 0  249.5n 0  249.6n {vdd}  269.5n {vdd}  269.6n 0  309.5n 0
++ 309.6n {vdd}  329.5n {vdd}  329.6n 0  369.5n 0  369.6n {vdd}  389.5n {vdd}
++ 389.6n 0  429.5n 0  429.6n {vdd}  449.5n {vdd}  449.6n 0  489.5n 0
++ 489.6n {vdd}  509.5n {vdd}  509.6n 0  549.5n 0  549.6n {vdd}  569.5n {vdd}
++ 569.6n 0  609.5n 0  609.6n {vdd}  629.5n {vdd}  629.6n 0  669.5n 0
++ 669.6n {vdd}  689.5n {vdd}  689.6n 0  709.5n 0  709.6n {vdd}  749.5n {vdd}
++ 749.6n 0  789.5n 0  789.6n {vdd}  809.5n {vdd}  809.6n 0  849.5n 0
++ 849.6n {vdd}  869.5n {vdd}  869.6n 0  909.5n 0  909.6n {vdd}  929.5n {vdd}
++ 929.6n 0  969.5n 0  969.6n {vdd}  989.5n {vdd}  989.6n 0  1009.5n 0
++ 1009.6n {vdd}  1049.5n {vdd}  1049.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}
++ 1109.6n 0)
 vcode1 code_source1 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  68.5n 0  68.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  148.5n 0  148.6n {vdd}  168.5n {vdd}  168.6n 0  208.5n 0
-+ 208.6n {vdd}  228.5n {vdd}  228.6n 0  248.5n 0  248.6n {vdd}  268.5n {vdd}
-+ 268.6n 0  308.5n 0  308.6n {vdd}  328.5n {vdd}  328.6n 0  368.5n 0
-+ 368.6n {vdd}  388.5n {vdd}  388.6n 0  428.5n 0  428.6n {vdd}  448.5n {vdd}
-+ 448.6n 0  488.5n 0  488.6n {vdd}  508.5n {vdd}  508.6n 0  548.5n 0
-+ 548.6n {vdd}  568.5n {vdd}  568.6n 0  608.5n 0  608.6n {vdd}  628.5n {vdd}
-+ 628.6n 0  648.5n 0  648.6n {vdd}  688.5n {vdd}  688.6n 0  728.5n 0
-+ 728.6n {vdd}  748.5n {vdd}  748.6n 0  788.5n 0  788.6n {vdd}  808.5n {vdd}
-+ 808.6n 0  848.5n 0  848.6n {vdd}  868.5n {vdd}  868.6n 0  908.5n 0
-+ 908.6n {vdd}  928.5n {vdd}  928.6n 0  968.5n 0  968.6n {vdd}  988.5n {vdd}
-+ 988.6n 0  1008n 0  1009n {vdd}  1048n {vdd}  1049n 0  1088n 0
-+ 1089n {vdd}  1108n {vdd}  1109n 0)
++ 0 {vdd}  9.5n {vdd}  9.6n 0  69.5n 0  69.6n {vdd}  109.5n {vdd}
++ 109.6n 0  149.5n 0  149.6n {vdd}  169.5n {vdd}  169.6n 0  209.5n 0
++ 209.6n {vdd}  229.5n {vdd}  229.6n 0  249.5n 0  249.6n {vdd}  269.5n {vdd}
++ 269.6n 0  309.5n 0  309.6n {vdd}  329.5n {vdd}  329.6n 0  369.5n 0
++ 369.6n {vdd}  389.5n {vdd}  389.6n 0  429.5n 0  429.6n {vdd}  449.5n {vdd}
++ 449.6n 0  489.5n 0  489.6n {vdd}  509.5n {vdd}  509.6n 0  549.5n 0
++ 549.6n {vdd}  569.5n {vdd}  569.6n 0  609.5n 0  609.6n {vdd}  629.5n {vdd}
++ 629.6n 0  649.5n 0  649.6n {vdd}  689.5n {vdd}  689.6n 0  729.5n 0
++ 729.6n {vdd}  749.5n {vdd}  749.6n 0  789.5n 0  789.6n {vdd}  809.5n {vdd}
++ 809.6n 0  849.5n 0  849.6n {vdd}  869.5n {vdd}  869.6n 0  909.5n 0
++ 909.6n {vdd}  929.5n {vdd}  929.6n 0  969.5n 0  969.6n {vdd}  989.5n {vdd}
++ 989.6n 0  1009.5n 0  1009.6n {vdd}  1049.5n {vdd}  1049.6n 0  1089.5n 0
++ 1089.6n {vdd}  1109.5n {vdd}  1109.6n 0)
 vcode2 code_source2 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  68.5n 0  68.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  188.5n 0  188.6n {vdd}  228.5n {vdd}  228.6n 0  268.5n 0
-+ 268.6n {vdd}  288.5n {vdd}  288.6n 0  328.5n 0  328.6n {vdd}  348.5n {vdd}
-+ 348.6n 0  368.5n 0  368.6n {vdd}  388.5n {vdd}  388.6n 0  428.5n 0
-+ 428.6n {vdd}  448.5n {vdd}  448.6n 0  488.5n 0  488.6n {vdd}  508.5n {vdd}
-+ 508.6n 0  548.5n 0  548.6n {vdd}  568.5n {vdd}  568.6n 0  608.5n 0
-+ 608.6n {vdd}  628.5n {vdd}  628.6n 0  668.5n 0  668.6n {vdd}  688.5n {vdd}
-+ 688.6n 0  708.5n 0  708.6n {vdd}  748.5n {vdd}  748.6n 0  788.5n 0
-+ 788.6n {vdd}  808.5n {vdd}  808.6n 0  848.5n 0  848.6n {vdd}  868.5n {vdd}
-+ 868.6n 0  908.5n 0  908.6n {vdd}  928.5n {vdd}  928.6n 0  968.5n 0
-+ 968.6n {vdd}  988.5n {vdd}  988.6n 0  1008n 0  1009n {vdd}  1048n {vdd}
-+ 1049n 0  1088n 0  1089n {vdd}  1108n {vdd}  1109n 0)
++ 0 {vdd}  9.5n {vdd}  9.6n 0  69.5n 0  69.6n {vdd}  109.5n {vdd}
++ 109.6n 0  189.5n 0  189.6n {vdd}  229.5n {vdd}  229.6n 0  269.5n 0
++ 269.6n {vdd}  289.5n {vdd}  289.6n 0  329.5n 0  329.6n {vdd}  349.5n {vdd}
++ 349.6n 0  369.5n 0  369.6n {vdd}  389.5n {vdd}  389.6n 0  429.5n 0
++ 429.6n {vdd}  449.5n {vdd}  449.6n 0  489.5n 0  489.6n {vdd}  509.5n {vdd}
++ 509.6n 0  549.5n 0  549.6n {vdd}  569.5n {vdd}  569.6n 0  609.5n 0
++ 609.6n {vdd}  629.5n {vdd}  629.6n 0  669.5n 0  669.6n {vdd}  689.5n {vdd}
++ 689.6n 0  709.5n 0  709.6n {vdd}  749.5n {vdd}  749.6n 0  789.5n 0
++ 789.6n {vdd}  809.5n {vdd}  809.6n 0  849.5n 0  849.6n {vdd}  869.5n {vdd}
++ 869.6n 0  909.5n 0  909.6n {vdd}  929.5n {vdd}  929.6n 0  969.5n 0
++ 969.6n {vdd}  989.5n {vdd}  989.6n 0  1009.5n 0  1009.6n {vdd}  1049.5n {vdd}
++ 1049.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}  1109.6n 0)
 vcode3 code_source3 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  68.5n 0  68.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  188.5n 0  188.6n {vdd}  228.5n {vdd}  228.6n 0  308.5n 0
-+ 308.6n {vdd}  348.5n {vdd}  348.6n 0  388.5n 0  388.6n {vdd}  408.5n {vdd}
-+ 408.6n 0  448.5n 0  448.6n {vdd}  468.5n {vdd}  468.6n 0  488.5n 0
-+ 488.6n {vdd}  508.5n {vdd}  508.6n 0  548.5n 0  548.6n {vdd}  568.5n {vdd}
-+ 568.6n 0  608.5n 0  608.6n {vdd}  628.5n {vdd}  628.6n 0  648.5n 0
-+ 648.6n {vdd}  688.5n {vdd}  688.6n 0  728.5n 0  728.6n {vdd}  748.5n {vdd}
-+ 748.6n 0  788.5n 0  788.6n {vdd}  808.5n {vdd}  808.6n 0  848.5n 0
-+ 848.6n {vdd}  868.5n {vdd}  868.6n 0  908.5n 0  908.6n {vdd}  928.5n {vdd}
-+ 928.6n 0  968.5n 0  968.6n {vdd}  988.5n {vdd}  988.6n 0  1008n 0
-+ 1009n {vdd}  1048n {vdd}  1049n 0  1088n 0  1089n {vdd}  1108n {vdd}
-+ 1109n 0)
++ 0 {vdd}  9.5n {vdd}  9.6n 0  69.5n 0  69.6n {vdd}  109.5n {vdd}
++ 109.6n 0  189.5n 0  189.6n {vdd}  229.5n {vdd}  229.6n 0  309.5n 0
++ 309.6n {vdd}  349.5n {vdd}  349.6n 0  389.5n 0  389.6n {vdd}  409.5n {vdd}
++ 409.6n 0  449.5n 0  449.6n {vdd}  469.5n {vdd}  469.6n 0  489.5n 0
++ 489.6n {vdd}  509.5n {vdd}  509.6n 0  549.5n 0  549.6n {vdd}  569.5n {vdd}
++ 569.6n 0  609.5n 0  609.6n {vdd}  629.5n {vdd}  629.6n 0  649.5n 0
++ 649.6n {vdd}  689.5n {vdd}  689.6n 0  729.5n 0  729.6n {vdd}  749.5n {vdd}
++ 749.6n 0  789.5n 0  789.6n {vdd}  809.5n {vdd}  809.6n 0  849.5n 0
++ 849.6n {vdd}  869.5n {vdd}  869.6n 0  909.5n 0  909.6n {vdd}  929.5n {vdd}
++ 929.6n 0  969.5n 0  969.6n {vdd}  989.5n {vdd}  989.6n 0  1009.5n 0
++ 1009.6n {vdd}  1049.5n {vdd}  1049.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}
++ 1109.6n 0)
 vcode4 code_source4 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  68.5n 0  68.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  188.5n 0  188.6n {vdd}  228.5n {vdd}  228.6n 0  308.5n 0
-+ 308.6n {vdd}  348.5n {vdd}  348.6n 0  428.5n 0  428.6n {vdd}  468.5n {vdd}
-+ 468.6n 0  508.5n 0  508.6n {vdd}  528.5n {vdd}  528.6n 0  568.5n 0
-+ 568.6n {vdd}  588.5n {vdd}  588.6n 0  608.5n 0  608.6n {vdd}  628.5n {vdd}
-+ 628.6n 0  668.5n 0  668.6n {vdd}  688.5n {vdd}  688.6n 0  708.5n 0
-+ 708.6n {vdd}  748.5n {vdd}  748.6n 0  788.5n 0  788.6n {vdd}  808.5n {vdd}
-+ 808.6n 0  848.5n 0  848.6n {vdd}  868.5n {vdd}  868.6n 0  908.5n 0
-+ 908.6n {vdd}  928.5n {vdd}  928.6n 0  968.5n 0  968.6n {vdd}  988.5n {vdd}
-+ 988.6n 0  1008n 0  1009n {vdd}  1048n {vdd}  1049n 0  1088n 0
-+ 1089n {vdd}  1108n {vdd}  1109n 0)
++ 0 {vdd}  9.5n {vdd}  9.6n 0  69.5n 0  69.6n {vdd}  109.5n {vdd}
++ 109.6n 0  189.5n 0  189.6n {vdd}  229.5n {vdd}  229.6n 0  309.5n 0
++ 309.6n {vdd}  349.5n {vdd}  349.6n 0  429.5n 0  429.6n {vdd}  469.5n {vdd}
++ 469.6n 0  509.5n 0  509.6n {vdd}  529.5n {vdd}  529.6n 0  569.5n 0
++ 569.6n {vdd}  589.5n {vdd}  589.6n 0  609.5n 0  609.6n {vdd}  629.5n {vdd}
++ 629.6n 0  669.5n 0  669.6n {vdd}  689.5n {vdd}  689.6n 0  709.5n 0
++ 709.6n {vdd}  749.5n {vdd}  749.6n 0  789.5n 0  789.6n {vdd}  809.5n {vdd}
++ 809.6n 0  849.5n 0  849.6n {vdd}  869.5n {vdd}  869.6n 0  909.5n 0
++ 909.6n {vdd}  929.5n {vdd}  929.6n 0  969.5n 0  969.6n {vdd}  989.5n {vdd}
++ 989.6n 0  1009.5n 0  1009.6n {vdd}  1049.5n {vdd}  1049.6n 0  1089.5n 0
++ 1089.6n {vdd}  1109.5n {vdd}  1109.6n 0)
 vcode5 code_source5 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  68.5n 0  68.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  188.5n 0  188.6n {vdd}  228.5n {vdd}  228.6n 0  308.5n 0
-+ 308.6n {vdd}  348.5n {vdd}  348.6n 0  428.5n 0  428.6n {vdd}  468.5n {vdd}
-+ 468.6n 0  548.5n 0  548.6n {vdd}  588.5n {vdd}  588.6n 0  628.5n 0
-+ 628.6n {vdd}  668.5n {vdd}  668.6n 0  688.5n 0  688.6n {vdd}  708.5n {vdd}
-+ 708.6n 0  728.5n 0  728.6n {vdd}  748.5n {vdd}  748.6n 0  788.5n 0
-+ 788.6n {vdd}  808.5n {vdd}  808.6n 0  848.5n 0  848.6n {vdd}  868.5n {vdd}
-+ 868.6n 0  908.5n 0  908.6n {vdd}  928.5n {vdd}  928.6n 0  968.5n 0
-+ 968.6n {vdd}  988.5n {vdd}  988.6n 0  1008n 0  1009n {vdd}  1048n {vdd}
-+ 1049n 0  1088n 0  1089n {vdd}  1108n {vdd}  1109n 0)
++ 0 {vdd}  9.5n {vdd}  9.6n 0  69.5n 0  69.6n {vdd}  109.5n {vdd}
++ 109.6n 0  189.5n 0  189.6n {vdd}  229.5n {vdd}  229.6n 0  309.5n 0
++ 309.6n {vdd}  349.5n {vdd}  349.6n 0  429.5n 0  429.6n {vdd}  469.5n {vdd}
++ 469.6n 0  549.5n 0  549.6n {vdd}  589.5n {vdd}  589.6n 0  629.5n 0
++ 629.6n {vdd}  669.5n {vdd}  669.6n 0  689.5n 0  689.6n {vdd}  709.5n {vdd}
++ 709.6n 0  729.5n 0  729.6n {vdd}  749.5n {vdd}  749.6n 0  789.5n 0
++ 789.6n {vdd}  809.5n {vdd}  809.6n 0  849.5n 0  849.6n {vdd}  869.5n {vdd}
++ 869.6n 0  909.5n 0  909.6n {vdd}  929.5n {vdd}  929.6n 0  969.5n 0
++ 969.6n {vdd}  989.5n {vdd}  989.6n 0  1009.5n 0  1009.6n {vdd}  1049.5n {vdd}
++ 1049.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}  1109.6n 0)
 vcode6 code_source6 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  48.5n 0  48.6n {vdd}  128.5n {vdd}
-+ 128.6n 0  188.5n 0  188.6n {vdd}  228.5n {vdd}  228.6n 0  288.5n 0
-+ 288.6n {vdd}  368.5n {vdd}  368.6n 0  428.5n 0  428.6n {vdd}  468.5n {vdd}
-+ 468.6n 0  528.5n 0  528.6n {vdd}  608.5n {vdd}  608.6n 0  668.5n 0
-+ 668.6n {vdd}  728.5n {vdd}  728.6n 0  748.5n 0  748.6n {vdd}  768.5n {vdd}
-+ 768.6n 0  808.5n 0  808.6n {vdd}  828.5n {vdd}  828.6n 0  848.5n 0
-+ 848.6n {vdd}  868.5n {vdd}  868.6n 0  888.5n 0  888.6n {vdd}  928.5n {vdd}
-+ 928.6n 0  948.5n 0  948.6n {vdd}  988.5n {vdd}  988.6n 0  1008n 0
-+ 1009n {vdd}  1048n {vdd}  1049n 0  1088n 0  1089n {vdd}  1108n {vdd}
-+ 1109n 0  1128n 0  1129n {vdd})
++ 0 {vdd}  9.5n {vdd}  9.6n 0  49.5n 0  49.6n {vdd}  129.5n {vdd}
++ 129.6n 0  189.5n 0  189.6n {vdd}  229.5n {vdd}  229.6n 0  289.5n 0
++ 289.6n {vdd}  369.5n {vdd}  369.6n 0  429.5n 0  429.6n {vdd}  469.5n {vdd}
++ 469.6n 0  529.5n 0  529.6n {vdd}  609.5n {vdd}  609.6n 0  669.5n 0
++ 669.6n {vdd}  729.5n {vdd}  729.6n 0  749.5n 0  749.6n {vdd}  769.5n {vdd}
++ 769.6n 0  809.5n 0  809.6n {vdd}  829.5n {vdd}  829.6n 0  849.5n 0
++ 849.6n {vdd}  869.5n {vdd}  869.6n 0  889.5n 0  889.6n {vdd}  929.5n {vdd}
++ 929.6n 0  949.5n 0  949.6n {vdd}  989.5n {vdd}  989.6n 0  1009.5n 0
++ 1009.6n {vdd}  1049.5n {vdd}  1049.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}
++ 1109.6n 0  1129.5n 0  1129.6n {vdd})
 vcode7 code_source7 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  48.5n 0  48.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  168.5n 0  168.6n {vdd}  248.5n {vdd}  248.6n 0  308.5n 0
-+ 308.6n {vdd}  368.5n {vdd}  368.6n 0  428.5n 0  428.6n {vdd}  468.5n {vdd}
-+ 468.6n 0  528.5n 0  528.6n {vdd}  588.5n {vdd}  588.6n 0  648.5n 0
-+ 648.6n {vdd}  708.5n {vdd}  708.6n 0  768.5n 0  768.6n {vdd}  848.5n {vdd}
-+ 848.6n 0  868.5n 0  868.6n {vdd}  888.5n {vdd}  888.6n 0  928.5n 0
-+ 928.6n {vdd}  988.5n {vdd}  988.6n 0  1008n 0  1009n {vdd}  1048n {vdd}
-+ 1049n 0  1088n 0  1089n {vdd}  1108n {vdd}  1109n 0  1128n 0
-+ 1129n {vdd})
++ 0 {vdd}  9.5n {vdd}  9.6n 0  49.5n 0  49.6n {vdd}  109.5n {vdd}
++ 109.6n 0  169.5n 0  169.6n {vdd}  249.5n {vdd}  249.6n 0  309.5n 0
++ 309.6n {vdd}  369.5n {vdd}  369.6n 0  429.5n 0  429.6n {vdd}  469.5n {vdd}
++ 469.6n 0  529.5n 0  529.6n {vdd}  589.5n {vdd}  589.6n 0  649.5n 0
++ 649.6n {vdd}  709.5n {vdd}  709.6n 0  769.5n 0  769.6n {vdd}  849.5n {vdd}
++ 849.6n 0  869.5n 0  869.6n {vdd}  889.5n {vdd}  889.6n 0  929.5n 0
++ 929.6n {vdd}  989.5n {vdd}  989.6n 0  1009.5n 0  1009.6n {vdd}  1049.5n {vdd}
++ 1049.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}  1109.6n 0  1129.5n 0
++ 1129.6n {vdd})
 vcode8 code_source8 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  48.5n 0  48.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  168.5n 0  168.6n {vdd}  228.5n {vdd}  228.6n 0  288.5n 0
-+ 288.6n {vdd}  348.5n {vdd}  348.6n 0  408.5n 0  408.6n {vdd}  488.5n {vdd}
-+ 488.6n 0  548.5n 0  548.6n {vdd}  608.5n {vdd}  608.6n 0  668.5n 0
-+ 668.6n {vdd}  728.5n {vdd}  728.6n 0  788.5n 0  788.6n {vdd}  848.5n {vdd}
-+ 848.6n 0  908.5n 0  908.6n {vdd}  968.5n {vdd}  968.6n 0  988.5n 0
-+ 988.6n {vdd}  1028n {vdd}  1029n 0  1048n 0  1049n {vdd}  1068n {vdd}
-+ 1069n 0  1088n 0  1089n {vdd}  1108n {vdd}  1109n 0  1128n 0
-+ 1129n {vdd})
++ 0 {vdd}  9.5n {vdd}  9.6n 0  49.5n 0  49.6n {vdd}  109.5n {vdd}
++ 109.6n 0  169.5n 0  169.6n {vdd}  229.5n {vdd}  229.6n 0  289.5n 0
++ 289.6n {vdd}  349.5n {vdd}  349.6n 0  409.5n 0  409.6n {vdd}  489.5n {vdd}
++ 489.6n 0  549.5n 0  549.6n {vdd}  609.5n {vdd}  609.6n 0  669.5n 0
++ 669.6n {vdd}  729.5n {vdd}  729.6n 0  789.5n 0  789.6n {vdd}  849.5n {vdd}
++ 849.6n 0  909.5n 0  909.6n {vdd}  969.5n {vdd}  969.6n 0  989.5n 0
++ 989.6n {vdd}  1029.5n {vdd}  1029.6n 0  1049.5n 0  1049.6n {vdd}  1069.5n {vdd}
++ 1069.6n 0  1089.5n 0  1089.6n {vdd}  1109.5n {vdd}  1109.6n 0  1129.5n 0
++ 1129.6n {vdd})
 vcode9 code_source9 0 pwl(
-+ 0 {vdd}  8.5n {vdd}  8.6n 0  48.5n 0  48.6n {vdd}  108.5n {vdd}
-+ 108.6n 0  168.5n 0  168.6n {vdd}  228.5n {vdd}  228.6n 0  288.5n 0
-+ 288.6n {vdd}  348.5n {vdd}  348.6n 0  408.5n 0  408.6n {vdd}  468.5n {vdd}
-+ 468.6n 0  528.5n 0  528.6n {vdd}  588.5n {vdd}  588.6n 0  648.5n 0
-+ 648.6n {vdd}  708.5n {vdd}  708.6n 0  768.5n 0  768.6n {vdd}  828.5n {vdd}
-+ 828.6n 0  888.5n 0  888.6n {vdd}  948.5n {vdd}  948.6n 0  1008n 0
-+ 1009n {vdd}  1068n {vdd}  1069n 0  1108n 0  1109n {vdd})
++ 0 {vdd}  9.5n {vdd}  9.6n 0  49.5n 0  49.6n {vdd}  109.5n {vdd}
++ 109.6n 0  169.5n 0  169.6n {vdd}  229.5n {vdd}  229.6n 0  289.5n 0
++ 289.6n {vdd}  349.5n {vdd}  349.6n 0  409.5n 0  409.6n {vdd}  469.5n {vdd}
++ 469.6n 0  529.5n 0  529.6n {vdd}  589.5n {vdd}  589.6n 0  649.5n 0
++ 649.6n {vdd}  709.5n {vdd}  709.6n 0  769.5n 0  769.6n {vdd}  829.5n {vdd}
++ 829.6n 0  889.5n 0  889.6n {vdd}  949.5n {vdd}  949.6n 0  1009.5n 0
++ 1009.6n {vdd}  1069.5n {vdd}  1069.6n 0  1109.5n 0  1109.6n {vdd})
 
 xcode_driver0 code_source0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 xcode_driver1 code_source1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
@@ -150,7 +150,10 @@ cload_bang_bang ref_dly 0 10f
 
 .control
 set num_threads=1
-tran 10p 1152n 0 50p
+
+* Tighten the tolerance, since the default leaves a few ps of noise on each edge
+option reltol=1e-4
+tran 10p 1152n 0 20p
 
 * Read the supply
 meas tran supply find v(vdd) at=1n

@@ -10,18 +10,18 @@ Xnbias_feed nbias icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps
 Xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; NMOS unit, 10 uA
 
 * Main up source, 50 units
-Xup_source up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=50 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 490 uA, since the diode's larger drop costs 2 %
+Xup_source up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=50 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 50 units for 487 uA, the diode's larger drop costs 2 %
 
 * Main down source, 50 units
 Xdn_source dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=50 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; gate set by the replica loop
 
 * Steering switches
-* The idle current is steered into buffer so the source drains never leave the vctrl level and
-* no charge is shared when a switch closes.
+* The idle current is steered into the buffer node, which follows vctrl, so the source drains
+* hold their level and no charge is shared when a switch closes.
 Xup_switch up_drain up_on_b vctrl vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=1.74 ad=1.74 ps=12.6 pd=12.6  ; 60 mV at 490 uA and vctrl 1.3 V
-Xup_park up_drain up_park_b buffer vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=1.74 ad=1.74 ps=12.6 pd=12.6
-Xdn_switch dn_drain dn_on vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6
-Xdn_park dn_drain dn_park buffer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6
+Xup_park up_drain up_park_b buffer vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=1.74 ad=1.74 ps=12.6 pd=12.6  ; same as the switch it replaces
+Xdn_switch dn_drain dn_on vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; 120 mV at 490 uA and vctrl 0.85 V
+Xdn_park dn_drain dn_park buffer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; same as the switch it replaces
 
 * Switch drive with preset
 * Preset parks both sources on the buffer instead of cutting their gates, so the mirrors stay
@@ -33,9 +33,9 @@ Xdn_on_gate vdd vss dn_b preset dn_on charge_pump_nor
 Xdn_park_gate vdd vss dn preset_b dn_park charge_pump_nand
 
 * Replica branch, one seventh
-Xrep_up_source rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.6 pd=16.6
+Xrep_up_source rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 70 uA
 Xrep_up_switch rep_up_drain vss replica vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.6 pd=12.6  ; one unit of the main switch
-Xrep_dn_switch rep_dn_drain vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6
+Xrep_dn_switch rep_dn_drain vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; one unit of the main switch
 Xrep_dn_source rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * Replica loop
@@ -49,24 +49,27 @@ Xbuffer_amp vdd vss vctrl buffer buffer icp nbias charge_pump_amplifier
 Xbuffer_cap buffer vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; 2 pF, absorbs one-sided pulses
 
 * Preset divider
-* The divider draws current only during preset. Its 2 kOhm source settles the 260 pF filter
-* within a few microseconds.
-Xpreset_top vdd preset_tap vss sky130_fd_pr__res_high_po w=1 l=12
-Xpreset_bottom preset_tap preset_foot vss sky130_fd_pr__res_high_po w=1 l=10.5
-Xpreset_enable preset_foot preset vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.6 pd=20.6
+* The divider draws current only during preset. Its 1 kOhm source adds little to the filter's
+* own 2.5 kOhm, so the 260 pF settles to 5 mV in about 5 us. It is switched at the top, so the
+* tap rests at ground and the low-threshold pass device is reverse biased while preset is low.
+Xpreset_enable preset_head preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.6 pd=80.6  ; 60 Ohm, counted in the upper leg
+Xpreset_top preset_head preset_tap vss sky130_fd_pr__res_high_po w=2 l=11  ; tap at 0.473 of vdd
+Xpreset_bottom preset_tap vss vss sky130_fd_pr__res_high_po w=2 l=10.2
 
 * Preset pass, T-switch
 * The middle of the pass is held at the buffer level while preset is low, so the switch next
 * to vctrl sees almost no voltage and its low-threshold PMOS does not leak into the filter.
-Xpass_outer_n preset_tap preset pass_middle vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.6 pd=20.6
-Xpass_outer_p preset_tap preset_b pass_middle vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.6 pd=20.6  ; low threshold conducts at 0.85 V
-Xpass_inner_n pass_middle preset vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.6 pd=20.6
-Xpass_inner_p pass_middle preset_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.6 pd=20.6
-Xpass_hold_n pass_middle preset_b buffer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6
+Xpass_outer_n preset_tap preset pass_middle vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.6 pd=40.6  ; 150 Ohm with the PMOS at 0.85 V
+Xpass_outer_p preset_tap preset_b pass_middle vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.6 pd=40.6  ; low threshold conducts at 0.85 V
+Xpass_inner_n pass_middle preset vctrl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.6 pd=40.6
+Xpass_inner_p pass_middle preset_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.6 pd=40.6
+Xpass_hold_n pass_middle preset_b buffer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6  ; carries only leakage
 Xpass_hold_p pass_middle preset buffer vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.6 pd=2.6
 
 * Window thresholds
-Xwindow_top vdd threshold_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=19
+* The taps sit at 0.694 and 0.248 of vdd (1.25 and 0.45 V at 1.8 V), so the window follows the
+* pump's own headroom, which also scales with vdd.
+Xwindow_top vdd threshold_high vss sky130_fd_pr__res_xhigh_po w=0.69 l=19  ; 200 kOhm in all, 9 uA
 Xwindow_mid threshold_high threshold_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=28
 Xwindow_bottom threshold_low vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.5
 
@@ -76,22 +79,24 @@ Xcmp_nfeed cmp_nbias icmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.3
 Xcmp_ndiode cmp_nbias cmp_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6
 
 * Low comparator, PMOS pair
-Xlow_tail low_tail icmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+Xlow_tail low_tail icmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; one PMOS unit
 Xlow_in_p low_mirror threshold_low low_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6  ; low threshold keeps the tail saturated at 0.45 V
 Xlow_in_n low_out vctrl low_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
 Xlow_load_d low_mirror low_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6
 Xlow_load_m low_out low_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6
-Xlow_square vdd vss low_out low_out_b charge_pump_inverter
-Xlow_drive vdd vss low_out_b vctrl_low charge_pump_inverter
+Xlow_gain low_stage low_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; twice the mirror, so it trips at balance
+Xlow_gain_load low_stage icmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+Xlow_drive vdd vss low_stage vctrl_low charge_pump_inverter
 
 * High comparator, NMOS pair
-Xhigh_tail high_tail cmp_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6
-Xhigh_in_p high_mirror vctrl high_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
+Xhigh_tail high_tail cmp_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; one NMOS unit
+Xhigh_in_p high_mirror vctrl high_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6  ; wide for low offset
 Xhigh_in_n high_out threshold_high high_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
 Xhigh_load_d high_mirror high_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6  ; low threshold leaves the pair drain room at 1.25 V
 Xhigh_load_m high_out high_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
-Xhigh_square vdd vss high_out high_out_b charge_pump_inverter
-Xhigh_drive vdd vss high_out_b vctrl_high charge_pump_inverter
+Xhigh_gain high_stage high_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.6 pd=8.6  ; twice the mirror, so it trips at balance
+Xhigh_gain_load high_stage cmp_nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6
+Xhigh_drive vdd vss high_stage vctrl_high charge_pump_inverter
 
 * Wire load estimates
 Cwire_vctrl vctrl vss 20f
@@ -105,7 +110,7 @@ Cwire_ngate ngate vss 10f
 
 * PMOS pair, low inputs
 Xp_tail p_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 20 uA
-Xp_in_p p_mirror inp p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6  ; low threshold reaches 0.95 V at 1.71 V
+Xp_in_p p_mirror inp p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6  ; low threshold lets the pair work up to 0.95 V at 1.71 V
 Xp_in_n out inn p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6
 Xp_load_d p_mirror p_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6
 Xp_load_m out p_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6

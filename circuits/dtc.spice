@@ -2,7 +2,7 @@
 
 * Unit capacitor groups
 .subckt dtc_cap1 top bottom
-xc0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM the kit draws, about 9 fF
 .ends dtc_cap1
 
 .subckt dtc_cap2 top bottom
@@ -51,45 +51,69 @@ x1 top bottom dtc_cap256
 .ends dtc_cap512
 
 * Bit driver and switch
-* The switch width is passed in as 0.75 um per unit capacitor, so every bit has the
-* same switch R*C and the bank stays binary in both states.
-.subckt dtc_bit vdd vss code plate wsw=0.75 nsw=1 wdrvn=0.42 wdrvp=0.84
-xn_in code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_in code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn_drv gate code_b vss vss sky130_fd_pr__nfet_01v8 w={wdrvn} l=0.15 ad={0.29*wdrvn} as={0.29*wdrvn} pd={2*wdrvn+0.58} ps={2*wdrvn+0.58}
-xp_drv gate code_b vdd vdd sky130_fd_pr__pfet_01v8 w={wdrvp} l=0.15 ad={0.29*wdrvp} as={0.29*wdrvp} pd={2*wdrvp+0.58} ps={2*wdrvp+0.58}
-xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={wsw+0.58*nsw+0.58} ps={wsw+0.58*nsw+0.58}
+* Every bit gets 0.75 um of switch per unit capacitor, so the switch R*C is the same
+* for all bits and the bank stays binary when on and when off.
+.subckt dtc_bit vdd vss code plate switch_width=0.75 fingers=1 driver_width=0.42
+xn_input code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate load for the logic
+xp_input code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
+xn_driver gate code_b vss vss sky130_fd_pr__nfet_01v8 w={driver_width} l=0.15 ad={0.29*driver_width} as={0.29*driver_width} pd={2*driver_width+0.58} ps={2*driver_width+0.58} $ switch gate settles in about 1 ns at ss
+xp_driver gate code_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*driver_width} l=0.15 ad={0.58*driver_width} as={0.58*driver_width} pd={4*driver_width+0.58} ps={4*driver_width+0.58} $ twice the NMOS
+xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={switch_width+0.58*fingers+0.58} ps={switch_width+0.58*fingers+0.58} $ R*C 16 ps at ss
 .ends dtc_bit
 
 .subckt dtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly
 
 * Reference buffer
-xn_buffer1 ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_buffer1 ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_buffer2 drive ref_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xp_buffer2 drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xn_buffer1 ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on ref
+xp_buffer1 ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced with the NMOS
+xn_buffer2 drive ref_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ six times the first stage
+xp_buffer2 drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ fast edge into the delay inverter
 
 * Delay inverter
-* The NMOS sets the ramp slope and so the LSB. The PMOS recharges the whole bank
-* within the reference's low half, since a ramp that starts short of vdd bends the curve.
-xn_delay ramp drive vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.6 ps=13.6
-xp_delay ramp drive vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=57.3 ps=57.3
+* The ramp must start from a full vdd, because a ramp that starts short of the rail by
+* an amount that depends on the load bends the curve. The PMOS is sized to recharge the
+* whole bank well within the reference's low half at ss.
+xn_delay ramp drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sets the slope, range 1.6 ns at ff
+xp_delay ramp drive vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145 $ ramp starts within 1 uV of vdd at ss
 
 * Sharpening inverter
-xn_sharp ref_dly ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_sharp ref_dly ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The wide lvt NMOS pulls the first threshold low on the ramp, where the PMOS has a large
+* overdrive, and the wide first stage drives only a minimum gate. Both keep the sharpener's
+* delay from depending on the ramp's slope.
+xn_sharp sharp_b ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ threshold near 0.7 V
+xp_sharp sharp_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ wide, so the next gate is a small share of its load
+xn_sharp2 sharp sharp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on the first stage
+xp_sharp2 sharp sharp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
+xn_output ref_dly sharp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a flop clock and 10 fF
+xp_output ref_dly sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rising edge near 70 ps at tt
+
+* Ramp clamp
+* The clamp pulls the ramp to ground soon after ref_dly rises, so the bank switches on a
+* ramp at rest even at the top codes. Its gate takes ref rather than drive, so it lets go
+* as the PMOS starts the recharge and the two do not fight.
+xn_late1 late_b ref_dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on ref_dly
+xp_late1 late_b ref_dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
+xn_late2 late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay only
+xp_late2 late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ delay only
+xn_gate_top clamp_b late gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
+xn_gate_bottom gate_mid ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
+xp_gate_late clamp_b late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the clamp
+xp_gate_ref clamp_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the clamp early
+xn_clamp_driver clamp clamp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases the clamp
+xp_clamp_driver clamp clamp_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drives the wide clamp gate
+xn_clamp ramp clamp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 ad=27.8 as=27.8 pd=193 ps=193 $ time constant 0.2 ns at ss
 
 * Switched bank
-xbit0 vdd vss code0 plate0 dtc_bit wsw=0.75 nsw=1
-xbit1 vdd vss code1 plate1 dtc_bit wsw=1.5 nsw=1
-xbit2 vdd vss code2 plate2 dtc_bit wsw=3 nsw=1
-xbit3 vdd vss code3 plate3 dtc_bit wsw=6 nsw=2
-xbit4 vdd vss code4 plate4 dtc_bit wsw=12 nsw=4
-xbit5 vdd vss code5 plate5 dtc_bit wsw=24 nsw=8
-xbit6 vdd vss code6 plate6 dtc_bit wsw=48 nsw=16
-xbit7 vdd vss code7 plate7 dtc_bit wsw=96 nsw=32 wdrvn=0.5 wdrvp=1
-xbit8 vdd vss code8 plate8 dtc_bit wsw=192 nsw=64 wdrvn=1 wdrvp=2
-xbit9 vdd vss code9 plate9 dtc_bit wsw=384 nsw=128 wdrvn=2 wdrvp=4
+xbit0 vdd vss code0 plate0 dtc_bit switch_width=0.75
+xbit1 vdd vss code1 plate1 dtc_bit switch_width=1.5
+xbit2 vdd vss code2 plate2 dtc_bit switch_width=3
+xbit3 vdd vss code3 plate3 dtc_bit switch_width=6 fingers=2
+xbit4 vdd vss code4 plate4 dtc_bit switch_width=12 fingers=4
+xbit5 vdd vss code5 plate5 dtc_bit switch_width=24 fingers=8
+xbit6 vdd vss code6 plate6 dtc_bit switch_width=48 fingers=16 driver_width=0.5
+xbit7 vdd vss code7 plate7 dtc_bit switch_width=96 fingers=32 driver_width=1
+xbit8 vdd vss code8 plate8 dtc_bit switch_width=192 fingers=64 driver_width=2
+xbit9 vdd vss code9 plate9 dtc_bit switch_width=384 fingers=128 driver_width=4
 
 xcap0 ramp plate0 dtc_cap1
 xcap1 ramp plate1 dtc_cap2
@@ -101,6 +125,11 @@ xcap6 ramp plate6 dtc_cap64
 xcap7 ramp plate7 dtc_cap128
 xcap8 ramp plate8 dtc_cap256
 xcap9 ramp plate9 dtc_cap512
+
+* Fixed load
+* These 256 units slow the fastest ramp, at code 0, into the range where the sharpener's
+* delay grows linearly with the load. Without them the INL at ss is about 15 ps.
+xcap_base ramp vss dtc_cap256
 
 * Wire loads (estimates)
 cwire_ramp ramp vss 40f

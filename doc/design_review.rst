@@ -114,8 +114,9 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - A code register clocked on the reference's falling edge switches the DTC bank while the
        DTC node slews back high, and a static INL measurement hides the error.
      - serious
-     - The code register is clocked on the falling edge of div, which in lock falls while the
-       DTC node rests low. The dtc bench changes the code every cycle at that time.
+     - The code register is clocked on the falling edge of div. The swallow counter holds div
+       high for two vco periods, so in lock the code changes 1.6 to 2.9 ns after ref_dly
+       rises, while the DTC node rests low. The dtc bench changes the code every cycle.
      - The accumulator test (code timing) and the dtc bench.
    * - S6
      - Tuning measured out to 0.40 and 1.30 V counts control voltages at which the comparators

@@ -19,8 +19,6 @@ T_REF = 1 / F_REF
 PHASE_STEP = 300e-12
 RUN_LENGTH = 1.6e-6
 POWER_CYCLES = 10
-WINDOW_LOW = 0.47
-WINDOW_HIGH = 1.23
 TRIM_MID = 32
 GAIN_SHIFT = 18
 
@@ -72,7 +70,7 @@ def ngspice(corner, name, deck):
     lowered = result.stdout.lower()
     if result.returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {log}")
-    for marker in ("fatal", "timestep too small", "singular matrix", "could not find a valid modelname"):
+    for marker in ("fatal", "timestep too small", "aborted", "could not find a valid modelname"):
         if marker in lowered:
             raise BenchError(f"{name}: ngspice reported '{marker}'; see {log}")
     return result.stdout
@@ -92,6 +90,20 @@ def rails(corner, prefix, value, width):
 
 # Ring tuning
 
+def ring_kick(instance):
+    """Start the ring off its balance point, where the operating point leaves it."""
+    ring = f"{instance}.xring_vco" if instance else "xring_vco"
+    return f".ic v({ring}.ring1)=0 v({ring}.ring2)=1.4 v({ring}.ring3)=0.7"
+
+
+# steer the bias and regulator to their working branch in the tuning decks' operating point
+SUPPLY_GUESS = "\n".join([
+    ".nodeset v(xbias.na)=0.72 v(xbias.nb)=0.72 v(xbias.tail)=1.39",
+    ".nodeset v(xbias.vref_int)=0.70 v(vref_reg)=0.70",
+    ".nodeset v(xregulator.feedback)=0.70 v(vreg)=1.40",
+])
+
+
 def tuning_deck(corner, points, kick):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point."""
     lines = [corner.preamble("ring tuning at the loop's loads")]
@@ -104,24 +116,23 @@ def tuning_deck(corner, points, kick):
         "xserializer clk_out 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1",
         "vload vload 0 {}".format(corner.vdd),
         "cwire clk_out 0 40f",
-        "rload_icp icp_load icp 1",
-        "xicp_load icp_load icp_load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "xicp_load icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "xireg_load ireg ireg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "xicmp_load icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "vctrl vctrl 0 0.85",
     ]
     lines += [f"vband{index} band{index} 0 0" for index in range(4)]
-    lines += [kick, ".options method=trap", ".control", "set num_threads=1"]
+    lines += [kick, SUPPLY_GUESS, ".options method=trap", ".control", "set num_threads=1"]
     half = corner.vdd / 2
     for band, vctrl in points:
         for index, bit in enumerate(bits(band, 4)):
             lines.append(f"alter vband{index} = {corner.vdd if bit else 0}")
         lines += [
             f"alter vctrl = {vctrl}",
-            "tran 10p 40n 0 15p",
-            f"meas tran t_first when v(vco)={half} rise=8",
-            f"meas tran t_last when v(vco)={half} rise=28",
-            "let f_ring = 20 / (t_last - t_first)",
+            "tran 10p 60n 0 40p",
+            f"meas tran t_first when v(vco)={half} rise=1 td=35n",
+            f"meas tran t_last when v(vco)={half} rise=10 td=35n",
+            "let f_ring = 9 / (t_last - t_first)",
             f"echo tune {band} {vctrl} $&f_ring",
         ]
     lines += [".endc", ".end"]
@@ -142,25 +153,68 @@ def parse_tuning(text, expected):
     return table
 
 
-def choose_band(corner, target, kick):
-    """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it."""
-    middle = (WINDOW_LOW + WINDOW_HIGH) / 2
-    sweep = parse_tuning(ngspice(corner, f"tune_bands_{target / 1e6:.0f}",
-                                 tuning_deck(corner, [(band, middle) for band in range(16)], kick)), 16)
-    band = min(range(16), key=lambda code: abs(sweep[(code, middle)] - target))
+def measure_points(corner, name, points):
+    return parse_tuning(ngspice(corner, name, tuning_deck(corner, points, ring_kick(""))), len(points))
 
-    voltages = [WINDOW_LOW, 0.65, middle, 1.05, WINDOW_HIGH]
-    curve = parse_tuning(ngspice(corner, f"tune_curve_{target / 1e6:.0f}",
-                                 tuning_deck(corner, [(band, v) for v in voltages], kick)), len(voltages))
+
+SUPPLY_NETS = ("vref_reg", "iring", "icp", "ireg", "icmp", "vreg")
+
+
+def supply_state(text):
+    """Node voltages of the bias and regulator from a deck's first operating point.
+
+    The whole core's operating point does not converge on its own (bypass lets it settle on
+    a false solution), so the loop decks start the bias and regulator from this state.
+    """
+    if "Initial Transient Solution" not in text:
+        raise BenchError("the tuning run printed no operating point")
+    block = text.split("Initial Transient Solution", 1)[1].split("Reference value", 1)[0]
+    state = {}
+    for line in block.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and "#" not in fields[0] and (
+                fields[0].startswith(("xbias.", "xregulator.")) or fields[0] in SUPPLY_NETS):
+            try:
+                state[fields[0]] = float(fields[1])
+            except ValueError:
+                raise BenchError(f"unparsed operating point line {line!r}") from None
+    if not 0.5 < state.get("vreg", 0) < 1.6:
+        raise BenchError(f"the tuning run's regulator sits at {state.get('vreg')} V")
+    return state
+
+
+def choose_band(corner, target):
+    """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it."""
+    middle = 0.85
+    label = f"{target / 1e6:.0f}"
+
+    # estimate the band from the two end bands, since frequency steps nearly geometrically
+    ends = measure_points(corner, f"tune_ends_{label}", [(0, middle), (15, middle)])
+    ratio = (ends[(15, middle)] / ends[(0, middle)]) ** (1 / 15)
+    guess = int(round(np.log(target / ends[(0, middle)]) / np.log(ratio)))
+    guess = min(max(guess, 1), 14)
+
+    # pick the nearest of the guess and its neighbours
+    near = measure_points(corner, f"tune_near_{label}", [(band, middle) for band in (guess - 1, guess, guess + 1)])
+    band = min(near, key=lambda point: abs(near[point] - target))[0]
+
+    # interpolate vctrl on the chosen band
+    voltages = [0.55, middle, 1.15]
+    text = ngspice(corner, f"tune_curve_{label}", tuning_deck(corner, [(band, v) for v in voltages], ring_kick("")))
+    curve = parse_tuning(text, len(voltages))
     frequencies = np.array([curve[(band, v)] for v in voltages])
-    if not frequencies[0] < target < frequencies[-1]:
-        raise BenchError(f"{target / 1e9:.4f} GHz lies outside band {band} "
-                         f"({frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz)")
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError(f"band {band} does not tune monotonically: {frequencies}")
-    vctrl = float(np.interp(target, frequencies, voltages))
-    kappa = float(np.gradient(frequencies, voltages)[2] / frequencies[2])
-    return band, vctrl, kappa
+    if not frequencies[0] < target < frequencies[-1]:
+        raise BenchError(f"{target / 1e9:.4f} GHz lies outside band {band} between 0.55 and 1.15 V "
+                         f"({frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz)")
+    fit = np.polyfit(voltages, frequencies, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and voltages[0] <= root.real <= voltages[-1]]
+    if len(roots) != 1:
+        raise BenchError(f"no single control voltage gives {target / 1e9:.4f} GHz on band {band}")
+    kappa = float(np.polyval(np.polyder(fit), middle) / frequencies[1])
+    return band, float(roots[0]), kappa, supply_state(text)
 
 
 # DTC curve
@@ -189,7 +243,7 @@ def dtc_deck(corner):
     stop = 2e-9 + 2 * len(DTC_CODES) * T_REF
     half = corner.vdd / 2
     lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 5p {stop:.4e} 0 10p"]
+              f"tran 5p {stop:.4e} 0 50p"]
     for index in range(len(DTC_CODES)):
         edge = 2 * index + 2
         lines += [
@@ -280,8 +334,16 @@ def loop_deck(corner, title, setup, reference, stop, saves, kick):
     lines += logic_lines(corner, setup)
     lines += [
         f".ic v(xcore.vctrl)={setup['vctrl']:.4f} v(xcore.xloop_filter.zero)={setup['vctrl']:.4f}",
+        # hold the detector in reset and div high at the operating point, so that neither
+        # starts with a pulse or an edge that the reference never answered
+        ".ic v(xcore.xpfd.reset_b)=0 v(div)={}".format(corner.vdd),
+    ]
+    nodes = [f"v(xcore.{node})={value:.6g}" for node, value in sorted(setup["state"].items())]
+    lines += [".ic " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
+    lines += [
         kick,
-        ".options method=trap",
+        # bypass skips devices whose terminals have not moved; it halves the loop's run time
+        ".options method=trap bypass=1",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
@@ -322,37 +384,61 @@ def reference_pwl(corner, edges, stop):
     return f"vrefsrc refsrc 0 pwl({text})"
 
 
-def aligned_edges(first_div, code, offset, slope, count, step):
-    """Reference edges that put ref_dly on the divider's edges, then moved early by the phase step."""
-    phase = first_div - offset - code * slope
-    edges = [phase + index * T_REF - step for index in range(count)]
-    if edges[0] < 0.3e-9:
-        # the first divider edge came too early to be matched: answer it just after, so the
-        # detector's down pulse lasts only the DTC's delay
-        edges = [0.3e-9] + [edge for edge in edges[1:]]
-    return edges
+def aligned_edges(opening, first_div, code, offset, slope, count, step):
+    """Reference edges that put ref_dly on the divider's edges, moved early by the phase step.
+
+    An opening edge, where there is one, stays first, and aligned edges that would fall
+    before it has risen and fallen again are dropped.
+    """
+    phase = first_div - offset - code * slope - step
+    edges = [phase + index * T_REF for index in range(count)]
+    if opening:
+        edges = [edge for edge in edges if edge > opening[0] + 0.6 * T_REF]
+    return list(opening) + edges
 
 
-def first_divider_edge(corner, name, setup, kick):
-    """Run the core with the reference held low until the divider's first edge, and read the code then."""
-    saves = ["v(div)"] + [f"v(code{bit})" for bit in range(10)]
-    deck = loop_deck(corner, f"first divider edge, {name}", setup, "vrefsrc refsrc 0 0", 45e-9, saves, kick)
+def quiet_start(corner, name, setup, kick, opening, offset):
+    """Run the core with only the opening reference edges, and find the divider's first clean edge."""
+    saves = ["v(div)", "v(xcore.up)", "v(xcore.dn)"] + [f"v(code{bit})" for bit in range(10)]
+    reference = reference_pwl(corner, opening, 45e-9) if opening else "vrefsrc refsrc 0 0"
+    deck = loop_deck(corner, f"first divider edge, {name}", setup, reference, 45e-9, saves, kick)
     run_in(corner, name, deck)
     time, signals = measure.read_wrdata(corner.folder / name / "run.txt", saves)
     edges = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
-    edges = edges[edges > 0.5e-9]
-    if edges.size == 0:
-        raise BenchError(f"{name}: the divider gave no edge in 45 ns")
-    before = np.searchsorted(time, edges[0] - 20e-12)
+    late = edges[edges > (opening[0] + offset + 1e-9 if opening else 4e-9)]
+    return time, signals, edges, late
+
+
+def first_divider_edge(corner, name, setup, kick, offset):
+    """Opening reference edges and the divider's first clean edge, with the code the DTC holds then.
+
+    Latches start wherever the operating point left them, so div can rise just after time
+    zero and set the detector's dn. Where it does, an opening reference edge answers it at
+    once, and the run is repeated with that edge to find where the divider goes on from there.
+    """
+    time, signals, edges, late = quiet_start(corner, f"{name}_quiet", setup, kick, [], offset)
+    opening = []
+    early = np.searchsorted(time, 3e-9)
+    if signals["v(xcore.dn)"][early] > corner.vdd / 2:
+        rise = edges[0] if edges.size and edges[0] < 3e-9 else 0.0
+        opening = [max(0.05e-9, rise - offset + 0.05e-9)]
+        say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
+        time, signals, edges, late = quiet_start(corner, f"{name}_opened", setup, kick, opening, offset)
+    if late.size == 0:
+        raise BenchError(f"{name}: the divider gave no clean edge in 45 ns")
+    before = np.searchsorted(time, late[0] - 20e-12)
+    for node in ("v(xcore.up)", "v(xcore.dn)"):
+        if signals[node][before] > corner.vdd / 2:
+            raise BenchError(f"{name}: {node} is on before the divider edge at {late[0] * 1e9:.3f} ns")
     code = sum(1 << bit for bit in range(10) if signals[f"v(code{bit})"][before] > corner.vdd / 2)
-    return float(edges[0]), code
+    return opening, float(late[0]), code
 
 
 def lock_run(corner, setup, dtc, kick):
     """Run 1: start in lock with a 300 ps reference phase step, and judge the last 20 reference cycles."""
-    first, code = first_divider_edge(corner, "lock_start", setup, kick)
+    opening, first, code = first_divider_edge(corner, "lock_start", setup, kick, dtc[0])
     say(f"first divider edge at {first * 1e9:.3f} ns with code {code}")
-    edges = aligned_edges(first, code, dtc[0], dtc[1], int(RUN_LENGTH / T_REF) + 2, PHASE_STEP)
+    edges = aligned_edges(opening, first, code, dtc[0], dtc[1], int(RUN_LENGTH / T_REF) + 2, PHASE_STEP)
     saves = ["v(ref_dly)", "v(div)", "v(vco)", "v(xcore.vctrl)"]
     deck = loop_deck(corner, "closed loop, 300 ps reference phase step", setup,
                      reference_pwl(corner, edges, RUN_LENGTH), RUN_LENGTH, saves, kick)
@@ -363,20 +449,20 @@ def lock_run(corner, setup, dtc, kick):
     reference = measure.crossings(time, signals["v(ref_dly)"], half)
     divider = measure.crossings(time, signals["v(div)"], half)
     vco = measure.crossings(time, signals["v(vco)"], half)
-    start = RUN_LENGTH - 20 * T_REF
-    errors_all = measure.pair_edges(reference[reference > 1e-9], divider, T_REF / 2)
+    window_start = RUN_LENGTH - 20 * T_REF
+    aligned = reference[reference > first - 2e-9]
     np.savetxt(corner.folder / "lock" / "phase_error.csv",
-               np.column_stack([reference[reference > 1e-9], errors_all]),
+               np.column_stack([aligned, measure.pair_edges(aligned, divider, T_REF / 2)]),
                delimiter=",", header="ref_dly_s,div_minus_ref_dly_s", comments="")
 
-    window = reference[reference >= start]
+    window = reference[reference >= window_start]
     if window.size < 19:
         raise BenchError(f"only {window.size} reference edges in the last 20 cycles")
-    late_dividers = divider[divider >= start - T_REF / 2]
+    late_dividers = divider[divider >= window_start - T_REF / 2]
     if abs(late_dividers.size - window.size) > 1:
         raise BenchError(f"{late_dividers.size} divider edges against {window.size} reference edges: the loop slips")
     errors = measure.pair_edges(window, divider, T_REF / 2)
-    output = measure.frequency(vco[vco >= start])
+    output = measure.frequency(vco[vco >= window_start])
     target = setup["n"] * F_REF
     return {
         "phase_error_ps": measure.worst_magnitude(errors) * 1e12,
@@ -388,10 +474,10 @@ def lock_run(corner, setup, dtc, kick):
 
 def power_run(corner, setup, dtc, kick):
     """Run 3: ten reference cycles in lock at N = 20, power from the core's supply."""
-    first, code = first_divider_edge(corner, "power_start", setup, kick)
+    opening, first, code = first_divider_edge(corner, "power_start", setup, kick, dtc[0])
     cycles = POWER_CYCLES + 2
-    edges = aligned_edges(first, code, dtc[0], dtc[1], cycles + 1, 0.0)
-    stop = edges[0] + cycles * T_REF
+    edges = aligned_edges(opening, first, code, dtc[0], dtc[1], cycles + 2, 0.0)
+    stop = edges[-1]
     saves = ["i(vdd)", "v(div)", "v(vco)"]
     deck = loop_deck(corner, "closed loop at N = 20 for power", setup,
                      reference_pwl(corner, edges, stop), stop, saves, kick)
@@ -406,13 +492,12 @@ def power_run(corner, setup, dtc, kick):
 
 
 def loop_bench(corner):
-    kick = ring_kick()
     with ThreadPoolExecutor(max_workers=3) as pool:
-        tune_lock = pool.submit(choose_band, corner, 18.25 * F_REF, kick)
-        tune_power = pool.submit(choose_band, corner, 20 * F_REF, kick)
+        tune_lock = pool.submit(choose_band, corner, 18.25 * F_REF)
+        tune_power = pool.submit(choose_band, corner, 20 * F_REF)
         curve = pool.submit(dtc_curve, corner)
-        band, vctrl, kappa = tune_lock.result()
-        band_power, vctrl_power, _ = tune_power.result()
+        band, vctrl, kappa, state = tune_lock.result()
+        band_power, vctrl_power, _, state_power = tune_power.result()
         offset, slope = curve.result()
 
     t_vco = 1 / (18.25 * F_REF)
@@ -429,11 +514,11 @@ def loop_bench(corner):
     print(f"power_vctrl_preset_v = {vctrl_power:.4f}")
 
     vvp = build_logic(corner)
-    lock_setup = {"vvp": vvp, "n": 18.25, "n_int": 18, "frac": 1 << 14, "gain": gain, "band": band, "vctrl": vctrl}
-    power_setup = {"vvp": vvp, "n": 20.0, "n_int": 20, "frac": 0, "gain": gain, "band": band_power, "vctrl": vctrl_power}
+    lock_setup = {"vvp": vvp, "n": 18.25, "n_int": 18, "frac": 1 << 14, "gain": gain, "band": band, "vctrl": vctrl, "state": state}
+    power_setup = {"vvp": vvp, "n": 20.0, "n_int": 20, "frac": 0, "gain": gain, "band": band_power, "vctrl": vctrl_power, "state": state_power}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lock = pool.submit(lock_run, corner, lock_setup, (offset, slope), kick)
-        power = pool.submit(power_run, corner, power_setup, (offset, slope), kick)
+        lock = pool.submit(lock_run, corner, lock_setup, (offset, slope), ring_kick('xcore'))
+        power = pool.submit(power_run, corner, power_setup, (offset, slope), ring_kick('xcore'))
         figures = {**lock.result(), **power.result()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -55,7 +55,7 @@ module accumulator (
     assign s = running ? s_register : 3'(n_int - 5'd16);
 
     // Load the DTC on the falling edge
-    // div falls about one prescaler cycle after the edge, while the DTC node rests low, so the
+    // div falls two vco periods after the edge, while the DTC node rests low, so the
     // bank never switches during a reference transition.
     always_ff @(negedge div_clk or negedge rst_n) begin
         if (!rst_n)

@@ -124,7 +124,7 @@ module accumulator_tb;
 
     // Swallow counter model
     // s is read at the terminal count, before the divider edge that updates it, and div stays
-    // high for four oscillator periods.
+    // high for two oscillator periods.
     int count = 0;
     int length = 16;
     int finished_length = 0;
@@ -137,7 +137,7 @@ module accumulator_tb;
             div_clk <= 1'b1;
         end else begin
             count <= count + 1;
-            if (count == 3)
+            if (count == 1)
                 div_clk <= 1'b0;
         end
     end

@@ -1,0 +1,116 @@
+* Ring oscillator
+
+.subckt ring_vco vreg vdd vss gnd_filter vctrl band0 band1 band2 band3 iring vco
+
+* V-to-I
+* A native device keeps the resistor's top about 0.1 V below vctrl, so the gain holds at
+* 0.47 V, where a standard NMOS is still below threshold. 0.9 um is its longest bin at 10 um.
+xvtoi vtoi_drain vctrl vtoi_source vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 57 kOhm sets about 17 uA/V and tracks the bias resistor over the corner
+xrvtoi vtoi_source gnd_filter vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* Sense mirror at vdd
+* The native drain must sit above vctrl, so its current is read at vdd and folded down.
+* Low threshold keeps the diode 0.4 V below vdd, and 2 um keeps the copy linear.
+xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsense_copy fold vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 16/2 um puts the fold diode's gate near the iring node, so both NMOS see equal drains
+xfold_diode fold fold vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfold_sink iring fold vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Current reference diode
+* The bias sinks iring and the fold adds the V-to-I current. At 200/1 um the diode runs
+* near weak inversion, so the feed stays saturated down to 0.2 V, and its gate settles in 2 ns.
+xreference iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+
+* Ring feed
+* The base carries 22 units and the band bits add 1, 2, 4 and 8, so the current part of
+* the band step is largest at the low codes, where the plate part is smallest. The switches
+* drop under 10 mV.
+xfeed ring_supply iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=247 l=1 ad=71.63 as=71.63 pd=494.58 ps=494.58
+xfeed_unit0 feed_drain0 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=11.23 l=1 ad=3.2567 as=3.2567 pd=23.04 ps=23.04
+xfeed_switch0 ring_supply band0_b feed_drain0 vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed_unit1 feed_drain1 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=22.46 l=1 ad=6.5134 as=6.5134 pd=45.5 ps=45.5
+xfeed_switch1 ring_supply band1_b feed_drain1 vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed_unit2 feed_drain2 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=44.92 l=1 ad=13.0268 as=13.0268 pd=90.42 ps=90.42
+xfeed_switch2 ring_supply band2_b feed_drain2 vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed_unit3 feed_drain3 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=89.84 l=1 ad=26.0536 as=26.0536 pd=180.26 ps=180.26
+xfeed_switch3 ring_supply band3_b feed_drain3 vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Stage 1
+* Minimum lengths for speed. These widths hold the supply node near 1.05 V at 1 GHz,
+* and each 1 um plate (2.6 fF) is one band's share of capacitance.
+xstage1_p ring1 ring3 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstage1_n ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xplate1_0_0 ring1 plate1_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch1_0 plate1_0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplate1_2_0 ring1 plate1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate1_2_1 ring1 plate1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch1_2 plate1_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplate1_3_0 ring1 plate1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate1_3_1 ring1 plate1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch1_3 plate1_3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap1_p tap1 ring1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtap1_n tap1 ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Stage 2
+xstage2_p ring2 ring1 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstage2_n ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xfixed2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xplate2_1_0 ring2 plate2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch2_1 plate2_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplate2_2_0 ring2 plate2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch2_2 plate2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplate2_3_0 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate2_3_1 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate2_3_2 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch2_3 plate2_3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xtap2_p tap2 ring2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtap2_n tap2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Stage 3
+xstage3_p ring3 ring2 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstage3_n ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xfixed3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xplate3_1_0 ring3 plate3_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch3_1 plate3_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplate3_2_0 ring3 plate3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch3_2 plate3_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplate3_3_0 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate3_3_1 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate3_3_2 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate_switch3_3 plate3_3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xtap3_p tap3 ring3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtap3_n tap3 ring3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Band bit inverters
+xband_inverter0 band0 vss vss vdd vdd band0_b sky130_fd_sc_hd__inv_1
+xband_inverter1 band1 vss vss vdd vdd band1_b sky130_fd_sc_hd__inv_1
+xband_inverter2 band2 vss vss vdd vdd band2_b sky130_fd_sc_hd__inv_1
+xband_inverter3 band3 vss vss vdd vdd band3_b sky130_fd_sc_hd__inv_1
+
+* Crossing to vdd
+* The taps swing from 0 to vreg, which leaves the vdd PMOS below threshold when high.
+* The 1 um taps keep the crossing's load off the ring.
+xcross_p cross tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_n cross tap3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_p vco cross vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive_n vco cross vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Dummy crossings
+* They give ring1 and ring2 the same load as ring3.
+xdummy1_p dummy1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy1_n dummy1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy2_p dummy2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy2_n dummy2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Wire loads (estimates)
+cwire_ring1 ring1 vss 2f
+cwire_ring2 ring2 vss 2f
+cwire_ring3 ring3 vss 2f
+cwire_supply ring_supply vss 10f
+cwire_iring iring vss 5f
+cwire_vco vco vss 3f
+
+.ends ring_vco
