@@ -21,6 +21,7 @@ RUN_LENGTH = 1.6e-6
 POWER_CYCLES = 10
 TRIM_MID = 32
 GAIN_SHIFT = 18
+RESET_RELEASE = 2.05e-9
 
 
 class BenchError(RuntimeError):
@@ -302,7 +303,7 @@ def logic_lines(corner, setup):
     arguments = " ".join(f'"+{key}={setup[key]}"' for key in ("n_int", "frac", "gain"))
     lines = [
         f"vlogic vlogic 0 {corner.vdd}",
-        f"vreset rst_n 0 pwl(0 0 2n 0 2.1n {corner.vdd})",
+        f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE - 50e-12:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})",
         f".model to_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=10p fall_delay=10p)",
         "abridge_in [div rst_n] [div_logic rst_n_logic] to_logic",
         "aaccumulator [div_logic rst_n_logic] [" + " ".join(logic) + "] accumulator_model",
@@ -430,7 +431,13 @@ def first_divider_edge(corner, name, setup, kick, offset):
     for node in ("v(xcore.up)", "v(xcore.dn)"):
         if signals[node][before] > corner.vdd / 2:
             raise BenchError(f"{name}: {node} is on before the divider edge at {late[0] * 1e9:.3f} ns")
-    code = sum(1 << bit for bit in range(10) if signals[f"v(code{bit})"][before] > corner.vdd / 2)
+
+    # The code register still holds its reset value at the first edges, so align the
+    # reference to the code that the residue of this edge calls for, as it will be once
+    # the pipeline has filled. Edge m after reset pairs with the residue of update m - 2.
+    updates = int(np.count_nonzero((edges > RESET_RELEASE) & (edges <= late[0])))
+    residue = (max(updates - 2, 0) * setup["frac"]) % (1 << 16)
+    code = (setup["gain"] * ((1 << 16) - 1 - residue)) >> GAIN_SHIFT
     return opening, float(late[0]), code
 
 
