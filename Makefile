@@ -7,7 +7,7 @@ LOOP_RUN = build/signoff/txclk.sim.loop/spec/loop/$(CORNER)
 .PHONY: setup loop test signoff clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
 loop: setup
 	signoff sim signoff/txclk.toml loop --corner $(CORNER)

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,6 +23,7 @@ POWER_CYCLES = 10
 TRIM_MID = 32
 GAIN_SHIFT = 18
 RESET_RELEASE = 2.05e-9
+BENCH_KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
 
 
 class BenchError(RuntimeError):
@@ -55,8 +57,28 @@ class Corner:
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
+            f".include {self.kit_cells()}",
             f"vdd vdd 0 {self.vdd}",
         ]) + "\n"
+
+    def kit_cells(self):
+        """The kit cells that the bench itself places and that no listed block brings along."""
+        path = self.folder / "bench_kit_cells.spice"
+        if path.exists():
+            return path
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+        library = Path(setting("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+        text = library.read_text()
+        blocks = []
+        for cell in BENCH_KIT_CELLS:
+            if cell in defined:
+                continue
+            match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+            if not match:
+                raise BenchError(f"{cell} is not in {library}")
+            blocks.append(match.group(0))
+        path.write_text("* kit cells for the bench, copied from the kit at run time\n" + "\n".join(blocks) + "\n")
+        return path
 
 
 def ngspice(corner, name, deck):
