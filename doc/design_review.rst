@@ -101,9 +101,12 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - fast_start ends after 100 reference cycles, before the bias filters settle, so the band
        is chosen on a drifting ring.
      - serious
-     - fast_start is to be held until the filtered references settle, sized from a start-up
-       bench of bias, regulator and ring at the slowest crossing.
-     - Not built yet (sequencer and start-up bench), listed in ``signoff/pending``.
+     - The bias drives each filter from a low impedance and boosts it while fast_start is
+       high, so in schematic runs vref_reg and iring are within 1 % 0.8 to 1.9 µs after enable
+       at every corner and crossing. The regulator is slower and reaches 1 % only 4.4 µs after
+       enable at ss, so fast_start and the band search must wait for it.
+     - Bias start-up runs at every corner (schematic); the sequencer and a start-up bench of
+       bias, regulator and ring are not built yet, listed in ``signoff/pending``.
    * - S4
      - A band chosen at -40 °C cannot hold lock when the die warms to 125 °C, because nothing
        budgets the ring's drift at a fixed band.

@@ -6,7 +6,8 @@ flop. It is built on the SKY130 kit at 1.8 V ±5 %, from -40 to 125 °C. A first
 sets the divider, and a digital-to-time converter (DTC) in the reference path delays each reference
 edge by the accumulator's residue, so the phase detector and pump work near zero phase error. A
 bang-bang sampler and an LMS loop are planned to trim the DTC gain. In this release the gain is
-preset from the DTC's measured curve at each corner.
+preset from the DTC's measured curve at each corner, and only the accumulator of the logic
+exists.
 
 ```
  ref 50 MHz ─► dtc ─► ref_dly ─┬─► pfd ─► charge_pump ─► loop_filter ─► vctrl
@@ -28,7 +29,7 @@ last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed 
 The first command installs the Python packages and runs the transistor loop at the typical
 corner with N = 18.25. It prints the band, control voltage and DTC gain it chose, the lock
 figures of the last 20 reference cycles, and the power at 1.00 GHz, and it writes
-`doc/lock_transient.png`:
+`doc/lock_transient.png`. It takes about an hour on one corner:
 
     make loop
 
@@ -41,7 +42,29 @@ CI (`.ci/run`) runs the test suite and then `signoff run signoff/txclk.toml`, an
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from schematic simulation (no layout is extracted yet) in the CI run of
+`signoff run signoff/txclk.toml` on the commit that carries this README. No figure comes from the
+loop model, which is not built yet.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| vco.lowest_ghz (0.47 V, band 0) | ≤ 0.80 GHz | 0.585 | 0.441 | 0.780 |
+| vco.highest_ghz (1.23 V, band 15) | ≥ 1.00 GHz | 1.312 | 1.036 | 1.650 |
+| vco.overlap_pct | ≥ 10 % | 56.2 | 51.8 | 59.2 |
+| vco.band_step_pct (plan: ≤ 6 %) | | 5.38 | 5.59 | 5.10 |
+| vco.kappa_low_per_v / kappa_high_per_v, band 7 | | 0.154 / 0.133 | 0.150 / 0.124 | 0.157 / 0.136 |
+| pushing.pushing_pct | ≤ 0.1 % | 0.055 | 0.059 | 0.047 |
+| dtc.range_ns | ≥ 1.25 ns | 2.590 | 3.832 | 1.597 |
+| dtc.inl_ps (end-point line) | | 3.53 | 4.15 | 3.68 |
+| dtc.lsb_ps (plan: ≤ 6 ps at ss) | | 2.53 | 3.75 | 1.56 |
+LOOP_ROWS
+
+The pushing figure is taken after a straight-line drift is removed: the band plates that are
+switched off float and settle for several microseconds after start, which moves the frequency
+by about 0.1 % over the bench's window. Without that correction the figure at ss was 0.110 %.
+The loop at ss and ff stops in its tuning step: for one band the deck's operating point lands on
+a false solution with vref_reg near 0.15 V and the regulator off, so the ring does not run and
+the bench fails. The lock rows at those corners stay open.
 
 ## Blocks
 
@@ -82,7 +105,17 @@ The loop bench measures the ring's tuning and the DTC curve at its own corner, s
 core in lock at N = 18.25 with the reference 300 ps early, runs 1.6 µs, and judges the last 20
 reference cycles. A second run of ten reference cycles at N = 20 gives the power.
 
-CPU_TIMING
+## Simulation time
+
+The loop deck holds about 700 transistors, the accumulator in Icarus, and 13 bridge outputs
+driven through kit buffers. An adc_bridge alone doubles ngspice's Newton iterations a time step,
+and `bypass=1` halves them again. At tt a 300 ns run of the closed loop took 10 minutes on one
+thread (73 time points a nanosecond, about 27 ms a point), so run 1 of 1.6 µs projects to about
+50 minutes a corner, and the bench as a whole to about an hour with its tuning and DTC runs.
+That is longer than the 30 minutes a corner after which the specification lets a settling run
+with a behavioural ring and dividers, plus ten reference cycles on transistors, take the place
+of the whole run. That two-run form is not built yet and is listed in `signoff/pending`. The
+three corners run side by side, so CI takes about an hour on 8 cores.
 
 ## Documents
 
