@@ -57,15 +57,15 @@ loop model, which is not built yet.
 | dtc.range_ns | ≥ 1.25 ns | 2.590 | 3.832 | 1.597 |
 | dtc.inl_ps (end-point line) | | 3.53 | 4.15 | 3.68 |
 | dtc.lsb_ps (plan: ≤ 6 ps at ss) | | 2.53 | 3.75 | 1.56 |
+| loop.phase_error_ps, last 20 cycles, N = 18.25 | ≤ 100 ps | 18.1 | open | open |
+| loop.frequency_error_ppm, last 20 cycles | ≤ 200 ppm | 40.9 | open | open |
 | loop.power_mw, N = 20, 0.997 GHz | ≤ 22 mW | 4.37 | not run | not run |
-| loop.phase_error_ps, loop.frequency_error_ppm | ≤ 100 ps, ≤ 200 ppm | see below | open | open |
 
 At tt the loop bench chose band 8 with vctrl preset at 0.818 V (κ 0.143 /V) for N = 18.25, and
 band 10 at 0.833 V for N = 20. The DTC curve gave an offset of 1.285 ns and 2.518 ps a code, so
-G = 1741. The power figure was computed from the power run's supply current by the bench's own
-measurement code while the CI run was still going. The lock run at tt takes over an hour, and
-its phase and frequency errors were not yet printed when this README was written; CI prints
-them and holds them to the limits.
+G = 1741. The mean phase error over the last 20 cycles was -2.8 ps and vctrl ended at 0.809 V.
+`doc/lock_transient.png`, drawn by `model/plot_lock.py` from that CI run's lock waveform, shows
+the per-cycle error t(div) - t(ref_dly) and vctrl over the 1.6 µs run.
 
 The pushing figure is taken after a straight-line drift is removed: the band plates that are
 switched off float and settle for several microseconds after start, which moves the frequency
