@@ -103,14 +103,6 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def rails(corner, prefix, value, width):
-    """Static logic settings tied to the rails, one node a bit."""
-    lines = []
-    for index, bit in enumerate(bits(value, width)):
-        lines.append(f"v{prefix}{index} {prefix}{index} 0 {corner.vdd if bit else 0}")
-    return lines
-
-
 # Ring tuning
 
 def ring_kick(instance):
@@ -184,7 +176,7 @@ SUPPLY_NETS = ("vref_reg", "iring", "icp", "ireg", "icmp", "vreg")
 
 
 def supply_state(text):
-    """Node voltages of the bias and regulator from a deck's first operating point.
+    """Node voltages of the bias and regulator from a deck's operating-point listing.
 
     The whole core's operating point does not converge on its own (bypass lets it settle on
     a false solution), so the loop decks start the bias and regulator from this state.
@@ -376,11 +368,6 @@ def loop_deck(corner, title, setup, reference, stop, saves, kick):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def waveforms(corner, name, saves):
-    path = corner.folder / name / "run.txt"
-    return measure.read_wrdata(path, saves)
 
 
 def run_in(corner, name, deck):
