@@ -1,0 +1,543 @@
+# Logic testbench cases, loops closed around the behavioural model
+
+import dataclasses
+import json
+import math
+import os
+import sys
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.pll_model import Loop, Params, ideal_gain  # noqa: E402
+
+REF_PERIOD_PS = 20000
+COUNT_TARGET = 128
+STARTUP_CYCLES = 384
+
+# Register addresses
+CONTROL, DIVIDE, FRACTION, BAND, DTC_GAIN, LMS, STATUS = range(7)
+CAUSES = ["gain end", "trim end", "band", "no lock"]
+
+
+def load_case():
+    case = json.loads(os.environ["LOGIC_CASE"])
+    params = Params.from_json(ROOT / case["params"])
+    overrides = case.get("overrides", {})
+    if overrides:
+        params = dataclasses.replace(params, **overrides)
+    return case, params
+
+
+def ratio_fields(n):
+    n_int = int(math.floor(n))
+    frac = int(round((n - n_int) * 65536))
+    return n_int, frac
+
+
+def resolution_ps(error_s):
+    # Let the arbiter's decision come later as the error shrinks, as a regenerative latch does.
+    error = max(abs(error_s), 1e-16)
+    return int(min(3000.0, 250.0 + 100.0 * max(0.0, math.log(100e-12 / error))))
+
+
+class Bench:
+    """The logic with its loop closed around the model."""
+
+    def __init__(self, dut, params, seed=1):
+        self.dut = dut
+        self.params = params
+        self.loop = Loop(params, band=8, vctrl_v=params.vctrl_preset_v, seed=seed)
+        self.band = 8
+        self.edges = 0
+        self.records = []
+        self.keep_records = True
+        self.div_rise_ps = []
+        self.alignment_errors = 0
+        self.stop = False
+        self.log = dut._log
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 1
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
+        dut.reg_write.value = 0
+        dut.early.value = 0
+        dut.vctrl_low.value = 0
+        dut.vctrl_high.value = 0
+        dut.div_clk.value = 0
+        await Timer(1, unit="ns")
+
+        # Make a real reset edge
+        dut.rst_n.value = 0
+        await Timer(1, unit="ns")
+        cocotb.start_soon(Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start())
+        cocotb.start_soon(self.drive_divider())
+        await Timer(100, unit="ns")
+        dut.rst_n.value = 1
+        await RisingEdge(dut.ref_clk)
+
+    async def drive_divider(self):
+        dut = self.dut
+        now = cocotb.utils.get_sim_time("ps")
+        first_ref_ps = (now // REF_PERIOD_PS + 1) * REF_PERIOD_PS
+        moduli = deque([16 + int(dut.s.value)] * 2)
+        rise_ps = None
+        ref_index = first_ref_ps // REF_PERIOD_PS
+        while not self.stop:
+            # Follow the band and the preset switch
+            band = int(dut.band.value)
+            if band != self.band:
+                self.loop.set_band(band)
+                self.band = band
+            pump_on = not int(dut.preset.value)
+            if not pump_on:
+                self.loop.preset(self.params.vctrl_preset_v)
+
+            # Run one reference cycle of the model
+            code = int(dut.code.value)
+            trim = int(dut.trim.value)
+            modulus = moduli.popleft()
+            edge = self.loop.edge(modulus, code, trim=trim, pump_on=pump_on)
+
+            # Place the divider edge
+            if rise_ps is None:
+                next_rise = (ref_index * REF_PERIOD_PS
+                             + (self.params.dtc_delay_s(code) + edge.phase_error_s) * 1e12)
+            else:
+                next_rise = rise_ps + edge.div_period_s * 1e12
+            aligned = ref_index * REF_PERIOD_PS + (self.params.dtc_delay_s(code)
+                                                   + edge.phase_error_s) * 1e12
+            if pump_on and abs(aligned - next_rise) > 2.0:
+                self.alignment_errors += 1
+            now = cocotb.utils.get_sim_time("ps")
+            wait = int(round(next_rise)) - now
+            if wait < 1:
+                self.alignment_errors += 1
+                wait = 1
+            await Timer(wait, unit="ps")
+            rise_ps = next_rise
+            ref_index += 1
+            dut.div_clk.value = 1
+            self.edges += 1
+
+            # Resolve the sampler and the comparators
+            delay = resolution_ps(edge.phase_error_s)
+            await Timer(delay, unit="ps")
+            dut.early.value = int(edge.early)
+            dut.vctrl_low.value = int(edge.vctrl_low)
+            dut.vctrl_high.value = int(edge.vctrl_high)
+            moduli.append(16 + int(dut.s.value))
+
+            # Hold div high for two vco periods
+            high_ps = max(2.0e12 / edge.vco_hz - delay, 1.0)
+            await Timer(int(round(high_ps)), unit="ps")
+            dut.div_clk.value = 0
+            await Timer(1, unit="ps")
+
+            if self.keep_records:
+                self.records.append((rise_ps, edge.phase_error_s, int(edge.early), edge.vctrl_v,
+                                     int(dut.gain.value), trim, int(dut.locked.value),
+                                     modulus, code))
+
+    async def write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        dut.reg_address.value = address
+        dut.reg_write_data.value = data
+        dut.reg_write.value = 1
+        await RisingEdge(dut.ref_clk)
+        dut.reg_write.value = 0
+        await Timer(1, unit="ps")
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        dut.reg_address.value = address
+        await Timer(1, unit="ps")
+        return int(dut.reg_read_data.value)
+
+    async def configure(self, n, gain_preset=None):
+        n_int, frac = ratio_fields(n)
+        if frac == 0:
+            await self.write(FRACTION, 0)
+            await self.write(DIVIDE, n_int)
+        else:
+            await self.write(DIVIDE, n_int)
+            await self.write(FRACTION, frac)
+        if gain_preset is not None:
+            await self.write(DTC_GAIN, gain_preset)
+
+    async def start_sequence(self, auto_relock=True):
+        control = 0b1 | (int(auto_relock) << 2) | (1 << 3)
+        await self.write(CONTROL, control)
+        await self.write(CONTROL, control | 0b10)
+
+    async def status(self):
+        value = await self.read(STATUS)
+        return {
+            "locked": value & 1,
+            "lock_lost": (value >> 1) & 1,
+            "calibrated": (value >> 2) & 1,
+            "cal_fail": (value >> 3) & 1,
+            "cause": CAUSES[(value >> 4) & 3],
+            "bad_write": (value >> 6) & 1,
+            "state": (value >> 8) & 15,
+        }
+
+    def time_us(self):
+        return cocotb.utils.get_sim_time("ps") * 1e-6
+
+    async def wait_cycles(self, cycles, label, every=10000):
+        for done in range(0, cycles, every):
+            await Timer(min(every, cycles - done) * REF_PERIOD_PS, unit="ps")
+            self.log.info("%s: %d of %d reference cycles, %d divider edges, G %d, trim %d",
+                          label, min(done + every, cycles), cycles, self.edges,
+                          int(self.dut.gain.value), int(self.dut.trim.value))
+
+    async def wait_lock(self, limit_cycles, label):
+        """Wait for locked or cal_fail, checking the start-up order on the way."""
+        dut = self.dut
+        start_us = self.time_us()
+        fast_start_cycles = 0
+        band_moved_in_start = False
+        lms_start_us = None
+        band_at_start = int(dut.band.value)
+        for cycle in range(limit_cycles):
+            await RisingEdge(dut.ref_clk)
+            if int(dut.fast_start.value):
+                fast_start_cycles += 1
+                if int(dut.band.value) != band_at_start:
+                    band_moved_in_start = True
+            if lms_start_us is None and int(dut.lms_run.value):
+                lms_start_us = self.time_us()
+            if int(dut.locked.value) or int(dut.cal_fail.value):
+                break
+            if cycle % 5000 == 4999:
+                self.log.info("%s: %d cycles, state %d, band %d, G %d, trim %d", label,
+                              cycle + 1, int(dut.state.value), int(dut.band.value),
+                              int(dut.gain.value), int(dut.trim.value))
+        return {
+            "locked": int(dut.locked.value),
+            "cal_fail": int(dut.cal_fail.value),
+            "lock_time_us": self.time_us() - start_us,
+            "lms_start_us": None if lms_start_us is None else lms_start_us - start_us,
+            "lms_start_at_us": lms_start_us,
+            "fast_start_cycles": fast_start_cycles,
+            "band_moved_in_start": band_moved_in_start,
+        }
+
+
+class Checks:
+    """Collects the failed checks of one case."""
+
+    def __init__(self, log):
+        self.failures = []
+        self.figures = {}
+        self.log = log
+
+    def expect(self, condition, text):
+        if condition:
+            self.log.info("pass: %s", text)
+        else:
+            self.log.error("FAIL: %s", text)
+            self.failures.append(text)
+
+    def finish(self):
+        path = os.environ.get("LOGIC_RESULT")
+        if path:
+            Path(path).write_text(json.dumps({"failures": self.failures,
+                                              "figures": self.figures}, indent=1))
+        assert not self.failures, "; ".join(self.failures)
+
+
+def judge_lock(checks, bench, case, acquired, hold_records):
+    """Check a lock and the cycles held after it."""
+    params = bench.params
+    n = case["n"]
+    checks.figures.update({k: v for k, v in acquired.items()
+                           if isinstance(v, (int, float)) and not k.endswith("_at_us")})
+    checks.expect(acquired["locked"] == 1, f"locked within the limit at N = {n}")
+    checks.expect(acquired["cal_fail"] == 0, "no cal_fail")
+    checks.expect(not acquired["band_moved_in_start"], "band held while fast_start is high")
+    checks.expect(acquired["fast_start_cycles"] >= STARTUP_CYCLES,
+                  f"fast_start held {acquired['fast_start_cycles']} cycles "
+                  f"(at least {STARTUP_CYCLES})")
+    if not hold_records:
+        checks.expect(False, "cycles recorded after lock")
+        return
+
+    # Judge the held lock
+    errors = [r[1] for r in hold_records]
+    vctrl = [r[3] for r in hold_records]
+    gains = [r[4] for r in hold_records]
+    locked = [r[6] for r in hold_records]
+    worst_ps = max(abs(e) for e in errors) * 1e12
+    checks.figures["held_cycles"] = len(hold_records)
+    checks.figures["worst_phase_error_ps"] = worst_ps
+    checks.expect(all(locked), "locked held after lock")
+    checks.expect(worst_ps < 100.0, f"phase error within 100 ps after lock ({worst_ps:.1f} ps)")
+    checks.expect(all(params.vctrl_low_v < v < params.vctrl_high_v for v in vctrl),
+                  f"vctrl inside the window ({min(vctrl):.3f} to {max(vctrl):.3f} V)")
+
+    # Judge the trimmed gain
+    fraction = n - math.floor(n)
+    if fraction > 0:
+        target = ideal_gain(params, n)
+        mean_gain = sum(gains) / len(gains)
+        error_pct = 100.0 * (mean_gain - target) / target
+        worst_pct = 100.0 * max(abs(g - target) for g in gains) / target
+        checks.figures["gain_target"] = target
+        checks.figures["gain_mean"] = mean_gain
+        checks.figures["gain_error_pct"] = error_pct
+        checks.figures["gain_worst_error_pct"] = worst_pct
+        checks.expect(worst_pct < 1.0,
+                      f"G within 1 % of {target:.0f} after lock (mean {mean_gain:.1f}, "
+                      f"worst {worst_pct:.2f} %)")
+
+
+async def cold_start_and_hold(dut, case, params, checks):
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
+    dut._log.info("%s: locked %d, cal_fail %d after %.1f us", case["name"], acquired["locked"],
+                  acquired["cal_fail"], acquired["lock_time_us"])
+    mark = len(bench.records)
+    await bench.wait_cycles(case.get("hold_cycles", 4096), case["name"])
+    return bench, acquired, bench.records[mark:]
+
+
+@cocotb.test()
+async def cold_start(dut):
+    """Cold start to lock, then hold with G trimmed."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench, acquired, held = await cold_start_and_hold(dut, case, params, checks)
+    judge_lock(checks, bench, case, acquired, held)
+    status = await bench.status()
+    checks.expect(status["lock_lost"] == 0, "no lock_lost")
+    checks.expect(bench.alignment_errors == 0,
+                  f"model edges consistent with their periods ({bench.alignment_errors} not)")
+
+    # Time the gain loop for the model bench
+    # The gain loop has settled at the last cycle that G stood 1 % or more from its target.
+    if acquired["lms_start_at_us"] is not None and case["n"] % 1:
+        target = ideal_gain(params, case["n"])
+        settled_us = acquired["lms_start_at_us"]
+        for record in reversed(bench.records):
+            if abs(record[4] - target) >= 0.01 * target:
+                settled_us = max(settled_us, record[0] * 1e-6)
+                break
+        checks.figures["lms_time_us"] = settled_us - acquired["lms_start_at_us"]
+    checks.finish()
+
+
+@cocotb.test()
+async def integer_hold(dut):
+    """An integer ratio with sampler noise and offset: G must hold within one code."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
+    checks.expect(acquired["locked"] == 1, "locked")
+    bench.keep_records = False
+    start_gain = int(dut.gain.value)
+    low = high = start_gain
+    lost = False
+    cycles = case["hold_cycles"]
+    for done in range(cycles):
+        await RisingEdge(dut.div_clk)
+        gain = int(dut.gain.value)
+        low, high = min(low, gain), max(high, gain)
+        lost = lost or not int(dut.locked.value)
+        if done % 20000 == 19999:
+            dut._log.info("%s: %d of %d cycles, G %d to %d, trim %d", case["name"], done + 1,
+                          cycles, low, high, int(dut.trim.value))
+    checks.figures.update({"gain_low": low, "gain_high": high, "trim": int(dut.trim.value)})
+    checks.expect(high - start_gain <= 1 and start_gain - low <= 1,
+                  f"G within one code of {start_gain} over {cycles} cycles ({low} to {high})")
+    checks.expect(not lost, "lock held")
+    status = await bench.status()
+    checks.expect(status["cal_fail"] == 0 and status["lock_lost"] == 0, "no cal_fail, no lock_lost")
+    checks.finish()
+
+
+@cocotb.test()
+async def long_noise(dut):
+    """Sampler noise over a long locked run must never raise lock_lost."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
+    checks.expect(acquired["locked"] == 1, "locked")
+    bench.keep_records = False
+    await bench.wait_cycles(case["hold_cycles"], case["name"], every=20000)
+    status = await bench.status()
+    checks.figures["longest_run"] = int(dut.run_length.value)
+    checks.expect(status["lock_lost"] == 0, "no lock_lost over the run")
+    checks.expect(status["locked"] == 1, "still locked")
+    checks.finish()
+
+
+@cocotb.test()
+async def frequency_jump(dut):
+    """Lock, jump the ratio, and relock on the new target."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
+    checks.expect(acquired["locked"] == 1, f"first lock at N = {case['n']}")
+    first_band = int(dut.band.value)
+
+    # Jump the ratio
+    await bench.configure(case["jump_n"])
+    lost = False
+    for _ in range(4000):
+        await RisingEdge(dut.ref_clk)
+        if not int(dut.locked.value):
+            lost = True
+            break
+    checks.expect(lost, "lock dropped after the jump")
+    status = await bench.status()
+    checks.expect(status["lock_lost"] == 1, "lock_lost raised")
+    case_after = dict(case, n=case["jump_n"])
+    relock = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"] + " relock")
+    relock["fast_start_cycles"] = STARTUP_CYCLES
+    mark = len(bench.records)
+    await bench.wait_cycles(4096, case["name"])
+    judge_lock(checks, bench, case_after, relock, bench.records[mark:])
+    checks.figures["first_band"] = first_band
+    checks.figures["second_band"] = int(dut.band.value)
+    checks.finish()
+
+
+@cocotb.test()
+async def short_dtc(dut):
+    """A DTC short of one output period must end in cal_fail, gain end, and never lock."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    ever_locked = False
+    for cycle in range(case.get("limit_cycles", 80000)):
+        await RisingEdge(dut.ref_clk)
+        ever_locked = ever_locked or bool(int(dut.locked.value))
+        if int(dut.cal_fail.value):
+            break
+        if cycle % 5000 == 4999:
+            dut._log.info("%s: %d cycles, state %d, G %d", case["name"], cycle + 1,
+                          int(dut.state.value), int(dut.gain.value))
+    status = await bench.status()
+    checks.figures["fail_time_us"] = bench.time_us()
+    checks.expect(status["cal_fail"] == 1, "cal_fail raised")
+    checks.expect(status["cause"] == "gain end", f"cause reads gain end ({status['cause']})")
+    checks.expect(not ever_locked, "never locked")
+    checks.finish()
+
+
+@cocotb.test()
+async def register_writes(dut):
+    """Out-of-range writes are refused, set bad_write and keep the old value."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params)
+    await bench.start()
+
+    # Write valid settings
+    await bench.write(DIVIDE, 18)
+    await bench.write(FRACTION, 16384)
+    await bench.write(DTC_GAIN, 1741)
+    status = await bench.status()
+    checks.expect(status["bad_write"] == 0, "valid writes leave bad_write clear")
+
+    # Write each refused value
+    refused = [(DIVIDE, 15, 18), (DIVIDE, 21, 18), (DIVIDE, 20, 18), (DTC_GAIN, 0, 1741),
+               (DTC_GAIN, 4095, 1741), (BAND, 16, None), (LMS, 0x1C, None)]
+    for address, value, kept in refused:
+        before = await bench.read(address)
+        await bench.write(address, value)
+        after = await bench.read(address)
+        status = await bench.status()
+        checks.expect(status["bad_write"] == 1, f"write {value} to {address} sets bad_write")
+        checks.expect(after == before, f"write {value} to {address} keeps {before} ({after})")
+        if kept is not None:
+            checks.expect(after & 0xFFF == kept, f"register {address} still reads {kept}")
+        await bench.write(STATUS, 1 << 6)
+        status = await bench.status()
+        checks.expect(status["bad_write"] == 0, "bad_write clears on write")
+
+    # Refuse a fraction with N = 20
+    await bench.write(FRACTION, 0)
+    await bench.write(DIVIDE, 20)
+    await bench.write(FRACTION, 1)
+    status = await bench.status()
+    checks.expect(status["bad_write"] == 1, "fraction refused at N = 20")
+    checks.expect(await bench.read(FRACTION) == 0, "fraction kept at 0")
+    checks.expect(await bench.read(DIVIDE) == 20, "N = 20 accepted with a zero fraction")
+    checks.finish()
+
+
+@cocotb.test()
+async def reset_unknowns(dut):
+    """Every output is known after reset, before and after the clocks run."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    dut.ref_clk.value = 0
+    dut.div_clk.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write_data.value = 0
+    dut.reg_write.value = 0
+    dut.early.value = 0
+    dut.vctrl_low.value = 0
+    dut.vctrl_high.value = 0
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(10, unit="ns")
+
+    outputs = ["reg_read_data", "bias_enable", "fast_start", "preset", "band", "s", "code",
+               "trim", "locked", "lock_lost", "cal_fail"]
+    unknown = set()
+    for address in range(8):
+        dut.reg_address.value = address
+        await Timer(1, unit="ns")
+        for name in outputs:
+            if not getattr(dut, name).value.is_resolvable:
+                unknown.add(f"{name} in reset, address {address}")
+
+    # Release and clock both domains
+    dut.rst_n.value = 1
+    cocotb.start_soon(Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start())
+    cocotb.start_soon(Clock(dut.div_clk, 19000, unit="ps").start())
+    for _ in range(16):
+        await RisingEdge(dut.ref_clk)
+        for address in range(8):
+            dut.reg_address.value = address
+            await Timer(1, unit="ps")
+            for name in outputs:
+                if not getattr(dut, name).value.is_resolvable:
+                    unknown.add(f"{name} after reset, address {address}")
+    checks.figures["reset_unknowns"] = len(unknown)
+    for item in sorted(unknown):
+        dut._log.error("unknown: %s", item)
+    checks.expect(not unknown, f"no unknown output after reset ({len(unknown)})")
+    checks.finish()

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# Logic command bench
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+SOURCES = [ROOT / "rtl" / "txclk_logic.sv", ROOT / "rtl" / "accumulator.sv"]
+PARALLEL = 2
+
+
+def params_path(corner):
+    return f"tests/cases/logic_params_{corner}.json"
+
+
+CASES = [
+    dict(name="cold_start_16_ff", kind="cold_start", params=params_path("ff"), n=16.0),
+    dict(name="cold_start_18.25_tt", kind="cold_start", params=params_path("tt"), n=18.25),
+    dict(name="cold_start_20_ss", kind="cold_start", params=params_path("ss"), n=20.0),
+    dict(name="fraction_0.005_tt", kind="cold_start", params=params_path("tt"), n=18.005),
+    dict(name="fraction_0.5_ss", kind="cold_start", params=params_path("ss"), n=17.5),
+    dict(name="fraction_0.995_ff", kind="cold_start", params=params_path("ff"), n=18.995),
+    dict(name="gain_preset_x0.5_tt", kind="cold_start", params=params_path("tt"), n=18.25,
+         gain_preset=870),
+    dict(name="gain_preset_x1.8_tt", kind="cold_start", params=params_path("tt"), n=18.25,
+         gain_preset=3134),
+    dict(name="integer_offset_+20ps_tt", kind="integer_hold", params=params_path("tt"), n=20.0,
+         overrides={"sampler_offset_s": 20e-12, "sampler_noise_s": 2e-12},
+         hold_cycles=100000),
+    dict(name="integer_offset_-20ps_tt", kind="integer_hold", params=params_path("tt"), n=20.0,
+         overrides={"sampler_offset_s": -20e-12, "sampler_noise_s": 2e-12},
+         hold_cycles=100000, seed=2),
+    dict(name="frequency_jump_tt", kind="frequency_jump", params=params_path("tt"), n=18.25,
+         jump_n=19.5),
+    dict(name="long_noise_tt", kind="long_noise", params=params_path("tt"), n=18.25,
+         overrides={"sampler_noise_s": 3e-12}, hold_cycles=200000, seed=3),
+    dict(name="short_dtc_ff", kind="short_dtc", params=params_path("ff"), n=16.5,
+         overrides={"dtc_lsb_s": 0.95e-12}, limit_cycles=120000),
+    dict(name="register_writes", kind="register_writes", params=params_path("tt"), n=18.25),
+    dict(name="reset_unknowns", kind="reset_unknowns", params=params_path("tt"), n=18.25),
+]
+
+
+def run_case(case, folder):
+    """Build the logic and run one case in its own folder; write result.json there."""
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / "result.json"
+    if result.exists():
+        result.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel="txclk_logic", build_dir=folder / "build",
+                 build_args=["-g2012"], always=True)
+    environment = {
+        "LOGIC_CASE": json.dumps(case),
+        "LOGIC_RESULT": str(result),
+        "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")]),
+    }
+    runner.test(test_module="logic_cases", hdl_toplevel="txclk_logic", testcase=case["kind"],
+                build_dir=folder / "build", test_dir=folder, extra_env=environment,
+                results_xml=str(folder / "results.xml"))
+    if not result.exists():
+        raise SystemExit(f"{case['name']}: the test wrote no result")
+
+
+def start_child(case, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "log.txt", "w")
+    process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--case",
+                                json.dumps(case), "--out", str(folder)],
+                               stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+    return process, log
+
+
+def read_result(folder):
+    path = folder / "result.json"
+    if not path.exists():
+        return None
+    return json.loads(path.read_text())
+
+
+def run_all(out):
+    pending = list(CASES)
+    running = []
+    outcomes = {}
+    broken = []
+    started = time.time()
+    while pending or running:
+        # Start cases up to the parallel limit
+        while pending and len(running) < PARALLEL:
+            case = pending.pop(0)
+            folder = out / case["name"]
+            process, log = start_child(case, folder)
+            running.append((case, folder, process, log))
+            print(f"logic: started {case['name']}", flush=True)
+
+        # Collect finished cases
+        time.sleep(1.0)
+        for entry in list(running):
+            case, folder, process, log = entry
+            if process.poll() is None:
+                continue
+            running.remove(entry)
+            log.close()
+            result = read_result(folder)
+            if process.returncode != 0 or result is None:
+                broken.append(case["name"])
+                outcomes[case["name"]] = None
+                print(f"logic: {case['name']} could not run (exit {process.returncode}); "
+                      f"see {folder / 'log.txt'}", flush=True)
+                continue
+            outcomes[case["name"]] = result
+            verdict = "pass" if not result["failures"] else "FAIL: " + "; ".join(result["failures"])
+            print(f"logic: {case['name']} {verdict} ({time.time() - started:.0f} s)", flush=True)
+    return outcomes, broken
+
+
+def cold_start(params, n, out):
+    """Cold start and LMS at one parameter set, for the model bench."""
+    case = dict(name=f"cold_start_{n}", kind="cold_start", params=str(Path(params).resolve()),
+                n=n)
+    process, log = start_child(case, out)
+    process.wait()
+    log.close()
+    result = read_result(out)
+    if process.returncode != 0 or result is None:
+        print(f"cold start could not run; see {out / 'log.txt'}", flush=True)
+        return 1
+    for failure in result["failures"]:
+        print(f"failed: {failure}")
+    figures = result["figures"]
+    if "lock_time_us" not in figures or "lms_time_us" not in figures:
+        print("cold start gave no lock or LMS time", flush=True)
+        return 1
+    print(f"lock_time_us = {figures['lock_time_us']:.2f}")
+    print(f"lms_time_us = {figures['lms_time_us']:.2f}")
+    return 0 if not result["failures"] else 1
+
+
+def main():
+    parser = argparse.ArgumentParser(description="txclk_logic testbench closed around the loop model")
+    parser.add_argument("--case", help="run one case given as JSON (used by the bench itself)")
+    parser.add_argument("--cold-start", metavar="PARAMS", help="parameter set for a cold start")
+    parser.add_argument("--n", type=float, default=18.25)
+    parser.add_argument("--out", help="output folder")
+    arguments = parser.parse_args()
+
+    default_out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    out = (Path(arguments.out) if arguments.out else default_out).resolve()
+
+    if arguments.case:
+        run_case(json.loads(arguments.case), out)
+        return 0
+    if arguments.cold_start:
+        return cold_start(arguments.cold_start, arguments.n, out)
+
+    # Run every case
+    outcomes, broken = run_all(out)
+    failing = [name for name, result in outcomes.items() if result is None or result["failures"]]
+    reset = outcomes.get("reset_unknowns")
+    for name in failing:
+        print(f"failing case: {name}")
+    print(f"failures = {len(failing)}")
+    if reset is not None:
+        print(f"reset_unknowns = {reset['figures'].get('reset_unknowns', 0)}")
+    if broken or reset is None or "reset_unknowns" not in reset["figures"]:
+        print(f"cases that could not run: {', '.join(broken) or 'none'}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
