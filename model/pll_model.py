@@ -299,6 +299,12 @@ class Loop:
         excess = self.vctrl_v - min(max(self.vctrl_v, 0.0), p.vdd_v)
         self.charge -= excess * p.c_total_f
 
+    def _pulse_current(self, error):
+        """Mean pump current over a pulse as long as the error."""
+        if abs(error) < 1e-18:
+            return self.params.icp_a
+        return self.params.pump_charge_c(error) / abs(error)
+
     # one reference cycle
 
     def edge(self, modulus: int, code: int, trim: int = 32, pump_on: bool = True,
@@ -323,8 +329,7 @@ class Loop:
             self.cycles = 0.0
             error = divider - delayed
             if pump_on and error < 0:
-                current = p.pump_charge_c(error) / -error
-                self._advance(current, delayed - self.time)
+                self._advance(self._pulse_current(error), delayed - self.time)
         else:
             # detector and pump, up pulse from ref_dly to div
             self._advance(0.0, delayed - self.time)
@@ -332,7 +337,7 @@ class Loop:
             error = self.time + self._time_for(modulus - self.cycles, 0.0) - delayed
             for _ in range(2):
                 self.charge, self.across, self.cycles, self.time = start
-                current = p.pump_charge_c(error) / error
+                current = self._pulse_current(error)
                 self._advance(current, self._time_for(modulus - self.cycles, current))
                 error = self.time - delayed
             divider = self.time
@@ -456,3 +461,404 @@ def bandwidth_peaking(params: Params, n: float, kappa_per_v: float) -> tuple[flo
         else:
             high = middle
     return 0.5 * (low + high), peaking
+
+
+# Noise transfers
+
+def filter_impedance(params, offsets_hz):
+    """Impedance of R with C1, in parallel with C2, seen by the pump."""
+    p = params
+    s = 2j * np.pi * np.asarray(offsets_hz, dtype=float)
+    return (1 + s * p.r_ohm * p.c1_f) / (s * (p.c_total_f + s * p.r_ohm * p.c1_f * p.c2_f))
+
+
+def reference_noise_to_phase(params, n, kappa_per_v, offsets_hz, time_psd_s2_per_hz):
+    """Output phase PSD (rad²/Hz) from time noise on the reference path (DTC, reference buffer).
+
+    The input is the one-sided PSD of the per-edge time error in s²/Hz; white noise of σ a
+    sample is 2·σ²/f_ref. It reaches the output through H.
+    """
+    closed, _ = loop_transfers(params, kappa_per_v, offsets_hz)
+    omega_out = 2 * np.pi * n * params.f_ref_hz
+    return omega_out ** 2 * np.abs(closed) ** 2 * np.asarray(time_psd_s2_per_hz, dtype=float)
+
+
+def pump_noise_to_phase(params, n, kappa_per_v, offsets_hz, current_psd_a2_per_hz):
+    """Output phase PSD (rad²/Hz) from a current noise (A²/Hz) into the filter node.
+
+    The current is integrated by the filter and the ring, −κ·Z/(jω) in output time, and the
+    sampled loop corrects it through 1 − H. Aliasing of noise above f_ref/2 is left out. A
+    pump that conducts only part of the cycle gives its PSD already scaled by that share.
+    """
+    offsets = np.asarray(offsets_hz, dtype=float)
+    _, error = loop_transfers(params, kappa_per_v, offsets)
+    open_time = kappa_per_v * filter_impedance(params, offsets) / (2j * np.pi * offsets)
+    omega_out = 2 * np.pi * n * params.f_ref_hz
+    return omega_out ** 2 * np.abs(open_time * error) ** 2 * np.asarray(current_psd_a2_per_hz, dtype=float)
+
+
+def ring_noise_to_phase(params, kappa_per_v, offsets_hz, free_running_psd_rad2_per_hz):
+    """Output phase PSD (rad²/Hz) from the ring's own free-running phase noise, through 1 − H."""
+    _, error = loop_transfers(params, kappa_per_v, offsets_hz)
+    return np.abs(error) ** 2 * np.asarray(free_running_psd_rad2_per_hz, dtype=float)
+
+
+def tuning_noise_to_phase(params, kappa_per_v, offsets_hz, noise_psd, hz_per_unit):
+    """Output phase PSD (rad²/Hz) from a noise that tunes the ring.
+
+    noise_psd is a current noise on the ring's feed (A²/Hz with hz_per_unit in Hz/A) or a
+    voltage noise on vreg (V²/Hz with Hz/V). The free-running phase is (K/f)² times it.
+    """
+    offsets = np.asarray(offsets_hz, dtype=float)
+    free = (hz_per_unit / offsets) ** 2 * np.asarray(noise_psd, dtype=float)
+    return ring_noise_to_phase(params, kappa_per_v, offsets, free)
+
+
+def resistor_noise_to_phase(params, n, kappa_per_v, offsets_hz, temperature_k=300.0):
+    """Output phase PSD (rad²/Hz) from the filter resistor's thermal noise.
+
+    Its voltage 4kTR in series with C1 appears at vctrl as that of a current
+    4kTR·|jωC1/(1 + jωRC1)|² into the filter node.
+    """
+    offsets = np.asarray(offsets_hz, dtype=float)
+    s = 2j * np.pi * offsets
+    boltzmann = 1.380649e-23
+    current = 4 * boltzmann * temperature_k * params.r_ohm * np.abs(s * params.c1_f / (1 + s * params.r_ohm * params.c1_f)) ** 2
+    return pump_noise_to_phase(params, n, kappa_per_v, offsets, current)
+
+
+def phase_psd_from_dbc(level_dbc_per_hz):
+    """One-sided phase PSD (rad²/Hz) from single-sideband L(f) in dBc/Hz."""
+    return 2 * 10 ** (np.asarray(level_dbc_per_hz, dtype=float) / 10)
+
+
+def integrated_jitter_s(offsets_hz, total_phase_psd_rad2_per_hz, f_out_hz, lo=10e3, hi=25e6):
+    """RMS time jitter from a one-sided phase PSD, integrated from lo to hi.
+
+    Between points the PSD is taken as a power law (straight in log-log), which integrates
+    flat and 1/f² regions exactly.
+    """
+    offsets = np.asarray(offsets_hz, dtype=float)
+    psd = np.asarray(total_phase_psd_rad2_per_hz, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != psd.shape or offsets.size < 2:
+        raise ModelError("offsets and PSD must be two equal 1-D arrays of at least two points")
+    if np.any(np.diff(offsets) <= 0) or offsets[0] <= 0:
+        raise ModelError("offsets must be positive and ascending")
+    if np.any(~np.isfinite(psd)) or np.any(psd <= 0):
+        raise ModelError("the PSD must be positive and finite")
+    if not (offsets[0] <= lo < hi <= offsets[-1]):
+        raise ModelError(f"offsets {offsets[0]:.3g} to {offsets[-1]:.3g} Hz do not cover {lo:.3g} to {hi:.3g} Hz")
+
+    # clip to the band in log-log
+    log_f = np.log(offsets)
+    log_s = np.log(psd)
+    inside = (offsets > lo) & (offsets < hi)
+    points_f = np.concatenate([[np.log(lo)], log_f[inside], [np.log(hi)]])
+    points_s = np.interp(points_f, log_f, log_s)
+
+    # integrate each power-law piece
+    total = 0.0
+    for (f0, s0), (f1, s1) in zip(zip(points_f[:-1], points_s[:-1]), zip(points_f[1:], points_s[1:])):
+        slope = (s1 - s0) / (f1 - f0)
+        start = math.exp(f0)
+        end = math.exp(f1)
+        level = math.exp(s0)
+        if abs(slope + 1) < 1e-9:
+            total += level * start * (f1 - f0)
+        else:
+            total += level * start / (slope + 1) * ((end / start) ** (slope + 1) - 1)
+    return math.sqrt(total) / (2 * math.pi * f_out_hz)
+
+
+# Ripple jitter
+
+def ripple_jitter_pp_s(params, n, ring_pushing_hz_per_v, dtc_delay_s_per_v, pump_current_a_per_v,
+                       ripple_vpp=0.02, f_ripple=10e6, kappa_per_v=None):
+    """Peak-to-peak output time jitter from a sinusoidal supply ripple.
+
+    The ring's pushing reaches the output through 1 − H, the DTC's delay change through H and
+    the pump's net output current change (averaged over the cycle) through the filter, the ring
+    and 1 − H. The three are added in magnitude, the worst case of their phases. κ is read at
+    N's operating point unless given.
+    """
+    if not 0 < f_ripple < params.f_ref_hz / 2:
+        raise ModelError("the ripple must lie below half the reference frequency")
+    if kappa_per_v is None:
+        kappa_per_v = operating_point(params, n)[2]
+    amplitude = ripple_vpp / 2
+    f_out = n * params.f_ref_hz
+    closed, error = loop_transfers(params, kappa_per_v, [f_ripple])
+    ring = abs(ring_pushing_hz_per_v) * amplitude / (2 * math.pi * f_ripple * f_out) * abs(error[0])
+    dtc = abs(dtc_delay_s_per_v) * amplitude * abs(closed[0])
+    open_time = kappa_per_v * filter_impedance(params, [f_ripple])[0] / (2j * math.pi * f_ripple)
+    pump = abs(pump_current_a_per_v) * amplitude * abs(open_time * error[0])
+    return 2 * (ring + dtc + pump)
+
+
+# Gain and offset calibration
+
+NOMINAL_LOOP_GAIN = 3700.0
+FILTER_BITS = 14
+GAIN_FRACTION_BITS = 8
+FILTER_WARM_UP = 1024
+REGRESSOR_HALF = 1 << (RESIDUE_BITS - 1)
+
+# the tt preset that the loop bench derives from its DTC curve (1.285 ns, 2.518 ps a code)
+DEFAULT_PRESET_GAIN = 1741
+
+
+class ErrorFilter:
+    """Fixed-point 1 − H(z) at nominal loop gain, on the regressor ½ − r in 16-bit units.
+
+    The double zero at z = 1 is taken as an exact integer second difference, so a constant
+    regressor (an integer N) gives exactly zero once the filter has settled. The remaining
+    coefficients carry FILTER_BITS fractional bits.
+    """
+
+    def __init__(self, params, loop_gain=NOMINAL_LOOP_GAIN, bits=FILTER_BITS):
+        _, denominator, total = closed_loop_polynomials(params, 1.0, icp_a=loop_gain / params.f_ref_hz)
+        pole = math.exp(-1 / (params.f_ref_hz * params.tau_s))
+        self.bits = bits
+        self.pole = round(pole * (1 << bits))
+        self.feedback = [round(c * (1 << bits)) for c in total[1:]]
+        self.inputs = [0, 0]
+        self.difference = 0
+        self.outputs = [0, 0, 0]
+
+    def step(self, regressor):
+        difference = regressor - 2 * self.inputs[0] + self.inputs[1]
+        self.inputs = [regressor, self.inputs[0]]
+        forward = (difference << self.bits) - self.pole * self.difference
+        self.difference = difference
+        scaled = forward - (sum(a * y for a, y in zip(self.feedback, self.outputs)) >> self.bits)
+        self.outputs = [scaled, self.outputs[0], self.outputs[1]]
+        return scaled >> self.bits
+
+
+def best_gain(params, n):
+    """DTC gain that fits one VCO period over the codes the residue uses, INL included."""
+    period = 1 / (n * params.f_ref_hz)
+    gain = ideal_gain(params, n)
+    for _ in range(3):
+        top = min(dtc_code(gain, (1 << RESIDUE_BITS) - 1), CODE_COUNT - 1)
+        codes = np.arange(top + 1)
+        delays = np.array([params.dtc_delay_s(int(c)) for c in codes])
+        slope = np.polyfit(codes, delays, 1)[0]
+        gain = 4 * period / slope
+    return gain
+
+
+class Calibration:
+    """Both calibration loops on the behavioural loop, started in lock at the preset gain.
+
+    The gain loop is filtered-x sign-sign LMS on G with GAIN_FRACTION_BITS below the code:
+    G moves 2^step_shift of those a cycle, up when the sampler and the filtered regressor
+    agree, and holds on a filtered regressor inside the deadband. The offset loop moves trim
+    one code once early outnumbers late, or late early, by 2^offset_shift. Both stop at an end
+    and report it. The defaults are the logic's reset values.
+    """
+
+    def __init__(self, params, n_int, frac, preset_gain, gain_loop=True, offset_loop=True,
+                 step_shift=6, offset_shift=4, deadband=1024, loop_gain=NOMINAL_LOOP_GAIN,
+                 seed=1, operating=None):
+        self.params = params
+        self.n_int, self.frac = n_int, frac
+        self.n = n_int + frac / (1 << RESIDUE_BITS)
+        self.band, vctrl, self.kappa_per_v = operating_point(params, self.n) if operating is None else operating
+        self.gain_loop, self.offset_loop = gain_loop, offset_loop
+        self.step = 1 << step_shift
+        self.limit = 1 << offset_shift
+        self.deadband = deadband
+        self.loop = Loop(params, self.band, vctrl, seed)
+        self.error_filter = ErrorFilter(params, loop_gain)
+
+        # Run the filter over the residues before the start, as the logic's filter runs from
+        # reset while the loop locks, so its start-up transient never steps G.
+        for k in range(FILTER_WARM_UP - 1, -1, -1):
+            self.error_filter.step(REGRESSOR_HALF - (-k * frac) % (1 << RESIDUE_BITS))
+        self.gain_accumulator = int(preset_gain) << GAIN_FRACTION_BITS
+        self.trim, self.balance = TRIM_MID, 0
+        self.gain_end = self.trim_end = False
+        self.phase = 0
+        self.best_gain = best_gain(params, self.n)
+        self.errors_s, self.early, self.gains, self.trims, self.output_s = [], [], [], [], []
+        self.output = 0.0
+
+        moduli, _, complements = accumulator(n_int, frac, 1)
+        self.loop.align(0.0, int(moduli[0]), dtc_code(preset_gain, complements[0]))
+
+    @property
+    def gain(self):
+        return self.gain_accumulator / (1 << GAIN_FRACTION_BITS)
+
+    def run(self, edges):
+        """Run more reference cycles, continuing from where the last call stopped."""
+        moduli, residues, complements = accumulator(self.n_int, self.frac, edges, self.phase)
+        self.phase = int(residues[-1])
+        period = 1 / (self.n * self.params.f_ref_hz)
+        for k in range(edges):
+            gain = self.gain_accumulator >> GAIN_FRACTION_BITS
+            edge = self.loop.edge(int(moduli[k]), dtc_code(gain, complements[k]), self.trim)
+            self.errors_s.append(edge.phase_error_s)
+            self.early.append(edge.early)
+            self.gains.append(self.gain)
+            self.trims.append(self.trim)
+            if len(self.errors_s) > 1:
+                self.output += edge.div_period_s - moduli[k] * period
+            self.output_s.append(self.output)
+            filtered = self.error_filter.step(REGRESSOR_HALF - int(residues[k]))
+
+            # step the gain
+            if self.gain_loop and not self.gain_end and abs(filtered) > self.deadband:
+                stepped = self.gain_accumulator + (self.step if edge.early == (filtered > 0) else -self.step)
+                if not 0 < stepped >> GAIN_FRACTION_BITS < GAIN_MAX:
+                    self.gain_end = True
+                else:
+                    self.gain_accumulator = stepped
+
+            # step the trim
+            if self.offset_loop and not self.trim_end:
+                self.balance += 1 if edge.early else -1
+                if abs(self.balance) >= self.limit:
+                    moved = self.trim + (1 if self.balance > 0 else -1)
+                    self.balance = 0
+                    if not 0 <= moved < 64:
+                        self.trim_end = True
+                    else:
+                        self.trim = moved
+        return self
+
+    def settle(self, window=2048, codes=2, longest=65536):
+        """Run until G moves by at most codes over a window.
+
+        This is stricter than the logic's own criterion (8 codes in 1024 cycles), which a slow
+        walk at a fraction near an integer passes while G is still a few percent off.
+        Returns the cycles it took, or None where G never settled within longest.
+        """
+        while len(self.gains) < longest:
+            start = self.gain
+            self.run(window)
+            if self.gain_end:
+                return None
+            if abs(self.gain - start) <= codes:
+                return len(self.gains)
+        return None
+
+    def gain_error_pct(self, last):
+        return 100 * (np.mean(self.gains[-last:]) - self.best_gain) / self.best_gain
+
+
+# Fractional spur
+
+def spur_lines(output_s, f_ref_hz, f_out_hz, period_edges, f_max_hz):
+    """Frequencies and single-sideband levels (dBc) of the output phase's lines below f_max_hz.
+
+    The output time error is periodic in period_edges reference cycles. The last whole number of
+    periods is transformed, so every line falls on a bin. A line of time amplitude Δt reads
+    20·log10(π·f_out·Δt), valid for small modulation.
+    """
+    output = np.asarray(output_s, dtype=float)
+    if period_edges < 2 or output.size < period_edges:
+        raise ModelError(f"{output.size} edges hold no whole period of {period_edges}")
+    count = (output.size // period_edges) * period_edges
+    window = output[-count:]
+    spectrum = np.fft.rfft(window - window.mean())
+    spacing = count // period_edges
+    bins = np.arange(spacing, spectrum.size, spacing)
+    frequencies = bins * f_ref_hz / count
+    bins = bins[frequencies <= f_max_hz]
+    if bins.size == 0:
+        raise ModelError(f"no line of period {period_edges} lies below {f_max_hz:.3g} Hz")
+    amplitude = 2 * np.abs(spectrum[bins]) / count
+    return bins * f_ref_hz / count, 20 * np.log10(np.maximum(math.pi * f_out_hz * amplitude, 1e-30))
+
+
+def spur_period(frac):
+    if not 0 < frac < 1 << RESIDUE_BITS:
+        raise ModelError(f"fraction {frac} gives no fractional spur")
+    return (1 << RESIDUE_BITS) // math.gcd(frac, 1 << RESIDUE_BITS)
+
+
+def spur_frequency_hz(params, frac):
+    side = min(frac, (1 << RESIDUE_BITS) - frac)
+    return params.f_ref_hz * side / (1 << RESIDUE_BITS)
+
+
+@dataclass
+class Spur:
+    dbc: float
+    frequency_hz: float
+    n_int: int
+    frac: int
+    gain_error_pct: float
+    settle_edges: int | None
+
+
+def spur(params, n_int, frac, gain, lms=False, window_edges=2048, f_max_hz=None, settle_edges=1024,
+         longest=65536, **options):
+    """Largest line of the output phase in band for one divide ratio, G held or trimmed.
+
+    In band means from the lowest line up to the closed-loop −3 dB bandwidth at the run's κ,
+    and never below the fraction's own spur. The loop runs settle_edges first and, with lms,
+    on until G has settled as the logic judges it; then a whole number of periods of at
+    least window_edges is analysed with both loops still running.
+    """
+    period = spur_period(frac)
+    n = n_int + frac / (1 << RESIDUE_BITS)
+    run = Calibration(params, n_int, frac, gain, gain_loop=lms, offset_loop=lms, **options)
+    run.run(settle_edges)
+    settled = run.settle(longest=longest) if lms else settle_edges
+    if run.gain_end:
+        raise ModelError(f"G reached an end at N = {n:.5f}")
+    window = period * max(1, -(-window_edges // period))
+    start = len(run.output_s)
+    run.run(window)
+    if f_max_hz is None:
+        f_max_hz = max(bandwidth_peaking(params, n, run.kappa_per_v)[0], spur_frequency_hz(params, frac))
+    frequencies, levels = spur_lines(run.output_s[start:], params.f_ref_hz, n * params.f_ref_hz, period, f_max_hz)
+    worst = int(np.argmax(levels))
+    return Spur(dbc=float(levels[worst]), frequency_hz=float(frequencies[worst]), n_int=n_int, frac=frac,
+                gain_error_pct=float(run.gain_error_pct(window)), settle_edges=settled)
+
+
+def spur_dbc(params, n_int, frac, gain, lms=False, **options):
+    return spur(params, n_int, frac, gain, lms, **options).dbc
+
+
+def spur_fractions(limit_hz=2e6, f_ref_hz=50e6, smallest=6, largest=10):
+    """Fractions for the spur sweep, in 16-bit units.
+
+    For each m from smallest to largest, k/2^m with k = 1 and with k the largest odd number that
+    keeps the spur below limit_hz, and the mirror 1 − k/2^m of each. The residues of k/2^m run
+    through the same 2^m values for every odd k, so its lines have the same amplitudes in
+    another order; the two ends of k place the strongest lines lowest and nearest the limit.
+    """
+    chosen = set()
+    for m in range(smallest, largest + 1):
+        unit = 1 << (RESIDUE_BITS - m)
+        top = int(limit_hz / f_ref_hz * (1 << m) - 1e-9)
+        top -= 1 - top % 2
+        for k in {1, top}:
+            if k >= 1 and f_ref_hz * k / (1 << m) < limit_hz:
+                chosen.update({k * unit, (1 << RESIDUE_BITS) - k * unit})
+    return sorted(chosen)
+
+
+def worst_spur(params, fractions=None, gain_mode="trimmed", n_ints=(16, 17, 18, 19),
+               preset_gain=DEFAULT_PRESET_GAIN, **options):
+    """Worst in-band spur over fractions and integer parts, with G trimmed or held at the preset.
+
+    Trimmed runs start from the preset, so their gain error also shows the LMS's reach. The
+    largest converged gain error over the sweep is returned with the worst spur, and the
+    longest settling in cycles (None where a run never settled).
+    """
+    if gain_mode not in ("trimmed", "untrimmed"):
+        raise ModelError(f"gain_mode must be trimmed or untrimmed, got {gain_mode!r}")
+    fractions = spur_fractions(f_ref_hz=params.f_ref_hz) if fractions is None else fractions
+    results = [spur(params, n_int, frac, preset_gain, gain_mode == "trimmed", **options)
+               for n_int in n_ints for frac in fractions]
+    worst = max(results, key=lambda result: result.dbc)
+    gain_error = max((result.gain_error_pct for result in results), key=abs)
+    settled = [result.settle_edges for result in results]
+    return Spur(dbc=worst.dbc, frequency_hz=worst.frequency_hz, n_int=worst.n_int, frac=worst.frac,
+                gain_error_pct=gain_error, settle_edges=None if None in settled else max(settled))

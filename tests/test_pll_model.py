@@ -282,3 +282,221 @@ def test_step_error_measure_sees_loop_gain(scale):
     share = np.sqrt(np.mean((other[1:] - nominal[1:]) ** 2)) / np.sqrt(np.mean(nominal[1:] ** 2))
     print(f"×{scale}: step error {share * 100:.1f} %")
     assert 0.22 < share < 0.40
+
+
+# Noise transfers and jitter
+
+F_OUT = N * F_REF
+OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 5e6, 1e7, 2e7])
+
+
+def banded_params(loop_gain=3700.0, **changes):
+    """Sixteen bands 5.4 % apart of constant κ, band 8 at 912.5 MHz at 0.85 V."""
+    bands = [[F_OUT * 1.054 ** (b - 8) * math.exp(KAPPA * (v - 0.85)) for v in GRID] for b in range(16)]
+    return make_params(loop_gain, band_freq_hz=bands, **changes)
+
+
+def test_flat_phase_noise_integrates_to_known_jitter():
+    """1e-12 rad²/Hz from 10 kHz to 25 MHz at 912.5 MHz is 0.8719 ps rms."""
+    offsets = np.array([1e3, 1e5, 1e8])
+    jitter = model.integrated_jitter_s(offsets, np.full(3, 1e-12), F_OUT)
+    print(f"flat: {jitter * 1e12:.4f} ps")
+    assert jitter == pytest.approx(0.8719e-12, abs=0.0005e-12)
+
+
+def test_sloped_phase_noise_integrates_exactly():
+    """1e-2/f² rad²/Hz integrates to 1e-2·(1/10 kHz − 1/25 MHz) on a coarse grid."""
+    offsets = np.array([1e3, 3e4, 1e6, 1e8])
+    jitter = model.integrated_jitter_s(offsets, 1e-2 / offsets ** 2, F_OUT)
+    expected = math.sqrt(1e-2 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * F_OUT)
+    assert jitter == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(0.17438e-12, abs=0.0001e-12)
+
+
+def test_jitter_refuses_short_or_garbled_spectra():
+    offsets = np.array([1e4, 1e6, 2e7])
+    with pytest.raises(model.ModelError):
+        model.integrated_jitter_s(offsets, np.full(3, 1e-12), F_OUT)
+    with pytest.raises(model.ModelError):
+        model.integrated_jitter_s(offsets[::-1], np.full(3, 1e-12), F_OUT, lo=2e4, hi=1e7)
+    with pytest.raises(model.ModelError):
+        model.integrated_jitter_s(offsets, np.array([1e-12, np.nan, 1e-12]), F_OUT, lo=2e4, hi=1e7)
+
+
+def test_dbc_to_phase_psd():
+    assert model.phase_psd_from_dbc(-100.0) == pytest.approx(2e-10, rel=1e-12)
+
+
+def test_reference_and_ring_transfers_add_to_one():
+    closed, error = model.loop_transfers(make_params(), KAPPA, OFFSETS)
+    assert np.max(np.abs(closed + error - 1)) < 1e-12
+    assert abs(closed[0]) == pytest.approx(1.0, abs=1e-4)
+    assert abs(error[0]) < 1e-4
+    assert abs(closed[-1]) < 0.1
+
+
+def test_reference_noise_reaches_the_output_in_band():
+    """Time noise of 1e-24 s²/Hz at 1 kHz gives (2π·912.5 MHz)²·1e-24 rad²/Hz."""
+    psd = model.reference_noise_to_phase(make_params(), N, KAPPA, [1e3], [1e-24])
+    assert psd[0] == pytest.approx((2 * math.pi * F_OUT) ** 2 * 1e-24, rel=1e-3)
+
+
+def test_pump_noise_in_band_reads_as_a_time_error():
+    """In band, a current noise i is a time error i/(Icp·f_ref) at the detector."""
+    params = make_params()
+    psd = model.pump_noise_to_phase(params, N, KAPPA, [1e3], [1e-22])
+    expected = (2 * math.pi * F_OUT) ** 2 * 1e-22 / (params.icp_a * F_REF) ** 2
+    assert psd[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_ring_feed_noise_free_running_level():
+    """9.8 pA/√Hz at 6.41e12 Hz/A gives 3.946e-9 rad²/Hz free-running at 1 MHz."""
+    params = make_params()
+    through = model.tuning_noise_to_phase(params, KAPPA, [1e6], [9.8e-12 ** 2], 6.41e12)
+    _, error = model.loop_transfers(params, KAPPA, [1e6])
+    assert through[0] / abs(error[0]) ** 2 == pytest.approx(3.946e-9, rel=1e-3)
+
+
+def test_resistor_noise_above_its_corner_is_4kt_over_r():
+    params = make_params()
+    resistor = model.resistor_noise_to_phase(params, N, KAPPA, [2e7])
+    current = model.pump_noise_to_phase(params, N, KAPPA, [2e7], [4 * 1.380649e-23 * 300 / params.r_ohm])
+    assert resistor[0] == pytest.approx(current[0], rel=0.01)
+
+
+# Ripple jitter
+
+def test_ripple_through_the_ring():
+    """0.05 % pp pushing for 20 mVpp at 912.5 MHz is 7.958 ps pp before the loop's 1 − H."""
+    params = banded_params()
+    pushing = 0.0005 * F_OUT / 0.02
+    _, error = model.loop_transfers(params, KAPPA, [10e6])
+    jitter = model.ripple_jitter_pp_s(params, N, pushing, 0.0, 0.0, kappa_per_v=KAPPA)
+    assert jitter / abs(error[0]) == pytest.approx(7.958e-12, abs=0.005e-12)
+
+
+def test_ripple_through_the_dtc():
+    """1 ps/mV on the DTC is 20 ps pp at the reference, times |H(10 MHz)| at the output."""
+    params = banded_params()
+    closed, _ = model.loop_transfers(params, KAPPA, [10e6])
+    jitter = model.ripple_jitter_pp_s(params, N, 0.0, -1e-9, 0.0, kappa_per_v=KAPPA)
+    assert jitter == pytest.approx(20e-12 * abs(closed[0]), rel=1e-9)
+    assert 0.06 < abs(closed[0]) < 0.10
+
+
+def test_ripple_paths_add_in_magnitude():
+    params = banded_params()
+    parts = [model.ripple_jitter_pp_s(params, N, *gains) for gains in
+             [(2e7, 0, 0), (0, 1e-9, 0), (0, 0, 1e-6)]]
+    total = model.ripple_jitter_pp_s(params, N, -2e7, 1e-9, -1e-6)
+    assert total == pytest.approx(sum(parts), rel=1e-9)
+    assert min(parts) > 0
+
+
+# Calibration and spur
+
+def test_error_filter_matches_the_loop():
+    """The fixed-point filter's impulse response follows 1 − H(z) within its rounding."""
+    params = make_params()
+    _, denominator, total = model.closed_loop_polynomials(params, 1.0, icp_a=model.NOMINAL_LOOP_GAIN / F_REF)
+    impulse = np.zeros(200)
+    impulse[0] = 1 << 14
+    expected = signal.lfilter(denominator, total, impulse)
+    error_filter = model.ErrorFilter(params)
+    found = np.array([error_filter.step(int(x)) for x in impulse])
+    assert np.max(np.abs(found - expected)) < 4
+
+
+def test_error_filter_rejects_a_constant():
+    error_filter = model.ErrorFilter(make_params())
+    outputs = [error_filter.step(12345) for _ in range(400)]
+    assert outputs[0] == 12345
+    assert outputs[-50:] == [0] * 50
+
+
+def test_spur_line_of_a_known_sinusoid():
+    """1 ps peak at a line of a 1024-cycle period, 912.5 MHz out: 20·log10(π·f_out·1 ps) = −50.85 dBc."""
+    k = np.arange(4096)
+    output = 1e-12 * np.sin(2 * np.pi * 7 * k / 1024 + 0.4)
+    frequencies, levels = model.spur_lines(output, F_REF, F_OUT, 1024, 2e6)
+    worst = int(np.argmax(levels))
+    print(f"line at {frequencies[worst] / 1e3:.2f} kHz, {levels[worst]:.3f} dBc")
+    assert frequencies[worst] == pytest.approx(7 * F_REF / 1024, rel=1e-12)
+    assert levels[worst] == pytest.approx(-50.85, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes", [(1e-12, 0.3e-12), (0.3e-12, 1e-12)])
+def test_spur_lines_pick_the_largest(amplitudes):
+    k = np.arange(2048)
+    output = amplitudes[0] * np.sin(2 * np.pi * 3 * k / 512) + amplitudes[1] * np.sin(2 * np.pi * 10 * k / 512)
+    frequencies, levels = model.spur_lines(output, F_REF, F_OUT, 512, 2e6)
+    worst = int(np.argmax(levels))
+    assert frequencies[worst] == pytest.approx((3 if amplitudes[0] > amplitudes[1] else 10) * F_REF / 512)
+    assert levels[worst] == pytest.approx(-50.85, abs=0.01)
+
+
+def test_spur_lines_refuse_a_short_record():
+    with pytest.raises(model.ModelError):
+        model.spur_lines(np.zeros(100), F_REF, F_OUT, 1024, 2e6)
+    with pytest.raises(model.ModelError):
+        model.spur_period(0)
+
+
+def test_spur_fractions_follow_their_rule():
+    fractions = model.spur_fractions()
+    assert len(fractions) == 18
+    assert 39 * 64 in fractions and 65536 - 39 * 64 in fractions and 1024 in fractions
+    assert all(model.spur_frequency_hz(make_params(), f) < 2e6 for f in fractions)
+
+
+def test_gain_error_spur_is_twenty_log_of_the_error():
+    """A DTC gain 3 % low leaves a sawtooth of 3 % of T_vco, whose fundamental reads 20·log10(0.03)."""
+    params = banded_params()
+    n_int, frac = 18, 64
+    gain = round(0.97 * model.best_gain(params, n_int + frac / 65536))
+    result = model.spur(params, n_int, frac, gain)
+    error = gain / model.best_gain(params, n_int + frac / 65536) - 1
+    print(f"G error {error * 100:.2f} %: {result.dbc:.2f} dBc at {result.frequency_hz / 1e3:.1f} kHz")
+    assert result.frequency_hz == pytest.approx(F_REF / 1024)
+    assert result.dbc == pytest.approx(20 * math.log10(abs(error)), abs=0.3)
+    assert result.gain_error_pct == pytest.approx(100 * error, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_gain_loop_converges(scale):
+    """From ±20 % at N = 18.25 G settles within 0.5 % of the best fit."""
+    params = banded_params(sampler_noise_s=0.5e-12)
+    best = model.best_gain(params, N)
+    run = model.Calibration(params, 18, 1 << 14, round(scale * best))
+    run.run(3000)
+    print(f"×{scale}: G {run.gain:.2f} against {best:.2f}")
+    assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
+    assert not run.gain_end
+
+
+def test_gain_holds_at_an_integer_ratio():
+    """At N = 20 with sampler noise and a 20 ps offset, G stays within one code."""
+    params = banded_params(sampler_noise_s=1e-12, sampler_offset_s=20e-12)
+    run = model.Calibration(params, 20, 0, 1741)
+    run.run(4000)
+    assert max(abs(g - 1741) for g in run.gains) <= 1
+    assert run.trim >= 32 + 8
+
+
+def test_offset_loop_cancels_the_sampler_offset():
+    """A +10 ps offset needs about 10/1.9 ≈ 5 trim codes up."""
+    params = banded_params(sampler_noise_s=0.5e-12, sampler_offset_s=10e-12)
+    run = model.Calibration(params, 18, 1 << 14, 1741, gain_loop=False)
+    run.run(2000)
+    assert np.mean(run.trims[-500:]) == pytest.approx(32 + 10 / 1.9, abs=1.0)
+
+
+def test_worst_spur_is_the_worst_in_either_order():
+    params = banded_params()
+    first = model.worst_spur(params, [64, 2496], "untrimmed", (18,))
+    second = model.worst_spur(params, [2496, 64], "untrimmed", (18,))
+    alone = [model.spur_dbc(params, 18, f, model.DEFAULT_PRESET_GAIN) for f in (64, 2496)]
+    assert first.dbc == second.dbc == max(alone)
+    assert alone[0] != alone[1]
+    with pytest.raises(model.ModelError):
+        model.worst_spur(params, [64], "held")
