@@ -60,6 +60,8 @@ class Bench:
         self.keep_records = True
         self.div_rise_ps = []
         self.alignment_errors = 0
+        self.zero_error_edges = 0
+        self.longest_locked_run = 0
         self.stop = False
         self.log = dut._log
 
@@ -84,13 +86,45 @@ class Bench:
         dut.rst_n.value = 1
         await RisingEdge(dut.ref_clk)
 
+    def restart_detector(self, modulus, code):
+        """Pair the next divider edge with the nearest reference edge as the loop closes.
+
+        The model keeps pairing edge k with edge k through the open-loop search, so the phase
+        error it carries is many periods long. The detector in silicon only ever sees the
+        nearest edges, so the model's reference grid is moved by the whole periods that take
+        the coming error within half a period of zero. The grid stays on ref_clk.
+        """
+        period = 1.0 / self.params.f_ref_hz
+        origin = self.loop.origin
+        self.loop.align(0.0, modulus, code)
+        predicted = self.loop.origin - origin
+        wrapped = predicted - round(predicted / period) * period
+        self.loop.align(wrapped, modulus, code)
+
+    def run_edge(self, modulus, code, trim, pump_on):
+        """One model edge, stepping round an error of exactly zero.
+
+        The model divides by the detected error, which a settled loop at an integer ratio can
+        bring to exactly zero. Such an edge is rerun from its saved state with the reference
+        moved by 0.1 fs.
+        """
+        saved = {name: getattr(self.loop, name)
+                 for name in ("charge", "across", "cycles", "time", "last_div", "index")}
+        try:
+            return self.loop.edge(modulus, code, trim=trim, pump_on=pump_on)
+        except ZeroDivisionError:
+            for name, value in saved.items():
+                setattr(self.loop, name, value)
+            self.zero_error_edges += 1
+            return self.loop.edge(modulus, code, trim=trim, pump_on=pump_on, ref_shift_s=1e-16)
+
     async def drive_divider(self):
         dut = self.dut
         now = cocotb.utils.get_sim_time("ps")
         first_ref_ps = (now // REF_PERIOD_PS + 1) * REF_PERIOD_PS
         moduli = deque([16 + int(dut.s.value)] * 2)
         rise_ps = None
-        ref_index = first_ref_ps // REF_PERIOD_PS
+        pumped = False
         while not self.stop:
             # Follow the band and the preset switch
             band = int(dut.band.value)
@@ -105,17 +139,22 @@ class Bench:
             code = int(dut.code.value)
             trim = int(dut.trim.value)
             modulus = moduli.popleft()
-            edge = self.loop.edge(modulus, code, trim=trim, pump_on=pump_on)
+            if pump_on and not pumped:
+                self.restart_detector(modulus, code)
+            pumped = pump_on
+            edge = self.run_edge(modulus, code, trim, pump_on)
 
             # Place the divider edge
+            # After the first edge the divider follows its own periods, and the reference
+            # grid implied by the model's error must stay on ref_clk.
             if rise_ps is None:
-                next_rise = (ref_index * REF_PERIOD_PS
-                             + (self.params.dtc_delay_s(code) + edge.phase_error_s) * 1e12)
+                next_rise = first_ref_ps + (self.params.dtc_delay_s(code)
+                                            + edge.phase_error_s) * 1e12
             else:
                 next_rise = rise_ps + edge.div_period_s * 1e12
-            aligned = ref_index * REF_PERIOD_PS + (self.params.dtc_delay_s(code)
-                                                   + edge.phase_error_s) * 1e12
-            if pump_on and abs(aligned - next_rise) > 2.0:
+            reference = next_rise - (self.params.dtc_delay_s(code) + edge.phase_error_s) * 1e12
+            grid_error = reference - round(reference / REF_PERIOD_PS) * REF_PERIOD_PS
+            if abs(grid_error) > 2.0:
                 self.alignment_errors += 1
             now = cocotb.utils.get_sim_time("ps")
             wait = int(round(next_rise)) - now
@@ -124,7 +163,6 @@ class Bench:
                 wait = 1
             await Timer(wait, unit="ps")
             rise_ps = next_rise
-            ref_index += 1
             dut.div_clk.value = 1
             self.edges += 1
 
@@ -141,6 +179,8 @@ class Bench:
             await Timer(int(round(high_ps)), unit="ps")
             dut.div_clk.value = 0
             await Timer(1, unit="ps")
+            if int(dut.locked.value):
+                self.longest_locked_run = max(self.longest_locked_run, int(dut.run_length.value))
 
             if self.keep_records:
                 self.records.append((rise_ps, edge.phase_error_s, int(edge.early), edge.vctrl_v,
@@ -210,8 +250,14 @@ class Bench:
         band_moved_in_start = False
         lms_start_us = None
         band_at_start = int(dut.band.value)
+        state = None
         for cycle in range(limit_cycles):
             await RisingEdge(dut.ref_clk)
+            if int(dut.state.value) != state:
+                state = int(dut.state.value)
+                self.log.info("%s: state %d at %.2f us, band %d, G %d, trim %d", label, state,
+                              self.time_us(), int(dut.band.value), int(dut.gain.value),
+                              int(dut.trim.value))
             if int(dut.fast_start.value):
                 fast_start_cycles += 1
                 if int(dut.band.value) != band_at_start:
@@ -224,6 +270,8 @@ class Bench:
                 self.log.info("%s: %d cycles, state %d, band %d, G %d, trim %d", label,
                               cycle + 1, int(dut.state.value), int(dut.band.value),
                               int(dut.gain.value), int(dut.trim.value))
+        if int(dut.cal_fail.value):
+            self.log.info("%s: cal_fail, cause %s", label, CAUSES[int(dut.cause.value)])
         return {
             "locked": int(dut.locked.value),
             "cal_fail": int(dut.cal_fail.value),
@@ -365,7 +413,8 @@ async def integer_hold(dut):
         if done % 20000 == 19999:
             dut._log.info("%s: %d of %d cycles, G %d to %d, trim %d", case["name"], done + 1,
                           cycles, low, high, int(dut.trim.value))
-    checks.figures.update({"gain_low": low, "gain_high": high, "trim": int(dut.trim.value)})
+    checks.figures.update({"gain_low": low, "gain_high": high, "trim": int(dut.trim.value),
+                           "zero_error_edges": bench.zero_error_edges})
     checks.expect(high - start_gain <= 1 and start_gain - low <= 1,
                   f"G within one code of {start_gain} over {cycles} cycles ({low} to {high})")
     checks.expect(not lost, "lock held")
@@ -388,7 +437,8 @@ async def long_noise(dut):
     bench.keep_records = False
     await bench.wait_cycles(case["hold_cycles"], case["name"], every=20000)
     status = await bench.status()
-    checks.figures["longest_run"] = int(dut.run_length.value)
+    checks.figures["longest_run"] = bench.longest_locked_run
+    checks.figures["zero_error_edges"] = bench.zero_error_edges
     checks.expect(status["lock_lost"] == 0, "no lock_lost over the run")
     checks.expect(status["locked"] == 1, "still locked")
     checks.finish()
