@@ -55,17 +55,25 @@ def run_case(case, folder):
     result = folder / "result.json"
     if result.exists():
         result.unlink()
+    sources = [ROOT / source for source in case.get("sources", [])] or SOURCES
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="txclk_logic", build_dir=folder / "build",
+    runner.build(sources=sources, hdl_toplevel="txclk_logic", build_dir=folder / "build",
                  build_args=["-g2012"], always=True)
     environment = {
         "LOGIC_CASE": json.dumps(case),
         "LOGIC_RESULT": str(result),
         "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")]),
     }
-    runner.test(test_module="logic_cases", hdl_toplevel="txclk_logic", testcase=case["kind"],
-                build_dir=folder / "build", test_dir=folder, extra_env=environment,
-                results_xml=str(folder / "results.xml"))
+    # Run the case
+    # Under pytest the runner raises on a failed test; the failure is then in result.json,
+    # and only a missing result means that the case could not run.
+    try:
+        runner.test(test_module="logic_cases", hdl_toplevel="txclk_logic",
+                    testcase=case["kind"], build_dir=folder / "build", test_dir=folder,
+                    extra_env=environment, results_xml=str(folder / "results.xml"))
+    except (Exception, SystemExit) as error:
+        if not result.exists():
+            raise SystemExit(f"{case['name']}: the test wrote no result ({error})")
     if not result.exists():
         raise SystemExit(f"{case['name']}: the test wrote no result")
 
