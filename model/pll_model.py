@@ -109,14 +109,19 @@ class Params:
             delay += self.dtc_inl_s[code]
         return delay
 
-    def pump_charge_c(self, error_s):
-        """Charge the detector and pump deliver for a time error; positive error pumps up."""
+    def pump_table(self):
+        """The large-signal curve as sorted error and charge lists, or None."""
         if self.pump_curve is None:
-            return self.icp_a * error_s
+            return None
         points = sorted((float(t), float(q)) for t, q in self.pump_curve)
-        times = [t for t, _ in points]
-        charges = [q for _, q in points]
-        return _interpolate(times, charges, error_s)
+        return [t for t, _ in points], [q for _, q in points]
+
+    def pump_charge_c(self, error_s, table=None):
+        """Charge the detector and pump deliver for a time error; positive error pumps up."""
+        table = self.pump_table() if table is None else table
+        if table is None:
+            return self.icp_a * error_s
+        return _interpolate(*table, error_s)
 
     def band_table(self, band):
         if not 0 <= band < 16:
@@ -210,6 +215,7 @@ class Loop:
     def __init__(self, params: Params, band: int, vctrl_v: float, seed: int = 1):
         self.params = params
         self.random = np.random.default_rng(seed)
+        self.pump = params.pump_table()
         self.set_band(band)
         self.preset(vctrl_v)
         self.time = 0.0
@@ -303,7 +309,7 @@ class Loop:
         """Mean pump current over a pulse as long as the error."""
         if abs(error) < 1e-18:
             return self.params.icp_a
-        return self.params.pump_charge_c(error) / abs(error)
+        return self.params.pump_charge_c(error, self.pump) / abs(error)
 
     # one reference cycle
 
@@ -570,6 +576,21 @@ def integrated_jitter_s(offsets_hz, total_phase_psd_rad2_per_hz, f_out_hz, lo=10
     return math.sqrt(total) / (2 * math.pi * f_out_hz)
 
 
+def offset_grid(lo=1e3, hi=1e8, per_decade=50):
+    """Log-spaced offset frequencies for the noise transfers."""
+    return np.logspace(math.log10(lo), math.log10(hi), int(round(per_decade * math.log10(hi / lo))) + 1)
+
+
+def jitter_by_source(offsets_hz, phase_psds, f_out_hz, lo=10e3, hi=25e6):
+    """RMS jitter in s of each named output phase PSD and of their sum as uncorrelated sources."""
+    if not phase_psds:
+        raise ModelError("no noise source given")
+    result = {name: integrated_jitter_s(offsets_hz, psd, f_out_hz, lo, hi) for name, psd in phase_psds.items()}
+    result["total"] = integrated_jitter_s(offsets_hz, sum(np.asarray(psd, dtype=float) for psd in phase_psds.values()),
+                                          f_out_hz, lo, hi)
+    return result
+
+
 # Ripple jitter
 
 def ripple_jitter_pp_s(params, n, ring_pushing_hz_per_v, dtc_delay_s_per_v, pump_current_a_per_v,
@@ -635,6 +656,25 @@ class ErrorFilter:
         return scaled >> self.bits
 
 
+class LogicErrorFilter:
+    """The logic's own 1 − H(z): a loop of proportional step 3/16 and integral step 3/512 that
+    tracks the regressor, whose tracking error is the filtered regressor."""
+
+    def __init__(self, params=None, loop_gain=None):
+        self.phase = 0
+        self.integral = 0
+
+    def step(self, regressor):
+        filtered = regressor - self.phase
+        error = self.phase - regressor
+        self.integral += 3 * error
+        self.phase -= ((3 * error) >> 4) + (self.integral >> 9)
+        return filtered
+
+
+ERROR_FILTERS = {"exact": ErrorFilter, "logic": LogicErrorFilter}
+
+
 def best_gain(params, n):
     """DTC gain that fits one VCO period over the codes the residue uses, INL included."""
     period = 1 / (n * params.f_ref_hz)
@@ -655,12 +695,13 @@ class Calibration:
     G moves 2^step_shift of those a cycle, up when the sampler and the filtered regressor
     agree, and holds on a filtered regressor inside the deadband. The offset loop moves trim
     one code once early outnumbers late, or late early, by 2^offset_shift. Both stop at an end
-    and report it. The defaults are the logic's reset values.
+    and report it. The defaults are the logic's reset values. error_filter chooses the
+    sampled loop's exact 1 − H in fixed point ("exact") or the logic's own ("logic").
     """
 
     def __init__(self, params, n_int, frac, preset_gain, gain_loop=True, offset_loop=True,
                  step_shift=6, offset_shift=4, deadband=1024, loop_gain=NOMINAL_LOOP_GAIN,
-                 seed=1, operating=None):
+                 seed=1, operating=None, error_filter="exact"):
         self.params = params
         self.n_int, self.frac = n_int, frac
         self.n = n_int + frac / (1 << RESIDUE_BITS)
@@ -670,7 +711,9 @@ class Calibration:
         self.limit = 1 << offset_shift
         self.deadband = deadband
         self.loop = Loop(params, self.band, vctrl, seed)
-        self.error_filter = ErrorFilter(params, loop_gain)
+        if error_filter not in ERROR_FILTERS:
+            raise ModelError(f"error_filter must be one of {sorted(ERROR_FILTERS)}, got {error_filter!r}")
+        self.error_filter = ERROR_FILTERS[error_filter](params, loop_gain)
 
         # Run the filter over the residues before the start, as the logic's filter runs from
         # reset while the loop locks, so its start-up transient never steps G.

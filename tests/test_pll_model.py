@@ -500,3 +500,31 @@ def test_worst_spur_is_the_worst_in_either_order():
     assert alone[0] != alone[1]
     with pytest.raises(model.ModelError):
         model.worst_spur(params, [64], "held")
+
+
+def test_jitter_by_source_adds_powers():
+    offsets = model.offset_grid()
+    sources = {"flat": np.full(offsets.shape, 1e-12), "sloped": 1e-2 / offsets ** 2}
+    jitter = model.jitter_by_source(offsets, sources, F_OUT)
+    assert jitter["flat"] == pytest.approx(0.8719e-12, abs=0.0005e-12)
+    assert jitter["sloped"] == pytest.approx(0.17438e-12, abs=0.0001e-12)
+    assert jitter["total"] == pytest.approx(math.hypot(jitter["flat"], jitter["sloped"]), rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(offsets, {}, F_OUT)
+
+
+def test_logic_error_filter_rejects_a_constant():
+    error_filter = model.LogicErrorFilter()
+    outputs = [error_filter.step(20000) for _ in range(2000)]
+    assert outputs[0] == 20000
+    assert max(abs(x) for x in outputs[-100:]) <= 1
+
+
+def test_gain_loop_converges_with_the_logic_filter():
+    params = banded_params(sampler_noise_s=0.5e-12)
+    best = model.best_gain(params, N)
+    run = model.Calibration(params, 18, 1 << 14, round(0.8 * best), error_filter="logic")
+    run.run(3000)
+    assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
+    with pytest.raises(model.ModelError):
+        model.Calibration(params, 18, 1 << 14, 1741, error_filter="plain")
