@@ -209,13 +209,16 @@ class Loop:
 
     The filter state is kept as the total charge on C1 and C2 and the voltage across R, which
     both have exact solutions for a constant pump current. Within a segment the ring's tuning
-    is linearised at the segment's middle voltage.
+    is linearised at the segment's middle voltage. Reference edge k always meets division
+    edge k, so an error beyond a reference period is carried whole, where a real detector
+    would slip a cycle.
     """
 
     def __init__(self, params: Params, band: int, vctrl_v: float, seed: int = 1):
         self.params = params
         self.random = np.random.default_rng(seed)
         self.pump = params.pump_table()
+        self.c1, self.c2, self.c_total, self.tau = params.c1_f, params.c2_f, params.c_total_f, params.tau_s
         self.set_band(band)
         self.preset(vctrl_v)
         self.time = 0.0
@@ -223,58 +226,56 @@ class Loop:
         self.last_div = 0.0
         self.index = 0
 
-        # Place reference edge 0 so that mid code meets the first division edge near N
+        # Place reference edge 0 on the first division edge at mid code
         frequency = self.frequency_hz()
         modulus = min(max(round(frequency / params.f_ref_hz), MODULUS_RANGE[0]), MODULUS_RANGE[1])
         self.align(0.0, modulus, CODE_COUNT // 2)
 
-    # state
+    # State
 
     def set_band(self, band: int):
         self.grid, self.row = self.params.band_table(band)
+        self.lowest = 0.05 * min(self.row)
         self.band = band
 
     def preset(self, vctrl_v: float):
-        self.charge = self.params.c_total_f * vctrl_v
+        self.charge = self.c_total * vctrl_v
         self.across = 0.0
 
     @property
     def vctrl_v(self):
-        p = self.params
-        return (self.charge + p.c1_f * self.across) / p.c_total_f
+        return (self.charge + self.c1 * self.across) / self.c_total
 
     def frequency_hz(self, vctrl_v=None):
         return self._floor(_tuning(self.grid, self.row, self.vctrl_v if vctrl_v is None else vctrl_v)[0])
 
     def _floor(self, frequency):
         # A ring pushed far below its table would make the linear tuning negative.
-        return max(frequency, 0.05 * min(self.row))
+        return max(frequency, self.lowest)
 
     def align(self, error_s, modulus, code, ref_shift_s=0.0):
         """Move the reference grid so that the next edge shows error_s with the pump idle."""
         arrival = self.time + self._time_for(modulus - self.cycles, 0.0)
         self.origin = arrival - error_s - self.params.dtc_delay_s(code) - ref_shift_s - self.index / self.params.f_ref_hz
 
-    # filter and ring over one segment
+    # Filter and ring over one segment
 
     def _segment(self, current, duration):
         """Charge, voltage across R and ring phase (cycles) after a constant current."""
-        p = self.params
-        tau = p.tau_s
+        tau = self.tau
         decay = math.exp(-duration / tau)
-        steady = current * tau / p.c2_f
+        steady = current * tau / self.c2
         across = steady + (self.across - steady) * decay
         charge = self.charge + current * duration
         area = (self.charge * duration + 0.5 * current * duration ** 2
-                + p.c1_f * (steady * duration + (self.across - steady) * tau * (1 - decay))) / p.c_total_f
+                + self.c1 * (steady * duration + (self.across - steady) * tau * (1 - decay))) / self.c_total
         return charge, across, area
 
     def _phase(self, current, duration):
         charge, across, area = self._segment(current, duration)
         middle = area / duration if duration > 0 else self.vctrl_v
         frequency, slope = _tuning(self.grid, self.row, middle)
-        frequency = self._floor(frequency)
-        return frequency * duration + slope * (area - middle * duration), charge, across
+        return max(frequency, self.lowest) * duration + slope * (area - middle * duration), charge, across
 
     def _time_for(self, cycles, current):
         """Time for the ring to run the given cycles under a constant pump current."""
@@ -283,11 +284,10 @@ class Loop:
         duration = cycles / self.frequency_hz()
         for _ in range(8):
             phase, charge, across = self._phase(current, duration)
-            p = self.params
-            end = self.frequency_hz((charge + p.c1_f * across) / p.c_total_f)
+            end = self.frequency_hz((charge + self.c1 * across) / self.c_total)
             step = (phase - cycles) / end
             duration = max(duration - step, 0.1 * duration)
-            if abs(step) < 1e-17:
+            if abs(step) < 1e-16:
                 break
         return duration
 
@@ -301,9 +301,9 @@ class Loop:
 
     def _clip(self):
         # The pump cannot drive vctrl past its rails, so charge beyond them is dropped.
-        p = self.params
-        excess = self.vctrl_v - min(max(self.vctrl_v, 0.0), p.vdd_v)
-        self.charge -= excess * p.c_total_f
+        vctrl = self.vctrl_v
+        if not 0.0 <= vctrl <= self.params.vdd_v:
+            self.charge -= (vctrl - min(max(vctrl, 0.0), self.params.vdd_v)) * self.c_total
 
     def _pulse_current(self, error):
         """Mean pump current over a pulse as long as the error."""
@@ -311,7 +311,7 @@ class Loop:
             return self.params.icp_a
         return self.params.pump_charge_c(error, self.pump) / abs(error)
 
-    # one reference cycle
+    # One reference cycle
 
     def edge(self, modulus: int, code: int, trim: int = 32, pump_on: bool = True,
              ref_shift_s: float = 0.0) -> Edge:
@@ -321,15 +321,15 @@ class Loop:
         if not 0 <= trim < 64:
             raise ModelError(f"trim {trim} outside 0 to 63")
 
-        # reference and DTC
+        # Delay the reference edge
         reference = self.origin + self.index / p.f_ref_hz + ref_shift_s
         delayed = reference + p.dtc_delay_s(code)
         self.index += 1
 
-        # ring until div or ref_dly
-        remaining = modulus - self.cycles
-        free = self._time_for(remaining, 0.0)
-        if self.time + free <= delayed or not pump_on:
+        # Run the ring to div or ref_dly
+        free = self._time_for(modulus - self.cycles, 0.0)
+        arrival = self.time + free
+        if arrival <= delayed or not pump_on:
             self._advance(0.0, free)
             divider = self.time
             self.cycles = 0.0
@@ -337,11 +337,13 @@ class Loop:
             if pump_on and error < 0:
                 self._advance(self._pulse_current(error), delayed - self.time)
         else:
-            # detector and pump, up pulse from ref_dly to div
+            # Pump up from ref_dly to div
+            # A pump curve makes the current depend on the pulse's width, which the current
+            # itself shortens, so that case takes a second pass.
             self._advance(0.0, delayed - self.time)
             start = (self.charge, self.across, self.cycles, self.time)
-            error = self.time + self._time_for(modulus - self.cycles, 0.0) - delayed
-            for _ in range(2):
+            error = arrival - delayed
+            for _ in range(1 if self.pump is None else 2):
                 self.charge, self.across, self.cycles, self.time = start
                 current = self._pulse_current(error)
                 self._advance(current, self._time_for(modulus - self.cycles, current))
@@ -349,7 +351,7 @@ class Loop:
             divider = self.time
             self.cycles = 0.0
 
-        # sampler and comparators
+        # Decide early and read the comparators
         offset = p.sampler_offset_s - (trim - TRIM_MID) * p.trim_lsb_s
         early = error + offset + p.sampler_noise_s * self.random.standard_normal() > 0
         vctrl = self.vctrl_v
@@ -555,14 +557,14 @@ def integrated_jitter_s(offsets_hz, total_phase_psd_rad2_per_hz, f_out_hz, lo=10
     if not (offsets[0] <= lo < hi <= offsets[-1]):
         raise ModelError(f"offsets {offsets[0]:.3g} to {offsets[-1]:.3g} Hz do not cover {lo:.3g} to {hi:.3g} Hz")
 
-    # clip to the band in log-log
+    # Clip to the band in log-log
     log_f = np.log(offsets)
     log_s = np.log(psd)
     inside = (offsets > lo) & (offsets < hi)
     points_f = np.concatenate([[np.log(lo)], log_f[inside], [np.log(hi)]])
     points_s = np.interp(points_f, log_f, log_s)
 
-    # integrate each power-law piece
+    # Integrate each power-law piece
     total = 0.0
     for (f0, s0), (f1, s1) in zip(zip(points_f[:-1], points_s[:-1]), zip(points_f[1:], points_s[1:])):
         slope = (s1 - s0) / (f1 - f0)
@@ -624,7 +626,7 @@ GAIN_FRACTION_BITS = 8
 FILTER_WARM_UP = 1024
 REGRESSOR_HALF = 1 << (RESIDUE_BITS - 1)
 
-# the tt preset that the loop bench derives from its DTC curve (1.285 ns, 2.518 ps a code)
+# The tt preset that the loop bench derives from its DTC curve (1.285 ns, 2.518 ps a code)
 DEFAULT_PRESET_GAIN = 1741
 
 
@@ -751,7 +753,7 @@ class Calibration:
             self.output_s.append(self.output)
             filtered = self.error_filter.step(REGRESSOR_HALF - int(residues[k]))
 
-            # step the gain
+            # Step the gain
             if self.gain_loop and not self.gain_end and abs(filtered) > self.deadband:
                 stepped = self.gain_accumulator + (self.step if edge.early == (filtered > 0) else -self.step)
                 if not 0 < stepped >> GAIN_FRACTION_BITS < GAIN_MAX:
@@ -759,7 +761,7 @@ class Calibration:
                 else:
                     self.gain_accumulator = stepped
 
-            # step the trim
+            # Step the trim
             if self.offset_loop and not self.trim_end:
                 self.balance += 1 if edge.early else -1
                 if abs(self.balance) >= self.limit:

@@ -528,3 +528,17 @@ def test_gain_loop_converges_with_the_logic_filter():
     assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
     with pytest.raises(model.ModelError):
         model.Calibration(params, 18, 1 << 14, 1741, error_filter="plain")
+
+
+def test_settling_rule_waits_for_a_slow_walk():
+    """At N = 18 + 1023/1024 the logic's rule (8 codes in 1024 cycles) passes with G 2.7 % off."""
+    params = banded_params()
+    loose = model.Calibration(params, 18, 65472, model.DEFAULT_PRESET_GAIN)
+    loose.run(1024)
+    loose.settle(window=1024, codes=8)
+    strict = model.Calibration(params, 18, 65472, model.DEFAULT_PRESET_GAIN)
+    strict.run(1024)
+    cycles = strict.settle()
+    print(f"loose rule: {loose.gain_error_pct(1) :.2f} %, strict rule: {strict.gain_error_pct(1):.2f} % after {cycles}")
+    assert loose.gain_error_pct(1) > 2.0
+    assert abs(strict.gain_error_pct(1)) < 0.2
