@@ -9,9 +9,16 @@ LOOP_RUN = build/signoff/txclk.sim.loop/spec/loop/$(CORNER)
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
+LOOP_VDD_tt = 1.8
+LOOP_VDD_ss = 1.71
+LOOP_VDD_ff = 1.89
+
 loop: setup
 	signoff sim signoff/txclk.toml loop --corner $(CORNER)
-	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/lock doc/lock_transient.png
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(LOOP_VDD_$(CORNER)) SIGNOFF_DIR=$(LOOP_RUN) \
+	SIGNOFF_HEADER=$(LOOP_RUN)/header.spice SIGNOFF_NETLIST=$(LOOP_RUN)/cells.spice \
+	SPICE_USERINIT_DIR=build/signoff/txclk.sim.loop/spice $(PYTHON) model/txclk_loop.py full
+	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/lock $(CORNER) doc/lock_transient_$(CORNER).png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -116,3 +116,15 @@ def line_fit(codes, delays):
     slope, offset = np.polyfit(codes, delays, 1)
     deviation = worst_magnitude(delays - (offset + slope * codes))
     return offset, slope, deviation
+
+
+def step_error_pct(model, measured):
+    """rms difference of two per-edge error traces as a share of the measured trace's rms."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or measured.size == 0:
+        raise MeasureError(f"traces of {model.size} and {measured.size} edges cannot be compared")
+    scale = np.sqrt(np.mean(measured ** 2))
+    if scale == 0:
+        raise MeasureError("the measured trace is zero, so no share can be taken")
+    return float(np.sqrt(np.mean((model - measured) ** 2)) / scale * 100)

@@ -2,6 +2,7 @@
 """Transistor loop bench"""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -19,7 +20,13 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 PHASE_STEP = 300e-12
 RUN_LENGTH = 1.6e-6
+STEP_CYCLES = 10
 POWER_CYCLES = 10
+N_LOCK = 18.25
+FRAC_LOCK = 1 << 14
+N_STEP = 18.3125
+FRAC_STEP = 20480
+N_POWER = 20
 TRIM_MID = 32
 GAIN_SHIFT = 18
 RESET_RELEASE = 2.05e-9
@@ -103,7 +110,65 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
+# Operating point
+
+def operating_point(text):
+    """Every node voltage of the first operating point in a deck's listing.
+
+    The node table ends at the first blank line after it. signoff's norefvalue drops the
+    "Reference value" line that would otherwise follow, so nothing later may be read.
+    """
+    marker = "Initial Transient Solution"
+    if marker not in text:
+        raise BenchError("the run printed no operating point")
+    state = {}
+    for line in text.split(marker, 1)[1].splitlines():
+        fields = line.split()
+        if not fields:
+            if state:
+                break
+            continue
+        if len(fields) != 2 or fields[0] in ("Node", "----") or fields[0].startswith("-"):
+            continue
+        if "#" in fields[0]:
+            continue
+        try:
+            state[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"unparsed operating point line {line!r}") from None
+    if not state:
+        raise BenchError("the operating point listing holds no node")
+    return state
+
+
+def check_supply(state, vreg="vreg"):
+    if not 0.5 < state.get(vreg, 0) < 1.6:
+        raise BenchError(f"the operating point puts the regulator at {state.get(vreg)} V: a false solution")
+    return state
+
+
+SUPPLY_NETS = ("vref_reg", "iring", "icp", "ireg", "icmp", "vreg")
+
+
+def supply_state(text):
+    """Bias and regulator node voltages of the first operating point in a deck's listing."""
+    state = {node: value for node, value in operating_point(text).items()
+             if node.startswith(("xbias.", "xregulator.")) or node in SUPPLY_NETS}
+    return check_supply(state)
+
+
+def initial_lines(state, skip=()):
+    """.ic lines for every node of an operating point, for a run started with uic."""
+    nodes = [f"v({node})={value:.6g}" for node, value in sorted(state.items()) if node not in skip]
+    return [".ic " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
+
+
 # Ring tuning
+
+MIDDLE_V = 0.85
+CURVE_V = (0.55, MIDDLE_V, 1.15)
+START_POINT = (0, MIDDLE_V)
+
 
 def ring_kick(instance):
     """Start the ring off its balance point, where the operating point leaves it."""
@@ -111,7 +176,9 @@ def ring_kick(instance):
     return f".ic v({ring}.ring1)=0 v({ring}.ring2)=1.4 v({ring}.ring3)=0.7"
 
 
-# steer the bias and regulator to their working branch in the tuning decks' operating point
+KICKED = tuple(f"xring_vco.ring{index}" for index in (1, 2, 3))
+
+# steer the bias and regulator to their working branch in the first operating point
 SUPPLY_GUESS = "\n".join([
     ".nodeset v(xbias.na)=0.72 v(xbias.nb)=0.72 v(xbias.tail)=1.39",
     ".nodeset v(xbias.vref_int)=0.70 v(vref_reg)=0.70",
@@ -119,8 +186,13 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick):
-    """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point."""
+def tuning_deck(corner, points, kick, start=None):
+    """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
+
+    Without a start state the deck solves its own operating point. With one, every point
+    starts from it with uic: under ngbehavior=hsa the operating point of some bands lands on a
+    false solution with the bias off.
+    """
     lines = [corner.preamble("ring tuning at the loop's loads")]
     lines += [
         "xbias vdd 0 vdd 0 icp iring ireg icmp vref_reg bias",
@@ -134,17 +206,25 @@ def tuning_deck(corner, points, kick):
         "xicp_load icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "xireg_load ireg ireg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
         "xicmp_load icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-        "vctrl vctrl 0 0.85",
+        f"vctrl vctrl 0 {points[0][1]}",
     ]
-    lines += [f"vband{index} band{index} 0 0" for index in range(4)]
-    lines += [kick, SUPPLY_GUESS, ".options method=trap", ".control", "set num_threads=1"]
+    lines += [f"vband{index} band{index} 0 {corner.vdd if bit else 0}"
+              for index, bit in enumerate(bits(points[0][0], 4))]
+    lines.append(kick)
+    if start is None:
+        lines.append(SUPPLY_GUESS)
+        transient = "tran 10p 60n 0 40p"
+    else:
+        lines += initial_lines(start, skip=KICKED)
+        transient = "tran 10p 60n 0 40p uic"
+    lines += [".options method=trap", ".control", "set num_threads=1"]
     half = corner.vdd / 2
     for band, vctrl in points:
         for index, bit in enumerate(bits(band, 4)):
             lines.append(f"alter vband{index} = {corner.vdd if bit else 0}")
         lines += [
             f"alter vctrl = {vctrl}",
-            "tran 10p 60n 0 40p",
+            transient,
             f"meas tran t_first when v(vco)={half} rise=1 td=35n",
             f"meas tran t_last when v(vco)={half} rise=10 td=35n",
             "let f_ring = 9 / (t_last - t_first)",
@@ -168,68 +248,66 @@ def parse_tuning(text, expected):
     return table
 
 
-def measure_points(corner, name, points):
-    return parse_tuning(ngspice(corner, name, tuning_deck(corner, points, ring_kick(""))), len(points))
+def measure_points(corner, name, points, start=None):
+    text = ngspice(corner, name, tuning_deck(corner, points, ring_kick(""), start))
+    return parse_tuning(text, len(points))
 
 
-SUPPLY_NETS = ("vref_reg", "iring", "icp", "ireg", "icmp", "vreg")
+def tuning_start(corner):
+    """The one operating point that every tuning deck starts from, with its own point."""
+    text = ngspice(corner, "tune_start", tuning_deck(corner, [START_POINT], ring_kick("")))
+    state = check_supply(operating_point(text))
+    return state, parse_tuning(text, 1)
 
 
-def supply_state(text):
-    """Node voltages of the bias and regulator from a deck's operating-point listing.
-
-    The whole core's operating point does not converge on its own (bypass lets it settle on
-    a false solution), so the loop decks start the bias and regulator from this state.
-    """
-    if "Initial Transient Solution" not in text:
-        raise BenchError("the tuning run printed no operating point")
-    block = text.split("Initial Transient Solution", 1)[1].split("Reference value", 1)[0]
-    state = {}
-    for line in block.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and "#" not in fields[0] and (
-                fields[0].startswith(("xbias.", "xregulator.")) or fields[0] in SUPPLY_NETS):
-            try:
-                state[fields[0]] = float(fields[1])
-            except ValueError:
-                raise BenchError(f"unparsed operating point line {line!r}") from None
-    if not 0.5 < state.get("vreg", 0) < 1.6:
-        raise BenchError(f"the tuning run's regulator sits at {state.get('vreg')} V")
-    return state
+def guess_band(f_low, f_high, target):
+    """Band nearest the target, from the two end bands, since frequency steps nearly geometrically."""
+    if not 0 < f_low < f_high:
+        raise BenchError(f"end bands read {f_low:.4g} and {f_high:.4g} Hz")
+    ratio = (f_high / f_low) ** (1 / 15)
+    guess = int(round(np.log(target / f_low) / np.log(ratio)))
+    return min(max(guess, 1), 14)
 
 
-def choose_band(corner, target):
-    """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it."""
-    middle = 0.85
-    label = f"{target / 1e6:.0f}"
-
-    # estimate the band from the two end bands, since frequency steps nearly geometrically
-    ends = measure_points(corner, f"tune_ends_{label}", [(0, middle), (15, middle)])
-    ratio = (ends[(15, middle)] / ends[(0, middle)]) ** (1 / 15)
-    guess = int(round(np.log(target / ends[(0, middle)]) / np.log(ratio)))
-    guess = min(max(guess, 1), 14)
-
-    # pick the nearest of the guess and its neighbours
-    near = measure_points(corner, f"tune_near_{label}", [(band, middle) for band in (guess - 1, guess, guess + 1)])
-    band = min(near, key=lambda point: abs(near[point] - target))[0]
-
-    # interpolate vctrl on the chosen band
-    voltages = [0.55, middle, 1.15]
-    text = ngspice(corner, f"tune_curve_{label}", tuning_deck(corner, [(band, v) for v in voltages], ring_kick("")))
-    curve = parse_tuning(text, len(voltages))
-    frequencies = np.array([curve[(band, v)] for v in voltages])
+def preset_on_curve(voltages, frequencies, target, band):
+    """Control voltage for the target on one band's curve, and κ at mid-window (per volt)."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError(f"band {band} does not tune monotonically: {frequencies}")
     if not frequencies[0] < target < frequencies[-1]:
-        raise BenchError(f"{target / 1e9:.4f} GHz lies outside band {band} between 0.55 and 1.15 V "
-                         f"({frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz)")
+        raise BenchError(f"{target / 1e9:.4f} GHz lies outside band {band} between {voltages[0]} and "
+                         f"{voltages[-1]} V ({frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz)")
     fit = np.polyfit(voltages, frequencies, 2)
     roots = np.roots(fit - np.array([0, 0, target]))
     roots = [root.real for root in roots if abs(root.imag) < 1e-9 and voltages[0] <= root.real <= voltages[-1]]
     if len(roots) != 1:
         raise BenchError(f"no single control voltage gives {target / 1e9:.4f} GHz on band {band}")
-    kappa = float(np.polyval(np.polyder(fit), middle) / frequencies[1])
-    return band, float(roots[0]), kappa, supply_state(text)
+    kappa = float(np.polyval(np.polyder(fit), MIDDLE_V) / np.polyval(fit, MIDDLE_V))
+    return float(roots[0]), kappa
+
+
+def choose_band(corner, target, known, start):
+    """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it.
+
+    known holds the points measured so far ((band, vctrl) to Hz), and gains the new ones.
+    """
+    label = f"{target / 1e6:.0f}"
+    guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
+
+    # measure the guess and its neighbours at mid-window
+    near = [(band, MIDDLE_V) for band in (guess - 1, guess, guess + 1) if (band, MIDDLE_V) not in known]
+    if near:
+        known.update(measure_points(corner, f"tune_near_{label}", near, start))
+    band = min((guess - 1, guess, guess + 1), key=lambda b: abs(known[(b, MIDDLE_V)] - target))
+
+    # the rest of the chosen band's curve
+    rest = [(band, v) for v in CURVE_V if (band, v) not in known]
+    if rest:
+        known.update(measure_points(corner, f"tune_curve_{label}", rest, start))
+    frequencies = [known[(band, v)] for v in CURVE_V]
+    vctrl, kappa = preset_on_curve(CURVE_V, frequencies, target, band)
+    return {"band": band, "vctrl": vctrl, "kappa": kappa, "curve": frequencies}
 
 
 # DTC curve
@@ -293,6 +371,13 @@ def dtc_curve(corner):
 # Closed loop
 
 CORE_PORTS = ("vdd 0 ref vdd 0 0 {band} {trim} s0 s1 s2 {code} ref_dly div early vctrl_low vctrl_high vco clk_out")
+CODES = [f"code{bit}" for bit in range(9, -1, -1)]
+# The d_cosim output vector, most significant first
+OUTPUTS = ["s2", "s1", "s0"] + CODES
+HOLD_LENGTH = 45e-9
+FILTER_C1 = 250e-12
+FILTER_C2 = 11e-12
+OSCILLATOR_V = np.linspace(CURVE_V[0], CURVE_V[-1], 13)
 
 
 def rail_bits(value, width):
@@ -300,69 +385,164 @@ def rail_bits(value, width):
 
 
 def build_logic(corner):
-    """Compile the accumulator once for every run at this corner."""
-    target = corner.folder / "accumulator_cosim.vvp"
-    sources = [ROOT / "rtl" / "accumulator_cosim.sv", ROOT / "rtl" / "accumulator.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "accumulator_cosim", "-o", str(target),
-                             *map(str, sources)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stdout.strip()}")
-    return target
+    """Compile the accumulator, and the divider with it, once for every run at this corner."""
+    rtl = ROOT / "rtl"
+    builds = {
+        "accumulator_cosim": [rtl / "accumulator_cosim.sv", rtl / "accumulator.sv"],
+        "divider_cosim": [rtl / "divider_cosim.sv", rtl / "accumulator_cosim.sv", rtl / "accumulator.sv"],
+    }
+    targets = {}
+    for top, sources in builds.items():
+        target = corner.folder / f"{top}.vvp"
+        result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), *map(str, sources)],
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"iverilog failed on {top}: {result.stdout.strip()}")
+        targets[top] = target
+    return targets
 
 
-def logic_lines(corner, setup):
-    """The accumulator through d_cosim, its outputs driven into the core by kit buffers."""
-    logic = [f"{name}_logic" for name in OUTPUTS]
-    analog = [f"{name}_bridge" for name in OUTPUTS]
-    arguments = " ".join(f'"+{key}={setup[key]}"' for key in ("n_int", "frac", "gain"))
+def first_code(gain, frac, phase, updates):
+    """DTC code at the divider edge after `updates` updates of an accumulator preloaded with phase.
+
+    The code at divider edge j comes from the residue two updates back, and the preload
+    stands for update -1.
+    """
+    residue = (phase + (updates - 1) * frac) % (1 << 16)
+    return (gain * ((1 << 16) - 1 - residue)) >> GAIN_SHIFT
+
+
+def lock_moduli(n_int, frac, phase, count):
+    """Moduli of the division cycles that end at divider edges 1 to count after a preload."""
+    previous = (phase - frac) % (1 << 16)
+    wraps = []
+    for _ in range(count + 1):
+        total = previous + frac
+        wraps.append(total >> 16)
+        previous = total % (1 << 16)
+    return [n_int + wrap for wrap in wraps[:count]]
+
+
+def dtc_gain(t_vco, lsb):
+    """Accumulator gain G that makes (G · residue) >> 18 span one vco period in DTC codes."""
+    gain = int(round(t_vco / lsb * (1 << (GAIN_SHIFT - 16))))
+    if not 0 < gain < 4096:
+        raise BenchError(f"DTC gain {gain} does not fit 12 bits (LSB {lsb * 1e12:.3f} ps)")
+    return gain
+
+
+def plusargs(setup, extra=()):
+    arguments = [f"+n_int={setup['n_int']}", f"+frac={setup['frac']}", f"+gain={setup['gain']}",
+                 f"+phase={setup['frac']}", *extra]
+    return " ".join(f'"{argument}"' for argument in arguments)
+
+
+def oscillator_table(curve):
+    """d_osc control and frequency arrays from the band's three measured tuning points."""
+    fit = np.polyfit(CURVE_V, curve, 2)
+    frequencies = np.polyval(fit, OSCILLATOR_V)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the fitted tuning curve turns over inside the oscillator's table")
+    return OSCILLATOR_V, frequencies
+
+
+def logic_lines(corner, setup, extra, behavioural):
+    """The logic through d_cosim, its outputs driven into the core by kit buffers.
+
+    The accumulator starts preloaded as in lock, so rst_n stays high. In the settling run
+    the divider and a d_osc ring join it, and div comes back through a buffer as well.
+    """
+    half = corner.vdd / 2
     lines = [
         f"vlogic vlogic 0 {corner.vdd}",
-        f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE - 50e-12:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})",
-        f".model to_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=10p fall_delay=10p)",
-        "abridge_in [div rst_n] [div_logic rst_n_logic] to_logic",
-        "aaccumulator [div_logic rst_n_logic] [" + " ".join(logic) + "] accumulator_model",
-        f'.model accumulator_model d_cosim simulation="ivlng" delay=300p sim_args=["{setup["vvp"]}" {arguments}]',
-        f".model to_analog dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=100p t_fall=100p)",
-        "abridge_out [" + " ".join(logic) + "] [" + " ".join(analog) + "] to_analog",
+        f"vreset rst_n 0 {corner.vdd}",
+        f".model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)",
+        f".model to_analog dac_bridge(out_low=0 out_high={corner.vdd} out_undef={half} t_rise=100p t_fall=100p)",
     ]
-    for name in OUTPUTS:
+    if behavioural:
+        outputs = ["div"] + CODES
+        voltages, frequencies = oscillator_table(setup["curve"])
+        lines += [
+            "abridge_in [rst_n] [rst_n_logic] to_logic",
+            "aoscillator vctrl vco_logic ring_model",
+            ".model ring_model d_osc(cntl_array=[" + " ".join(f"{v:.4f}" for v in voltages) + "] freq_array=["
+            + " ".join(f"{f:.6e}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p)",
+            "adivider [vco_logic rst_n_logic] [" + " ".join(f"{name}_logic" for name in outputs) + "] divider_model",
+            f'.model divider_model d_cosim simulation="ivlng" delay=300p sim_args=["{setup["vvp"]["divider_cosim"]}" '
+            f'{plusargs(setup, extra)}]',
+        ]
+    else:
+        outputs = OUTPUTS
+        lines += [
+            "abridge_in [div rst_n] [div_logic rst_n_logic] to_logic",
+            "aaccumulator [div_logic rst_n_logic] [" + " ".join(f"{name}_logic" for name in outputs) + "] accumulator_model",
+            f'.model accumulator_model d_cosim simulation="ivlng" delay=300p sim_args=["{setup["vvp"]["accumulator_cosim"]}" '
+            f'{plusargs(setup, extra)}]',
+        ]
+    lines.append("abridge_out [" + " ".join(f"{name}_logic" for name in outputs) + "] ["
+                 + " ".join(f"{name}_bridge" for name in outputs) + "] to_analog")
+    for name in outputs:
         lines.append(f"xdrive_{name} {name}_bridge 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2")
     return lines
 
 
-# The d_cosim output vector, most significant first
-OUTPUTS = ["s2", "s1", "s0"] + [f"code{bit}" for bit in range(9, -1, -1)]
+SETTLING_CORE = """
+* core without ring and dividers, for the settling run
+.subckt settling_core vdd vss ref enable fast_start preset trim0 trim1 trim2 trim3 trim4 trim5
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly div early vctrl_low vctrl_high vctrl
+xbias vdd vss enable fast_start icp iring ireg icmp vref_reg bias
+xregulator vdd vss enable vref_reg ireg vreg regulator
+xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly dtc
+xpfd vdd vss ref_dly div up up_b dn dn_b pfd
+xbang_bang vdd vss ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang
+xcharge_pump vdd vss up up_b dn dn_b preset icp icmp vctrl vctrl_low vctrl_high charge_pump
+xloop_filter vctrl gnd_filter loop_filter
+rgnd_filter gnd_filter vss 0.5
+* the ring's reference diode, which sinks iring from vreg
+xiring_load iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+.ends settling_core
+"""
 
 
-def loop_deck(corner, title, setup, reference, stop, saves, kick):
-    """The whole core on transistors, with the accumulator acting through d_cosim."""
+def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), behavioural=False):
+    """The core with the logic in d_cosim, started from a full operating point with uic.
+
+    Without a start state the deck finds that operating point: the bias and regulator are held
+    at the tuning deck's state, the detector in reset, div high and vctrl at the preset.
+    """
     lines = [corner.preamble(title), f".include {ROOT / 'circuits' / 'pll_core.spice'}"]
+    trim = rail_bits(TRIM_MID, 6)
+    code = " ".join(f"code{bit}" for bit in range(10))
+    if behavioural:
+        lines += [SETTLING_CORE,
+                  f"xcore vdd 0 ref vdd 0 0 {trim} {code} ref_dly div early vctrl_low vctrl_high vctrl settling_core"]
+    else:
+        lines += ["xcore " + CORE_PORTS.format(band=rail_bits(setup["band"], 4), trim=trim, code=code) + " pll_core",
+                  "xserializer clk_out 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1",
+                  f"vload vload 0 {corner.vdd}",
+                  "cwire clk_out 0 40f"]
+    lines += [reference, "rref refsrc ref 100"]
+    lines += logic_lines(corner, setup, extra, behavioural)
+    if start is None:
+        held = {f"xcore.{node}": value for node, value in setup["supply"].items()}
+        held.update({control_node(behavioural): setup["vctrl"], "xcore.xloop_filter.zero": setup["vctrl"],
+                     "xcore.xpfd.reset_b": 0.0})
+        if not behavioural:
+            held["div"] = corner.vdd
+            lines.append(ring_kick("xcore"))
+        lines += initial_lines(held)
+        transient = "tran 5p 20p"
+    else:
+        lines += initial_lines(start)
+        # The ring's edges set the time step of a transistor run. Without them the step is
+        # left to the error control, up to 100 ps.
+        transient = f"tran 5p {stop:.4e} 0 {100e-12 if behavioural else 15e-12:.0e} uic"
     lines += [
-        reference,
-        "rref refsrc ref 100",
-        "xcore " + CORE_PORTS.format(band=rail_bits(setup["band"], 4), trim=rail_bits(TRIM_MID, 6),
-                                     code=" ".join(f"code{bit}" for bit in range(10))) + " pll_core",
-        "xserializer clk_out 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1",
-        f"vload vload 0 {corner.vdd}",
-        "cwire clk_out 0 40f",
-    ]
-    lines += logic_lines(corner, setup)
-    lines += [
-        f".ic v(xcore.vctrl)={setup['vctrl']:.4f} v(xcore.xloop_filter.zero)={setup['vctrl']:.4f}",
-        # hold the detector in reset and div high at the operating point, so that neither
-        # starts with a pulse or an edge that the reference never answered
-        ".ic v(xcore.xpfd.reset_b)=0 v(div)={}".format(corner.vdd),
-    ]
-    nodes = [f"v(xcore.{node})={value:.6g}" for node, value in sorted(setup["state"].items())]
-    lines += [".ic " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
-    lines += [
-        kick,
-        # bypass skips devices whose terminals have not moved; it halves the loop's run time
-        ".options method=trap bypass=1",
+        ".options method=trap",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 15p",
+        transient,
         "wrdata run.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -380,6 +560,27 @@ def run_in(corner, name, deck):
     return ngspice(sub, name, deck)
 
 
+def core_start(corner, name, setup, behavioural=False):
+    """The full operating point of the loop deck, which every run of this setup starts from."""
+    text = run_in(corner, name, loop_deck(corner, f"operating point, {name}", setup, "vrefsrc refsrc 0 0",
+                                          20e-12, ["v(div)"], None, behavioural=behavioural))
+    state = operating_point(text)
+    check_supply(state, "xcore.vreg")
+    return state
+
+
+def control_node(behavioural):
+    """vctrl is a port of the settling core, so it lies at the top level there."""
+    return "vctrl" if behavioural else "xcore.vctrl"
+
+
+def with_vctrl(state, vctrl):
+    moved = dict(state)
+    moved["xcore.vctrl"] = vctrl
+    moved["xcore.xloop_filter.zero"] = vctrl
+    return moved
+
+
 def reference_pwl(corner, edges, stop):
     """A 50 % reference with 80 ps edges, rising at the given 50 % times."""
     rise = 80e-12
@@ -394,160 +595,419 @@ def reference_pwl(corner, edges, stop):
     return f"vrefsrc refsrc 0 pwl({text})"
 
 
-def aligned_edges(opening, first_div, code, offset, slope, count, step):
-    """Reference edges that put ref_dly on the divider's edges, moved early by the phase step.
+def step_edges(opening, first_div, code, offset, slope, count, step):
+    """Reference edges 0 to count - 1 of a locked loop, with edges 1 on moved early by the step.
 
-    An opening edge, where there is one, stays first, and aligned edges that would fall
-    before it has risen and fallen again are dropped.
+    Edge 0 puts ref_dly on the divider's edge 0 with the code the DTC holds there. An opening
+    edge, where there is one, stays first, and edges that would fall before it has risen and
+    fallen again are dropped.
     """
-    phase = first_div - offset - code * slope - step
-    edges = [phase + index * T_REF for index in range(count)]
+    aligned = first_div - offset - code * slope
+    edges = [aligned + index * T_REF - (step if index >= 1 else 0.0) for index in range(count)]
     if opening:
         edges = [edge for edge in edges if edge > opening[0] + 0.6 * T_REF]
     return list(opening) + edges
 
 
-def quiet_start(corner, name, setup, kick, opening, offset):
-    """Run the core with only the opening reference edges, and find the divider's first clean edge."""
-    saves = ["v(div)", "v(xcore.up)", "v(xcore.dn)"] + [f"v(code{bit})" for bit in range(10)]
-    reference = reference_pwl(corner, opening, 45e-9) if opening else "vrefsrc refsrc 0 0"
-    deck = loop_deck(corner, f"first divider edge, {name}", setup, reference, 45e-9, saves, kick)
-    run_in(corner, name, deck)
+def read_code(time, signals, at, vdd):
+    index = int(np.searchsorted(time, at))
+    word = 0
+    for name in CODES:
+        level = signals[f"v({name})"][index]
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchError(f"{name} at {level:.2f} V at {at * 1e9:.3f} ns")
+        word = 2 * word + (level > vdd / 2)
+    return word
+
+
+def free_frequency(vco, start, stop):
+    edges = vco[(vco >= start) & (vco <= stop)]
+    if edges.size < 6:
+        raise BenchError(f"only {edges.size} vco edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return measure.frequency(edges)
+
+
+def hold_run(corner, name, setup, start, opening, behavioural):
+    """Run the core with only the opening reference edges."""
+    saves = ["v(div)", "v(xcore.up)", "v(xcore.dn)"] + [f"v({code})" for code in CODES]
+    if not behavioural:
+        saves.append("v(vco)")
+    reference = reference_pwl(corner, opening, HOLD_LENGTH) if opening else "vrefsrc refsrc 0 0"
+    extra = ["+edges"] if behavioural else []
+    run_in(corner, name, loop_deck(corner, f"divider edges without reference, {name}", setup, reference,
+                                   HOLD_LENGTH, saves, start, extra, behavioural))
     time, signals = measure.read_wrdata(corner.folder / name / "run.txt", saves)
-    edges = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
-    late = edges[edges > (opening[0] + offset + 1e-9 if opening else 4e-9)]
-    return time, signals, edges, late
+    if behavioural:
+        vco = read_edge_file(corner.folder / name / "vco_edges.txt")
+    else:
+        vco = measure.crossings(time, signals["v(vco)"], corner.vdd / 2)
+    return time, signals, vco
 
 
-def first_divider_edge(corner, name, setup, kick, offset):
-    """Opening reference edges and the divider's first clean edge, with the code the DTC holds then.
+def read_edge_file(path):
+    try:
+        values = np.loadtxt(path, ndmin=1) * 1e-12
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the oscillator's edges from {path}: {error}") from None
+    if values.size < 3:
+        raise BenchError(f"{path} holds {values.size} edges")
+    return values
+
+
+def pump_active(time, signals, vdd, after):
+    """Time at which up or dn is first set after a given time, or None."""
+    late = time > after
+    active = late & ((signals["v(xcore.up)"] > vdd / 2) | (signals["v(xcore.dn)"] > vdd / 2))
+    return float(time[np.argmax(active)]) if np.any(active) else None
+
+
+def start_in_lock(corner, name, setup, behavioural=False):
+    """Operating point, ring frequency at the preset corrected once, and the divider's first clean edge.
 
     Latches start wherever the operating point left them, so div can rise just after time
-    zero and set the detector's dn. Where it does, an opening reference edge answers it at
-    once, and the run is repeated with that edge to find where the divider goes on from there.
+    zero and set the detector's dn. Where it does, an opening reference edge answers it at once.
     """
-    time, signals, edges, late = quiet_start(corner, f"{name}_quiet", setup, kick, [], offset)
+    target = setup["n"] * F_REF
+    state = core_start(corner, f"{name}_op", setup, behavioural)
+    figures = {}
     opening = []
-    early = np.searchsorted(time, 3e-9)
-    if signals["v(xcore.dn)"][early] > corner.vdd / 2:
-        rise = edges[0] if edges.size and edges[0] < 3e-9 else 0.0
-        opening = [max(0.05e-9, rise - offset + 0.05e-9)]
-        say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
-        time, signals, edges, late = quiet_start(corner, f"{name}_opened", setup, kick, opening, offset)
+    for attempt in ("preset", "start"):
+        time, signals, vco = hold_run(corner, f"{name}_{attempt}", setup, state, opening, behavioural)
+        if not opening and signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
+            divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
+            rise = divider[0] if divider.size and divider[0] < 3e-9 else 0.0
+            opening = [max(0.05e-9, rise - setup["dtc"][0] + 0.05e-9)]
+            say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
+            time, signals, vco = hold_run(corner, f"{name}_{attempt}_opened", setup, state, opening, behavioural)
+
+        # the free-running ring between the start and the next detector pulse
+        quiet_until = pump_active(time, signals, corner.vdd, 6e-9) or HOLD_LENGTH
+        frequency = free_frequency(vco, 8e-9, quiet_until)
+        error = measure.ppm(frequency, target)
+        figures[f"{attempt}_frequency_error_ppm"] = float(error)
+        say(f"{name}: ring at {frequency / 1e9:.6f} GHz after the {attempt}, {error:+.0f} ppm")
+        if behavioural:
+            figures["start_frequency_error_ppm"] = error
+            break
+        if attempt == "preset":
+            vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
+            state = with_vctrl(state, vctrl)
+            figures["start_vctrl_v"] = vctrl
+
+    divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
+    floor = opening[0] + setup["dtc"][0] + 1e-9 if opening else 4e-9
+    late = divider[divider > floor]
     if late.size == 0:
-        raise BenchError(f"{name}: the divider gave no clean edge in 45 ns")
+        raise BenchError(f"{name}: the divider gave no clean edge in {HOLD_LENGTH * 1e9:.0f} ns")
     before = np.searchsorted(time, late[0] - 20e-12)
     for node in ("v(xcore.up)", "v(xcore.dn)"):
         if signals[node][before] > corner.vdd / 2:
             raise BenchError(f"{name}: {node} is on before the divider edge at {late[0] * 1e9:.3f} ns")
 
-    # The code register still holds its reset value at the first edges, so align the
-    # reference to the code that the residue of this edge calls for, as it will be once
-    # the pipeline has filled. Edge m after reset pairs with the residue of update m - 2.
-    updates = int(np.count_nonzero((edges > RESET_RELEASE) & (edges <= late[0])))
-    residue = (max(updates - 2, 0) * setup["frac"]) % (1 << 16)
-    code = (setup["gain"] * ((1 << 16) - 1 - residue)) >> GAIN_SHIFT
-    return opening, float(late[0]), code
+    # The bridge can take div's start level as an edge, so the count of updates before edge 0
+    # is checked against the code the DTC holds there.
+    counted = int(np.count_nonzero((divider > 0) & (divider < late[0])))
+    held = read_code(time, signals, late[0] - 1e-9, corner.vdd)
+    matches = [updates for updates in (counted, counted + 1, counted - 1)
+               if updates >= 0 and first_code(setup["gain"], setup["frac"], setup["frac"], updates) == held]
+    if not matches:
+        raise BenchError(f"{name}: the DTC holds code {held} at the first edge, which no lock state near "
+                         f"{counted} updates gives")
+    return {"state": state, "opening": opening, "first": float(late[0]), "code": int(held),
+            "updates": matches[0], "figures": figures}
 
 
-def lock_run(corner, setup, dtc, kick):
-    """Run 1: start in lock with a 300 ps reference phase step, and judge the last 20 reference cycles."""
-    opening, first, code = first_divider_edge(corner, "lock_start", setup, kick, dtc[0])
-    say(f"first divider edge at {first * 1e9:.3f} ns with code {code}")
-    edges = aligned_edges(opening, first, code, dtc[0], dtc[1], int(RUN_LENGTH / T_REF) + 2, PHASE_STEP)
-    saves = ["v(ref_dly)", "v(div)", "v(vco)", "v(xcore.vctrl)"]
-    deck = loop_deck(corner, "closed loop, 300 ps reference phase step", setup,
-                     reference_pwl(corner, edges, RUN_LENGTH), RUN_LENGTH, saves, kick)
-    run_in(corner, "lock", deck)
-    time, signals = measure.read_wrdata(corner.folder / "lock" / "run.txt", saves)
+def edge_record(corner, time, signals, reference, divider, vco, placed, dtc, cycles):
+    """Per-edge error, modulus, code and reference shift for edges 0 to cycles."""
+    first = placed["first"]
+    aligned = reference[reference > first - 2e-9][:cycles + 1]
+    if aligned.size < cycles + 1:
+        raise BenchError(f"only {aligned.size} reference edges from edge 0, {cycles + 1} expected")
+    errors = measure.pair_edges(aligned, divider, T_REF / 2)
+    edges = divider[np.argmin(np.abs(divider[:, None] - aligned[None, :]), axis=0)]
+    moduli = [int(np.count_nonzero((vco > edges[k - 1]) & (vco <= edges[k]))) for k in range(1, cycles + 1)]
+    codes = [read_code(time, signals, edge - dtc[0] - 0.2e-9 - 1023 * dtc[1], corner.vdd) for edge in aligned]
+    return {"errors": errors, "divider": edges, "reference": aligned, "moduli": moduli, "codes": codes}
 
+
+def filter_charge(time, signals, start, stop):
+    """Charge the pump put into the filter between two times, from both capacitors' voltages."""
+    zero = np.interp([start, stop], time, signals["v(xcore.xloop_filter.zero)"])
+    vctrl = np.interp([start, stop], time, signals["v(xcore.vctrl)"])
+    return FILTER_C1 * (zero[1] - zero[0]) + FILTER_C2 * (vctrl[1] - vctrl[0])
+
+
+def built_step(record, references, dtc, t_vco):
+    """Error each edge would carry with the loop open: the stimulus the run applied."""
+    divider = record["divider"][0] + t_vco * np.concatenate(([0], np.cumsum(record["moduli"])))
+    ref_dly = np.asarray(references) + dtc[0] + dtc[1] * np.asarray(record["codes"])
+    return divider[:len(ref_dly)] - ref_dly
+
+
+def closed_run(corner, name, setup, placed, cycles, step, extra=(), behavioural=False, more_saves=()):
+    """From the locked start, reference edges 0 to cycles with the phase step from edge 1."""
+    dtc = setup["dtc"]
+    edges = step_edges(placed["opening"], placed["first"], placed["code"], dtc[0], dtc[1], cycles + 3, step)
+    stop = edges[len(placed["opening"]) + cycles] + 3e-9
+    saves = ["v(ref_dly)", "v(div)", f"v({control_node(behavioural)})", "v(xcore.xloop_filter.zero)", *more_saves]
+    saves += [f"v({c})" for c in CODES]
+    if behavioural:
+        extra = [*extra, "+edges"]
+    else:
+        saves.append("v(vco)")
+    title = f"closed loop from lock, {name}"
+    run_in(corner, name, loop_deck(corner, title, setup, reference_pwl(corner, edges, stop), stop, saves,
+                                   placed["state"], extra, behavioural))
+    time, signals = measure.read_wrdata(corner.folder / name / "run.txt", saves)
+    signals["v(xcore.vctrl)"] = signals[f"v({control_node(behavioural)})"]
     half = corner.vdd / 2
     reference = measure.crossings(time, signals["v(ref_dly)"], half)
     divider = measure.crossings(time, signals["v(div)"], half)
-    vco = measure.crossings(time, signals["v(vco)"], half)
-    window_start = RUN_LENGTH - 20 * T_REF
-    aligned = reference[reference > first - 2e-9]
-    np.savetxt(corner.folder / "lock" / "phase_error.csv",
-               np.column_stack([aligned, measure.pair_edges(aligned, divider, T_REF / 2)]),
+    if behavioural:
+        vco = read_edge_file(corner.folder / name / "vco_edges.txt")
+    else:
+        vco = measure.crossings(time, signals["v(vco)"], half)
+    record = edge_record(corner, time, signals, reference, divider, vco, placed, dtc, cycles)
+    record["time"], record["signals"], record["vco"] = time, signals, vco
+    record["placed_references"] = edges[len(placed["opening"]):len(placed["opening"]) + cycles + 1]
+    late_dividers = divider[divider > placed["first"] - 2e-9]
+    if abs(late_dividers.size - (cycles + 1)) > 1:
+        raise BenchError(f"{name}: {late_dividers.size} divider edges against {cycles + 1} reference edges: the loop slips")
+    np.savetxt(corner.folder / name / "phase_error.csv",
+               np.column_stack([record["reference"], record["errors"]]),
                delimiter=",", header="ref_dly_s,div_minus_ref_dly_s", comments="")
+    return record
 
-    window = reference[reference >= window_start]
-    if window.size < 19:
-        raise BenchError(f"only {window.size} reference edges in the last 20 cycles")
-    late_dividers = divider[divider >= window_start - T_REF / 2]
-    if abs(late_dividers.size - window.size) > 1:
-        raise BenchError(f"{late_dividers.size} divider edges against {window.size} reference edges: the loop slips")
-    errors = measure.pair_edges(window, divider, T_REF / 2)
-    output = measure.frequency(vco[vco >= window_start])
-    target = setup["n"] * F_REF
+
+def check_step(name, record, expected_moduli, vdd, vctrl_window):
+    """The count each division cycle must have and the sign of the loop's correction."""
+    count_ok = record["moduli"] == expected_moduli
+    if not count_ok:
+        say(f"{name}: division counts {record['moduli']}, the accumulator set {expected_moduli}")
+    time, vctrl = record["time"], record["signals"]["v(xcore.vctrl)"]
+    first, last = record["divider"][1], record["divider"][-1]
+    rise = float(np.interp(last, time, vctrl) - np.interp(first - 1e-9, time, vctrl))
+    errors = record["errors"]
+    sign_ok = errors[1] > 0 and rise > 0 and errors[-1] < errors[1] if vctrl_window == "step" else rise > 0
+    if not sign_ok:
+        say(f"{name}: error {errors[1] * 1e12:.1f} ps at edge 1, {errors[-1] * 1e12:.1f} ps at the end, "
+            f"vctrl moved {rise * 1e3:+.2f} mV")
+    return int(count_ok), int(sign_ok)
+
+
+def record_file(corner, name, record, shifts):
+    data = {key: [float(v) for v in record[key]] for key in ("errors", "reference", "divider")}
+    data.update({"moduli": record["moduli"], "codes": record["codes"], "ref_shift_s": list(shifts)})
+    (corner.folder / name / "edges.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def model_error(setup, record, shifts, corner):
+    """Share of the transistors' rms error by which the model's per-edge error misses it (edges 1 on)."""
+    try:
+        import pll_model
+    except ImportError as error:
+        raise BenchError(f"the model is not there to compare with ({error})") from None
+    params = model_params(setup, corner, pll_model)
+    moduli = [record["moduli"][0]] + list(record["moduli"])
+    predicted = np.asarray(pll_model.run_edges(params, moduli, record["codes"], shifts,
+                                               float(record["errors"][0]), setup["band"], setup["vctrl"]))
+    if predicted.shape != record["errors"].shape:
+        raise BenchError(f"the model gave {predicted.size} edges for {record['errors'].size}")
+    return measure.step_error_pct(predicted[1:], record["errors"][1:])
+
+
+def model_params(setup, corner, pll_model):
+    """This corner's measured loop description, from the block measurements."""
+    try:
+        import blocks
+    except ImportError as error:
+        raise BenchError(f"no block measurements to feed the model ({error})") from None
+    return blocks.loop_params(corner, setup, pll_model)
+
+
+def power_run(corner, setup):
+    """Ten reference cycles in lock at N = 20, power from the core's supply."""
+    placed = start_in_lock(corner, "power_start", setup)
+    record = closed_run(corner, "power", setup, placed, POWER_CYCLES + 1, 0.0, more_saves=["i(vdd)"])
+    vco = record["vco"]
+    stop = float(record["reference"][-1])
+    start = stop - POWER_CYCLES * T_REF
+    current = record["signals"]["i(vdd)"]
+    return {
+        "power_mw": measure.average_power(record["time"], current, corner.vdd, start, stop) * 1e3,
+        "power_run_ghz": measure.frequency(vco[vco >= start]) / 1e9,
+    }
+
+
+def last_cycles(record, n, count=20):
+    """Phase and frequency error over the last count reference cycles."""
+    window = record["reference"][-count:]
+    errors = record["errors"][-count:]
+    vco = record["vco"]
+    output = measure.frequency(vco[(vco >= window[0]) & (vco <= window[-1])])
     return {
         "phase_error_ps": measure.worst_magnitude(errors) * 1e12,
         "mean_phase_error_ps": float(np.mean(errors)) * 1e12,
-        "frequency_error_ppm": abs(measure.ppm(output, target)),
-        "final_vctrl_v": float(signals["v(xcore.vctrl)"][-1]),
+        "frequency_error_ppm": abs(measure.ppm(output, n * F_REF)),
     }
 
 
-def power_run(corner, setup, dtc, kick):
-    """Run 3: ten reference cycles in lock at N = 20, power from the core's supply."""
-    opening, first, code = first_divider_edge(corner, "power_start", setup, kick, dtc[0])
-    cycles = POWER_CYCLES + 2
-    edges = aligned_edges(opening, first, code, dtc[0], dtc[1], cycles + 2, 0.0)
-    stop = edges[-1]
-    saves = ["i(vdd)", "v(div)", "v(vco)"]
-    deck = loop_deck(corner, "closed loop at N = 20 for power", setup,
-                     reference_pwl(corner, edges, stop), stop, saves, kick)
-    run_in(corner, "power", deck)
-    time, signals = measure.read_wrdata(corner.folder / "power" / "run.txt", saves)
-    vco = measure.crossings(time, signals["v(vco)"], corner.vdd / 2)
-    window_start = stop - POWER_CYCLES * T_REF
-    return {
-        "power_mw": measure.average_power(time, signals["i(vdd)"], corner.vdd, window_start, stop) * 1e3,
-        "power_run_ghz": measure.frequency(vco[vco >= window_start]) / 1e9,
-    }
+def step_runs(corner, setup, pool):
+    """Ten cycles on transistors from lock: the phase step and the N step, each at edge 1."""
+    placed = start_in_lock(corner, "step_start", setup)
+    for key, value in placed["figures"].items():
+        print(f"{key} = {value:.6g}", flush=True)
+    code_step = pool.submit(closed_run, corner, "step", setup, placed, STEP_CYCLES, PHASE_STEP)
+    step_time = int(round((placed["first"] + 2e-9) * 1e12))
+    n_step = pool.submit(closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
+                         [f"+step_ps={step_time}", f"+step_n_int={int(N_STEP)}", f"+step_frac={FRAC_STEP}"])
+    return placed, code_step.result(), n_step.result()
+
+
+def report_step(corner, setup, placed, step, n_step):
+    figures = {}
+    t_vco = 1 / free_frequency(step["vco"], step["divider"][0] - 12e-9, step["divider"][0])
+    built = built_step(step, step["placed_references"], setup["dtc"], t_vco)
+    for index in range(4):
+        figures[f"step_edge{index}_ps"] = built[index] * 1e12
+    charge = filter_charge(step["time"], step["signals"], step["divider"][0] - 1e-9, step["divider"][0] + 8e-9)
+    figures["start_charge_fc"] = charge * 1e15
+    figures["step_run_edge0_error_ps"] = step["errors"][0] * 1e12
+
+    expected = lock_moduli(setup["n_int"], setup["frac"], setup["frac"], 64)
+    updates = placed["updates"]
+    count_ok, sign_ok = check_step("step", step, expected[updates:updates + STEP_CYCLES], corner.vdd, "step")
+    figures["step_run_count_ok"] = count_ok
+    figures["step_run_sign_ok"] = sign_ok
+    _, n_sign_ok = check_step("n_step", n_step, n_step["moduli"], corner.vdd, "n_step")
+    figures["n_step_run_sign_ok"] = n_sign_ok
+    return figures
+
+
+def save_start(corner, setup, placed):
+    """Keep the locked start, so that the whole transistor run can follow later from it."""
+    data = {"setup": {**setup, "vvp": {key: str(path) for key, path in setup["vvp"].items()}},
+            "placed": {key: value for key, value in placed.items() if key != "figures"}}
+    (corner.folder / "start.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def full_bench(corner):
+    """The whole 1.6 µs on transistors from the locked start of the last bench run at this corner."""
+    path = corner.folder / "start.json"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run the loop bench at this corner first")
+    data = json.loads(path.read_text())
+    setup = data["setup"]
+    setup["vvp"] = build_logic(corner)
+    setup["dtc"] = tuple(setup["dtc"])
+    print_figures(full_run(corner, setup, data["placed"]))
 
 
 def loop_bench(corner):
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        tune_lock = pool.submit(choose_band, corner, 18.25 * F_REF)
-        tune_power = pool.submit(choose_band, corner, 20 * F_REF)
+    workers = int(os.environ.get("LOOP_WORKERS", "3"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         curve = pool.submit(dtc_curve, corner)
-        band, vctrl, kappa, state = tune_lock.result()
-        band_power, vctrl_power, _, state_power = tune_power.result()
+        start, known = tuning_start(corner)
+        known.update(measure_points(corner, "tune_ends", [(15, MIDDLE_V)], start))
+        targets = {"lock": N_LOCK * F_REF}
+        if corner.name == "tt":
+            targets["power"] = N_POWER * F_REF
+        chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
+        chosen = {key: future.result() for key, future in chosen.items()}
         offset, slope = curve.result()
 
-    t_vco = 1 / (18.25 * F_REF)
-    gain = int(round(t_vco / slope * (1 << (GAIN_SHIFT - 16))))
-    if not 0 < gain < 4096:
-        raise BenchError(f"DTC gain {gain} does not fit 12 bits (LSB {slope * 1e12:.3f} ps)")
-    print(f"band = {band}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"kappa_per_v = {kappa:.4f}")
+    gain = dtc_gain(1 / (N_LOCK * F_REF), slope)
+    lock = chosen["lock"]
+    print(f"band = {lock['band']}")
+    print(f"vctrl_preset_v = {lock['vctrl']:.4f}")
+    print(f"kappa_per_v = {lock['kappa']:.4f}")
     print(f"dtc_offset_ns = {offset * 1e9:.4f}")
     print(f"dtc_lsb_ps = {slope * 1e12:.4f}")
-    print(f"dtc_gain = {gain}")
-    print(f"power_band = {band_power}")
-    print(f"power_vctrl_preset_v = {vctrl_power:.4f}")
+    print(f"dtc_gain = {gain}", flush=True)
 
     vvp = build_logic(corner)
-    lock_setup = {"vvp": vvp, "n": 18.25, "n_int": 18, "frac": 1 << 14, "gain": gain, "band": band, "vctrl": vctrl, "state": state}
-    power_setup = {"vvp": vvp, "n": 20.0, "n_int": 20, "frac": 0, "gain": gain, "band": band_power, "vctrl": vctrl_power, "state": state_power}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        lock = pool.submit(lock_run, corner, lock_setup, (offset, slope), ring_kick('xcore'))
-        power = pool.submit(power_run, corner, power_setup, (offset, slope), ring_kick('xcore'))
-        figures = {**lock.result(), **power.result()}
+    common = {"vvp": vvp, "gain": gain, "dtc": (offset, slope), "supply": {
+        node: value for node, value in start.items()
+        if node.startswith(("xbias.", "xregulator.")) or node in SUPPLY_NETS}}
+    lock_setup = {**common, "n": N_LOCK, "n_int": 18, "frac": FRAC_LOCK, "band": lock["band"],
+                  "vctrl": lock["vctrl"], "kappa": lock["kappa"], "curve": lock["curve"]}
+
+    figures = {}
+    failures = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        settling = pool.submit(settling_run, corner, lock_setup)
+        if corner.name == "tt":
+            power = chosen["power"]
+            print(f"power_band = {power['band']}")
+            print(f"power_vctrl_preset_v = {power['vctrl']:.4f}", flush=True)
+            power_setup = {**common, "n": N_POWER, "n_int": 20, "frac": 0, "band": power["band"],
+                           "vctrl": power["vctrl"], "kappa": power["kappa"], "curve": power["curve"]}
+            power_future = pool.submit(power_run, corner, power_setup)
+        placed, step, n_step = step_runs(corner, lock_setup, pool)
+        save_start(corner, lock_setup, placed)
+        figures.update(report_step(corner, lock_setup, placed, step, n_step))
+        print_figures(figures)
+
+        shifts = [0.0] + [-PHASE_STEP] * STEP_CYCLES
+        record_file(corner, "step", step, shifts)
+        record_file(corner, "n_step", n_step, [0.0] * (STEP_CYCLES + 1))
+        for label, record, ref_shifts in (("phase", step, shifts), ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))):
+            try:
+                print_figures({f"{label}_step_error_pct": model_error(lock_setup, record, ref_shifts, corner)})
+            except BenchError as error:
+                failures.append(f"{label}_step_error_pct not measured: {error}")
+
+        settled = settling.result()
+        print_figures(last_cycles(settled, N_LOCK))
+        record_file(corner, "settling", settled, [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1))
+        if corner.name == "tt":
+            print_figures(power_future.result())
+
+    if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok") if figures[key] != 1]:
+        failures.append("the step run failed " + " and ".join(step_fail))
+    for failure in failures:
+        say(failure)
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def settling_run(corner, setup):
+    """1.6 µs with the ring and dividers behavioural, the 300 ps step at edge 1."""
+    placed = start_in_lock(corner, "settling_start", setup, behavioural=True)
+    cycles = int(round(RUN_LENGTH / T_REF)) - 2
+    return closed_run(corner, "settling", setup, placed, cycles, PHASE_STEP, behavioural=True)
+
+
+def full_run(corner, setup, placed):
+    """The whole 1.6 µs on transistors, for make loop."""
+    cycles = int(round(RUN_LENGTH / T_REF)) - 2
+    record = closed_run(corner, "lock", setup, placed, cycles, PHASE_STEP)
+    record_file(corner, "lock", record, [0.0] + [-PHASE_STEP] * cycles)
+    figures = {f"full_{key}": value for key, value in last_cycles(record, setup["n"]).items()}
+    try:
+        figures["full_phase_step_error_pct"] = model_error(setup, record, [0.0] + [-PHASE_STEP] * cycles, corner)
+    except BenchError as error:
+        say(f"full run not compared: {error}")
+    return figures
+
+
+def print_figures(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "full"],
+                        help="loop: the sign-off bench; full: the whole transistor run after it")
     arguments = parser.parse_args()
     try:
         corner = Corner()
         say(f"{arguments.bench} bench at {corner.name}, {corner.vdd} V")
-        loop_bench(corner)
+        if arguments.bench == "loop":
+            loop_bench(corner)
+        else:
+            full_bench(corner)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         return 1

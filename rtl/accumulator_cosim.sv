@@ -15,6 +15,7 @@ module accumulator_cosim #(
     logic [15:0] frac;
     logic [11:0] gain;
     int          value;
+    int          previous;
     int          step_time;
     int          step_n_int;
     int          step_frac;
@@ -31,6 +32,22 @@ module accumulator_cosim #(
         if ($value$plusargs("gain=%d", value)) gain = 12'(value);
         $display("accumulator_cosim: n_int = %0d, frac = %0d, gain = %0d", n_int, frac, gain);
 
+        // Preload the pipeline
+        // A run that starts in lock gives the phase of the last update (+phase=) and holds
+        // rst_n high. The registers then hold what that update and the one before it left, so
+        // the first divider edges carry the codes and moduli of a locked loop. d_cosim passes on
+        // no output change made at time zero, so the preload waits 1 ps.
+        if ($value$plusargs("phase=%d", value)) begin
+            #1;
+            previous = (value - int'(frac)) & 16'hffff;
+            core.phase = 16'(value);
+            core.s_register = 3'(int'(n_int) - 16 + ((value < int'(frac)) ? 1 : 0));
+            core.code_next = 10'((int'(gain) * (65535 - previous)) >> 18);
+            core.code = 10'((int'(gain) * (65535 - previous)) >> 18);
+            core.running = 1'b1;
+            $display("accumulator_cosim: preloaded phase %0d, code %0d", value, core.code);
+        end
+
         // Step the divide ratio
         // The time is in ps of simulation time, and the first divider edge after it uses the
         // new ratio.
@@ -39,7 +56,7 @@ module accumulator_cosim #(
             step_frac = int'(frac);
             void'($value$plusargs("step_n_int=%d", step_n_int));
             void'($value$plusargs("step_frac=%d", step_frac));
-            #(step_time);
+            #(step_time - $time);
             n_int = 5'(step_n_int);
             frac = 16'(step_frac);
             $display("accumulator_cosim: at %0t ps, n_int = %0d, frac = %0d", $time, n_int, frac);

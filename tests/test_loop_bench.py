@@ -1,5 +1,6 @@
 """Loop bench helpers against known inputs"""
 
+import numpy as np
 import pytest
 
 from model import txclk_loop as loop
@@ -63,20 +64,127 @@ def test_supply_state_needs_an_operating_point():
         loop.supply_state("tune 8 0.85 8.9E+08\n")
 
 
-def test_aligned_edges_put_ref_dly_on_the_divider():
+def test_operating_point_stops_at_the_blank_line_after_the_table():
+    # signoff's norefvalue drops the "Reference value" line, and a later run's table follows
+    second = OPERATING_POINT.replace(" Reference value :  0.00000e+00\n", "").replace("1.40619", "0.345061")
+    text = OPERATING_POINT.replace(" Reference value :  0.00000e+00\n", "") + "tran output\n" + second
+    state = loop.operating_point(text)
+    assert state["vreg"] == pytest.approx(1.40619, abs=1e-6)
+    assert "vctrl#branch" not in state
+    assert state["xring_vco.ring1"] == 0
+
+
+def test_supply_state_reads_the_first_operating_point_without_reference_lines():
+    second = OPERATING_POINT.replace("0.701466", "0.10475").replace("1.40619", "0.345061")
+    text = (OPERATING_POINT + second).replace(" Reference value :  0.00000e+00\n", "")
+    assert loop.supply_state(text)["vref_reg"] == pytest.approx(0.701466, abs=1e-6)
+
+
+def test_initial_lines_cover_every_node_but_the_skipped():
+    lines = loop.initial_lines({"a": 1.0, "b": 0.5, "xring_vco.ring1": 0.0}, skip=loop.KICKED)
+    assert lines == [".ic v(a)=1 v(b)=0.5"]
+
+
+def test_first_code_follows_the_residue_two_updates_back():
+    # G = 1741, N = 18.25: the codes step down by a quarter period, then wrap
+    codes = [loop.first_code(1741, 1 << 14, 1 << 14, updates) for updates in range(5)]
+    assert codes == [435, 326, 217, 108, 435]
+
+
+def test_first_code_of_an_integer_ratio_is_a_full_period():
+    assert loop.first_code(1741, 0, 0, 3) == (1741 * 65535) >> 18
+
+
+def test_lock_moduli_swallow_once_in_four_at_a_quarter():
+    assert loop.lock_moduli(18, 1 << 14, 1 << 14, 8) == [18, 18, 18, 19, 18, 18, 18, 19]
+    assert loop.lock_moduli(20, 0, 0, 3) == [20, 20, 20]
+
+
+def test_dtc_gain_spans_one_period():
+    # 1 / 912.5 MHz over 2.518 ps a code: (G * 65535) >> 18 is the code of one period
+    gain = loop.dtc_gain(1 / 912.5e6, 2.518e-12)
+    assert gain == 1741
+    assert ((gain * 65535) >> 18) * 2.518e-12 == pytest.approx(1 / 912.5e6, abs=3e-12)
+
+
+def test_dtc_gain_out_of_range_fails():
+    with pytest.raises(loop.BenchError, match="12 bits"):
+        loop.dtc_gain(1 / 912.5e6, 0.5e-12)
+
+
+def test_preset_lands_on_the_target_not_twice_it():
+    voltages = loop.CURVE_V
+    frequencies = [851.47e6, 892.018e6, 931.816e6]
+    vctrl, kappa = loop.preset_on_curve(voltages, frequencies, 912.5e6, 8)
+    fit = np.polyfit(voltages, frequencies, 2)
+    assert np.polyval(fit, vctrl) == pytest.approx(912.5e6, abs=10e3)
+    assert vctrl == pytest.approx(1.0053, abs=0.002)
+    # slope at mid-window over the frequency there, in 1/V
+    assert kappa == pytest.approx((931.816 - 851.47) / 0.6 / 892.018, abs=1e-4)
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.preset_on_curve(voltages, frequencies, 2 * 912.5e6, 8)
+
+
+def test_guess_band_from_the_end_bands():
+    # geometric steps of 5 % from 0.5 GHz put 0.9125 GHz at band 12
+    f_low = 0.5e9
+    f_high = f_low * 1.05 ** 15
+    assert loop.guess_band(f_low, f_high, 0.9125e9) == 12
+    assert loop.guess_band(f_low, f_high, 0.9125e9 / 1.05) == 11
+
+
+def test_step_edges_put_edge_zero_on_the_divider_and_move_the_rest_early():
     offset, slope, code = 1.3e-9, 2.5e-12, 400
-    edges = loop.aligned_edges([], 20e-9, code, offset, slope, 3, 0.0)
-    assert edges[0] + offset + code * slope == pytest.approx(20e-9)
-    assert edges[2] - edges[0] == pytest.approx(2 * loop.T_REF)
-
-
-def test_the_phase_step_moves_the_reference_early():
-    plain = loop.aligned_edges([], 20e-9, 400, 1.3e-9, 2.5e-12, 2, 0.0)
-    stepped = loop.aligned_edges([], 20e-9, 400, 1.3e-9, 2.5e-12, 2, loop.PHASE_STEP)
-    assert plain[0] - stepped[0] == pytest.approx(300e-12)
+    edges = loop.step_edges([], 20e-9, code, offset, slope, 4, loop.PHASE_STEP)
+    assert (edges[0] + offset + code * slope - 20e-9) * 1e12 == pytest.approx(0, abs=0.01)
+    assert (edges[0] + loop.T_REF - edges[1]) * 1e12 == pytest.approx(300, abs=0.01)
+    assert (edges[3] - edges[1]) * 1e12 == pytest.approx(2 * loop.T_REF * 1e12, abs=0.01)
 
 
 def test_an_opening_edge_stays_first_and_clears_room():
-    edges = loop.aligned_edges([0.05e-9], 14e-9, 400, 1.3e-9, 2.5e-12, 4, 0.3e-9)
+    edges = loop.step_edges([0.05e-9], 14e-9, 400, 1.3e-9, 2.5e-12, 4, 0.3e-9)
     assert edges[0] == 0.05e-9
     assert all(edge > 0.05e-9 + 0.6 * loop.T_REF for edge in edges[1:])
+
+
+def test_built_step_reads_the_step_from_the_stimulus():
+    # ref_dly on the divider at edge 0, then 300 ps early; codes as in lock
+    t_vco = 1 / 912.5e6
+    offset, slope = 1.285e-9, t_vco / 436
+    codes = [435, 326, 217, 108]
+    moduli = [18, 18, 19]
+    divider = 30e-9 + t_vco * np.concatenate(([0], np.cumsum(moduli)))
+    references = [divider[k] - offset - slope * codes[k] - (300e-12 if k else 0) for k in range(4)]
+    record = {"divider": divider, "moduli": moduli, "codes": codes}
+    built = loop.built_step(record, references, (offset, slope), t_vco) * 1e12
+    assert built == pytest.approx([0, 300, 300, 300], abs=0.01)
+
+
+def test_check_step_catches_swapped_up_and_dn():
+    # with up and dn swapped the pump pulls vctrl down when div is late
+    time = np.linspace(0, 230e-9, 2301)
+    falling = 0.9 - 1e-3 * np.clip(time - 40e-9, 0, None) / 20e-9
+    errors = np.array([0, 300, 320, 340, 360, 380, 400, 420, 440, 460, 480]) * 1e-12
+    record = {"moduli": [18] * 10, "time": time, "signals": {"v(xcore.vctrl)": falling},
+              "divider": 20e-9 + np.arange(11) * loop.T_REF, "errors": errors}
+    assert loop.check_step("step", record, [18] * 10, 1.8, "step") == (1, 0)
+    rising = 0.9 + 1e-3 * np.clip(time - 40e-9, 0, None) / 20e-9
+    record["signals"] = {"v(xcore.vctrl)": rising}
+    record["errors"] = np.array([0, 300, 250, 180, 120, 70, 30, 5, -10, -15, -12]) * 1e-12
+    assert loop.check_step("step", record, [18] * 10, 1.8, "step") == (1, 1)
+    assert loop.check_step("step", record, [18] * 9 + [19], 1.8, "step") == (0, 1)
+
+
+def test_filter_charge_counts_both_capacitors():
+    time = np.array([0.0, 1e-9, 2e-9])
+    signals = {"v(xcore.xloop_filter.zero)": np.array([0.8, 0.8, 0.8001]),
+               "v(xcore.vctrl)": np.array([0.8, 0.8, 0.8010])}
+    charge = loop.filter_charge(time, signals, 0.0, 2e-9)
+    assert charge * 1e15 == pytest.approx(250e-12 * 1e-4 * 1e15 + 11e-12 * 1e-3 * 1e15, abs=0.01)
+
+
+def test_oscillator_table_follows_the_curve():
+    voltages, frequencies = loop.oscillator_table([851.47e6, 892.018e6, 931.816e6])
+    assert frequencies[0] == pytest.approx(851.47e6, abs=1e3)
+    assert frequencies[6] == pytest.approx(892.018e6, abs=1e3)
+    assert frequencies[-1] == pytest.approx(931.816e6, abs=1e3)

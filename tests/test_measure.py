@@ -17,7 +17,7 @@ def test_rising_crossings_of_a_sine():
     wave = np.sin(2 * np.pi * 1e9 * time - 0.3)
     edges = measure.crossings(time, wave, 0.0)
     expected = (0.3 / (2 * np.pi) + np.arange(edges.size)) * 1e-9
-    assert np.allclose(edges, expected, atol=1e-14)
+    assert edges * 1e12 == pytest.approx(expected * 1e12, abs=0.01)
 
 
 def test_falling_crossings_are_half_a_period_after_rising():
@@ -27,7 +27,7 @@ def test_falling_crossings_are_half_a_period_after_rising():
     falling = measure.crossings(time, wave, 0.0, rising=False)
     falling = falling[falling > rising[0]]
     count = min(rising.size, falling.size)
-    assert np.allclose(falling[:count] - rising[:count], 0.5e-9, atol=1e-13)
+    assert (falling[:count] - rising[:count]) * 1e12 == pytest.approx(np.full(count, 500.0), abs=0.1)
 
 
 def test_frequency_of_a_square_wave():
@@ -56,14 +56,14 @@ def test_divider_lagging_gives_positive_error():
     reference = np.arange(10) * 20e-9 + 5e-9
     divider = reference + 30e-12
     errors = measure.pair_edges(reference, divider, 5e-9)
-    assert np.allclose(errors, 30e-12)
+    assert errors * 1e12 == pytest.approx(np.full(10, 30.0), abs=0.01)
 
 
 def test_divider_leading_gives_negative_error():
     reference = np.arange(10) * 20e-9 + 5e-9
     divider = reference - 45e-12
     errors = measure.pair_edges(reference, divider, 5e-9)
-    assert np.allclose(errors, -45e-12)
+    assert errors * 1e12 == pytest.approx(np.full(10, -45.0), abs=0.01)
 
 
 def test_a_missing_divider_edge_fails():
@@ -138,3 +138,44 @@ def test_read_wrdata_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(measure.MeasureError, match="no data"):
         measure.read_wrdata(path, ["a"])
+
+
+def sampled_loop(gain, edges=11, step=300e-12):
+    """Per-edge error of a type-II sampled loop with 0.176 a cycle of proportional gain."""
+    errors = np.zeros(edges)
+    drift = 0.0
+    for k in range(1, edges):
+        errors[k] = errors[k - 1] * (1 - 0.176 * gain) - drift + (step if k == 1 else 0.0)
+        drift += 0.176 / 31 * gain * errors[k - 1]
+    return errors
+
+
+def test_step_error_of_an_exact_model_is_zero():
+    trace = sampled_loop(1.0)[1:]
+    assert measure.step_error_pct(trace, trace) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [1.5, 0.67])
+def test_step_error_reads_a_wrong_loop_gain(gain):
+    # the 300 ps step itself is in both traces, so a share of its peak would hide the gain
+    measured = sampled_loop(1.0)[1:]
+    percent = measure.step_error_pct(sampled_loop(gain)[1:], measured)
+    print(f"model at x{gain} loop gain reads {percent:.1f} %")
+    assert 20 < percent < 40
+
+
+def test_step_error_of_a_small_gain_error_stays_small():
+    measured = sampled_loop(1.0)[1:]
+    assert measure.step_error_pct(sampled_loop(1.1)[1:], measured) < 10
+
+
+def test_step_error_is_taken_over_the_transistor_trace():
+    measured = sampled_loop(1.0)[1:]
+    doubled = 2 * measured
+    assert measure.step_error_pct(doubled, measured) == pytest.approx(100.0, abs=1e-6)
+    assert measure.step_error_pct(measured, doubled) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_step_error_of_unequal_traces_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct(np.zeros(9), np.ones(10))
