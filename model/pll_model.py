@@ -79,7 +79,7 @@ class Params:
 
     def to_json(self, path):
         with open(path, "w") as handle:
-            json.dump(asdict(self), handle, indent=1)
+            json.dump(_plain(asdict(self)), handle, indent=1)
             handle.write("\n")
 
     @classmethod
@@ -130,6 +130,17 @@ class Params:
         if row is None:
             raise ModelError(f"band {band} is not measured in {self.source}")
         return [float(v) for v in self.band_vctrl_v], [float(f) for f in row]
+
+
+def _plain(value):
+    """Numbers and lists as JSON takes them, from numpy arrays and scalars too."""
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [_plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
 
 
 def _interpolate(xs, ys, x):
@@ -442,6 +453,29 @@ def loop_transfers(params, kappa_per_v, offsets_hz, icp_a=None):
     below = _evaluate(total, offsets_hz, params.f_ref_hz)
     return (_evaluate(numerator, offsets_hz, params.f_ref_hz) / below,
             _evaluate(denominator, offsets_hz, params.f_ref_hz) / below)
+
+
+def open_loop_margins(params, kappa_per_v):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the sampled open loop.
+
+    The loop closes as H = L/(1 + L), so the margin is 180° plus the angle of L at unity gain.
+    """
+    nyquist = params.f_ref_hz / 2
+    frequencies = np.linspace(nyquist * 1e-5, nyquist, 20001)
+    numerator, denominator = open_loop_polynomials(params, kappa_per_v)
+    gain = _evaluate(numerator, frequencies, params.f_ref_hz) / _evaluate(denominator, frequencies, params.f_ref_hz)
+    crossing = np.nonzero((np.abs(gain[:-1]) >= 1) & (np.abs(gain[1:]) < 1))[0]
+    if crossing.size != 1:
+        raise ModelError(f"the open loop crosses unity gain {crossing.size} times")
+    low, high = frequencies[crossing[0]], frequencies[crossing[0] + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        value = _evaluate(numerator, [middle], params.f_ref_hz)[0] / _evaluate(denominator, [middle], params.f_ref_hz)[0]
+        if abs(value) >= 1:
+            low = middle
+        else:
+            high = middle
+    return middle, 180 + math.degrees(np.angle(value))
 
 
 def bandwidth_peaking(params: Params, n: float, kappa_per_v: float) -> tuple[float, float]:

@@ -542,3 +542,38 @@ def test_settling_rule_waits_for_a_slow_walk():
     print(f"loose rule: {loose.gain_error_pct(1) :.2f} %, strict rule: {strict.gain_error_pct(1):.2f} % after {cycles}")
     assert loose.gain_error_pct(1) > 2.0
     assert abs(strict.gain_error_pct(1)) < 0.2
+
+
+def test_open_loop_margins():
+    """At 3700 A/(V·s) the sampled loop crosses unity at about 1.40 MHz with about 66° margin."""
+    unity, margin = model.open_loop_margins(make_params(), KAPPA)
+    print(f"unity gain at {unity / 1e6:.3f} MHz, margin {margin:.1f}°")
+    assert unity == pytest.approx(1.402e6, abs=0.01e6)
+    assert margin == pytest.approx(66.1, abs=0.5)
+    assert model.open_loop_margins(make_params(1850.0), KAPPA)[0] < 0.6 * unity
+
+
+def test_json_takes_numpy_values(tmp_path):
+    params = make_params(dtc_inl_s=np.zeros(1024), icp_a=np.float64(4.9e-4))
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    again = model.Params.from_json(path)
+    assert again.dtc_inl_s == [0.0] * 1024
+    assert again.icp_a == 4.9e-4
+
+
+def test_inl_bow_spur():
+    """A 10 ps parabolic bow over the codes in use has a fundamental of 4·10/π² ps: −38.8 dBc at 900 MHz."""
+    params = banded_params()
+    n_int, frac = 18, 64
+    n = n_int + frac / 65536
+    gain = model.best_gain(params, n)
+    top = model.dtc_code(round(gain), 65535)
+    codes = np.arange(1024)
+    bow = np.where(codes <= top, 4 * 10e-12 * (codes / top) * (1 - codes / top), 0.0)
+    bowed = banded_params(dtc_inl_s=list(bow))
+    result = model.spur(bowed, n_int, frac, round(model.best_gain(bowed, n)))
+    expected = 20 * math.log10(math.pi * n * F_REF * 4 * 10e-12 / math.pi ** 2)
+    print(f"bow: {result.dbc:.2f} dBc against {expected:.2f}")
+    assert expected == pytest.approx(-38.8, abs=0.05)
+    assert result.dbc == pytest.approx(expected, abs=0.5)
