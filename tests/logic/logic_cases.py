@@ -32,6 +32,13 @@ def load_case():
     overrides = case.get("overrides", {})
     if overrides:
         params = dataclasses.replace(params, **overrides)
+
+    # Cap every band below the target, as a ring pinned at its control limit
+    if "ceiling" in case:
+        ceiling = case["n"] * params.f_ref_hz * (1 + case["ceiling"])
+        table = [None if row is None else [min(f, ceiling) for f in row]
+                 for row in params.band_freq_hz]
+        params = dataclasses.replace(params, band_freq_hz=table)
     return case, params
 
 
@@ -476,6 +483,32 @@ async def frequency_jump(dut):
     judge_lock(checks, bench, case_after, relock, bench.records[mark:])
     checks.figures["first_band"] = first_band
     checks.figures["second_band"] = int(dut.band.value)
+    checks.finish()
+
+
+@cocotb.test()
+async def pinned(dut):
+    """A ring that cannot reach the target must never be declared locked."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    ever_locked = False
+    counts = []
+    for cycle in range(case.get("limit_cycles", 20000)):
+        await RisingEdge(dut.ref_clk)
+        ever_locked = ever_locked or bool(int(dut.locked.value))
+        if int(dut.count_done.value) and int(dut.state.value) == 7:
+            counts.append(int(dut.count.value))
+        if int(dut.cal_fail.value):
+            break
+    status = await bench.status()
+    checks.figures["fail_time_us"] = bench.time_us()
+    checks.figures["closed_loop_counts"] = sorted(set(counts))
+    checks.expect(not ever_locked, "never locked")
+    checks.expect(status["cal_fail"] == 1, f"cal_fail raised (cause {status['cause']})")
     checks.finish()
 
 
