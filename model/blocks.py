@@ -1,0 +1,816 @@
+"""Block measurements for the loop model"""
+
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.signal import lfilter
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from txclk_loop import (BenchError, Corner, KICKED, START_POINT, T_REF, bits, check_supply,  # noqa: E402
+                        initial_lines, operating_point, ring_kick, run_in, tuning_deck)
+
+F_REF = 50e6
+TARGETS_N = (16.0, 18.25, 20.0)
+PRESET_FRACTION = 0.473
+
+# ring decks
+GRID_V = [round(0.40 + 0.05 * index, 2) for index in range(19)]
+RAMP_LOW_V = 0.30
+RAMP_HIGH_V = 1.40
+RAMP_TIME = 60e-9
+RAMP_DWELL = 12e-9
+RAMP_HOLD = 15e-9
+RAMP_ENTRY = 25e-9
+RAMP_SKIP = 5e-9
+LAG_STEP = 50e-12
+LAG_TAUS = [2e-9 * k for k in range(1, 11)]
+LAG_DELAYS = [1e-9 * k for k in range(7)]
+LAG_MISFIT = 0.006
+BAND_DWELL = 10e-9
+BAND_SETTLE = 2.5e-9
+BAND_SETTLE_START = 25e-9
+STAIR_V = 0.85
+RIPPLE_BAND = 8
+RIPPLE_VPP = 0.02
+RIPPLE_HZ = 10e6
+RIPPLE_SETTLE = 15e-9
+RIPPLE_LENGTH = 100e-9
+
+# pump deck
+COMPARATOR_FRACTIONS = (0.248, 0.694)
+COMPARATOR_START = 5e-9
+COMPARATOR_JUMP = 10e-9
+COMPARATOR_SPAN = 0.06
+COMPARATOR_TIME = 60e-9
+PUMP_ERRORS_S = [e * 1e-12 for e in (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)]
+PUMP_WARMUP = 3
+PUMP_SMALL_S = 20e-12
+SUPPLY_STEP_V = 0.02
+STEP_ERRORS_S = [-100e-12, 0.0, 100e-12]
+DIV_HIGH = 2.2e-9
+FIRST_EDGE = 10e-9
+
+# DTC deck
+DTC_SPREAD = [85 * k for k in range(1, 12)]
+DTC_CODE_CHANGE = 7.5e-9
+DTC_SENSE_CODES = (0, 1023)
+DTC_MIDDLE = 512
+
+# sampler deck
+SAMPLER_PERIOD = 10e-9
+SAMPLER_CENTRE_S = [round(-8e-12 + 0.5e-12 * k, 15) for k in range(33)]
+SAMPLER_TRIM_SPAN_S = [round(-10e-12 + 1e-12 * k, 15) for k in range(51)]
+SAMPLER_TRIM = 40
+
+
+def say(text):
+    print(f"blocks: {text}", flush=True)
+
+
+# Deck text helpers
+
+def replace_line(text, pattern, new):
+    """Replace the one line that matches a pattern; a deck that changed shape must not pass."""
+    lines = text.splitlines()
+    hits = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line)]
+    if len(hits) != 1:
+        raise BenchError(f"expected one deck line matching {pattern!r}, found {len(hits)}")
+    lines[hits[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(levels, times, edge=100e-12, start=0.0):
+    """PWL points for a signal that holds each level from its time on, with finite edges."""
+    points = [(0.0, levels[0])]
+    for level, moment in zip(levels[1:], times[1:]):
+        points += [(moment, points[-1][1]), (moment + edge, level)]
+    return points
+
+
+def read_columns(folder, name, saves):
+    return measure.read_wrdata(Path(folder) / name, saves)
+
+
+def control_end(text):
+    """Cut a deck at its control block, to append this bench's own analysis."""
+    if ".control" not in text:
+        raise BenchError("the deck has no control block")
+    return text.split(".control", 1)[0]
+
+
+# Ring
+
+def ring_base(corner, band, vctrl, start=None):
+    """Bias, regulator and ring at the loop's loads, as the loop bench builds them."""
+    return control_end(tuning_deck(corner, [(band, vctrl)], ring_kick(""), start))
+
+
+def band_stair_deck(corner):
+    """Every band at one control voltage, then 10 MHz ripple on vdd at the ripple band."""
+    text = ring_base(corner, *START_POINT)
+    times = [BAND_SETTLE_START + index * BAND_DWELL for index in range(16)]
+    order = list(range(16))
+    ripple_start = times[-1] + BAND_DWELL
+    levels = order + [RIPPLE_BAND]
+    moments = [0.0] + times[1:] + [ripple_start]
+    for bit in range(4):
+        values = [corner.vdd * ((band >> bit) & 1) for band in levels]
+        text = replace_line(text, rf"vband{bit} band{bit} 0 \S+", f"vband{bit} band{bit} 0 {pwl(steps(values, moments))}")
+    text = replace_line(text, r"vctrl vctrl 0 \S+", f"vctrl vctrl 0 {STAIR_V}")
+    ripple_on = ripple_start + RIPPLE_SETTLE
+    text = replace_line(text, r"vdd vdd 0 \S+",
+                        f"vdd vdd 0 sin({corner.vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_on:.6e})")
+    stop = ripple_on + RIPPLE_LENGTH
+    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 40p",
+                       "wrdata stair.txt v(vco)", ".endc", ".end"]) + "\n"
+    return text, times, ripple_on, stop
+
+
+def ramp_schedule(bands):
+    """vctrl corners of the sweep and the time each band starts.
+
+    The run leaves the operating point's 0.85 V, then sweeps each band up and down once across
+    the window and a little beyond it, resting at each end so that the lagging ring reaches it.
+    """
+    points = [(0.0, STAIR_V), (RAMP_HOLD, STAIR_V), (RAMP_HOLD + RAMP_ENTRY, RAMP_LOW_V)]
+    switches = [0.0]
+    origin = RAMP_HOLD + RAMP_ENTRY
+    for index in range(len(bands)):
+        if index:
+            switches.append(origin)
+        top = origin + RAMP_TIME
+        bottom = top + RAMP_DWELL + RAMP_TIME
+        points += [(top, RAMP_HIGH_V), (top + RAMP_DWELL, RAMP_HIGH_V), (bottom, RAMP_LOW_V),
+                   (bottom + RAMP_DWELL, RAMP_LOW_V)]
+        origin = bottom + RAMP_DWELL
+    return points, switches, origin
+
+
+def ramp_deck(corner, bands, start):
+    """Each band swept up and down across the window, started from the staircase's operating point."""
+    text = ring_base(corner, bands[0], STAIR_V, start)
+    points, switches, stop = ramp_schedule(bands)
+    text = replace_line(text, r"vctrl vctrl 0 \S+", f"vctrl vctrl 0 {pwl(points)}")
+    for bit in range(4):
+        values = [corner.vdd * ((band >> bit) & 1) for band in bands]
+        text = replace_line(text, rf"vband{bit} band{bit} 0 \S+", f"vband{bit} band{bit} 0 {pwl(steps(values, switches))}")
+    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 40p uic",
+                       "wrdata ramp.txt v(vco) v(vctrl)", ".endc", ".end"]) + "\n"
+    return text, switches, stop
+
+
+def lagged(time, vctrl, tau, delay, step=LAG_STEP):
+    """vctrl as the ring follows it: delayed, then through a first-order lag that starts settled."""
+    grid = np.arange(time[0], time[-1] + step, step)
+    shifted = np.interp(grid - delay, time, vctrl)
+    pole = math.exp(-step / tau)
+    followed, _ = lfilter([1 - pole], [1, -pole], shifted, zi=[pole * shifted[0]])
+    return grid, followed
+
+
+def lag_fit(sample_times, frequencies, time, vctrl):
+    """Tuning curve of a swept band, with the ring's lag behind vctrl fitted at the same time.
+
+    The ring follows a vctrl step over tens of nanoseconds (through the V-to-I and the ring
+    supply), so a sweep reads the curve of a lagged vctrl. The lag is taken as a delay and
+    one pole, searched on a grid, and the curve as a cubic in the lagged voltage. Returns the
+    cubic's coefficients (highest first), the lag, and the rms misfit in Hz.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if sample_times.size < 20 or sample_times.size != frequencies.size:
+        raise BenchError(f"the sweep holds {sample_times.size} ring cycles")
+    best = None
+    for tau in LAG_TAUS:
+        for delay in LAG_DELAYS:
+            grid, followed = lagged(time, vctrl, tau, delay)
+            seen = np.interp(sample_times, grid, followed)
+            fit = np.polyfit(seen, frequencies, 3)
+            misfit = float(np.sqrt(np.mean((np.polyval(fit, seen) - frequencies) ** 2)))
+            if best is None or misfit < best[0]:
+                best = (misfit, fit, tau, delay, seen)
+    misfit, fit, tau, delay, seen = best
+    if misfit > LAG_MISFIT * float(np.mean(frequencies)):
+        raise BenchError(f"the sweep does not follow a lagged cubic (rms misfit {misfit / 1e6:.2f} MHz)")
+    if seen.min() > GRID_V[0] + 0.02 or seen.max() < GRID_V[-1] - 0.02:
+        raise BenchError(f"the lagged sweep covers {seen.min():.3f} to {seen.max():.3f} V, short of the window")
+    return fit, tau, delay, misfit
+
+
+def cycle_frequencies(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise BenchError(f"only {edges.size} ring edges")
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+
+
+def window_frequency(edges, start, stop):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise BenchError(f"only {inside.size} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def sine_fit(times, values, frequency):
+    """Amplitude of a sinusoid at a known frequency, fitted together with a straight line."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 8 or times.size != values.size:
+        raise BenchError("a sine fit needs at least eight samples")
+    centred = times - times.mean()
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.ones_like(times), centred, np.sin(omega * times), np.cos(omega * times)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(coefficients[2], coefficients[3]))
+
+
+def nearest_bands(stair, targets):
+    """Band whose mid-window frequency lies nearest each target."""
+    frequencies = np.asarray(stair, dtype=float)
+    return [int(np.argmin(np.abs(frequencies - target))) for target in targets]
+
+
+def fill_bands(stair, curves):
+    """Every band's tuning curve, from its own sweep or scaled from the nearest swept band.
+
+    A band that was not swept takes the shape of the nearest swept band, scaled to its own
+    frequency at the staircase voltage.
+    """
+    rows = []
+    swept = sorted(curves)
+    if not swept:
+        raise BenchError("no band was swept")
+    middle = GRID_V.index(STAIR_V)
+    for band in range(16):
+        if band in curves:
+            rows.append([float(f) for f in curves[band]])
+            continue
+        nearest = min(swept, key=lambda other: (abs(other - band), other))
+        shape = np.asarray(curves[nearest]) / curves[nearest][middle]
+        rows.append([float(f) for f in stair[band] * shape])
+    return rows
+
+
+def measure_ring(corner):
+    """Band staircase and supply ripple, then the up and down sweeps of the bands that N = 16, 18.25 and 20 need."""
+    text, times, ripple_on, stop = band_stair_deck(corner)
+    log = run_in(corner, "ring_stair", text)
+    start = check_supply(operating_point(log))
+    t, signals = read_columns(corner.folder / "ring_stair", "stair.txt", ["v(vco)"])
+    edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
+    stair = np.array([window_frequency(edges, moment + BAND_SETTLE, moment + BAND_DWELL - 0.1e-9) for moment in times])
+    if np.any(np.diff(stair) <= 0):
+        raise BenchError(f"band frequencies at {STAIR_V} V do not rise with band: {np.round(stair / 1e6, 1)} MHz")
+    middle, frequency = cycle_frequencies(edges[edges >= ripple_on])
+    pushing_hz_per_v = sine_fit(middle, frequency, RIPPLE_HZ) / (RIPPLE_VPP / 2)
+    pushing_relative = pushing_hz_per_v / float(np.mean(frequency))
+
+    bands = sorted(set(nearest_bands(stair, [n * F_REF for n in TARGETS_N])))
+    deck, switches, stop = ramp_deck(corner, bands, start)
+    run_in(corner, "ring_ramp", deck)
+    t, signals = read_columns(corner.folder / "ring_ramp", "ramp.txt", ["v(vco)", "v(vctrl)"])
+    edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
+    middle, frequency = cycle_frequencies(edges)
+    curves, lags = {}, {}
+    for index, band in enumerate(bands):
+        end = switches[index + 1] if index + 1 < len(bands) else stop
+        skip = RAMP_HOLD if index == 0 else RAMP_SKIP
+        inside = (middle > switches[index] + skip) & (middle < end)
+        fit, tau, delay, misfit = lag_fit(middle[inside], frequency[inside], t, signals["v(vctrl)"])
+        curve = np.polyval(fit, GRID_V)
+        if np.any(np.diff(curve) <= 0):
+            raise BenchError(f"band {band} does not tune monotonically across the window")
+        curves[band] = curve
+        lags[band] = (tau, delay, misfit)
+    return {"stair_hz": stair, "curves": curves, "lags": lags, "rows": fill_bands(stair, curves),
+            "pushing_relative_per_v": pushing_relative, "start": start}
+
+
+# Detector, pump and filter
+
+SUPPLY_LOADS = [
+    "xbias vdd 0 vdd 0 icp iring ireg icmp vref_reg bias",
+    "xiring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+    "xireg_load ireg ireg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+    ".nodeset v(xbias.na)=0.72 v(xbias.nb)=0.72 v(xbias.tail)=1.39",
+    ".nodeset v(xbias.vref_int)=0.70 v(vref_reg)=0.70",
+]
+
+
+def edge_pulses(edges, high, vdd, rise=80e-12):
+    """Rising edges at the given 50 % times, each held high for a while."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (edge + high - rise / 2, vdd),
+                   (edge + high + rise / 2, 0.0)]
+    return points
+
+
+def pump_schedule():
+    """Time errors a cycle: warm-up, the sweep, then the sweep's middle again after a supply step."""
+    errors = [0.0] * PUMP_WARMUP + PUMP_ERRORS_S + [0.0] * PUMP_WARMUP + STEP_ERRORS_S
+    step_at = FIRST_EDGE + (PUMP_WARMUP + len(PUMP_ERRORS_S)) * T_REF - T_REF / 2
+    return errors, step_at
+
+
+def pump_deck(corner):
+    """Detector, pump and filter with the bias; the pump's charge each cycle through an ammeter."""
+    errors, step_at = pump_schedule()
+    references = [FIRST_EDGE + index * T_REF for index in range(len(errors))]
+    dividers = [edge + error for edge, error in zip(references, errors)]
+    stop = references[-1] + T_REF
+    supply = pwl([(0.0, corner.vdd), (step_at, corner.vdd), (step_at + 2e-9, corner.vdd + SUPPLY_STEP_V)])
+    lines = [replace_line(corner.preamble("detector and pump charge against time error"),
+                          r"vdd vdd 0 \S+", f"vdd vdd 0 {supply}")]
+    lines += SUPPLY_LOADS + [
+        f"vrefsrc refsrc 0 {pwl(edge_pulses(references, T_REF / 2, corner.vdd))}",
+        "rref refsrc ref_dly 100",
+        f"vdivsrc divsrc 0 {pwl(edge_pulses(dividers, DIV_HIGH, corner.vdd))}",
+        "rdiv divsrc div 100",
+        "xpfd vdd 0 ref_dly div up up_b dn dn_b pfd",
+        f"vpreset preset 0 pwl(0 {corner.vdd} 3n {corner.vdd} 3.1n 0)",
+        "xcharge_pump vdd 0 up up_b dn dn_b preset icp icmp pump_out vctrl_low vctrl_high charge_pump",
+        "vsense pump_out vctrl 0",
+        "xloop_filter vctrl 0 loop_filter",
+        ".options method=trap",
+        ".control", "set num_threads=1",
+        "op", "print v(vctrl) v(icp)",
+        f"tran 2p {stop:.6e} 0 20p",
+        "wrdata pump.txt i(vsense) v(vctrl) v(up) v(dn)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", references, errors
+
+
+def comparator_schedule(vdd):
+    """vctrl corners that pass slowly through each expected trip, down and back up.
+
+    The DC sweep of this deck takes minutes, because every point of the bias converges
+    afresh, so a slow transient sweep is used. Its rate keeps a comparator delay of 1 ns
+    under 1 mV, and the two directions keep the hysteresis.
+    """
+    points = [(0.0, STAIR_V), (COMPARATOR_START, STAIR_V)]
+    marks = []
+    for fraction in COMPARATOR_FRACTIONS:
+        centre = fraction * vdd
+        moment = points[-1][0] + COMPARATOR_JUMP
+        points.append((moment, centre + COMPARATOR_SPAN))
+        points.append((moment + COMPARATOR_TIME, centre - COMPARATOR_SPAN))
+        points.append((moment + 2 * COMPARATOR_TIME, centre + COMPARATOR_SPAN))
+        marks.append((moment, moment + COMPARATOR_TIME, moment + 2 * COMPARATOR_TIME))
+    return points, marks
+
+
+def comparator_deck(corner):
+    """The pump's window comparators, with vctrl swept slowly through each trip."""
+    points, _ = comparator_schedule(corner.vdd)
+    stop = points[-1][0]
+    lines = [corner.preamble("pump comparator trips")] + SUPPLY_LOADS + [
+        "xcharge_pump vdd 0 0 vdd 0 vdd 0 icp icmp vctrl vctrl_low vctrl_high charge_pump",
+        f"vsweep sweep 0 {pwl(points)}",
+        "rsweep sweep vctrl 100",
+        ".options method=trap",
+        ".control", "set num_threads=1",
+        f"tran 50p {stop:.6e} 0 200p",
+        "wrdata comparators.txt v(vctrl) v(vctrl_low) v(vctrl_high)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_deck(corner):
+    """The loop filter's impedance from a small-signal current."""
+    lines = [corner.preamble("loop filter impedance"),
+             "xloop_filter vctrl 0 loop_filter",
+             "iprobe 0 vctrl dc 0 ac 1",
+             "rleak vctrl 0 1e12",
+             ".control", "set num_threads=1",
+             "ac dec 20 1e3 1e9",
+             "wrdata filter.txt vr(vctrl) vi(vctrl)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_printed(text, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"the run printed no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BenchError(f"unparsed {name}: {match.group(1)!r}") from None
+
+
+def cycle_charges(time, current, references):
+    """Charge delivered in each reference cycle, from 5 ns before its edge to 15 ns after."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for edge in references:
+        start, stop = edge - 5e-9, edge + 15e-9
+        if start < time[0] or stop > time[-1]:
+            raise BenchError(f"the run does not cover the cycle at {edge * 1e9:.1f} ns")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(grid, time, current)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    return np.array(charges)
+
+
+def high_time(time, signal, level, start, stop):
+    """Time a signal spends above a level inside a window; it must rise and fall there once."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    rises = measure.crossings(time[inside], signal[inside], level, rising=True)
+    falls = measure.crossings(time[inside], signal[inside], level, rising=False)
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise BenchError(f"expected one pulse between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
+                         f"found {rises.size} rises and {falls.size} falls")
+    return float(falls[0] - rises[0])
+
+
+def small_signal_gain(errors, charges, span=PUMP_SMALL_S):
+    """Charge per second of time error from a line through the points within the span of zero."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    near = np.abs(errors) <= span + 1e-15
+    if np.count_nonzero(errors[near] > 0) < 2 or np.count_nonzero(errors[near] < 0) < 2:
+        raise BenchError("the small-signal gain needs two points on each side of zero")
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
+    if not slope > 0:
+        raise BenchError(f"the pump delivers {slope:.3g} C/s: the sign or the wiring is wrong")
+    return float(slope)
+
+
+def pump_figures(time, current, references, errors):
+    charges = cycle_charges(time, current, references)
+    sweep = slice(PUMP_WARMUP, PUMP_WARMUP + len(PUMP_ERRORS_S))
+    curve_errors = np.array(errors[sweep])
+    curve = charges[sweep]
+    gain = small_signal_gain(curve_errors, curve)
+
+    # supply step: same errors before and after
+    before = {error: charge for error, charge in zip(curve_errors, curve)}
+    after = dict(zip(STEP_ERRORS_S, charges[-len(STEP_ERRORS_S):]))
+    offset_per_v = (after[0.0] - before[0.0]) / SUPPLY_STEP_V
+    span = STEP_ERRORS_S[-1] - STEP_ERRORS_S[0]
+    slope_before = (before[STEP_ERRORS_S[-1]] - before[STEP_ERRORS_S[0]]) / span
+    slope_after = (after[STEP_ERRORS_S[-1]] - after[STEP_ERRORS_S[0]]) / span
+    return {"icp_a": gain, "pump_curve": [[float(e), float(q)] for e, q in zip(curve_errors, curve)],
+            "offset_current_a_per_v": offset_per_v * F_REF,
+            "icp_a_per_v": (slope_after - slope_before) / SUPPLY_STEP_V,
+            "icp_large_a": float(slope_before)}
+
+
+def trip(vctrl, output, level):
+    """vctrl where a comparator output crosses the logic threshold, once in a sweep."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    output = np.asarray(output, dtype=float)
+    index = np.arange(vctrl.size, dtype=float)
+    found = np.concatenate([measure.crossings(index, output, level, rising=True),
+                            measure.crossings(index, output, level, rising=False)])
+    if found.size != 1:
+        raise BenchError(f"the comparator output crosses {found.size} times in one sweep")
+    return float(np.interp(found[0], index, vctrl))
+
+
+def comparator_trips(time, vctrl, low_output, high_output, marks, level):
+    """Trips of both comparators, each the one inside the window whichever way vctrl moves."""
+    time = np.asarray(time, dtype=float)
+    trips = []
+    for output, (start, turn, stop) in zip((low_output, high_output), marks):
+        readings = []
+        for begin, end in ((start, turn), (turn, stop)):
+            inside = (time > begin + 1e-9) & (time < end)
+            readings.append(trip(np.asarray(vctrl)[inside], np.asarray(output)[inside], level))
+        trips.append(readings)
+    return max(trips[0]), min(trips[1])
+
+
+def filter_fit(frequencies, impedance):
+    """R, C1 and C2 of a series R-C1 branch in parallel with C2, from its impedance."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.size < 6 or np.any(impedance == 0) or not np.all(np.isfinite(impedance)):
+        raise BenchError("the filter sweep is missing or garbled")
+    s = 2j * np.pi * frequencies
+    admittance = 1 / impedance
+    c_total = float(np.median((admittance / s).real[:3]))
+    c2 = float((admittance[-1] / s[-1]).real)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        series = (1 / (admittance - s * c2)).real[frequencies > frequencies[-1] / 1e3]
+    series = series[np.isfinite(series) & (series > 0)]
+    r_guess = float(np.median(series)) if series.size else 1e3
+
+    def residual(logs):
+        r, c1, c_2 = np.exp(logs)
+        model = s * c_2 + s * c1 / (1 + s * r * c1)
+        ratio = model / admittance
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    start = np.log([max(r_guess, 1.0), max(c_total - c2, 1e-15), max(c2, 1e-16)])
+    result = least_squares(residual, start)
+    if not result.success or np.max(np.abs(result.fun)) > 0.02:
+        raise BenchError(f"the filter does not fit R with C1 and C2 (worst misfit {np.max(np.abs(result.fun)):.3g})")
+    r, c1, c2 = np.exp(result.x)
+    return float(r), float(c1), float(c2)
+
+
+def measure_pump(corner):
+    deck, references, errors = pump_deck(corner)
+    log = run_in(corner, "pump", deck)
+    preset = parse_printed(log, "v(vctrl)")
+    time, signals = read_columns(corner.folder / "pump", "pump.txt", ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)"])
+    figures = pump_figures(time, signals["i(vsense)"], references, errors)
+
+    # both sources conduct for the reset pulse at zero error
+    middle = references[PUMP_WARMUP + PUMP_ERRORS_S.index(0.0)]
+    widths = [high_time(time, signals[node], corner.vdd / 2, middle - 1e-9, middle + 5e-9) for node in ("v(up)", "v(dn)")]
+    run_in(corner, "comparators", comparator_deck(corner))
+    names = ["v(vctrl)", "v(vctrl_low)", "v(vctrl_high)"]
+    time, signals = read_columns(corner.folder / "comparators", "comparators.txt", names)
+    _, marks = comparator_schedule(corner.vdd)
+    low, high = comparator_trips(time, signals["v(vctrl)"], signals["v(vctrl_low)"], signals["v(vctrl_high)"],
+                                 marks, corner.vdd / 2)
+    run_in(corner, "filter", filter_deck(corner))
+    frequency, signals = read_columns(corner.folder / "filter", "filter.txt", ["vr(vctrl)", "vi(vctrl)"])
+    r, c1, c2 = filter_fit(frequency, signals["vr(vctrl)"] + 1j * signals["vi(vctrl)"])
+    return {**figures, "reset_s": float(np.mean(widths)), "vctrl_preset_v": preset, "vctrl_low_v": low, "vctrl_high_v": high,
+            "r_ohm": r, "c1_f": c1, "c2_f": c2}
+
+
+# DTC
+
+def dtc_codes():
+    """Codes for the curve: the ends, every single bit and its complement, and a spread between."""
+    singles = [1 << bit for bit in range(10)]
+    complements = [1023 - code for code in singles]
+    codes = [0, 1023]
+    for pair in zip(singles, complements, DTC_SPREAD + [None] * 10):
+        codes += [code for code in pair if code is not None]
+    seen = []
+    for code in codes:
+        if code not in seen:
+            seen.append(code)
+    return seen
+
+
+def dtc_schedule():
+    """Codes a cycle: one warm-up, the curve, then the supply codes before and after a step."""
+    curve = dtc_codes()
+    sense = list(DTC_SENSE_CODES)
+    codes = [DTC_MIDDLE] + curve + sense + [DTC_MIDDLE] + sense
+    step_cycle = 1 + len(curve) + len(sense)
+    return codes, curve, step_cycle
+
+
+def dtc_deck(corner):
+    """The DTC with the loop's loads, its code changed every reference cycle while its node rests low."""
+    codes, _, step_cycle = dtc_schedule()
+    references = [FIRST_EDGE + index * T_REF for index in range(len(codes))]
+    changes = [0.0] + [edge + DTC_CODE_CHANGE for edge in references[:-1]]
+    step_at = references[step_cycle] - T_REF / 2
+    supply = pwl([(0.0, corner.vdd), (step_at, corner.vdd), (step_at + 2e-9, corner.vdd + SUPPLY_STEP_V)])
+    stop = references[-1] + T_REF / 2
+    lines = [replace_line(corner.preamble("DTC curve, code changed every cycle"),
+                          r"vdd vdd 0 \S+", f"vdd vdd 0 {supply}")]
+    lines += [
+        f"vrefsrc refsrc 0 {pwl(edge_pulses(references, T_REF / 2, corner.vdd))}",
+        "rref refsrc ref 100",
+        "xdtc vdd 0 ref " + " ".join(f"code{bit}" for bit in range(10)) + " ref_dly dtc",
+        "xpfd vdd 0 ref_dly div up up_b dn dn_b pfd",
+        "vdiv div 0 0",
+        "xbang_bang vdd 0 ref_dly div vdd vdd vdd vdd vdd 0 early bang_bang",
+    ]
+    for bit in range(10):
+        levels = [corner.vdd * ((code >> bit) & 1) for code in codes]
+        lines.append(f"vcode{bit} code{bit} 0 {pwl(steps(levels, changes))}")
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              f"tran 5p {stop:.6e} 0 50p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", references, codes
+
+
+def edge_delays(time, reference, delayed, references, level):
+    """Delay from each reference edge to the next ref_dly edge."""
+    ref_edges = measure.crossings(time, reference, level)
+    out_edges = measure.crossings(time, delayed, level)
+    delays = []
+    for expected in references:
+        near = ref_edges[np.abs(ref_edges - expected) < 1e-9]
+        if near.size != 1:
+            raise BenchError(f"no single reference edge near {expected * 1e9:.1f} ns")
+        later = out_edges[(out_edges > near[0]) & (out_edges < near[0] + T_REF / 2)]
+        if later.size == 0:
+            raise BenchError(f"ref_dly did not rise after the edge at {expected * 1e9:.1f} ns")
+        delays.append(later[0] - near[0])
+    return np.array(delays)
+
+
+def fall_time(time, signal, high, low, start, stop):
+    """Time a falling signal takes from one level to another, inside a window."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    top = measure.crossings(time[inside], signal[inside], high, rising=False)
+    bottom = measure.crossings(time[inside], signal[inside], low, rising=False)
+    if top.size == 0 or bottom.size == 0 or bottom[0] <= top[0]:
+        raise BenchError(f"the DTC ramp does not fall from {high:.2f} to {low:.2f} V between "
+                         f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(bottom[0] - top[0])
+
+
+def dtc_fit(codes, delays):
+    """Delay for every code from bit weights and a cubic bow, fitted to the measured codes.
+
+    Returns the offset and LSB of the straight line through the 1024 fitted delays, the
+    deviations from it, and the worst misfit at a measured code.
+    """
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size != delays.size or codes.size < 16:
+        raise BenchError("the DTC fit needs at least 16 codes, each with a delay")
+
+    def basis(values):
+        values = np.asarray(values, dtype=int)
+        columns = [np.ones(values.size)] + [((values >> bit) & 1).astype(float) for bit in range(10)]
+        scaled = values / 1023.0
+        columns += [scaled ** 2, scaled ** 3]
+        return np.column_stack(columns)
+
+    coefficients, *_ = np.linalg.lstsq(basis(codes), delays, rcond=None)
+    misfit = float(np.max(np.abs(basis(codes) @ coefficients - delays)))
+    every = np.arange(1024)
+    fitted = basis(every) @ coefficients
+    lsb, offset = np.polyfit(every, fitted, 1)
+    if not lsb > 0:
+        raise BenchError("DTC delay does not grow with code")
+    return float(offset), float(lsb), fitted - (offset + lsb * every), misfit
+
+
+def measure_dtc(corner):
+    deck, references, codes = dtc_deck(corner)
+    run_in(corner, "dtc", deck)
+    time, signals = read_columns(corner.folder / "dtc", "dtc.txt", ["v(ref)", "v(ref_dly)", "v(xdtc.ramp)"])
+    delays = edge_delays(time, signals["v(ref)"], signals["v(ref_dly)"], references, corner.vdd / 2)
+    _, curve, step_cycle = dtc_schedule()
+
+    # ramp time at mid code, over the levels the noise estimate steps through
+    middle = references[codes.index(DTC_MIDDLE, 1)]
+    ramp = fall_time(time, signals["v(xdtc.ramp)"], corner.vdd - 0.05, 0.7, middle, middle + T_REF / 2)
+    offset, lsb, inl, misfit = dtc_fit(curve, delays[1:1 + len(curve)])
+    sense = len(DTC_SENSE_CODES)
+    before = delays[step_cycle - sense:step_cycle]
+    after = delays[-sense:]
+    per_volt = (after - before) / SUPPLY_STEP_V
+    return {"ramp_time_s": ramp, "dtc_offset_s": offset, "dtc_lsb_s": lsb, "dtc_inl_s": [float(x) for x in inl],
+            "dtc_misfit_s": misfit, "dtc_s_per_v": dict(zip(DTC_SENSE_CODES, per_volt.tolist())),
+            "dtc_points": dict(zip(curve, delays[1:1 + len(curve)].tolist()))}
+
+
+# Sampler
+
+def trim_levels(trim, vdd):
+    return [vdd * bit for bit in bits(trim, 6)]
+
+
+def sampler_schedule():
+    differences = SAMPLER_CENTRE_S + SAMPLER_TRIM_SPAN_S
+    trims = [32] * len(SAMPLER_CENTRE_S) + [SAMPLER_TRIM] * len(SAMPLER_TRIM_SPAN_S)
+    return [0.0, 0.0] + differences, [32, 32] + trims
+
+
+def sampler_deck(corner):
+    """The arbiter swept through small time differences at two trim codes; early read before each next edge."""
+    differences, trims = sampler_schedule()
+    references = [FIRST_EDGE + index * SAMPLER_PERIOD for index in range(len(differences))]
+    dividers = [edge + difference for edge, difference in zip(references, differences)]
+    changes = [0.0] + [edge + 5e-9 for edge in references[:-1]]
+    stop = references[-1] + SAMPLER_PERIOD
+    lines = [corner.preamble("sampler offset and trim step")]
+    lines += [
+        f"vrefsrc refsrc 0 {pwl(edge_pulses(references, 3e-9, corner.vdd))}",
+        "rref refsrc ref_dly 100",
+        f"vdivsrc divsrc 0 {pwl(edge_pulses(dividers, 2e-9, corner.vdd))}",
+        "rdiv divsrc div 100",
+        "xbang_bang vdd 0 ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang",
+        "xpfd vdd 0 ref_dly div up up_b dn dn_b pfd",
+        "cearly early 0 2f",
+    ]
+    for bit in range(6):
+        levels = [corner.vdd * ((trim >> bit) & 1) for trim in trims]
+        lines.append(f"vtrim{bit} trim{bit} 0 {pwl(steps(levels, changes))}")
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              f"tran 2p {stop:.6e} 0 10p", "wrdata sampler.txt v(early)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", references, differences, trims
+
+
+def flip_point(differences, decisions):
+    """Time difference t(div) − t(ref_dly) at which the decisions turn from late to early.
+
+    The sweep must read late at its low end and early at its high end, with one turn.
+    """
+    differences = np.asarray(differences, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    order = np.argsort(differences)
+    differences, decisions = differences[order], decisions[order]
+    if decisions[0] or not decisions[-1]:
+        raise BenchError("the sampler sweep does not run from late to early")
+    turns = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if turns.size != 1:
+        raise BenchError(f"the sampler decisions turn {turns.size} times across the sweep")
+    return float(0.5 * (differences[turns[0]] + differences[turns[0] + 1]))
+
+
+def measure_sampler(corner):
+    deck, references, differences, trims = sampler_deck(corner)
+    run_in(corner, "sampler", deck)
+    time, signals = read_columns(corner.folder / "sampler", "sampler.txt", ["v(early)"])
+    reads = np.interp(np.array(references) + 4.5e-9, time, signals["v(early)"]) > corner.vdd / 2
+    differences = np.array(differences)
+    trims = np.array(trims)
+    centre = slice(2, 2 + len(SAMPLER_CENTRE_S))
+    moved = slice(2 + len(SAMPLER_CENTRE_S), None)
+    flip_centre = flip_point(differences[centre], reads[centre])
+    flip_moved = flip_point(differences[moved], reads[moved])
+    return {"sampler_offset_s": -flip_centre,
+            "trim_lsb_s": (flip_moved - flip_centre) / (SAMPLER_TRIM - 32)}
+
+
+# Parameters
+
+@dataclass
+class Measurements:
+    corner: str
+    vdd_v: float
+    ring: dict
+    pump: dict
+    dtc: dict
+    sampler: dict
+    seconds: dict = field(default_factory=dict)
+
+    def band_for(self, n):
+        return nearest_bands(self.ring["stair_hz"], [n * F_REF])[0]
+
+
+def timed(seconds, name, function, *arguments):
+    begin = time.monotonic()
+    result = function(*arguments)
+    seconds[name] = time.monotonic() - begin
+    return result
+
+
+def measure_all(corner, parts=("ring", "pump", "dtc", "sampler")):
+    """Every block measurement at this corner, two simulations at a time; any failure stops the bench."""
+    seconds = {}
+    functions = {"ring": measure_ring, "pump": measure_pump, "dtc": measure_dtc, "sampler": measure_sampler}
+
+    # ring on one thread, the rest on the other
+    def rest():
+        return {part: timed(seconds, part, functions[part], corner) for part in parts if part != "ring"}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring = pool.submit(timed, seconds, "ring", measure_ring, corner) if "ring" in parts else None
+        others = pool.submit(rest)
+        results = others.result()
+        if ring is not None:
+            results["ring"] = ring.result()
+    for name, value in seconds.items():
+        say(f"{name} decks took {value:.0f} s")
+    return Measurements(corner=corner.name, vdd_v=corner.vdd, ring=results.get("ring"), pump=results.get("pump"),
+                        dtc=results.get("dtc"), sampler=results.get("sampler"), seconds=seconds)
+
+
+def params_from(measurements, pll_model, sampler_noise_s=0.0):
+    m = measurements
+    source = (f"block benches at {m.corner}, {m.vdd_v} V (model/blocks.py, schematic); bands swept: "
+              f"{sorted(m.ring['curves'])}, others scaled from the nearest swept band at {STAIR_V} V; "
+              f"sampler noise {sampler_noise_s * 1e12:.2f} ps rms (estimate)")
+    return pll_model.Params(
+        source=source, vdd_v=m.vdd_v, f_ref_hz=F_REF,
+        band_vctrl_v=list(GRID_V), band_freq_hz=m.ring["rows"],
+        icp_a=m.pump["icp_a"], pump_curve=m.pump["pump_curve"],
+        r_ohm=m.pump["r_ohm"], c1_f=m.pump["c1_f"], c2_f=m.pump["c2_f"],
+        dtc_offset_s=m.dtc["dtc_offset_s"], dtc_lsb_s=m.dtc["dtc_lsb_s"], dtc_inl_s=m.dtc["dtc_inl_s"],
+        sampler_offset_s=m.sampler["sampler_offset_s"], sampler_noise_s=sampler_noise_s,
+        trim_lsb_s=m.sampler["trim_lsb_s"],
+        vctrl_low_v=m.pump["vctrl_low_v"], vctrl_high_v=m.pump["vctrl_high_v"],
+        vctrl_preset_v=m.pump["vctrl_preset_v"])
+
+
+def measure_params(corner, pll_model=None):
+    if pll_model is None:
+        import pll_model
+    return params_from(measure_all(corner), pll_model)

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Model and spur benches"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import pll_model  # noqa: E402
+from txclk_loop import BenchError, Corner  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+N_JITTER = 18.25
+RIPPLE_VPP = 0.02
+RIPPLE_HZ = 10e6
+LOGIC_RUNNER = ROOT / "tests" / "logic" / "run_logic.py"
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def figure(name, value, digits=4):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not a finite number ({value})")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# Loop response
+
+def window_kappas(params, band):
+    """κ of one band at the two comparator trips, the ends of the loop's control window."""
+    return {"low": (params.vctrl_low_v, pll_model.kappa_per_v(params, band, params.vctrl_low_v)),
+            "high": (params.vctrl_high_v, pll_model.kappa_per_v(params, band, params.vctrl_high_v))}
+
+
+def loop_response(measurements, params):
+    """Bandwidth and peaking for each N at both window ends, with the pump's gain near zero error."""
+    results = []
+    for n in blocks.TARGETS_N:
+        band = measurements.band_for(n)
+        if band not in measurements.ring["curves"]:
+            raise BenchError(f"band {band} for N = {n} was not swept")
+        for end, (vctrl, kappa) in window_kappas(params, band).items():
+            bandwidth, peaking = pll_model.bandwidth_peaking(params, n, kappa)
+            results.append({"n": n, "band": band, "end": end, "vctrl": vctrl, "kappa": kappa,
+                            "bandwidth_hz": bandwidth, "peaking_db": peaking})
+    return results
+
+
+def print_response(results):
+    for result in results:
+        say(f"N {result['n']:g}, band {result['band']}, window {result['end']} end at {result['vctrl']:.3f} V, "
+            f"kappa {result['kappa']:.4f} /V")
+        figure("bandwidth_mhz", result["bandwidth_hz"] / 1e6)
+        figure("peaking_db", result["peaking_db"])
+
+
+# Jitter
+
+def ramp_time(measurements):
+    ramp = measurements.dtc.get("ramp_time_s")
+    if ramp is None:
+        raise BenchError("the DTC run gave no ramp time")
+    return ramp
+
+
+def contributions(params, sources, n, kappa, reset_s, temperature_k):
+    """Output phase PSD of each noise source through the loop's transfers."""
+    offsets = np.asarray(sources["offsets_hz"], dtype=float)
+    feed = sources["feed_current"]
+    vreg = sources["vreg"]
+    return {
+        "ring": pll_model.ring_noise_to_phase(params, kappa, offsets, sources["ring_devices"]["psd_rad2_per_hz"]),
+        "feed": pll_model.tuning_noise_to_phase(params, kappa, offsets, feed["psd_a2_per_hz"], feed["gain_hz_per_a"]),
+        "vreg": pll_model.tuning_noise_to_phase(params, kappa, offsets, vreg["psd_v2_per_hz"], vreg["gain_hz_per_v"]),
+        "pump": pll_model.pump_noise_to_phase(params, n, kappa, offsets, pump_conducting_psd(params, sources, reset_s)),
+        "filter": pll_model.resistor_noise_to_phase(params, n, kappa, offsets, temperature_k),
+        "dtc": pll_model.reference_noise_to_phase(params, n, kappa, offsets, sources["dtc"]["psd_s2_per_hz"]),
+    }
+
+
+def pump_conducting_psd(params, sources, reset_s):
+    """Pump noise scaled by the share of the cycle in which both sources conduct, the detector's reset pulse."""
+    share = reset_s * params.f_ref_hz
+    if not 0 < share < 1:
+        raise BenchError(f"the reset pulse of {reset_s * 1e12:.0f} ps is no share of a cycle")
+    return np.asarray(sources["pump"]["psd_a2_per_hz"], dtype=float) * share
+
+
+def jitter(params, measurements, corner):
+    """Integrated random jitter at N = 18.25 from the noise estimates, total and by source."""
+    try:
+        import noise
+    except ImportError as error:
+        raise BenchError(f"no noise sources to estimate jitter from ({error})") from None
+    band, vctrl, kappa = pll_model.operating_point(params, N_JITTER)
+    say(f"jitter at N {N_JITTER}: band {band}, vctrl {vctrl:.3f} V, kappa {kappa:.4f} /V")
+    sources = noise.noise_sources(corner.name, band=band, vctrl_v=round(vctrl, 4),
+                                  dtc_ramp_s=ramp_time(measurements), sampler_noise_s=params.sampler_noise_s)
+    offsets = np.asarray(sources["offsets_hz"], dtype=float)
+    temperature_k = 273.15 + noise.temperature_c(corner.header.read_text())
+    parts = contributions(params, sources, N_JITTER, kappa, measurements.pump["reset_s"], temperature_k)
+    f_out = N_JITTER * params.f_ref_hz
+    each = {name: pll_model.integrated_jitter_s(offsets, psd, f_out) for name, psd in parts.items()}
+    total = pll_model.integrated_jitter_s(offsets, sum(parts.values()), f_out)
+    return total, each, sources["source"]
+
+
+# Ripple
+
+def ripple_jitter(params, measurements):
+    """Peak-to-peak jitter from 20 mVpp at 10 MHz on vdd, through the ring, the DTC and the pump."""
+    band, vctrl, kappa = pll_model.operating_point(params, N_JITTER)
+    pushing = measurements.ring["pushing_relative_per_v"] * N_JITTER * params.f_ref_hz
+    dtc_per_v = max(abs(value) for value in measurements.dtc["dtc_s_per_v"].values())
+    pump_per_v = measurements.pump["offset_current_a_per_v"]
+    total = pll_model.ripple_jitter_pp_s(params, N_JITTER, pushing, dtc_per_v, pump_per_v,
+                                         ripple_vpp=RIPPLE_VPP, f_ripple=RIPPLE_HZ, kappa_per_v=kappa)
+    return total, {"pushing_hz_per_v": pushing, "dtc_s_per_v": dtc_per_v, "pump_a_per_v": pump_per_v}
+
+
+# Cold start
+
+def cold_start(params, corner):
+    """Lock and LMS times from the logic's cold start at N = 18.25 on this corner's parameters."""
+    folder = corner.folder / "cold_start"
+    folder.mkdir(exist_ok=True)
+    path = corner.folder / f"params_{corner.name}.json"
+    params.to_json(path)
+    if not LOGIC_RUNNER.is_file():
+        raise BenchError(f"missing {LOGIC_RUNNER}")
+    result = subprocess.run([sys.executable, str(LOGIC_RUNNER), "--cold-start", str(path), "--n", str(N_JITTER),
+                             "--out", str(folder)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    (folder / "runner.log").write_text(result.stdout)
+    figures = parse_cold_start(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"the cold start failed (exit {result.returncode}); see {folder / 'runner.log'}")
+    return figures
+
+
+def parse_cold_start(text):
+    figures = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("lock_time_us", "lms_time_us"):
+            try:
+                figures[fields[0]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"unparsed cold-start line {line!r}") from None
+    missing = [name for name in ("lock_time_us", "lms_time_us") if name not in figures]
+    if missing:
+        raise BenchError(f"the cold start printed no {' or '.join(missing)}")
+    return figures
+
+
+# Benches
+
+def model_bench(corner):
+    started = time.monotonic()
+    measurements = blocks.measure_all(corner)
+    params = blocks.params_from(measurements, pll_model)
+    report_blocks(measurements, params)
+    failures = []
+
+    print_response(loop_response(measurements, params))
+
+    total, parts = ripple_jitter(params, measurements)
+    say(f"ripple: ring {parts['pushing_hz_per_v'] / 1e6:.2f} MHz/V, DTC {parts['dtc_s_per_v'] * 1e12 * 1e-3:.3f} ps/mV, "
+        f"pump {parts['pump_a_per_v'] * 1e6:.3f} uA/V")
+    figure("ripple_jitter_ps", total * 1e12)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        logic = pool.submit(cold_start, params, corner)
+        try:
+            total, each, source = jitter(params, measurements, corner)
+            say(f"jitter is an estimate: {source}")
+            for name, value in each.items():
+                figure(f"jitter_{name}_ps", value * 1e12)
+            figure("jitter_ps", total * 1e12)
+        except Exception as error:  # noqa: BLE001
+            failures.append(f"jitter not estimated: {error}")
+        try:
+            for name, value in logic.result().items():
+                figure(name, value)
+        except BenchError as error:
+            failures.append(str(error))
+
+    say(f"model bench took {time.monotonic() - started:.0f} s")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def report_blocks(measurements, params):
+    ring = measurements.ring
+    say(f"bands at {blocks.STAIR_V} V: " + " ".join(f"{f / 1e6:.0f}" for f in ring["stair_hz"]) + " MHz")
+    say(f"swept bands {sorted(ring['curves'])}; pushing {ring['pushing_relative_per_v'] * 100:.3f} %/V at 10 MHz")
+    pump = measurements.pump
+    say(f"pump {params.icp_a * 1e6:.1f} uA near zero error, {pump['icp_large_a'] * 1e6:.1f} uA at 100 ps; "
+        f"preset {params.vctrl_preset_v:.3f} V, trips {params.vctrl_low_v:.3f} and {params.vctrl_high_v:.3f} V")
+    say(f"filter R {params.r_ohm:.0f} ohm, C1 {params.c1_f * 1e12:.1f} pF, C2 {params.c2_f * 1e12:.2f} pF")
+    inl = np.asarray(params.dtc_inl_s)
+    say(f"DTC offset {params.dtc_offset_s * 1e9:.4f} ns, LSB {params.dtc_lsb_s * 1e12:.4f} ps, "
+        f"INL {np.max(np.abs(inl)) * 1e12:.2f} ps, fit misfit {measurements.dtc['dtc_misfit_s'] * 1e12:.2f} ps")
+    say(f"sampler offset {params.sampler_offset_s * 1e12:.2f} ps, trim step {params.trim_lsb_s * 1e12:.3f} ps")
+
+
+def spur_bench(corner):
+    started = time.monotonic()
+    measurements = blocks.measure_all(corner, parts=("ring", "pump", "dtc", "sampler"))
+    params = blocks.params_from(measurements, pll_model)
+    report_blocks(measurements, params)
+    fractions = pll_model.spur_fractions(f_ref_hz=params.f_ref_hz)
+    say(f"{len(fractions)} fractions at N_int 16 to 19")
+    trimmed = pll_model.worst_spur(params, fractions, "trimmed")
+    untrimmed = pll_model.worst_spur(params, fractions, "untrimmed")
+    for label, result in (("trimmed", trimmed), ("untrimmed", untrimmed)):
+        say(f"{label}: worst at N_int {result.n_int}, fraction {result.frac}, {result.frequency_hz / 1e6:.3f} MHz")
+    figure("spur_dbc", trimmed.dbc)
+    figure("untrimmed_spur_dbc", untrimmed.dbc)
+    figure("g_error_pct", trimmed.gain_error_pct)
+    say(f"spur bench took {time.monotonic() - started:.0f} s")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "spur"])
+    arguments = parser.parse_args()
+    try:
+        corner = Corner()
+        say(f"{arguments.bench} bench at {corner.name}, {corner.vdd} V")
+        (model_bench if arguments.bench == "model" else spur_bench)(corner)
+    except (BenchError, measure.MeasureError, pll_model.ModelError) as error:
+        print(f"model: failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

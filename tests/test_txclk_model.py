@@ -1,0 +1,100 @@
+"""Model bench arithmetic against known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks, txclk_model
+
+BenchError = blocks.BenchError
+pll_model = txclk_model.pll_model
+
+
+def straight_params(slopes=(0.15, 0.15), icp=490e-6):
+    """Bands 5.4 % apart whose κ moves linearly across the window."""
+    grid = list(blocks.GRID_V)
+    rows = []
+    for band in range(16):
+        base = 600e6 * 1.054 ** band
+        low_slope, high_slope = slopes
+        row = []
+        for v in grid:
+            # κ is low_slope at 0.40 V and moves linearly to high_slope at 1.30 V
+            row.append(base * math.exp(low_slope * (v - 0.40) + (high_slope - low_slope) * (v - 0.40) ** 2 / 1.8))
+        rows.append(row)
+    return pll_model.Params(source="test: straight tuning", vdd_v=1.8, f_ref_hz=50e6, band_vctrl_v=grid,
+                            band_freq_hz=rows, icp_a=icp, pump_curve=None, r_ohm=2.5e3, c1_f=250e-12,
+                            c2_f=11e-12, dtc_offset_s=1.285e-9, dtc_lsb_s=2.518e-12, dtc_inl_s=None,
+                            sampler_offset_s=0.0, sampler_noise_s=0.0, trim_lsb_s=1.25e-12,
+                            vctrl_low_v=0.446, vctrl_high_v=1.249, vctrl_preset_v=0.851)
+
+
+def test_window_kappas_are_read_at_the_trips():
+    params = straight_params(slopes=(0.16, 0.12))
+    kappas = txclk_model.window_kappas(params, 8)
+    assert kappas["low"][0] == pytest.approx(0.446, abs=1e-9)
+    assert kappas["high"][0] == pytest.approx(1.249, abs=1e-9)
+    # κ falls linearly from 0.16 /V at 0.40 V to 0.12 /V at 1.30 V; the grid's segments read it to 0.003 /V
+    assert kappas["low"][1] == pytest.approx(0.16 - 0.04 * 0.046 / 0.9, abs=0.003)
+    assert kappas["high"][1] == pytest.approx(0.16 - 0.04 * 0.849 / 0.9, abs=0.003)
+
+
+def test_the_loop_gain_of_the_plan_gives_its_bandwidth():
+    # 3000 A/(V s) gives 1.68 MHz in the sampled loop (first design review, R1)
+    params = straight_params(icp=3000 / (0.15 * 50e6))
+    bandwidth, peaking = pll_model.bandwidth_peaking(params, 18.25, 0.15)
+    assert bandwidth == pytest.approx(1.68e6, abs=0.03e6)
+    assert 0 < peaking < 2
+
+
+def test_response_rows_come_for_every_n_and_end():
+    params = straight_params()
+    stair = np.array([params.band_freq_hz[band][blocks.GRID_V.index(blocks.STAIR_V)] for band in range(16)])
+    bands = blocks.nearest_bands(stair, [n * 50e6 for n in blocks.TARGETS_N])
+    measurements = blocks.Measurements(corner="tt", vdd_v=1.8, ring={"stair_hz": stair, "curves": {b: None for b in bands}},
+                                       pump={}, dtc={}, sampler={})
+    results = txclk_model.loop_response(measurements, params)
+    assert [(r["n"], r["end"]) for r in results] == [(n, end) for n in blocks.TARGETS_N for end in ("low", "high")]
+    assert all(1e6 < r["bandwidth_hz"] < 4e6 for r in results)
+
+
+def test_an_unswept_band_fails_the_response():
+    params = straight_params()
+    stair = np.array([row[blocks.GRID_V.index(blocks.STAIR_V)] for row in params.band_freq_hz])
+    measurements = blocks.Measurements(corner="tt", vdd_v=1.8, ring={"stair_hz": stair, "curves": {}},
+                                       pump={}, dtc={}, sampler={})
+    with pytest.raises(BenchError, match="was not swept"):
+        txclk_model.loop_response(measurements, params)
+
+
+def test_cold_start_figures_are_read():
+    text = "logic: started\nlock_time_us = 41.20\nlms_time_us = 310.50\n"
+    assert txclk_model.parse_cold_start(text) == {"lock_time_us": 41.2, "lms_time_us": 310.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("lock_time_us = 41.20\n", "no lms_time_us"),
+    ("cold start could not run\n", "no lock_time_us or lms_time_us"),
+    ("lock_time_us = 4x.2\nlms_time_us = 1\n", "unparsed"),
+])
+def test_missing_or_garbled_cold_start_fails(text, message):
+    with pytest.raises(BenchError, match=message):
+        txclk_model.parse_cold_start(text)
+
+
+def test_a_figure_that_is_no_number_fails(capsys):
+    txclk_model.figure("peaking_db", 1.234567)
+    assert capsys.readouterr().out == "peaking_db = 1.235\n"
+    with pytest.raises(BenchError, match="not a finite"):
+        txclk_model.figure("peaking_db", float("nan"))
+
+
+def test_pump_noise_is_scaled_by_the_reset_share():
+    params = straight_params()
+    sources = {"pump": {"psd_a2_per_hz": [4e-22, 8e-22]}}
+    # 250 ps of a 20 ns cycle is 1.25 %
+    scaled = txclk_model.pump_conducting_psd(params, sources, 250e-12)
+    assert scaled == pytest.approx([5e-24, 10e-24], rel=1e-9)
+    with pytest.raises(BenchError, match="no share"):
+        txclk_model.pump_conducting_psd(params, sources, 25e-9)
