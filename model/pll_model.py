@@ -3,9 +3,10 @@
 import bisect
 import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 
 import numpy as np
+from scipy import signal
 
 TRIM_MID = 32
 CODE_COUNT = 1024
@@ -143,18 +144,15 @@ def _plain(value):
     return value
 
 
-def _interpolate(xs, ys, x):
-    """Piecewise-linear interpolation, extended along the end segments."""
+def _tuning(xs, ys, x):
+    """Piecewise-linear value and slope, extended along the end segments."""
     index = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
     slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
-    return ys[index] + slope * (x - xs[index])
+    return ys[index] + slope * (x - xs[index]), slope
 
 
-def _tuning(xs, ys, v):
-    """Ring frequency and its slope at a control voltage."""
-    index = min(max(bisect.bisect_right(xs, v) - 1, 0), len(xs) - 2)
-    slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
-    return ys[index] + slope * (v - xs[index]), slope
+def _interpolate(xs, ys, x):
+    return _tuning(xs, ys, x)[0]
 
 
 def ring_frequency_hz(params, band, vctrl_v):
@@ -272,7 +270,7 @@ class Loop:
     # Filter and ring over one segment
 
     def _segment(self, current, duration):
-        """Charge, voltage across R and ring phase (cycles) after a constant current."""
+        """Charge, voltage across R and the area under vctrl (V·s) after a constant current."""
         tau = self.tau
         decay = math.exp(-duration / tau)
         steady = current * tau / self.c2
@@ -317,7 +315,7 @@ class Loop:
             self.charge -= (vctrl - min(max(vctrl, 0.0), self.params.vdd_v)) * self.c_total
 
     def _pulse_current(self, error):
-        """Mean pump current over a pulse as long as the error."""
+        """Signed mean pump current over a pulse as long as the error."""
         if abs(error) < 1e-18:
             return self.params.icp_a
         return self.params.pump_charge_c(error, self.pump) / abs(error)
@@ -476,6 +474,24 @@ def open_loop_margins(params, kappa_per_v):
         else:
             high = middle
     return middle, 180 + math.degrees(np.angle(value))
+
+
+def linear_edges(params, kappa_per_v, moduli, codes, ref_shift_s, start_error_s, f_vco_hz):
+    """Per-edge error of the linear sampled loop for the same stimulus as run_edges.
+
+    The free-running error (the ring held at f_vco_hz) is passed through 1 − H(z), with the
+    loop at rest before edge 0.
+    """
+    moduli = np.asarray(moduli, dtype=float)
+    shifts = np.broadcast_to(np.asarray(ref_shift_s, dtype=float), moduli.shape)
+    delays = np.array([params.dtc_delay_s(int(c)) for c in codes])
+    if delays.shape != moduli.shape:
+        raise ModelError(f"{moduli.size} moduli against {delays.size} codes")
+    k = np.arange(moduli.size)
+    divider = np.concatenate([[0.0], np.cumsum(moduli[1:])]) / f_vco_hz
+    free = start_error_s + divider - k / params.f_ref_hz - (delays - delays[0]) - (shifts - shifts[0])
+    _, denominator, total = closed_loop_polynomials(params, kappa_per_v)
+    return signal.lfilter(denominator, total, free)
 
 
 def bandwidth_peaking(params: Params, n: float, kappa_per_v: float) -> tuple[float, float]:

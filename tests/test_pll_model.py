@@ -577,3 +577,33 @@ def test_inl_bow_spur():
     print(f"bow: {result.dbc:.2f} dBc against {expected:.2f}")
     assert expected == pytest.approx(-38.8, abs=0.05)
     assert result.dbc == pytest.approx(expected, abs=0.5)
+
+
+def test_frequency_step_matches_the_linear_loop():
+    """N from 18.25 to 18.3125 at edge 1 with G set for 18.25, on a ring linear in vctrl.
+
+    The linear loop holds the ring's period fixed in the quantisation residue, which leaves
+    under 3 ps of a 327 ps response.
+    """
+    bands = [None] * 16
+    bands[8] = [N * F_REF * (1 + KAPPA * (v - 0.85)) for v in GRID]
+    params = make_params(band_freq_hz=bands)
+    gain = round(model.ideal_gain(params, N))
+    first, residues, first_complements = model.accumulator(18, 1 << 14, 1)
+    later, _, later_complements = model.accumulator(18, 0x5000, 40, phase=int(residues[-1]))
+    moduli = list(first) + list(later)
+    codes = [model.dtc_code(gain, c) for c in list(first_complements) + list(later_complements)]
+    vctrl = model.lock_voltage(params, 8, N * F_REF)
+    errors = model.run_edges(params, moduli, codes, 0.0, 0.0, 8, vctrl)
+    expected = model.linear_edges(params, model.kappa_per_v(params, 8, vctrl), moduli, codes, 0.0, 0.0, N * F_REF)
+    print(f"peak {errors.max() * 1e12:.1f} ps, largest difference {np.max(np.abs(errors - expected)) * 1e12:.2f} ps")
+    assert errors.max() == pytest.approx(327e-12, abs=3e-12)
+    assert np.max(np.abs(errors - expected)) < 3e-12
+
+
+def test_linear_edges_of_a_phase_step():
+    params = make_params()
+    count = 30
+    shifts = [0.0] + [-STEP] * (count - 1)
+    found = model.linear_edges(params, KAPPA, [18] * count, [500] * count, shifts, 0.0, 18 * F_REF)
+    assert np.max(np.abs(found - linear_step(params, KAPPA, count))) < 1e-15
