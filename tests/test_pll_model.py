@@ -607,3 +607,26 @@ def test_linear_edges_of_a_phase_step():
     shifts = [0.0] + [-STEP] * (count - 1)
     found = model.linear_edges(params, KAPPA, [18] * count, [500] * count, shifts, 0.0, 18 * F_REF)
     assert np.max(np.abs(found - linear_step(params, KAPPA, count))) < 1e-15
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.8])
+def test_gain_loop_reaches_the_corner_spread(scale):
+    """From ×0.5 and ×1.8 of the best G at N = 18.25, with 1 ps of sampler noise."""
+    params = banded_params(sampler_noise_s=1e-12)
+    run = model.Calibration(params, 18, 1 << 14, round(scale * model.best_gain(params, N)))
+    cycles = run.settle()
+    print(f"×{scale}: settled after {cycles} cycles, G error {run.gain_error_pct(1024):.3f} %")
+    assert cycles is not None and cycles < 20000
+    assert abs(run.gain_error_pct(1024)) < 0.5
+
+
+def test_gain_loop_near_an_integer():
+    """Fraction 0.005 from ×1.4 at ×1.38 loop gain: G within 1 % and the spur under −30 dBc."""
+    params = banded_params(3700.0 * 1.38, sampler_noise_s=1e-12)
+    frac = 328
+    start = round(1.4 * model.best_gain(params, 18 + frac / 65536))
+    result = model.spur(params, 18, frac, start, lms=True)
+    print(f"settled after {result.settle_edges} cycles, G error {result.gain_error_pct:.3f} %, {result.dbc:.1f} dBc")
+    assert result.settle_edges is not None
+    assert abs(result.gain_error_pct) < 1.0
+    assert result.dbc < -30.0
