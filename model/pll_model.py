@@ -251,6 +251,11 @@ class Loop:
         self.charge = self.c_total * vctrl_v
         self.across = 0.0
 
+    def inject(self, charge_c):
+        """Put a charge on C2 at once, as a detector spike or a start charge does."""
+        self.charge += charge_c
+        self.across += charge_c / self.c2
+
     @property
     def vctrl_v(self):
         return (self.charge + self.c1 * self.across) / self.c_total
@@ -372,8 +377,13 @@ class Loop:
 
 
 def run_edges(params: Params, moduli, codes, ref_shift_s, start_error_s: float,
-              band: int, vctrl_v: float, trim: int = TRIM_MID, seed: int = 1) -> np.ndarray:
-    """Per-edge phase error from a start in lock, fed given moduli, codes and reference shifts."""
+              band: int, vctrl_v: float, trim: int = TRIM_MID, seed: int = 1,
+              start_charge_c: float = 0.0) -> np.ndarray:
+    """Per-edge phase error from a start in lock, fed given moduli, codes and reference shifts.
+
+    start_charge_c puts a charge on C2 just before edge 0, for a run whose detector and pump
+    start with one.
+    """
     moduli = [int(m) for m in moduli]
     codes = [int(c) for c in codes]
     if len(moduli) != len(codes) or not moduli:
@@ -381,6 +391,7 @@ def run_edges(params: Params, moduli, codes, ref_shift_s, start_error_s: float,
     shifts = np.broadcast_to(np.asarray(ref_shift_s, dtype=float), (len(moduli),))
     loop = Loop(params, band, vctrl_v, seed)
     loop.align(start_error_s, moduli[0], codes[0], shifts[0])
+    loop.inject(start_charge_c)
     return np.array([loop.edge(m, c, trim, True, s).phase_error_s for m, c, s in zip(moduli, codes, shifts)])
 
 
@@ -583,6 +594,11 @@ def resistor_noise_to_phase(params, n, kappa_per_v, offsets_hz, temperature_k=30
     boltzmann = 1.380649e-23
     current = 4 * boltzmann * temperature_k * params.r_ohm * np.abs(s * params.c1_f / (1 + s * params.r_ohm * params.c1_f)) ** 2
     return pump_noise_to_phase(params, n, kappa_per_v, offsets, current)
+
+
+def white_edge_psd(sigma_s, f_ref_hz):
+    """One-sided PSD (s²/Hz) of per-edge time noise of σ a sample, white up to f_ref/2."""
+    return 2 * sigma_s ** 2 / f_ref_hz
 
 
 def phase_psd_from_dbc(level_dbc_per_hz):

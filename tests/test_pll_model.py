@@ -630,3 +630,20 @@ def test_gain_loop_near_an_integer():
     assert result.settle_edges is not None
     assert abs(result.gain_error_pct) < 1.0
     assert result.dbc < -30.0
+
+
+def test_white_edge_noise_psd_holds_its_variance():
+    """2·σ²/f_ref over 0 to f_ref/2 integrates back to σ²."""
+    psd = model.white_edge_psd(2e-12, F_REF)
+    assert psd * F_REF / 2 == pytest.approx(4e-24, rel=1e-12)
+
+
+def test_start_charge_moves_vctrl_and_the_next_edges():
+    """100 fC on C2 at the start raises vctrl by 100 fC / 11 pF and makes the divider early."""
+    params = make_params()
+    vctrl = model.lock_voltage(params, 8, 18 * F_REF)
+    loop = model.Loop(params, 8, vctrl)
+    loop.inject(100e-15)
+    assert loop.vctrl_v - vctrl == pytest.approx(100e-15 / 11e-12, rel=1e-9)
+    errors = model.run_edges(params, [18] * 4, [500] * 4, 0.0, 0.0, 8, vctrl, start_charge_c=100e-15)
+    assert errors[1] < -1e-12
