@@ -840,7 +840,7 @@ class Calibration:
         return self
 
     def settle(self, window=2048, codes=2, longest=65536):
-        """Run until G moves by at most codes over a window.
+        """Run until G moves by at most codes over a window, at most longest cycles in all.
 
         This is stricter than the logic's own criterion (8 codes in 1024 cycles), which a slow
         walk at a fraction near an integer passes while G is still a few percent off.
@@ -902,7 +902,7 @@ class Spur:
     n_int: int
     frac: int
     gain_error_pct: float
-    settle_edges: int | None
+    settle_edges: int
 
 
 def spur(params, n_int, frac, gain, lms=False, window_edges=2048, f_max_hz=None, settle_edges=1024,
@@ -911,8 +911,9 @@ def spur(params, n_int, frac, gain, lms=False, window_edges=2048, f_max_hz=None,
 
     In band means from the lowest line up to the closed-loop −3 dB bandwidth at the run's κ,
     and never below the fraction's own spur. The loop runs settle_edges first and, with lms,
-    on until G has settled as the logic judges it; then a whole number of periods of at
-    least window_edges is analysed with both loops still running.
+    on until G has settled; then a whole number of periods of at least window_edges is
+    analysed with both loops still running. A G that reaches an end or never settles within
+    longest cycles raises ModelError.
     """
     period = spur_period(frac)
     n = n_int + frac / (1 << RESIDUE_BITS)
@@ -921,6 +922,8 @@ def spur(params, n_int, frac, gain, lms=False, window_edges=2048, f_max_hz=None,
     settled = run.settle(longest=longest) if lms else settle_edges
     if run.gain_end:
         raise ModelError(f"G reached an end at N = {n:.5f}")
+    if settled is None:
+        raise ModelError(f"G did not settle within {longest} cycles at N = {n:.5f}")
     window = period * max(1, -(-window_edges // period))
     start = len(run.output_s)
     run.run(window)
@@ -961,7 +964,7 @@ def worst_spur(params, fractions=None, gain_mode="trimmed", n_ints=(16, 17, 18, 
 
     Trimmed runs start from the preset, so their gain error also shows the LMS's reach. The
     largest converged gain error over the sweep is returned with the worst spur, and the
-    longest settling in cycles (None where a run never settled).
+    longest settling in cycles.
     """
     if gain_mode not in ("trimmed", "untrimmed"):
         raise ModelError(f"gain_mode must be trimmed or untrimmed, got {gain_mode!r}")
@@ -970,6 +973,5 @@ def worst_spur(params, fractions=None, gain_mode="trimmed", n_ints=(16, 17, 18, 
                for n_int in n_ints for frac in fractions]
     worst = max(results, key=lambda result: result.dbc)
     gain_error = max((result.gain_error_pct for result in results), key=abs)
-    settled = [result.settle_edges for result in results]
     return Spur(dbc=worst.dbc, frequency_hz=worst.frequency_hz, n_int=worst.n_int, frac=worst.frac,
-                gain_error_pct=gain_error, settle_edges=None if None in settled else max(settled))
+                gain_error_pct=gain_error, settle_edges=max(result.settle_edges for result in results))

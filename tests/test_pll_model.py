@@ -647,3 +647,9 @@ def test_start_charge_moves_vctrl_and_the_next_edges():
     assert loop.vctrl_v - vctrl == pytest.approx(100e-15 / 11e-12, rel=1e-9)
     errors = model.run_edges(params, [18] * 4, [500] * 4, 0.0, 0.0, 8, vctrl, start_charge_c=100e-15)
     assert errors[1] < -1e-12
+
+
+def test_trimmed_spur_refuses_an_unsettled_gain():
+    """A trimmed run cut off before G settles is a failure, never a figure."""
+    with pytest.raises(model.ModelError):
+        model.spur(banded_params(), 18, 65472, model.DEFAULT_PRESET_GAIN, lms=True, longest=3072)

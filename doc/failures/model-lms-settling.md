@@ -10,6 +10,6 @@ cycles with G still 3.6 % above the best fit, and the spur over the next 2048 cy
 These figures come from the model on the test suite's banded parameter set (constant κ of
 0.15 /V, LSB 2.518 ps, no INL), not from a bench.
 
-The model's spur runs now wait until G moves by at most 2 codes in 2048 cycles, up to a
-limit, and report the cycles it took. Use the same rule, or a longer one, if you judge LMS
-settling from the model.
+The model's spur runs now wait until G moves by at most 2 codes in 2048 cycles and report
+the cycles it took. A run that has not settled within 65536 cycles fails. Use the same rule,
+or a longer one, if you judge LMS settling from the model.
