@@ -421,7 +421,7 @@ def dtc_code(gain, complement):
 
 def ideal_gain(params, n):
     """DTC gain that makes a full complement one VCO period."""
-    return 4 * (1 / (n * params.f_ref_hz)) / params.dtc_lsb_s
+    return (1 << (GAIN_SHIFT - RESIDUE_BITS)) / (n * params.f_ref_hz * params.dtc_lsb_s)
 
 
 # Linear sampled loop
@@ -429,8 +429,8 @@ def ideal_gain(params, n):
 def open_loop_polynomials(params, kappa_per_v, icp_a=None):
     """Open-loop gain L(z) as numerator and denominator in powers of 1/z.
 
-    A charge at a reference edge moves later divider edges by −κ times the area of the
-    filter's voltage response, so edge m after it moves by
+    A charge Q at a reference edge moves later divider edges earlier by κ times the area of
+    the filter's voltage response, so edge m after it arrives earlier by
     κ·Q·(m·T/Ctot + A·(1 − p^m)) with A = C1·τ/(C2·Ctot) and p = exp(−T/τ).
     """
     p = params
@@ -662,12 +662,13 @@ def jitter_by_source(offsets_hz, phase_psds, f_out_hz, lo=10e3, hi=25e6):
 # Ripple jitter
 
 def ripple_jitter_pp_s(params, n, ring_pushing_hz_per_v, dtc_delay_s_per_v, pump_current_a_per_v,
-                       ripple_vpp=0.02, f_ripple=10e6, kappa_per_v=None):
+                       ripple_vpp=0.02, f_ripple=10e6, kappa_per_v=None, buffer_delay_s_per_v=0.0):
     """Peak-to-peak output time jitter from a sinusoidal supply ripple.
 
     The ring's pushing reaches the output through 1 − H, the DTC's delay change through H and
     the pump's net output current change (averaged over the cycle) through the filter, the ring
-    and 1 − H. The three are added in magnitude, the worst case of their phases. κ is read at
+    and 1 − H. A delay change after the loop (the crossing and the output buffer) adds
+    unfiltered. The paths are added in magnitude, the worst case of their phases. κ is read at
     N's operating point unless given.
     """
     if not 0 < f_ripple < params.f_ref_hz / 2:
@@ -681,7 +682,8 @@ def ripple_jitter_pp_s(params, n, ring_pushing_hz_per_v, dtc_delay_s_per_v, pump
     dtc = abs(dtc_delay_s_per_v) * amplitude * abs(closed[0])
     open_time = kappa_per_v * filter_impedance(params, [f_ripple])[0] / (2j * math.pi * f_ripple)
     pump = abs(pump_current_a_per_v) * amplitude * abs(open_time * error[0])
-    return 2 * (ring + dtc + pump)
+    buffer = abs(buffer_delay_s_per_v) * amplitude
+    return 2 * (ring + dtc + pump + buffer)
 
 
 # Gain and offset calibration
@@ -752,7 +754,7 @@ def best_gain(params, n):
         codes = np.arange(top + 1)
         delays = np.array([params.dtc_delay_s(int(c)) for c in codes])
         slope = np.polyfit(codes, delays, 1)[0]
-        gain = 4 * period / slope
+        gain = (1 << (GAIN_SHIFT - RESIDUE_BITS)) * period / slope
     return gain
 
 

@@ -653,3 +653,9 @@ def test_trimmed_spur_refuses_an_unsettled_gain():
     """A trimmed run cut off before G settles is a failure, never a figure."""
     with pytest.raises(model.ModelError):
         model.spur(banded_params(), 18, 65472, model.DEFAULT_PRESET_GAIN, lms=True, longest=3072)
+
+
+def test_ripple_after_the_loop_is_unfiltered():
+    """0.15 ps/mV in the output buffer is 3 ps pp for 20 mVpp whatever the loop does."""
+    jitter = model.ripple_jitter_pp_s(banded_params(), N, 0.0, 0.0, 0.0, buffer_delay_s_per_v=0.15e-9)
+    assert jitter == pytest.approx(3e-12, rel=1e-9)
