@@ -3,7 +3,7 @@
 import bisect
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 from scipy import signal
@@ -689,6 +689,7 @@ def ripple_jitter_pp_s(params, n, ring_pushing_hz_per_v, dtc_delay_s_per_v, pump
 # Gain and offset calibration
 
 NOMINAL_LOOP_GAIN = 3700.0
+NOMINAL_FILTER = {"r_ohm": 2.5e3, "c1_f": 250e-12, "c2_f": 11e-12}
 FILTER_BITS = 14
 GAIN_FRACTION_BITS = 8
 FILTER_WARM_UP = 1024
@@ -701,14 +702,16 @@ DEFAULT_PRESET_GAIN = 1741
 class ErrorFilter:
     """Fixed-point 1 − H(z) at nominal loop gain, on the regressor ½ − r in 16-bit units.
 
-    The double zero at z = 1 is taken as an exact integer second difference, so a constant
-    regressor (an integer N) gives exactly zero once the filter has settled. The remaining
-    coefficients carry FILTER_BITS fractional bits.
+    The filter is fixed in the logic, so it takes the design's R, C1 and C2 whatever the
+    corner's own values. The double zero at z = 1 is taken as an exact integer second
+    difference, so a constant regressor (an integer N) gives exactly zero once the filter has
+    settled. The remaining coefficients carry FILTER_BITS fractional bits.
     """
 
     def __init__(self, params, loop_gain=NOMINAL_LOOP_GAIN, bits=FILTER_BITS):
-        _, denominator, total = closed_loop_polynomials(params, 1.0, icp_a=loop_gain / params.f_ref_hz)
-        pole = math.exp(-1 / (params.f_ref_hz * params.tau_s))
+        design = replace(params, **NOMINAL_FILTER)
+        total = closed_loop_polynomials(design, 1.0, icp_a=loop_gain / design.f_ref_hz)[2]
+        pole = math.exp(-1 / (design.f_ref_hz * design.tau_s))
         self.bits = bits
         self.pole = round(pole * (1 << bits))
         self.feedback = [round(c * (1 << bits)) for c in total[1:]]

@@ -659,3 +659,10 @@ def test_ripple_after_the_loop_is_unfiltered():
     """0.15 ps/mV in the output buffer is 3 ps pp for 20 mVpp whatever the loop does."""
     jitter = model.ripple_jitter_pp_s(banded_params(), N, 0.0, 0.0, 0.0, buffer_delay_s_per_v=0.15e-9)
     assert jitter == pytest.approx(3e-12, rel=1e-9)
+
+
+def test_error_filter_keeps_the_design_values():
+    """A corner with R 20 % high still gets the filter built from 2.5 kΩ, 250 pF and 11 pF."""
+    nominal = model.ErrorFilter(make_params())
+    corner = model.ErrorFilter(make_params(r_ohm=3.0e3, c1_f=230e-12))
+    assert (corner.pole, corner.feedback) == (nominal.pole, nominal.feedback)
