@@ -566,6 +566,15 @@ def core_start(corner, name, setup, behavioural=False):
                                           20e-12, ["v(div)"], None, behavioural=behavioural))
     state = operating_point(text)
     check_supply(state, "xcore.vreg")
+
+    # Start the DTC's off plates at the ramp's level, where its keepers leave them every
+    # cycle. The operating point leaves them at 0 V under a ramp resting at vdd, and the
+    # first reference edge then runs about 1.3 ns late (ss).
+    code = first_code(setup["gain"], setup["frac"], setup["frac"], 0)
+    ramp = state["xcore.xdtc.ramp"]
+    for bit in range(10):
+        if not (code >> bit) & 1:
+            state[f"xcore.xdtc.plate{bit}"] = ramp
     return state
 
 
@@ -680,9 +689,10 @@ def start_in_lock(corner, name, setup, behavioural=False):
             say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
             time, signals, vco = hold_run(corner, f"{name}_{attempt}_opened", setup, state, opening, behavioural)
 
-        # the free-running ring between the start and the next detector pulse
+        # the free-running ring in the last 10 ns before the next detector pulse, since its
+        # feed is still settling in the first 15 ns
         quiet_until = pump_active(time, signals, corner.vdd, 6e-9) or HOLD_LENGTH
-        frequency = free_frequency(vco, 8e-9, quiet_until)
+        frequency = free_frequency(vco, max(8e-9, quiet_until - 10e-9), quiet_until)
         error = measure.ppm(frequency, target)
         figures[f"{attempt}_frequency_error_ppm"] = float(error)
         say(f"{name}: ring at {frequency / 1e9:.6f} GHz after the {attempt}, {error:+.0f} ppm")
@@ -801,28 +811,33 @@ def record_file(corner, name, record, shifts):
     (corner.folder / name / "edges.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-def model_error(setup, record, shifts, corner):
-    """Share of the transistors' rms error by which the model's per-edge error misses it (edges 1 on)."""
+def model_params(corner):
+    """This corner's loop description for the model, from the block measurements."""
     try:
+        import blocks
         import pll_model
-    except ImportError as error:
-        raise BenchError(f"the model is not there to compare with ({error})") from None
-    params = model_params(setup, corner, pll_model)
-    moduli = [record["moduli"][0]] + list(record["moduli"])
-    predicted = np.asarray(pll_model.run_edges(params, moduli, record["codes"], shifts,
-                                               float(record["errors"][0]), setup["band"], setup["vctrl"]))
+        return blocks.measure_params(corner, pll_model)
+    except Exception as error:
+        raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
+
+
+def model_error(params, setup, record, shifts):
+    """Share of the transistors' rms error by which the model's per-edge error misses it, edges 1 on.
+
+    The model starts at its own lock voltage, since its ring at the transistors' vctrl would
+    start with the tuning table's error as a frequency step.
+    """
+    import pll_model
+    try:
+        vctrl = pll_model.lock_voltage(params, setup["band"], setup["n"] * F_REF)
+        moduli = [setup["n_int"]] + list(record["moduli"])
+        predicted = np.asarray(pll_model.run_edges(params, moduli, record["codes"], shifts,
+                                                   float(record["errors"][0]), setup["band"], vctrl))
+    except Exception as error:
+        raise BenchError(f"the model failed: {type(error).__name__}: {error}") from None
     if predicted.shape != record["errors"].shape:
         raise BenchError(f"the model gave {predicted.size} edges for {record['errors'].size}")
     return measure.step_error_pct(predicted[1:], record["errors"][1:])
-
-
-def model_params(setup, corner, pll_model):
-    """This corner's measured loop description, from the block measurements."""
-    try:
-        import blocks
-    except ImportError as error:
-        raise BenchError(f"no block measurements to feed the model ({error})") from None
-    return blocks.loop_params(corner, setup, pll_model)
 
 
 def power_run(corner, setup):
@@ -934,6 +949,7 @@ def loop_bench(corner):
 
     figures = {}
     failures = []
+    phase_shifts = [0.0] + [-PHASE_STEP] * STEP_CYCLES
     with ThreadPoolExecutor(max_workers=workers) as pool:
         settling = pool.submit(settling_run, corner, lock_setup)
         if corner.name == "tt":
@@ -945,23 +961,36 @@ def loop_bench(corner):
             power_future = pool.submit(power_run, corner, power_setup)
         placed, step, n_step = step_runs(corner, lock_setup, pool)
         save_start(corner, lock_setup, placed)
+        record_file(corner, "step", step, phase_shifts)
+        record_file(corner, "n_step", n_step, [0.0] * (STEP_CYCLES + 1))
         figures.update(report_step(corner, lock_setup, placed, step, n_step))
         print_figures(figures)
-
-        shifts = [0.0] + [-PHASE_STEP] * STEP_CYCLES
-        record_file(corner, "step", step, shifts)
-        record_file(corner, "n_step", n_step, [0.0] * (STEP_CYCLES + 1))
-        for label, record, ref_shifts in (("phase", step, shifts), ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))):
-            try:
-                print_figures({f"{label}_step_error_pct": model_error(lock_setup, record, ref_shifts, corner)})
-            except BenchError as error:
-                failures.append(f"{label}_step_error_pct not measured: {error}")
-
-        settled = settling.result()
-        print_figures(last_cycles(settled, N_LOCK))
-        record_file(corner, "settling", settled, [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1))
         if corner.name == "tt":
             print_figures(power_future.result())
+
+        # the model, fed this corner's block measurements and the runs' moduli and codes
+        try:
+            params = model_params(corner)
+            params.to_json(corner.folder / "model_params.json")
+        except BenchError as error:
+            params = None
+            failures.append(f"phase_step_error_pct and frequency_step_error_pct not measured: {error}")
+        if params is not None:
+            for label, record, shifts in (("phase", step, phase_shifts), ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))):
+                try:
+                    print_figures({f"{label}_step_error_pct": model_error(params, lock_setup, record, shifts)})
+                except BenchError as error:
+                    failures.append(f"{label}_step_error_pct not measured: {error}")
+
+        settled = settling.result()
+        settling_shifts = [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)
+        record_file(corner, "settling", settled, settling_shifts)
+        print_figures(last_cycles(settled, N_LOCK))
+        if params is not None:
+            try:
+                print_figures({"settling_step_error_pct": model_error(params, lock_setup, settled, settling_shifts)})
+            except BenchError as error:
+                say(f"settling run not compared: {error}")
 
     if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok") if figures[key] != 1]:
         failures.append("the step run failed " + " and ".join(step_fail))
@@ -985,7 +1014,8 @@ def full_run(corner, setup, placed):
     record_file(corner, "lock", record, [0.0] + [-PHASE_STEP] * cycles)
     figures = {f"full_{key}": value for key, value in last_cycles(record, setup["n"]).items()}
     try:
-        figures["full_phase_step_error_pct"] = model_error(setup, record, [0.0] + [-PHASE_STEP] * cycles, corner)
+        params = model_params(corner)
+        figures["full_phase_step_error_pct"] = model_error(params, setup, record, [0.0] + [-PHASE_STEP] * cycles)
     except BenchError as error:
         say(f"full run not compared: {error}")
     return figures
