@@ -12,6 +12,8 @@ module txclk_logic #(
     parameter int SETTLE_WINDOW     = 1024,
     parameter int SETTLE_CODES      = 8,
     parameter int DEADBAND          = 1024,
+    // A decision reaches the LMS three divider edges after its own edge: the capture on the
+    // reference's falling edge, then two synchroniser flops.
     parameter int EARLY_LATENCY     = 3
 ) (
     input  logic        ref_clk,
@@ -68,7 +70,7 @@ module txclk_logic #(
         FAILED    = 4'd10
     } state_t;
 
-    // ---------------------------------------------------------------- reference domain
+    // Reference domain
 
     // Synchronise the reset release
     logic [1:0] ref_reset_chain;
@@ -359,7 +361,12 @@ module txclk_logic #(
     logic [3:0]  neighbour;
 
     assign integer_ratio = frac == 16'd0;
+
+    // Time out after 2^(21 - shift) cycles
+    // G moves at most 2^shift / 256 codes a cycle, so this is twice its walk from end to end
+    // and a short DTC reaches gain end first. Large steps keep a floor of 8192 cycles.
     assign timed_out = lock_timer[step_shift > 4'd8 ? 5'd13 : 5'd21 - 5'(step_shift)];
+
     assign vctrl_stuck = vctrl_outside_cycles >= 11'(VCTRL_FAIL_CYCLES);
     assign pinned_high = vctrl_high_sync[1];
     assign neighbour = pinned_high ? (band == 4'd15 ? band : band + 4'd1)
@@ -585,7 +592,7 @@ module txclk_logic #(
     assign preset      = state == STARTUP || state == SETTINGS || state == PRESETTING
                          || state == SEARCH || state == CHOOSE;
 
-    // ---------------------------------------------------------------- divider domain
+    // Divider domain
 
     // Synchronise the reset release
     logic [1:0] div_reset_chain;
@@ -684,7 +691,8 @@ module txclk_logic #(
     );
 
     // Mirror the residue
-    // This copy follows the accumulator's own phase register update for update.
+    // This copy makes the same update as the accumulator's phase register, so the accumulator
+    // keeps its ports.
     logic [15:0] residue;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
