@@ -48,10 +48,11 @@ RIPPLE_LENGTH = 100e-9
 COMPARATOR_FRACTIONS = (0.248, 0.694)
 COMPARATOR_START = 5e-9
 COMPARATOR_JUMP = 10e-9
+COMPARATOR_REST = 25e-9
 COMPARATOR_SPAN = 0.06
 COMPARATOR_TIME = 60e-9
-PUMP_ERRORS_S = [e * 1e-12 for e in (-200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200)]
-PUMP_WARMUP = 3
+PUMP_ERRORS_S = [e * 1e-12 for e in (-200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200)]
+PUMP_WARMUP = 2
 PUMP_SMALL_S = 20e-12
 SUPPLY_STEP_V = 0.02
 STEP_ERRORS_S = [-100e-12, 0.0, 100e-12]
@@ -97,6 +98,15 @@ def steps(levels, times, edge=100e-12, start=0.0):
     for level, moment in zip(levels[1:], times[1:]):
         points += [(moment, points[-1][1]), (moment + edge, level)]
     return points
+
+
+def block_run(corner, name, deck):
+    """Each deck in its own folder, named apart from the loop bench's own runs."""
+    return run_in(corner, f"blocks_{name}", deck)
+
+
+def block_folder(corner, name):
+    return corner.folder / f"blocks_{name}"
 
 
 def read_columns(folder, name, saves):
@@ -263,12 +273,12 @@ def fill_bands(stair, curves):
     return rows
 
 
-def measure_ring(corner):
-    """Band staircase and supply ripple, then the up and down sweeps of the bands that N = 16, 18.25 and 20 need."""
+def measure_ring(corner, targets=TARGETS_N):
+    """Band staircase and supply ripple, then the up and down sweeps of the bands that the targets need."""
     text, times, ripple_on, stop = band_stair_deck(corner)
-    log = run_in(corner, "ring_stair", text)
+    log = block_run(corner, "ring_stair", text)
     start = check_supply(operating_point(log))
-    t, signals = read_columns(corner.folder / "ring_stair", "stair.txt", ["v(vco)"])
+    t, signals = read_columns(block_folder(corner, "ring_stair"), "stair.txt", ["v(vco)"])
     edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
     stair = np.array([window_frequency(edges, moment + BAND_SETTLE, moment + BAND_DWELL - 0.1e-9) for moment in times])
     if np.any(np.diff(stair) <= 0):
@@ -277,10 +287,10 @@ def measure_ring(corner):
     pushing_hz_per_v = sine_fit(middle, frequency, RIPPLE_HZ) / (RIPPLE_VPP / 2)
     pushing_relative = pushing_hz_per_v / float(np.mean(frequency))
 
-    bands = sorted(set(nearest_bands(stair, [n * F_REF for n in TARGETS_N])))
+    bands = sorted(set(nearest_bands(stair, [n * F_REF for n in targets])))
     deck, switches, stop = ramp_deck(corner, bands, start)
-    run_in(corner, "ring_ramp", deck)
-    t, signals = read_columns(corner.folder / "ring_ramp", "ramp.txt", ["v(vco)", "v(vctrl)"])
+    block_run(corner, "ring_ramp", deck)
+    t, signals = read_columns(block_folder(corner, "ring_ramp"), "ramp.txt", ["v(vco)", "v(vctrl)"])
     edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
     middle, frequency = cycle_frequencies(edges)
     curves, lags = {}, {}
@@ -339,6 +349,8 @@ def pump_deck(corner):
         "rref refsrc ref_dly 100",
         f"vdivsrc divsrc 0 {pwl(edge_pulses(dividers, DIV_HIGH, corner.vdd))}",
         "rdiv divsrc div 100",
+        "cref_dly ref_dly 0 2f",
+        "cdiv div 0 2f",
         "xpfd vdd 0 ref_dly div up up_b dn dn_b pfd",
         f"vpreset preset 0 pwl(0 {corner.vdd} 3n {corner.vdd} 3.1n 0)",
         "xcharge_pump vdd 0 up up_b dn dn_b preset icp icmp pump_out vctrl_low vctrl_high charge_pump",
@@ -347,6 +359,7 @@ def pump_deck(corner):
         ".options method=trap",
         ".control", "set num_threads=1",
         "op", "print v(vctrl) v(icp)",
+        # the charge a cycle is read to 1 fC only with a step limit of 20 ps; 100 ps read 65 uA for 490
         f"tran 2p {stop:.6e} 0 20p",
         "wrdata pump.txt i(vsense) v(vctrl) v(up) v(dn)",
         ".endc", ".end",
@@ -358,14 +371,15 @@ def comparator_schedule(vdd):
     """vctrl corners that pass slowly through each expected trip, down and back up.
 
     The DC sweep of this deck takes minutes, because every point of the bias converges
-    afresh, so a slow transient sweep is used. Its rate keeps a comparator delay of 1 ns
-    under 1 mV, and the two directions keep the hysteresis.
+    afresh, so a slow transient sweep is used. Each sweep starts after a rest that lets the
+    output settle from the jump.
     """
     points = [(0.0, STAIR_V), (COMPARATOR_START, STAIR_V)]
     marks = []
     for fraction in COMPARATOR_FRACTIONS:
         centre = fraction * vdd
-        moment = points[-1][0] + COMPARATOR_JUMP
+        points.append((points[-1][0] + COMPARATOR_JUMP, centre + COMPARATOR_SPAN))
+        moment = points[-1][0] + COMPARATOR_REST
         points.append((moment, centre + COMPARATOR_SPAN))
         points.append((moment + COMPARATOR_TIME, centre - COMPARATOR_SPAN))
         points.append((moment + 2 * COMPARATOR_TIME, centre + COMPARATOR_SPAN))
@@ -488,7 +502,11 @@ def trip(vctrl, output, level):
 
 
 def comparator_trips(time, vctrl, low_output, high_output, marks, level):
-    """Trips of both comparators, each the one inside the window whichever way vctrl moves."""
+    """Trips of both comparators, each the mean of a falling and a rising sweep.
+
+    The comparators have no hysteresis, and at tt they answer about 9 ns late, which moves
+    each reading by 17 to 33 mV in the sweep's direction; the mean of the two cancels it.
+    """
     time = np.asarray(time, dtype=float)
     trips = []
     for output, (start, turn, stop) in zip((low_output, high_output), marks):
@@ -496,8 +514,8 @@ def comparator_trips(time, vctrl, low_output, high_output, marks, level):
         for begin, end in ((start, turn), (turn, stop)):
             inside = (time > begin + 1e-9) & (time < end)
             readings.append(trip(np.asarray(vctrl)[inside], np.asarray(output)[inside], level))
-        trips.append(readings)
-    return max(trips[0]), min(trips[1])
+        trips.append(0.5 * (readings[0] + readings[1]))
+    return trips[0], trips[1]
 
 
 def filter_fit(frequencies, impedance):
@@ -531,22 +549,22 @@ def filter_fit(frequencies, impedance):
 
 def measure_pump(corner):
     deck, references, errors = pump_deck(corner)
-    log = run_in(corner, "pump", deck)
+    log = block_run(corner, "pump", deck)
     preset = parse_printed(log, "v(vctrl)")
-    time, signals = read_columns(corner.folder / "pump", "pump.txt", ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)"])
+    time, signals = read_columns(block_folder(corner, "pump"), "pump.txt", ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)"])
     figures = pump_figures(time, signals["i(vsense)"], references, errors)
 
     # both sources conduct for the reset pulse at zero error
     middle = references[PUMP_WARMUP + PUMP_ERRORS_S.index(0.0)]
     widths = [high_time(time, signals[node], corner.vdd / 2, middle - 1e-9, middle + 5e-9) for node in ("v(up)", "v(dn)")]
-    run_in(corner, "comparators", comparator_deck(corner))
+    block_run(corner, "comparators", comparator_deck(corner))
     names = ["v(vctrl)", "v(vctrl_low)", "v(vctrl_high)"]
-    time, signals = read_columns(corner.folder / "comparators", "comparators.txt", names)
+    time, signals = read_columns(block_folder(corner, "comparators"), "comparators.txt", names)
     _, marks = comparator_schedule(corner.vdd)
     low, high = comparator_trips(time, signals["v(vctrl)"], signals["v(vctrl_low)"], signals["v(vctrl_high)"],
                                  marks, corner.vdd / 2)
-    run_in(corner, "filter", filter_deck(corner))
-    frequency, signals = read_columns(corner.folder / "filter", "filter.txt", ["vr(vctrl)", "vi(vctrl)"])
+    block_run(corner, "filter", filter_deck(corner))
+    frequency, signals = read_columns(block_folder(corner, "filter"), "filter.txt", ["vr(vctrl)", "vi(vctrl)"])
     r, c1, c2 = filter_fit(frequency, signals["vr(vctrl)"] + 1j * signals["vi(vctrl)"])
     return {**figures, "reset_s": float(np.mean(widths)), "vctrl_preset_v": preset, "vctrl_low_v": low, "vctrl_high_v": high,
             "r_ohm": r, "c1_f": c1, "c2_f": c2}
@@ -598,8 +616,9 @@ def dtc_deck(corner):
     for bit in range(10):
         levels = [corner.vdd * ((code >> bit) & 1) for code in codes]
         lines.append(f"vcode{bit} code{bit} 0 {pwl(steps(levels, changes))}")
-    lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 5p {stop:.6e} 0 50p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp)", ".endc", ".end"]
+    # the default tolerance leaves about 3 ps of noise on the slow ramp's crossing
+    lines += [".options method=trap reltol=1e-4", ".control", "set num_threads=1",
+              f"tran 5p {stop:.6e} 0 20p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, codes
 
 
@@ -662,8 +681,8 @@ def dtc_fit(codes, delays):
 
 def measure_dtc(corner):
     deck, references, codes = dtc_deck(corner)
-    run_in(corner, "dtc", deck)
-    time, signals = read_columns(corner.folder / "dtc", "dtc.txt", ["v(ref)", "v(ref_dly)", "v(xdtc.ramp)"])
+    block_run(corner, "dtc", deck)
+    time, signals = read_columns(block_folder(corner, "dtc"), "dtc.txt", ["v(ref)", "v(ref_dly)", "v(xdtc.ramp)"])
     delays = edge_delays(time, signals["v(ref)"], signals["v(ref_dly)"], references, corner.vdd / 2)
     _, curve, step_cycle = dtc_schedule()
 
@@ -705,6 +724,8 @@ def sampler_deck(corner):
         "rref refsrc ref_dly 100",
         f"vdivsrc divsrc 0 {pwl(edge_pulses(dividers, 2e-9, corner.vdd))}",
         "rdiv divsrc div 100",
+        "cref_dly ref_dly 0 2f",
+        "cdiv div 0 2f",
         "xbang_bang vdd 0 ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang",
         "xpfd vdd 0 ref_dly div up up_b dn dn_b pfd",
         "cearly early 0 2f",
@@ -736,8 +757,8 @@ def flip_point(differences, decisions):
 
 def measure_sampler(corner):
     deck, references, differences, trims = sampler_deck(corner)
-    run_in(corner, "sampler", deck)
-    time, signals = read_columns(corner.folder / "sampler", "sampler.txt", ["v(early)"])
+    block_run(corner, "sampler", deck)
+    time, signals = read_columns(block_folder(corner, "sampler"), "sampler.txt", ["v(early)"])
     reads = np.interp(np.array(references) + 4.5e-9, time, signals["v(early)"]) > corner.vdd / 2
     differences = np.array(differences)
     trims = np.array(trims)
@@ -772,7 +793,7 @@ def timed(seconds, name, function, *arguments):
     return result
 
 
-def measure_all(corner, parts=("ring", "pump", "dtc", "sampler")):
+def measure_all(corner, parts=("ring", "pump", "dtc", "sampler"), targets=TARGETS_N):
     """Every block measurement at this corner, two simulations at a time; any failure stops the bench."""
     seconds = {}
     functions = {"ring": measure_ring, "pump": measure_pump, "dtc": measure_dtc, "sampler": measure_sampler}
@@ -782,7 +803,7 @@ def measure_all(corner, parts=("ring", "pump", "dtc", "sampler")):
         return {part: timed(seconds, part, functions[part], corner) for part in parts if part != "ring"}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring = pool.submit(timed, seconds, "ring", measure_ring, corner) if "ring" in parts else None
+        ring = pool.submit(timed, seconds, "ring", measure_ring, corner, targets) if "ring" in parts else None
         others = pool.submit(rest)
         results = others.result()
         if ring is not None:
@@ -808,6 +829,11 @@ def params_from(measurements, pll_model, sampler_noise_s=0.0):
         trim_lsb_s=m.sampler["trim_lsb_s"],
         vctrl_low_v=m.pump["vctrl_low_v"], vctrl_high_v=m.pump["vctrl_high_v"],
         vctrl_preset_v=m.pump["vctrl_preset_v"])
+
+
+def loop_params(corner, setup, pll_model):
+    """This corner's loop description for the loop bench's comparison, measured as the model bench measures it."""
+    return params_from(measure_all(corner, targets=(setup["n"],)), pll_model)
 
 
 def measure_params(corner, pll_model=None):

@@ -7,7 +7,7 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 N_JITTER = 18.25
 RIPPLE_VPP = 0.02
 RIPPLE_HZ = 10e6
+SPUR_N_INTS = (16, 17, 18, 19)
 LOGIC_RUNNER = ROOT / "tests" / "logic" / "run_logic.py"
 
 
@@ -215,20 +216,38 @@ def report_blocks(measurements, params):
     say(f"sampler offset {params.sampler_offset_s * 1e12:.2f} ps, trim step {params.trim_lsb_s * 1e12:.3f} ps")
 
 
+def spur_job(params, mode, n_int, fractions):
+    return pll_model.worst_spur(params, fractions, mode, n_ints=(n_int,))
+
+
+def spur_sweep(params, fractions):
+    """Worst spur with G trimmed and with G held at the untrimmed preset, each N_int in its own job."""
+    jobs = [(mode, n_int) for mode in ("trimmed", "untrimmed") for n_int in SPUR_N_INTS]
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        futures = {job: pool.submit(spur_job, params, *job, fractions) for job in jobs}
+        results = {job: future.result() for job, future in futures.items()}
+    worst = {}
+    for mode in ("trimmed", "untrimmed"):
+        runs = [result for (kind, _), result in results.items() if kind == mode]
+        worst[mode] = max(runs, key=lambda result: result.dbc)
+        worst[mode + "_gain_error"] = max((result.gain_error_pct for result in runs), key=abs)
+    return worst
+
+
 def spur_bench(corner):
     started = time.monotonic()
-    measurements = blocks.measure_all(corner, parts=("ring", "pump", "dtc", "sampler"))
+    measurements = blocks.measure_all(corner, targets=(N_JITTER,))
     params = blocks.params_from(measurements, pll_model)
     report_blocks(measurements, params)
     fractions = pll_model.spur_fractions(f_ref_hz=params.f_ref_hz)
-    say(f"{len(fractions)} fractions at N_int 16 to 19")
-    trimmed = pll_model.worst_spur(params, fractions, "trimmed")
-    untrimmed = pll_model.worst_spur(params, fractions, "untrimmed")
-    for label, result in (("trimmed", trimmed), ("untrimmed", untrimmed)):
-        say(f"{label}: worst at N_int {result.n_int}, fraction {result.frac}, {result.frequency_hz / 1e6:.3f} MHz")
-    figure("spur_dbc", trimmed.dbc)
-    figure("untrimmed_spur_dbc", untrimmed.dbc)
-    figure("g_error_pct", trimmed.gain_error_pct)
+    say(f"{len(fractions)} fractions at N_int {SPUR_N_INTS[0]} to {SPUR_N_INTS[-1]}, untrimmed G {pll_model.DEFAULT_PRESET_GAIN}")
+    worst = spur_sweep(params, fractions)
+    for mode in ("trimmed", "untrimmed"):
+        result = worst[mode]
+        say(f"{mode}: worst at N_int {result.n_int}, fraction {result.frac}, {result.frequency_hz / 1e6:.3f} MHz")
+    figure("spur_dbc", worst["trimmed"].dbc)
+    figure("untrimmed_spur_dbc", worst["untrimmed"].dbc)
+    figure("g_error_pct", worst["trimmed_gain_error"])
     say(f"spur bench took {time.monotonic() - started:.0f} s")
 
 

@@ -182,19 +182,20 @@ def test_a_chattering_comparator_fails():
         blocks.trip(vctrl, output, 0.9)
 
 
-@pytest.mark.parametrize("hysteresis", [0.004, -0.004])
-def test_comparator_trips_keep_the_inner_reading(hysteresis):
+@pytest.mark.parametrize("lag", [0.017, 0.033])
+def test_comparator_trips_cancel_the_delay(lag):
     points, marks = blocks.comparator_schedule(1.8)
     time = np.arange(0, points[-1][0], 50e-12)
     vctrl = np.interp(time, [t for t, _ in points], [v for _, v in points])
     falling = np.gradient(vctrl) < 0
-    low_trip = np.where(falling, 0.446 - hysteresis, 0.446 + hysteresis)
-    high_trip = np.where(falling, 1.249 - hysteresis, 1.249 + hysteresis)
+    # a late output reads the trip lower on the way down and higher on the way up
+    low_trip = np.where(falling, 0.446 - lag, 0.446 + lag)
+    high_trip = np.where(falling, 1.249 - lag, 1.249 + lag)
     low_output = np.where(vctrl < low_trip, 1.8, 0.0)
     high_output = np.where(vctrl > high_trip, 1.8, 0.0)
     low, high = blocks.comparator_trips(time, vctrl, low_output, high_output, marks, 0.9)
-    assert low == pytest.approx(0.446 + abs(hysteresis), abs=0.001)
-    assert high == pytest.approx(1.249 - abs(hysteresis), abs=0.001)
+    assert low == pytest.approx(0.446, abs=0.001)
+    assert high == pytest.approx(1.249, abs=0.001)
 
 
 def filter_impedance(frequencies, r, c1, c2):
