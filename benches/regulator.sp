@@ -26,7 +26,8 @@ cwire_fast fast_start 0 20f
 xbias vdd 0 enable fast_start icp iring ireg icmp vref_reg bias
 xregulator vdd 0 enable vref_reg ireg vreg regulator
 
-* Pump and comparator inputs on the other bias outputs
+* Pump and comparator inputs
+* Each diode is copied with the gates of the mirror copies that it drives.
 xpump_diode icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpump_gates vdd icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=62 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcomparator_diode icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -87,6 +88,12 @@ rstages ring_supply 0 {rstages}
 rtaps vreg 0 {rtaps}
 cstages ring_supply 0 60f
 cwire_iring iring 0 5f
+
+* Guide the operating point
+* Without these the bias's operating point can land on a false solution with the core off.
+.nodeset v(xbias.na)=0.72 v(xbias.nb)=0.72 v(xbias.tail)=1.39
+.nodeset v(xbias.vref_int)=0.70 v(vref_reg)=0.70
+.nodeset v(xregulator.feedback)=0.70 v(vreg)=1.40
 
 .control
 set num_threads=1

@@ -11,13 +11,13 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path):
+def read_columns(path, rows=2):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
         header = handle.readline().split()
-        rows = []
+        table_rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if not fields:
@@ -25,12 +25,12 @@ def read_columns(path):
             if len(fields) != len(header):
                 raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
             try:
-                rows.append([float(field) for field in fields])
+                table_rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(header) < 2 or len(rows) < 2:
+    if len(header) < 2 or len(table_rows) < rows:
         raise MeasureError(f"{path}: no data")
-    table = np.array(rows)
+    table = np.array(table_rows)
     return {name: table[:, index] for index, name in enumerate(header)}
 
 
@@ -205,7 +205,12 @@ def noise_figures(waves):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    final = read_figures(os.path.join(folder, "run.log"), ["vreg_v"])["vreg_v"]
+    point = read_figures(os.path.join(folder, "run.log"), ["vreg_v", "vref_reg_v"])
+    if point["vref_reg_v"] < 0.5 or not 0.5 < point["vreg_v"] < 1.6:
+        print(f"error: false operating point, vref_reg {point['vref_reg_v']:.3g} V, "
+              f"vreg {point['vreg_v']:.3g} V", flush=True)
+        return 1
+    final = point["vreg_v"]
     steps = [
         ("regulator_start.txt", lambda waves: start_figures(waves, final)),
         ("regulator_step.txt", step_figures),

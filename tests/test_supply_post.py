@@ -222,6 +222,104 @@ def test_figures_from_the_log(tmp_path):
 
 
 def test_main_fails_without_waveforms(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("vreg_v = 1.4\n")
+    (tmp_path / "run.log").write_text("vreg_v = 1.4\nvref_reg_v = 0.7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert regulator.main() == 1
+
+
+# Bias bench
+
+bias = load("bias_post")
+
+SINK_COLUMNS = {
+    "icp": ["@m.xbias.xicp_0.msky130_fd_pr__nfet_01v8[id]", "@m.xbias.xicp_1.msky130_fd_pr__nfet_01v8[id]"],
+    "iring": [f"@m.xbias.xiring_{index}.msky130_fd_pr__nfet_01v8[id]" for index in range(5)],
+    "ireg": ["@m.xbias.xireg.msky130_fd_pr__nfet_01v8[id]"],
+    "icmp": ["@m.xbias.xicmp.msky130_fd_pr__nfet_01v8[id]"],
+}
+UNIT = {"icp": 10e-6, "iring": 10e-6, "ireg": 10e-6, "icmp": 10e-6}
+
+
+def bias_columns(time, shape, vref=0.7):
+    """Columns as the deck writes them, every sink carrying 10 uA times shape."""
+    columns = {"time": time, "v(vref_reg)": vref * shape}
+    for name, names in SINK_COLUMNS.items():
+        for column in names:
+            columns[column] = UNIT[name] * shape
+    return columns
+
+
+def test_outputs_sum_each_outputs_sinks():
+    waves = bias.outputs(bias_columns(np.array([0.0, 1e-6]), np.array([0.5, 1.0])))
+    assert waves["icp"][1] == pytest.approx(20e-6, abs=1e-12)
+    assert waves["iring"][1] == pytest.approx(50e-6, abs=1e-12)
+    assert waves["ireg"][1] == pytest.approx(10e-6, abs=1e-12)
+    assert waves["icmp"][0] == pytest.approx(5e-6, abs=1e-12)
+    assert waves["vref"][1] == pytest.approx(0.7, abs=1e-12)
+
+
+def test_outputs_need_every_sink():
+    columns = bias_columns(np.array([0.0, 1e-6]), np.array([0.5, 1.0]))
+    del columns[SINK_COLUMNS["iring"][3]]
+    with pytest.raises(bias.MeasureError):
+        bias.outputs(columns)
+
+
+def test_finals_refuse_a_run_that_ends_with_the_bias_off():
+    on = bias.outputs(bias_columns(np.array([0.0]), np.array([1.0])))
+    assert bias.finals(on)["iring"] == pytest.approx(50e-6, abs=1e-12)
+    off = bias.outputs(bias_columns(np.array([0.0]), np.array([1.0]), vref=0.15))
+    with pytest.raises(bias.MeasureError):
+        bias.finals(off)
+
+
+def enable_run(tau=0.4e-6, glitch=0.0):
+    """Enable at 1 us, fast_start released at 6 us, a glitch on every output 10 ns later."""
+    time = np.arange(0.0, 12e-6, 1e-9)
+    age = np.clip(time - 1e-6, 0, None)
+    shape = np.where(time < 1e-6, 0.0, 1 - np.exp(-age / tau))
+    after = time >= 6.01e-6
+    shape[after] -= glitch * np.exp(-(time[after] - 6.01e-6) / 50e-9)
+    columns = bias_columns(time, shape)
+    columns["v(vdd)"] = np.full_like(time, 1.8)
+    columns["v(enable)"] = np.where(time >= 1e-6, 1.8, 0.0)
+    columns["v(fast_start)"] = np.where((time >= 1e-6) & (time < 6e-6), 1.8, 0.0)
+    return bias.outputs(columns)
+
+
+def test_enable_settling_and_release_glitch():
+    waves = enable_run(glitch=0.12)
+    final = {"icp": 20e-6, "iring": 50e-6, "ireg": 10e-6, "icmp": 10e-6, "vref": 0.7}
+    start = bias.enable_start(waves["time"], waves["v(enable)"])
+    assert start == pytest.approx(1e-6, abs=1e-9)
+    figures = bias.start_figures(waves, final, start, "enable")
+    assert figures["iring_enable_settle_us"] == pytest.approx(0.4 * math.log(100), abs=3e-3)
+    assert figures["bias_enable_settle_us"] == pytest.approx(0.4 * math.log(100), abs=3e-3)
+    assert figures["bias_enable_release_error_pct"] == pytest.approx(
+        100 * math.exp(-5e-6 / 0.4e-6), abs=1e-4)
+    assert figures["bias_enable_release_glitch_pct"] == pytest.approx(12.0, abs=0.1)
+
+
+def test_slowest_output_sets_the_bias_settling():
+    waves = enable_run()
+    age = np.clip(waves["time"] - 1e-6, 0, None)
+    waves["vref"] = np.where(waves["time"] < 1e-6, 0.0, 0.7 * (1 - np.exp(-age / 0.8e-6)))
+    final = {"icp": 20e-6, "iring": 50e-6, "ireg": 10e-6, "icmp": 10e-6, "vref": 0.7}
+    figures = bias.start_figures(waves, final, 1e-6, "enable")
+    assert figures["vref_enable_settle_us"] == pytest.approx(0.8 * math.log(100), abs=3e-3)
+    assert figures["bias_enable_settle_us"] == pytest.approx(0.8 * math.log(100), abs=3e-3)
+    assert figures["icp_enable_settle_us"] == pytest.approx(0.4 * math.log(100), abs=3e-3)
+
+
+def test_ramp_start_is_where_the_supply_leaves_zero():
+    time = np.arange(0.0, 5e-6, 1e-9)
+    supply = np.clip((time - 0.5e-6) / 3e-6, 0, 1) * 1.8
+    assert bias.ramp_start(time, supply) == pytest.approx(0.5e-6 + 0.03e-6, abs=2e-9)
+    with pytest.raises(bias.MeasureError):
+        bias.ramp_start(time, np.full_like(time, 1.8))
+
+
+def test_main_refuses_a_false_operating_point(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("vreg_v = 0.345\nvref_reg_v = 0.105\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert regulator.main() == 1
