@@ -917,8 +917,8 @@ def spur(params, n_int, frac, gain, lms=False, window_edges=2048, f_max_hz=None,
     In band means from the lowest line up to the closed-loop −3 dB bandwidth at the run's κ,
     and never below the fraction's own spur. The loop runs settle_edges first and, with lms,
     on until G has settled; then a whole number of periods of at least window_edges is
-    analysed with both loops still running. A G that reaches an end or never settles within
-    longest cycles raises ModelError.
+    analysed with both loops still running. G or trim at an end, or G unsettled after
+    longest cycles, is a calibration failure and raises ModelError.
     """
     period = spur_period(frac)
     n = n_int + frac / (1 << RESIDUE_BITS)
@@ -927,6 +927,8 @@ def spur(params, n_int, frac, gain, lms=False, window_edges=2048, f_max_hz=None,
     settled = run.settle(longest=longest) if lms else settle_edges
     if run.gain_end:
         raise ModelError(f"G reached an end at N = {n:.5f}")
+    if run.trim_end:
+        raise ModelError(f"trim reached an end at N = {n:.5f} with G at {run.gain:.1f} of {run.best_gain:.1f}")
     if settled is None:
         raise ModelError(f"G did not settle within {longest} cycles at N = {n:.5f}")
     window = period * max(1, -(-window_edges // period))
@@ -967,6 +969,9 @@ def worst_spur(params, fractions=None, gain_mode="trimmed", n_ints=(16, 17, 18, 
                preset_gain=DEFAULT_PRESET_GAIN, **options):
     """Worst in-band spur over fractions and integer parts, with G trimmed or held at the preset.
 
+    preset_gain is one code for every ratio, or "measured" for the gain that the corner's DTC
+    line gives at each ratio, as a one-shot DTC measurement before the LMS would set it.
+
     Trimmed runs start from the preset, so their gain error also shows the LMS's reach. The
     largest converged gain error over the sweep is returned with the worst spur, and the
     longest settling in cycles.
@@ -974,8 +979,15 @@ def worst_spur(params, fractions=None, gain_mode="trimmed", n_ints=(16, 17, 18, 
     if gain_mode not in ("trimmed", "untrimmed"):
         raise ModelError(f"gain_mode must be trimmed or untrimmed, got {gain_mode!r}")
     fractions = spur_fractions(f_ref_hz=params.f_ref_hz) if fractions is None else fractions
-    results = [spur(params, n_int, frac, preset_gain, gain_mode == "trimmed", **options)
-               for n_int in n_ints for frac in fractions]
+    if preset_gain != "measured" and not 0 < preset_gain < GAIN_MAX:
+        raise ModelError(f"preset_gain must be a 12-bit code or 'measured', got {preset_gain!r}")
+    results = []
+    for n_int in n_ints:
+        for frac in fractions:
+            gain = preset_gain
+            if preset_gain == "measured":
+                gain = round(ideal_gain(params, n_int + frac / (1 << RESIDUE_BITS)))
+            results.append(spur(params, n_int, frac, gain, gain_mode == "trimmed", **options))
     worst = max(results, key=lambda result: result.dbc)
     gain_error = max((result.gain_error_pct for result in results), key=abs)
     return Spur(dbc=worst.dbc, frequency_hz=worst.frequency_hz, n_int=worst.n_int, frac=worst.frac,

@@ -666,3 +666,22 @@ def test_error_filter_keeps_the_design_values():
     nominal = model.ErrorFilter(make_params())
     corner = model.ErrorFilter(make_params(r_ohm=3.0e3, c1_f=230e-12))
     assert (corner.pole, corner.feedback) == (nominal.pole, nominal.feedback)
+
+
+def test_trimmed_spur_refuses_a_trim_at_its_end():
+    """A 60 ps sampler offset lies beyond the ±40 ps trim, so calibration fails."""
+    params = banded_params(sampler_offset_s=60e-12, trim_lsb_s=1.25e-12)
+    with pytest.raises(model.ModelError, match="trim"):
+        model.spur(params, 18, 2496, model.DEFAULT_PRESET_GAIN, lms=True)
+
+
+def test_measured_preset_follows_the_ratio():
+    """Held at the gain of the DTC line at each ratio, the untrimmed spur stays small at N = 16."""
+    params = banded_params()
+    fixed = model.worst_spur(params, [512], "untrimmed", (16,))
+    measured = model.worst_spur(params, [512], "untrimmed", (16,), preset_gain="measured")
+    print(f"fixed preset {fixed.dbc:.1f} dBc, measured preset {measured.dbc:.1f} dBc")
+    assert fixed.dbc > -20.0
+    assert measured.dbc < -45.0
+    with pytest.raises(model.ModelError):
+        model.worst_spur(params, [512], "untrimmed", (16,), preset_gain=5000)
