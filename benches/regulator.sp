@@ -65,8 +65,8 @@ xband_inverter3 band3 0 0 vdd vdd band3_b sky130_fd_sc_hd__inv_1
 * iring, vctrl and the band as the ring does. Its three stages are replaced by rstages, which
 * holds the feed's drain near the 1.04 V that the running ring holds at band 8 and 0.82 V,
 * and its taps and crossing by rtaps. Both were fitted at tt to the running ring's current
-* from vreg (0.141, 0.182 and 0.227 mA at bands 0, 8 and 15), so the long transients need no
-* 20 ps time step.
+* from vreg at band 8 and 0.82 V, and the bench prints the load's current as ring_load_ua.
+* The long transients then need no 20 ps time step.
 xvtoi vtoi_drain vctrl vtoi_source 0 sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrvtoi vtoi_source gnd_filter 0 sky130_fd_pr__res_high_po w=0.35 l=60
 xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -115,6 +115,7 @@ let vreg_v = v(vreg)
 let vref_reg_v = v(vref_reg)
 echo "vreg_v = $&vreg_v"
 echo "vref_reg_v = $&vref_reg_v"
+wrdata regulator_load.txt @rtaps[i] @rstages[i] @m.xreference.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * Output noise, from the same operating point
 echo "output noise"

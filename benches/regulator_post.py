@@ -147,6 +147,15 @@ def read_figures(path, names):
     return found
 
 
+def load_figures(columns):
+    """Current that the ring's equivalent draws from vreg at the operating point."""
+    parts = [name for name in columns if name.startswith("@")]
+    if len(parts) != 3:
+        raise MeasureError(f"expected three load currents, found {len(parts)}")
+    total = sum(abs(float(columns[name][-1])) for name in parts)
+    return {"ring_load_ua": 1e6 * total}
+
+
 def start_figures(waves, final, prefix=""):
     """Errors at the end of each fast_start and settling times after each enable."""
     time = waves["time"]
@@ -212,6 +221,7 @@ def main():
         return 1
     final = point["vreg_v"]
     steps = [
+        ("regulator_load.txt", load_figures),
         ("regulator_start.txt", lambda waves: start_figures(waves, final)),
         ("regulator_step.txt", step_figures),
         ("regulator_ripple.txt", ripple_figures),
@@ -221,7 +231,7 @@ def main():
     for name, measure in steps:
         print(f"reading {name}", flush=True)
         try:
-            figures = measure(read_columns(os.path.join(folder, name)))
+            figures = measure(read_columns(os.path.join(folder, name), rows=1))
         except MeasureError as error:
             print(f"error: {error}", flush=True)
             failures += 1

@@ -323,3 +323,13 @@ def test_main_refuses_a_false_operating_point(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("vreg_v = 0.345\nvref_reg_v = 0.105\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert regulator.main() == 1
+
+
+def test_ring_load_sums_its_three_branches():
+    columns = {"v(vdd)": np.array([1.8]), "@rtaps[i]": np.array([18.7e-6]),
+               "@rstages[i]": np.array([99.5e-6]),
+               "@m.xreference.msky130_fd_pr__pfet_01v8_lvt[id]": np.array([-60.2e-6])}
+    assert regulator.load_figures(columns)["ring_load_ua"] == pytest.approx(178.4, abs=1e-6)
+    del columns["@rtaps[i]"]
+    with pytest.raises(regulator.MeasureError):
+        regulator.load_figures(columns)
