@@ -6,8 +6,8 @@ fractions, with the logic's reset settings (gain step a quarter code, deadband 1
 step for every 16 net decisions), on the logic testbench's committed ss and ff parameter sets
 (estimates from the README's corner figures, no INL, 1 ps of sampler noise).
 
-At ss and N = 19 + 63232/65536 the residue left by a 63 % gain error reaches about ±330 ps.
-Its early and late decisions are unequal, so the offset loop, which steps long before G has
+At ss and N = 19 + 63232/65536 a 63 % gain error leaves a sawtooth of about 630 ps
+peak-to-peak on the reference path. Its early and late decisions are unequal, so the offset loop, which steps long before G has
 moved far, walked trim to 0 and stopped there. With trim at an end the sampler carries a
 +40 ps bias, and G came to rest at 1265.5 against a best fit of 1068.5. The logic reports
 this as a calibration failure with cause "trim end". At ff and N = 16 + 64/65536 the filtered
