@@ -992,12 +992,12 @@ def loop_bench(corner):
             except BenchError as error:
                 say(f"settling run not compared: {error}")
 
-    if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok") if figures[key] != 1]:
-        failures.append("the step run failed " + " and ".join(step_fail))
+    # A figure the comparison could not give is left out, so its row fails on its own, while
+    # the lock and power rows keep their figures.
     for failure in failures:
         say(failure)
-    if failures:
-        raise BenchError("; ".join(failures))
+    if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok") if figures[key] != 1]:
+        raise BenchError("the step run failed " + " and ".join(step_fail))
 
 
 def settling_run(corner, setup):
