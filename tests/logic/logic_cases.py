@@ -67,7 +67,6 @@ class Bench:
         self.keep_records = True
         self.div_rise_ps = []
         self.alignment_errors = 0
-        self.zero_error_edges = 0
         self.longest_locked_run = 0
         self.stop = False
         self.log = dut._log
@@ -108,23 +107,6 @@ class Bench:
         wrapped = predicted - round(predicted / period) * period
         self.loop.align(wrapped, modulus, code)
 
-    def run_edge(self, modulus, code, trim, pump_on):
-        """One model edge, stepping round an error of exactly zero.
-
-        The model divides by the detected error, which a settled loop at an integer ratio can
-        bring to exactly zero. Such an edge is rerun from its saved state with the reference
-        moved by 0.1 fs.
-        """
-        saved = {name: getattr(self.loop, name)
-                 for name in ("charge", "across", "cycles", "time", "last_div", "index")}
-        try:
-            return self.loop.edge(modulus, code, trim=trim, pump_on=pump_on)
-        except ZeroDivisionError:
-            for name, value in saved.items():
-                setattr(self.loop, name, value)
-            self.zero_error_edges += 1
-            return self.loop.edge(modulus, code, trim=trim, pump_on=pump_on, ref_shift_s=1e-16)
-
     async def drive_divider(self):
         dut = self.dut
         now = cocotb.utils.get_sim_time("ps")
@@ -149,7 +131,7 @@ class Bench:
             if pump_on and not pumped:
                 self.restart_detector(modulus, code)
             pumped = pump_on
-            edge = self.run_edge(modulus, code, trim, pump_on)
+            edge = self.loop.edge(modulus, code, trim=trim, pump_on=pump_on)
 
             # Place the divider edge
             # After the first edge the divider follows its own periods, and the reference
@@ -420,8 +402,7 @@ async def integer_hold(dut):
         if done % 20000 == 19999:
             dut._log.info("%s: %d of %d cycles, G %d to %d, trim %d", case["name"], done + 1,
                           cycles, low, high, int(dut.trim.value))
-    checks.figures.update({"gain_low": low, "gain_high": high, "trim": int(dut.trim.value),
-                           "zero_error_edges": bench.zero_error_edges})
+    checks.figures.update({"gain_low": low, "gain_high": high, "trim": int(dut.trim.value)})
     checks.expect(high - start_gain <= 1 and start_gain - low <= 1,
                   f"G within one code of {start_gain} over {cycles} cycles ({low} to {high})")
     checks.expect(not lost, "lock held")
@@ -445,7 +426,6 @@ async def long_noise(dut):
     await bench.wait_cycles(case["hold_cycles"], case["name"], every=20000)
     status = await bench.status()
     checks.figures["longest_run"] = bench.longest_locked_run
-    checks.figures["zero_error_edges"] = bench.zero_error_edges
     checks.expect(status["lock_lost"] == 0, "no lock_lost over the run")
     checks.expect(status["locked"] == 1, "still locked")
     checks.finish()
