@@ -423,6 +423,11 @@ def lock_moduli(n_int, frac, phase, count):
     return [n_int + wrap for wrap in wraps[:count]]
 
 
+def target_hz(n):
+    """Output frequency that the divide ratio n calls for."""
+    return n * F_REF
+
+
 def dtc_gain(t_vco, lsb):
     """Accumulator gain G that makes (G · residue) >> 18 span one vco period in DTC codes."""
     gain = int(round(t_vco / lsb * (1 << (GAIN_SHIFT - 16))))
@@ -676,7 +681,7 @@ def start_in_lock(corner, name, setup, behavioural=False):
     Latches start wherever the operating point left them, so div can rise just after time
     zero and set the detector's dn. Where it does, an opening reference edge answers it at once.
     """
-    target = setup["n"] * F_REF
+    target = target_hz(setup["n"])
     state = core_start(corner, f"{name}_op", setup, behavioural)
     figures = {}
     opening = []
@@ -829,7 +834,7 @@ def model_error(params, setup, record, shifts):
     """
     import pll_model
     try:
-        vctrl = pll_model.lock_voltage(params, setup["band"], setup["n"] * F_REF)
+        vctrl = pll_model.lock_voltage(params, setup["band"], target_hz(setup["n"]))
         moduli = [setup["n_int"]] + list(record["moduli"])
         predicted = np.asarray(pll_model.run_edges(params, moduli, record["codes"], shifts,
                                                    float(record["errors"][0]), setup["band"], vctrl))
@@ -863,7 +868,7 @@ def last_cycles(record, n, count=20):
     return {
         "phase_error_ps": measure.worst_magnitude(errors) * 1e12,
         "mean_phase_error_ps": float(np.mean(errors)) * 1e12,
-        "frequency_error_ppm": abs(measure.ppm(output, n * F_REF)),
+        "frequency_error_ppm": abs(measure.ppm(output, target_hz(n))),
     }
 
 
@@ -924,14 +929,14 @@ def loop_bench(corner):
         curve = pool.submit(dtc_curve, corner)
         start, known = tuning_start(corner)
         known.update(measure_points(corner, "tune_ends", [(15, MIDDLE_V)], start))
-        targets = {"lock": N_LOCK * F_REF}
+        targets = {"lock": target_hz(N_LOCK)}
         if corner.name == "tt":
-            targets["power"] = N_POWER * F_REF
+            targets["power"] = target_hz(N_POWER)
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
         offset, slope = curve.result()
 
-    gain = dtc_gain(1 / (N_LOCK * F_REF), slope)
+    gain = dtc_gain(1 / (target_hz(N_LOCK)), slope)
     lock = chosen["lock"]
     print(f"band = {lock['band']}")
     print(f"vctrl_preset_v = {lock['vctrl']:.4f}")

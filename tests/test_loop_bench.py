@@ -107,6 +107,11 @@ def test_dtc_gain_spans_one_period():
     assert ((gain * 65535) >> 18) * 2.518e-12 == pytest.approx(1 / 912.5e6, abs=3e-12)
 
 
+def test_target_is_n_times_the_reference():
+    assert loop.target_hz(18.25) == pytest.approx(912.5e6, abs=1.0)
+    assert loop.target_hz(20) == pytest.approx(1.0e9, abs=1.0)
+
+
 def test_dtc_gain_out_of_range_fails():
     with pytest.raises(loop.BenchError, match="12 bits"):
         loop.dtc_gain(1 / 912.5e6, 0.5e-12)
