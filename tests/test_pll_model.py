@@ -14,6 +14,8 @@ KAPPA = 0.15
 GRID = [0.40, 0.85, 1.30]
 N = 18.25
 STEP = 300e-12
+F_OUT = N * F_REF
+OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 5e6, 1e7, 2e7])
 
 
 def icp_for(loop_gain):
@@ -37,6 +39,12 @@ def make_params(loop_gain=3700.0, **changes):
     )
     values.update(changes)
     return model.Params(**values)
+
+
+def banded_params(loop_gain=3700.0, **changes):
+    """Sixteen bands 5.4 % apart of constant κ, band 8 at 912.5 MHz at 0.85 V."""
+    bands = [[F_OUT * 1.054 ** (b - 8) * math.exp(KAPPA * (v - 0.85)) for v in GRID] for b in range(16)]
+    return make_params(loop_gain, band_freq_hz=bands, **changes)
 
 
 def lock_schedule(params, n_int, frac, count, gain=None):
@@ -90,6 +98,15 @@ def test_unmeasured_band_is_refused():
         model.Loop(make_params(), 3, 0.85)
 
 
+def test_json_takes_numpy_values(tmp_path):
+    params = make_params(dtc_inl_s=np.zeros(1024), icp_a=np.float64(4.9e-4))
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    again = model.Params.from_json(path)
+    assert again.dtc_inl_s == [0.0] * 1024
+    assert again.icp_a == 4.9e-4
+
+
 # Linear sampled loop
 
 @pytest.mark.parametrize("loop_gain, bandwidth", [(3000.0, 1.687e6), (3700.0, 2.098e6)])
@@ -114,6 +131,15 @@ def test_bandwidth_refuses_nonsense():
         model.bandwidth_peaking(make_params(), 25.0, KAPPA)
     with pytest.raises(model.ModelError):
         model.bandwidth_peaking(make_params(), N, -KAPPA)
+
+
+def test_open_loop_margins():
+    """At 3700 A/(V·s) the sampled loop crosses unity at about 1.40 MHz with about 66° margin."""
+    unity, margin = model.open_loop_margins(make_params(), KAPPA)
+    print(f"unity gain at {unity / 1e6:.3f} MHz, margin {margin:.1f}°")
+    assert unity == pytest.approx(1.402e6, abs=0.01e6)
+    assert margin == pytest.approx(66.1, abs=0.5)
+    assert model.open_loop_margins(make_params(1850.0), KAPPA)[0] < 0.6 * unity
 
 
 # Behavioural loop, one edge at a time
@@ -242,6 +268,17 @@ def test_edge_refuses_bad_inputs():
         loop.edge(18, 0, trim=64)
 
 
+def test_start_charge_moves_vctrl_and_the_next_edges():
+    """100 fC on C2 at the start raises vctrl by 100 fC / 11 pF and makes the divider early."""
+    params = make_params()
+    vctrl = model.lock_voltage(params, 8, 18 * F_REF)
+    loop = model.Loop(params, 8, vctrl)
+    loop.inject(100e-15)
+    assert loop.vctrl_v - vctrl == pytest.approx(100e-15 / 11e-12, rel=1e-9)
+    errors = model.run_edges(params, [18] * 4, [500] * 4, 0.0, 0.0, 8, vctrl, start_charge_c=100e-15)
+    assert errors[1] < -1e-12
+
+
 # Step responses
 
 def linear_step(params, kappa, count):
@@ -284,17 +321,37 @@ def test_step_error_measure_sees_loop_gain(scale):
     assert 0.22 < share < 0.40
 
 
+def test_frequency_step_matches_the_linear_loop():
+    """N from 18.25 to 18.3125 at edge 1 with G set for 18.25, on a ring linear in vctrl.
+
+    The linear loop holds the ring's period fixed in the quantisation residue, which leaves
+    under 3 ps of a 327 ps response.
+    """
+    bands = [None] * 16
+    bands[8] = [N * F_REF * (1 + KAPPA * (v - 0.85)) for v in GRID]
+    params = make_params(band_freq_hz=bands)
+    gain = round(model.ideal_gain(params, N))
+    first, residues, first_complements = model.accumulator(18, 1 << 14, 1)
+    later, _, later_complements = model.accumulator(18, 0x5000, 40, phase=int(residues[-1]))
+    moduli = list(first) + list(later)
+    codes = [model.dtc_code(gain, c) for c in list(first_complements) + list(later_complements)]
+    vctrl = model.lock_voltage(params, 8, N * F_REF)
+    errors = model.run_edges(params, moduli, codes, 0.0, 0.0, 8, vctrl)
+    expected = model.linear_edges(params, model.kappa_per_v(params, 8, vctrl), moduli, codes, 0.0, 0.0, N * F_REF)
+    print(f"peak {errors.max() * 1e12:.1f} ps, largest difference {np.max(np.abs(errors - expected)) * 1e12:.2f} ps")
+    assert errors.max() == pytest.approx(327e-12, abs=3e-12)
+    assert np.max(np.abs(errors - expected)) < 3e-12
+
+
+def test_linear_edges_of_a_phase_step():
+    params = make_params()
+    count = 30
+    shifts = [0.0] + [-STEP] * (count - 1)
+    found = model.linear_edges(params, KAPPA, [18] * count, [500] * count, shifts, 0.0, 18 * F_REF)
+    assert np.max(np.abs(found - linear_step(params, KAPPA, count))) < 1e-15
+
+
 # Noise transfers and jitter
-
-F_OUT = N * F_REF
-OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 5e6, 1e7, 2e7])
-
-
-def banded_params(loop_gain=3700.0, **changes):
-    """Sixteen bands 5.4 % apart of constant κ, band 8 at 912.5 MHz at 0.85 V."""
-    bands = [[F_OUT * 1.054 ** (b - 8) * math.exp(KAPPA * (v - 0.85)) for v in GRID] for b in range(16)]
-    return make_params(loop_gain, band_freq_hz=bands, **changes)
-
 
 def test_flat_phase_noise_integrates_to_known_jitter():
     """1e-12 rad²/Hz from 10 kHz to 25 MHz at 912.5 MHz is 0.8719 ps rms."""
@@ -325,6 +382,23 @@ def test_jitter_refuses_short_or_garbled_spectra():
 
 def test_dbc_to_phase_psd():
     assert model.phase_psd_from_dbc(-100.0) == pytest.approx(2e-10, rel=1e-12)
+
+
+def test_white_edge_noise_psd_holds_its_variance():
+    """2·σ²/f_ref over 0 to f_ref/2 integrates back to σ²."""
+    psd = model.white_edge_psd(2e-12, F_REF)
+    assert psd * F_REF / 2 == pytest.approx(4e-24, rel=1e-12)
+
+
+def test_jitter_by_source_adds_powers():
+    offsets = model.offset_grid()
+    sources = {"flat": np.full(offsets.shape, 1e-12), "sloped": 1e-2 / offsets ** 2}
+    jitter = model.jitter_by_source(offsets, sources, F_OUT)
+    assert jitter["flat"] == pytest.approx(0.8719e-12, abs=0.0005e-12)
+    assert jitter["sloped"] == pytest.approx(0.17438e-12, abs=0.0001e-12)
+    assert jitter["total"] == pytest.approx(math.hypot(jitter["flat"], jitter["sloped"]), rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(offsets, {}, F_OUT)
 
 
 def test_reference_and_ring_transfers_add_to_one():
@@ -384,6 +458,12 @@ def test_ripple_through_the_dtc():
     assert 0.06 < abs(closed[0]) < 0.10
 
 
+def test_ripple_after_the_loop_is_unfiltered():
+    """0.15 ps/mV in the output buffer is 3 ps pp for 20 mVpp whatever the loop does."""
+    jitter = model.ripple_jitter_pp_s(banded_params(), N, 0.0, 0.0, 0.0, buffer_delay_s_per_v=0.15e-9)
+    assert jitter == pytest.approx(3e-12, rel=1e-9)
+
+
 def test_ripple_paths_add_in_magnitude():
     params = banded_params()
     parts = [model.ripple_jitter_pp_s(params, N, *gains) for gains in
@@ -393,7 +473,7 @@ def test_ripple_paths_add_in_magnitude():
     assert min(parts) > 0
 
 
-# Calibration and spur
+# Calibration
 
 def test_error_filter_matches_the_loop():
     """The fixed-point filter's impulse response follows 1 − H(z) within its rounding."""
@@ -413,6 +493,86 @@ def test_error_filter_rejects_a_constant():
     assert outputs[0] == 12345
     assert outputs[-50:] == [0] * 50
 
+
+def test_error_filter_keeps_the_design_values():
+    """A corner with R 20 % high still gets the filter built from 2.5 kΩ, 250 pF and 11 pF."""
+    nominal = model.ErrorFilter(make_params())
+    corner = model.ErrorFilter(make_params(r_ohm=3.0e3, c1_f=230e-12))
+    assert (corner.pole, corner.feedback) == (nominal.pole, nominal.feedback)
+
+
+def test_logic_error_filter_rejects_a_constant():
+    error_filter = model.LogicErrorFilter()
+    outputs = [error_filter.step(20000) for _ in range(2000)]
+    assert outputs[0] == 20000
+    assert max(abs(x) for x in outputs[-100:]) <= 1
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_gain_loop_converges(scale):
+    """From ±20 % at N = 18.25 G settles within 0.5 % of the best fit."""
+    params = banded_params(sampler_noise_s=0.5e-12)
+    best = model.best_gain(params, N)
+    run = model.Calibration(params, 18, 1 << 14, round(scale * best))
+    run.run(3000)
+    print(f"×{scale}: G {run.gain:.2f} against {best:.2f}")
+    assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
+    assert not run.gain_end
+
+
+def test_gain_loop_converges_with_the_logic_filter():
+    params = banded_params(sampler_noise_s=0.5e-12)
+    best = model.best_gain(params, N)
+    run = model.Calibration(params, 18, 1 << 14, round(0.8 * best), error_filter="logic")
+    run.run(3000)
+    assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
+    with pytest.raises(model.ModelError):
+        model.Calibration(params, 18, 1 << 14, 1741, error_filter="plain")
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.8])
+def test_gain_loop_reaches_the_corner_spread(scale):
+    """From ×0.5 and ×1.8 of the best G at N = 18.25, with 1 ps of sampler noise."""
+    params = banded_params(sampler_noise_s=1e-12)
+    run = model.Calibration(params, 18, 1 << 14, round(scale * model.best_gain(params, N)))
+    cycles = run.settle()
+    print(f"×{scale}: settled after {cycles} cycles, G error {run.gain_error_pct(1024):.3f} %")
+    assert cycles is not None and cycles < 20000
+    assert abs(run.gain_error_pct(1024)) < 0.5
+
+
+def test_gain_holds_at_an_integer_ratio():
+    """At N = 20 with sampler noise and a 20 ps offset, G stays within one code."""
+    params = banded_params(sampler_noise_s=1e-12, sampler_offset_s=20e-12)
+    run = model.Calibration(params, 20, 0, 1741)
+    run.run(4000)
+    assert max(abs(g - 1741) for g in run.gains) <= 1
+    assert run.trim >= 32 + 8
+
+
+def test_offset_loop_cancels_the_sampler_offset():
+    """A +10 ps offset needs about 10/1.9 ≈ 5 trim codes up."""
+    params = banded_params(sampler_noise_s=0.5e-12, sampler_offset_s=10e-12)
+    run = model.Calibration(params, 18, 1 << 14, 1741, gain_loop=False)
+    run.run(2000)
+    assert np.mean(run.trims[-500:]) == pytest.approx(32 + 10 / 1.9, abs=1.0)
+
+
+def test_settling_rule_waits_for_a_slow_walk():
+    """At N = 18 + 1023/1024 the logic's rule (8 codes in 1024 cycles) passes with G 2.7 % off."""
+    params = banded_params()
+    loose = model.Calibration(params, 18, 65472, model.DEFAULT_PRESET_GAIN)
+    loose.run(1024)
+    loose.settle(window=1024, codes=8)
+    strict = model.Calibration(params, 18, 65472, model.DEFAULT_PRESET_GAIN)
+    strict.run(1024)
+    cycles = strict.settle()
+    print(f"loose rule: {loose.gain_error_pct(1) :.2f} %, strict rule: {strict.gain_error_pct(1):.2f} % after {cycles}")
+    assert loose.gain_error_pct(1) > 2.0
+    assert abs(strict.gain_error_pct(1)) < 0.2
+
+
+# Spur
 
 def test_spur_line_of_a_known_sinusoid():
     """1 ps peak at a line of a 1024-cycle period, 912.5 MHz out: 20·log10(π·f_out·1 ps) = −50.85 dBc."""
@@ -462,106 +622,6 @@ def test_gain_error_spur_is_twenty_log_of_the_error():
     assert result.gain_error_pct == pytest.approx(100 * error, abs=0.01)
 
 
-@pytest.mark.parametrize("scale", [0.8, 1.2])
-def test_gain_loop_converges(scale):
-    """From ±20 % at N = 18.25 G settles within 0.5 % of the best fit."""
-    params = banded_params(sampler_noise_s=0.5e-12)
-    best = model.best_gain(params, N)
-    run = model.Calibration(params, 18, 1 << 14, round(scale * best))
-    run.run(3000)
-    print(f"×{scale}: G {run.gain:.2f} against {best:.2f}")
-    assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
-    assert not run.gain_end
-
-
-def test_gain_holds_at_an_integer_ratio():
-    """At N = 20 with sampler noise and a 20 ps offset, G stays within one code."""
-    params = banded_params(sampler_noise_s=1e-12, sampler_offset_s=20e-12)
-    run = model.Calibration(params, 20, 0, 1741)
-    run.run(4000)
-    assert max(abs(g - 1741) for g in run.gains) <= 1
-    assert run.trim >= 32 + 8
-
-
-def test_offset_loop_cancels_the_sampler_offset():
-    """A +10 ps offset needs about 10/1.9 ≈ 5 trim codes up."""
-    params = banded_params(sampler_noise_s=0.5e-12, sampler_offset_s=10e-12)
-    run = model.Calibration(params, 18, 1 << 14, 1741, gain_loop=False)
-    run.run(2000)
-    assert np.mean(run.trims[-500:]) == pytest.approx(32 + 10 / 1.9, abs=1.0)
-
-
-def test_worst_spur_is_the_worst_in_either_order():
-    params = banded_params()
-    first = model.worst_spur(params, [64, 2496], "untrimmed", (18,))
-    second = model.worst_spur(params, [2496, 64], "untrimmed", (18,))
-    alone = [model.spur_dbc(params, 18, f, model.DEFAULT_PRESET_GAIN) for f in (64, 2496)]
-    assert first.dbc == second.dbc == max(alone)
-    assert alone[0] != alone[1]
-    with pytest.raises(model.ModelError):
-        model.worst_spur(params, [64], "held")
-
-
-def test_jitter_by_source_adds_powers():
-    offsets = model.offset_grid()
-    sources = {"flat": np.full(offsets.shape, 1e-12), "sloped": 1e-2 / offsets ** 2}
-    jitter = model.jitter_by_source(offsets, sources, F_OUT)
-    assert jitter["flat"] == pytest.approx(0.8719e-12, abs=0.0005e-12)
-    assert jitter["sloped"] == pytest.approx(0.17438e-12, abs=0.0001e-12)
-    assert jitter["total"] == pytest.approx(math.hypot(jitter["flat"], jitter["sloped"]), rel=1e-6)
-    with pytest.raises(model.ModelError):
-        model.jitter_by_source(offsets, {}, F_OUT)
-
-
-def test_logic_error_filter_rejects_a_constant():
-    error_filter = model.LogicErrorFilter()
-    outputs = [error_filter.step(20000) for _ in range(2000)]
-    assert outputs[0] == 20000
-    assert max(abs(x) for x in outputs[-100:]) <= 1
-
-
-def test_gain_loop_converges_with_the_logic_filter():
-    params = banded_params(sampler_noise_s=0.5e-12)
-    best = model.best_gain(params, N)
-    run = model.Calibration(params, 18, 1 << 14, round(0.8 * best), error_filter="logic")
-    run.run(3000)
-    assert run.gain_error_pct(500) == pytest.approx(0.0, abs=0.5)
-    with pytest.raises(model.ModelError):
-        model.Calibration(params, 18, 1 << 14, 1741, error_filter="plain")
-
-
-def test_settling_rule_waits_for_a_slow_walk():
-    """At N = 18 + 1023/1024 the logic's rule (8 codes in 1024 cycles) passes with G 2.7 % off."""
-    params = banded_params()
-    loose = model.Calibration(params, 18, 65472, model.DEFAULT_PRESET_GAIN)
-    loose.run(1024)
-    loose.settle(window=1024, codes=8)
-    strict = model.Calibration(params, 18, 65472, model.DEFAULT_PRESET_GAIN)
-    strict.run(1024)
-    cycles = strict.settle()
-    print(f"loose rule: {loose.gain_error_pct(1) :.2f} %, strict rule: {strict.gain_error_pct(1):.2f} % after {cycles}")
-    assert loose.gain_error_pct(1) > 2.0
-    assert abs(strict.gain_error_pct(1)) < 0.2
-
-
-def test_open_loop_margins():
-    """At 3700 A/(V·s) the sampled loop crosses unity at about 1.40 MHz with about 66° margin."""
-    unity, margin = model.open_loop_margins(make_params(), KAPPA)
-    print(f"unity gain at {unity / 1e6:.3f} MHz, margin {margin:.1f}°")
-    assert unity == pytest.approx(1.402e6, abs=0.01e6)
-    assert margin == pytest.approx(66.1, abs=0.5)
-    assert model.open_loop_margins(make_params(1850.0), KAPPA)[0] < 0.6 * unity
-
-
-def test_json_takes_numpy_values(tmp_path):
-    params = make_params(dtc_inl_s=np.zeros(1024), icp_a=np.float64(4.9e-4))
-    path = tmp_path / "params.json"
-    params.to_json(path)
-    again = model.Params.from_json(path)
-    assert again.dtc_inl_s == [0.0] * 1024
-    assert again.icp_a == 4.9e-4
-
-
 def test_inl_bow_spur():
     """A 10 ps parabolic bow over the codes in use has a fundamental of 4·10/π² ps: −38.8 dBc at 900 MHz."""
     params = banded_params()
@@ -579,47 +639,6 @@ def test_inl_bow_spur():
     assert result.dbc == pytest.approx(expected, abs=0.5)
 
 
-def test_frequency_step_matches_the_linear_loop():
-    """N from 18.25 to 18.3125 at edge 1 with G set for 18.25, on a ring linear in vctrl.
-
-    The linear loop holds the ring's period fixed in the quantisation residue, which leaves
-    under 3 ps of a 327 ps response.
-    """
-    bands = [None] * 16
-    bands[8] = [N * F_REF * (1 + KAPPA * (v - 0.85)) for v in GRID]
-    params = make_params(band_freq_hz=bands)
-    gain = round(model.ideal_gain(params, N))
-    first, residues, first_complements = model.accumulator(18, 1 << 14, 1)
-    later, _, later_complements = model.accumulator(18, 0x5000, 40, phase=int(residues[-1]))
-    moduli = list(first) + list(later)
-    codes = [model.dtc_code(gain, c) for c in list(first_complements) + list(later_complements)]
-    vctrl = model.lock_voltage(params, 8, N * F_REF)
-    errors = model.run_edges(params, moduli, codes, 0.0, 0.0, 8, vctrl)
-    expected = model.linear_edges(params, model.kappa_per_v(params, 8, vctrl), moduli, codes, 0.0, 0.0, N * F_REF)
-    print(f"peak {errors.max() * 1e12:.1f} ps, largest difference {np.max(np.abs(errors - expected)) * 1e12:.2f} ps")
-    assert errors.max() == pytest.approx(327e-12, abs=3e-12)
-    assert np.max(np.abs(errors - expected)) < 3e-12
-
-
-def test_linear_edges_of_a_phase_step():
-    params = make_params()
-    count = 30
-    shifts = [0.0] + [-STEP] * (count - 1)
-    found = model.linear_edges(params, KAPPA, [18] * count, [500] * count, shifts, 0.0, 18 * F_REF)
-    assert np.max(np.abs(found - linear_step(params, KAPPA, count))) < 1e-15
-
-
-@pytest.mark.parametrize("scale", [0.5, 1.8])
-def test_gain_loop_reaches_the_corner_spread(scale):
-    """From ×0.5 and ×1.8 of the best G at N = 18.25, with 1 ps of sampler noise."""
-    params = banded_params(sampler_noise_s=1e-12)
-    run = model.Calibration(params, 18, 1 << 14, round(scale * model.best_gain(params, N)))
-    cycles = run.settle()
-    print(f"×{scale}: settled after {cycles} cycles, G error {run.gain_error_pct(1024):.3f} %")
-    assert cycles is not None and cycles < 20000
-    assert abs(run.gain_error_pct(1024)) < 0.5
-
-
 def test_gain_loop_near_an_integer():
     """Fraction 0.005 from ×1.4 at ×1.38 loop gain: G within 1 % and the spur under −30 dBc."""
     params = banded_params(3700.0 * 1.38, sampler_noise_s=1e-12)
@@ -632,40 +651,10 @@ def test_gain_loop_near_an_integer():
     assert result.dbc < -30.0
 
 
-def test_white_edge_noise_psd_holds_its_variance():
-    """2·σ²/f_ref over 0 to f_ref/2 integrates back to σ²."""
-    psd = model.white_edge_psd(2e-12, F_REF)
-    assert psd * F_REF / 2 == pytest.approx(4e-24, rel=1e-12)
-
-
-def test_start_charge_moves_vctrl_and_the_next_edges():
-    """100 fC on C2 at the start raises vctrl by 100 fC / 11 pF and makes the divider early."""
-    params = make_params()
-    vctrl = model.lock_voltage(params, 8, 18 * F_REF)
-    loop = model.Loop(params, 8, vctrl)
-    loop.inject(100e-15)
-    assert loop.vctrl_v - vctrl == pytest.approx(100e-15 / 11e-12, rel=1e-9)
-    errors = model.run_edges(params, [18] * 4, [500] * 4, 0.0, 0.0, 8, vctrl, start_charge_c=100e-15)
-    assert errors[1] < -1e-12
-
-
 def test_trimmed_spur_refuses_an_unsettled_gain():
     """A trimmed run cut off before G settles is a failure, never a figure."""
     with pytest.raises(model.ModelError):
         model.spur(banded_params(), 18, 65472, model.DEFAULT_PRESET_GAIN, lms=True, longest=3072)
-
-
-def test_ripple_after_the_loop_is_unfiltered():
-    """0.15 ps/mV in the output buffer is 3 ps pp for 20 mVpp whatever the loop does."""
-    jitter = model.ripple_jitter_pp_s(banded_params(), N, 0.0, 0.0, 0.0, buffer_delay_s_per_v=0.15e-9)
-    assert jitter == pytest.approx(3e-12, rel=1e-9)
-
-
-def test_error_filter_keeps_the_design_values():
-    """A corner with R 20 % high still gets the filter built from 2.5 kΩ, 250 pF and 11 pF."""
-    nominal = model.ErrorFilter(make_params())
-    corner = model.ErrorFilter(make_params(r_ohm=3.0e3, c1_f=230e-12))
-    assert (corner.pole, corner.feedback) == (nominal.pole, nominal.feedback)
 
 
 def test_trimmed_spur_refuses_a_trim_at_its_end():
@@ -685,3 +674,14 @@ def test_measured_preset_follows_the_ratio():
     assert measured.dbc < -45.0
     with pytest.raises(model.ModelError):
         model.worst_spur(params, [512], "untrimmed", (16,), preset_gain=5000)
+
+
+def test_worst_spur_is_the_worst_in_either_order():
+    params = banded_params()
+    first = model.worst_spur(params, [64, 2496], "untrimmed", (18,))
+    second = model.worst_spur(params, [2496, 64], "untrimmed", (18,))
+    alone = [model.spur_dbc(params, 18, f, model.DEFAULT_PRESET_GAIN) for f in (64, 2496)]
+    assert first.dbc == second.dbc == max(alone)
+    assert alone[0] != alone[1]
+    with pytest.raises(model.ModelError):
+        model.worst_spur(params, [64], "held")
