@@ -60,15 +60,16 @@ DIV_HIGH = 2.2e-9
 FIRST_EDGE = 10e-9
 
 # DTC deck
-DTC_SPREAD = [85 * k for k in range(1, 12)]
+DTC_SPREAD = [170 * k for k in range(1, 6)]
 DTC_CODE_CHANGE = 7.5e-9
 DTC_SENSE_CODES = (0, 1023)
 DTC_MIDDLE = 512
+DTC_WARMUP = [DTC_MIDDLE, 256]
 
 # sampler deck
-SAMPLER_PERIOD = 10e-9
+SAMPLER_PERIOD = 6e-9
 SAMPLER_CENTRE_S = [round(-8e-12 + 0.5e-12 * k, 15) for k in range(33)]
-SAMPLER_TRIM_SPAN_S = [round(-10e-12 + 1e-12 * k, 15) for k in range(51)]
+SAMPLER_TRIM_SPAN_S = [round(1e-12 * k, 15) for k in range(33)]
 SAMPLER_TRIM = 40
 
 
@@ -144,7 +145,7 @@ def band_stair_deck(corner):
                         f"vdd vdd 0 sin({corner.vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_on:.6e})")
     stop = ripple_on + RIPPLE_LENGTH
     text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 40p",
-                       "wrdata stair.txt v(vco)", ".endc", ".end"]) + "\n"
+                       "wrdata stair.txt v(vco) v(clk_out)", ".endc", ".end"]) + "\n"
     return text, times, ripple_on, stop
 
 
@@ -246,6 +247,18 @@ def sine_fit(times, values, frequency):
     return float(math.hypot(coefficients[2], coefficients[3]))
 
 
+def following_delays(edges, outputs, limit=0.5e-9):
+    """Delay from each edge to the first output edge after it."""
+    outputs = np.asarray(outputs, dtype=float)
+    delays = []
+    for edge in np.asarray(edges, dtype=float):
+        later = outputs[(outputs > edge) & (outputs < edge + limit)]
+        if later.size == 0:
+            raise BenchError(f"no output edge within {limit * 1e12:.0f} ps of the ring edge at {edge * 1e9:.3f} ns")
+        delays.append(later[0] - edge)
+    return np.array(delays)
+
+
 def nearest_bands(stair, targets):
     """Band whose mid-window frequency lies nearest each target."""
     frequencies = np.asarray(stair, dtype=float)
@@ -278,7 +291,7 @@ def measure_ring(corner, targets=TARGETS_N):
     text, times, ripple_on, stop = band_stair_deck(corner)
     log = block_run(corner, "ring_stair", text)
     start = check_supply(operating_point(log))
-    t, signals = read_columns(block_folder(corner, "ring_stair"), "stair.txt", ["v(vco)"])
+    t, signals = read_columns(block_folder(corner, "ring_stair"), "stair.txt", ["v(vco)", "v(clk_out)"])
     edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
     stair = np.array([window_frequency(edges, moment + BAND_SETTLE, moment + BAND_DWELL - 0.1e-9) for moment in times])
     if np.any(np.diff(stair) <= 0):
@@ -286,6 +299,10 @@ def measure_ring(corner, targets=TARGETS_N):
     middle, frequency = cycle_frequencies(edges[edges >= ripple_on])
     pushing_hz_per_v = sine_fit(middle, frequency, RIPPLE_HZ) / (RIPPLE_VPP / 2)
     pushing_relative = pushing_hz_per_v / float(np.mean(frequency))
+    late = edges[edges >= ripple_on]
+    outputs = np.sort(np.concatenate([measure.crossings(t, signals["v(clk_out)"], corner.vdd / 2, rising=True),
+                                      measure.crossings(t, signals["v(clk_out)"], corner.vdd / 2, rising=False)]))
+    buffer_s_per_v = sine_fit(late, following_delays(late, outputs), RIPPLE_HZ) / (RIPPLE_VPP / 2)
 
     bands = sorted(set(nearest_bands(stair, [n * F_REF for n in targets])))
     deck, switches, stop = ramp_deck(corner, bands, start)
@@ -305,7 +322,7 @@ def measure_ring(corner, targets=TARGETS_N):
         curves[band] = curve
         lags[band] = (tau, delay, misfit)
     return {"stair_hz": stair, "curves": curves, "lags": lags, "rows": fill_bands(stair, curves),
-            "pushing_relative_per_v": pushing_relative, "start": start}
+            "pushing_relative_per_v": pushing_relative, "buffer_s_per_v": buffer_s_per_v, "start": start}
 
 
 # Detector, pump and filter
@@ -557,6 +574,11 @@ def measure_pump(corner):
     # both sources conduct for the reset pulse at zero error
     middle = references[PUMP_WARMUP + PUMP_ERRORS_S.index(0.0)]
     widths = [high_time(time, signals[node], corner.vdd / 2, middle - 1e-9, middle + 5e-9) for node in ("v(up)", "v(dn)")]
+    return {**figures, "reset_s": float(np.mean(widths)), "vctrl_preset_v": preset}
+
+
+def measure_window(corner):
+    """Comparator trips and the loop filter's parts."""
     block_run(corner, "comparators", comparator_deck(corner))
     names = ["v(vctrl)", "v(vctrl_low)", "v(vctrl_high)"]
     time, signals = read_columns(block_folder(corner, "comparators"), "comparators.txt", names)
@@ -566,8 +588,7 @@ def measure_pump(corner):
     block_run(corner, "filter", filter_deck(corner))
     frequency, signals = read_columns(block_folder(corner, "filter"), "filter.txt", ["vr(vctrl)", "vi(vctrl)"])
     r, c1, c2 = filter_fit(frequency, signals["vr(vctrl)"] + 1j * signals["vi(vctrl)"])
-    return {**figures, "reset_s": float(np.mean(widths)), "vctrl_preset_v": preset, "vctrl_low_v": low, "vctrl_high_v": high,
-            "r_ohm": r, "c1_f": c1, "c2_f": c2}
+    return {"vctrl_low_v": low, "vctrl_high_v": high, "r_ohm": r, "c1_f": c1, "c2_f": c2}
 
 
 # DTC
@@ -587,11 +608,15 @@ def dtc_codes():
 
 
 def dtc_schedule():
-    """Codes a cycle: one warm-up, the curve, then the supply codes before and after a step."""
+    """Codes a cycle: two warm-up cycles, the curve, then the supply codes before and after a step.
+
+    The first cycle after the operating point read 4.5 ps off the fit at tt, so two cycles
+    go before the curve.
+    """
     curve = dtc_codes()
     sense = list(DTC_SENSE_CODES)
-    codes = [DTC_MIDDLE] + curve + sense + [DTC_MIDDLE] + sense
-    step_cycle = 1 + len(curve) + len(sense)
+    codes = DTC_WARMUP + curve + sense + [DTC_MIDDLE] + sense
+    step_cycle = len(DTC_WARMUP) + len(curve) + len(sense)
     return codes, curve, step_cycle
 
 
@@ -687,16 +712,17 @@ def measure_dtc(corner):
     _, curve, step_cycle = dtc_schedule()
 
     # ramp time at mid code, over the levels the noise estimate steps through
-    middle = references[codes.index(DTC_MIDDLE, 1)]
+    middle = references[codes.index(DTC_MIDDLE, len(DTC_WARMUP))]
     ramp = fall_time(time, signals["v(xdtc.ramp)"], corner.vdd - 0.05, 0.7, middle, middle + T_REF / 2)
-    offset, lsb, inl, misfit = dtc_fit(curve, delays[1:1 + len(curve)])
+    first = len(DTC_WARMUP)
+    offset, lsb, inl, misfit = dtc_fit(curve, delays[first:first + len(curve)])
     sense = len(DTC_SENSE_CODES)
     before = delays[step_cycle - sense:step_cycle]
     after = delays[-sense:]
     per_volt = (after - before) / SUPPLY_STEP_V
     return {"ramp_time_s": ramp, "dtc_offset_s": offset, "dtc_lsb_s": lsb, "dtc_inl_s": [float(x) for x in inl],
             "dtc_misfit_s": misfit, "dtc_s_per_v": dict(zip(DTC_SENSE_CODES, per_volt.tolist())),
-            "dtc_points": dict(zip(curve, delays[1:1 + len(curve)].tolist()))}
+            "dtc_points": dict(zip(curve, delays[first:first + len(curve)].tolist()))}
 
 
 # Sampler
@@ -716,11 +742,11 @@ def sampler_deck(corner):
     differences, trims = sampler_schedule()
     references = [FIRST_EDGE + index * SAMPLER_PERIOD for index in range(len(differences))]
     dividers = [edge + difference for edge, difference in zip(references, differences)]
-    changes = [0.0] + [edge + 5e-9 for edge in references[:-1]]
+    changes = [0.0] + [edge + 4.8e-9 for edge in references[:-1]]
     stop = references[-1] + SAMPLER_PERIOD
     lines = [corner.preamble("sampler offset and trim step")]
     lines += [
-        f"vrefsrc refsrc 0 {pwl(edge_pulses(references, 3e-9, corner.vdd))}",
+        f"vrefsrc refsrc 0 {pwl(edge_pulses(references, 2.5e-9, corner.vdd))}",
         "rref refsrc ref_dly 100",
         f"vdivsrc divsrc 0 {pwl(edge_pulses(dividers, 2e-9, corner.vdd))}",
         "rdiv divsrc div 100",
@@ -734,7 +760,7 @@ def sampler_deck(corner):
         levels = [corner.vdd * ((trim >> bit) & 1) for trim in trims]
         lines.append(f"vtrim{bit} trim{bit} 0 {pwl(steps(levels, changes))}")
     lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 2p {stop:.6e} 0 10p", "wrdata sampler.txt v(early)", ".endc", ".end"]
+              f"tran 2p {stop:.6e} 0 20p", "wrdata sampler.txt v(early)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, differences, trims
 
 
@@ -786,32 +812,33 @@ class Measurements:
         return nearest_bands(self.ring["stair_hz"], [n * F_REF])[0]
 
 
-def timed(seconds, name, function, *arguments):
+def timed(seconds, name, function):
     begin = time.monotonic()
-    result = function(*arguments)
+    result = function()
     seconds[name] = time.monotonic() - begin
     return result
 
 
-def measure_all(corner, parts=("ring", "pump", "dtc", "sampler"), targets=TARGETS_N):
-    """Every block measurement at this corner, two simulations at a time; any failure stops the bench."""
+JOBS = ("ring", "dtc", "pump", "sampler", "window")
+
+
+def measure_all(corner, targets=TARGETS_N):
+    """Every block measurement at this corner, two simulations at a time, longest first.
+
+    Any failure stops the bench once the running jobs have ended.
+    """
     seconds = {}
-    functions = {"ring": measure_ring, "pump": measure_pump, "dtc": measure_dtc, "sampler": measure_sampler}
-
-    # ring on one thread, the rest on the other
-    def rest():
-        return {part: timed(seconds, part, functions[part], corner) for part in parts if part != "ring"}
-
+    functions = {"ring": lambda: measure_ring(corner, targets), "dtc": lambda: measure_dtc(corner),
+                 "pump": lambda: measure_pump(corner), "sampler": lambda: measure_sampler(corner),
+                 "window": lambda: measure_window(corner)}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring = pool.submit(timed, seconds, "ring", measure_ring, corner, targets) if "ring" in parts else None
-        others = pool.submit(rest)
-        results = others.result()
-        if ring is not None:
-            results["ring"] = ring.result()
-    for name, value in seconds.items():
-        say(f"{name} decks took {value:.0f} s")
-    return Measurements(corner=corner.name, vdd_v=corner.vdd, ring=results.get("ring"), pump=results.get("pump"),
-                        dtc=results.get("dtc"), sampler=results.get("sampler"), seconds=seconds)
+        futures = {name: pool.submit(timed, seconds, name, functions[name]) for name in JOBS}
+        results = {name: future.result() for name, future in futures.items()}
+    for name in JOBS:
+        say(f"{name} decks took {seconds[name]:.0f} s")
+    return Measurements(corner=corner.name, vdd_v=corner.vdd, ring=results["ring"],
+                        pump={**results["pump"], **results["window"]}, dtc=results["dtc"],
+                        sampler=results["sampler"], seconds=seconds)
 
 
 def params_from(measurements, pll_model, sampler_noise_s=0.0):

@@ -125,9 +125,12 @@ def ripple_jitter(params, measurements):
     pushing = measurements.ring["pushing_relative_per_v"] * N_JITTER * params.f_ref_hz
     dtc_per_v = max(abs(value) for value in measurements.dtc["dtc_s_per_v"].values())
     pump_per_v = measurements.pump["offset_current_a_per_v"]
+    buffer_per_v = measurements.ring["buffer_s_per_v"]
     total = pll_model.ripple_jitter_pp_s(params, N_JITTER, pushing, dtc_per_v, pump_per_v,
-                                         ripple_vpp=RIPPLE_VPP, f_ripple=RIPPLE_HZ, kappa_per_v=kappa)
-    return total, {"pushing_hz_per_v": pushing, "dtc_s_per_v": dtc_per_v, "pump_a_per_v": pump_per_v}
+                                         ripple_vpp=RIPPLE_VPP, f_ripple=RIPPLE_HZ, kappa_per_v=kappa,
+                                         buffer_delay_s_per_v=buffer_per_v)
+    return total, {"pushing_hz_per_v": pushing, "dtc_s_per_v": dtc_per_v, "pump_a_per_v": pump_per_v,
+                   "buffer_s_per_v": buffer_per_v}
 
 
 # Cold start
@@ -178,7 +181,7 @@ def model_bench(corner):
 
     total, parts = ripple_jitter(params, measurements)
     say(f"ripple: ring {parts['pushing_hz_per_v'] / 1e6:.2f} MHz/V, DTC {parts['dtc_s_per_v'] * 1e12 * 1e-3:.3f} ps/mV, "
-        f"pump {parts['pump_a_per_v'] * 1e6:.3f} uA/V")
+        f"pump {parts['pump_a_per_v'] * 1e6:.3f} uA/V, output buffer {parts['buffer_s_per_v'] * 1e12 * 1e-3:.4f} ps/mV")
     figure("ripple_jitter_ps", total * 1e12)
 
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -216,22 +219,36 @@ def report_blocks(measurements, params):
     say(f"sampler offset {params.sampler_offset_s * 1e12:.2f} ps, trim step {params.trim_lsb_s * 1e12:.3f} ps")
 
 
-def spur_job(params, mode, n_int, fractions):
-    return pll_model.worst_spur(params, fractions, mode, n_ints=(n_int,))
+def spur_job(params, mode, n_int, frac):
+    """One ratio's spur; a calibration that fails comes back as its message."""
+    try:
+        return pll_model.spur(params, n_int, frac, pll_model.DEFAULT_PRESET_GAIN, mode == "trimmed")
+    except pll_model.ModelError as error:
+        return str(error)
 
 
-def spur_sweep(params, fractions):
-    """Worst spur with G trimmed and with G held at the untrimmed preset, each N_int in its own job."""
-    jobs = [(mode, n_int) for mode in ("trimmed", "untrimmed") for n_int in SPUR_N_INTS]
+def spur_sweep(params, fractions, n_ints=SPUR_N_INTS):
+    """Worst spur with G trimmed by the LMS from the preset and with G held at the preset.
+
+    Returns the worst result and the largest gain error of each mode, and the ratios whose
+    calibration failed.
+    """
+    jobs = [(mode, n_int, frac) for mode in ("trimmed", "untrimmed") for n_int in n_ints for frac in fractions]
     with ProcessPoolExecutor(max_workers=2) as pool:
-        futures = {job: pool.submit(spur_job, params, *job, fractions) for job in jobs}
+        futures = {job: pool.submit(spur_job, params, *job) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
-    worst = {}
+    summary = {}
     for mode in ("trimmed", "untrimmed"):
-        runs = [result for (kind, _), result in results.items() if kind == mode]
-        worst[mode] = max(runs, key=lambda result: result.dbc)
-        worst[mode + "_gain_error"] = max((result.gain_error_pct for result in runs), key=abs)
-    return worst
+        runs = [result for (kind, *_), result in results.items() if kind == mode]
+        failed = [result for result in runs if isinstance(result, str)]
+        good = [result for result in runs if not isinstance(result, str)]
+        summary[mode] = {
+            "failed": failed,
+            "worst": max(good, key=lambda result: result.dbc) if good else None,
+            "gain_error_pct": max((result.gain_error_pct for result in good), key=abs) if good else None,
+            "settle_edges": max(result.settle_edges for result in good) if good else None,
+        }
+    return summary
 
 
 def spur_bench(corner):
@@ -240,15 +257,32 @@ def spur_bench(corner):
     params = blocks.params_from(measurements, pll_model)
     report_blocks(measurements, params)
     fractions = pll_model.spur_fractions(f_ref_hz=params.f_ref_hz)
-    say(f"{len(fractions)} fractions at N_int {SPUR_N_INTS[0]} to {SPUR_N_INTS[-1]}, untrimmed G {pll_model.DEFAULT_PRESET_GAIN}")
-    worst = spur_sweep(params, fractions)
-    for mode in ("trimmed", "untrimmed"):
-        result = worst[mode]
-        say(f"{mode}: worst at N_int {result.n_int}, fraction {result.frac}, {result.frequency_hz / 1e6:.3f} MHz")
-    figure("spur_dbc", worst["trimmed"].dbc)
-    figure("untrimmed_spur_dbc", worst["untrimmed"].dbc)
-    figure("g_error_pct", worst["trimmed_gain_error"])
+    say(f"{len(fractions)} fractions at N_int {SPUR_N_INTS[0]} to {SPUR_N_INTS[-1]}, "
+        f"G preset and untrimmed code {pll_model.DEFAULT_PRESET_GAIN}")
+    summary = spur_sweep(params, fractions)
+    for mode, result in summary.items():
+        for failure in result["failed"]:
+            say(f"{mode}: {failure}")
+        if result["worst"] is not None:
+            worst = result["worst"]
+            say(f"{mode}: worst at N_int {worst.n_int}, fraction {worst.frac}, {worst.frequency_hz / 1e6:.3f} MHz; "
+                f"longest settling {result['settle_edges']} cycles")
+
+    # print a mode's figures only where every ratio ran
+    missing = []
+    if summary["untrimmed"]["failed"]:
+        missing.append("untrimmed_spur_dbc")
+    else:
+        figure("untrimmed_spur_dbc", summary["untrimmed"]["worst"].dbc)
+    if summary["trimmed"]["failed"]:
+        missing += ["spur_dbc", "g_error_pct"]
+    else:
+        figure("spur_dbc", summary["trimmed"]["worst"].dbc)
+        figure("g_error_pct", summary["trimmed"]["gain_error_pct"])
     say(f"spur bench took {time.monotonic() - started:.0f} s")
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}: calibration failed at "
+                         f"{len(summary['trimmed']['failed']) + len(summary['untrimmed']['failed'])} ratios")
 
 
 def main():

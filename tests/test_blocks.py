@@ -340,3 +340,14 @@ def test_a_chattering_sampler_fails():
     decisions = (differences > 0) ^ (np.abs(differences - 3e-12) < 0.1e-12)
     with pytest.raises(BenchError, match="turn 3 times"):
         blocks.flip_point(differences, decisions)
+
+
+def test_following_delays_pair_each_edge():
+    edges = np.array([1e-9, 2e-9, 3e-9])
+    outputs = np.array([0.5e-9, 1.12e-9, 1.6e-9, 2.13e-9, 3.11e-9, 3.5e-9])
+    assert blocks.following_delays(edges, outputs) == pytest.approx([120e-12, 130e-12, 110e-12], abs=0.01e-12)
+
+
+def test_a_missing_output_edge_fails():
+    with pytest.raises(BenchError, match="no output edge"):
+        blocks.following_delays(np.array([1e-9, 2e-9]), np.array([1.1e-9]))
