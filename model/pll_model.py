@@ -620,19 +620,22 @@ def integrated_jitter_s(offsets_hz, total_phase_psd_rad2_per_hz, f_out_hz, lo=10
         raise ModelError("offsets must be positive and ascending")
     if np.any(~np.isfinite(psd)) or np.any(psd <= 0):
         raise ModelError("the PSD must be positive and finite")
-    if not (offsets[0] <= lo < hi <= offsets[-1]):
+    # Accept band edges that miss the grid's ends by rounding only
+    if not (offsets[0] * (1 - 1e-9) <= lo < hi <= offsets[-1] * (1 + 1e-9)):
         raise ModelError(f"offsets {offsets[0]:.3g} to {offsets[-1]:.3g} Hz do not cover {lo:.3g} to {hi:.3g} Hz")
 
     # Clip to the band in log-log
     log_f = np.log(offsets)
     log_s = np.log(psd)
     inside = (offsets > lo) & (offsets < hi)
-    points_f = np.concatenate([[np.log(lo)], log_f[inside], [np.log(hi)]])
+    points_f = np.clip(np.concatenate([[np.log(lo)], log_f[inside], [np.log(hi)]]), log_f[0], log_f[-1])
     points_s = np.interp(points_f, log_f, log_s)
 
     # Integrate each power-law piece
     total = 0.0
     for (f0, s0), (f1, s1) in zip(zip(points_f[:-1], points_s[:-1]), zip(points_f[1:], points_s[1:])):
+        if f1 <= f0:
+            continue
         slope = (s1 - s0) / (f1 - f0)
         start = math.exp(f0)
         end = math.exp(f1)

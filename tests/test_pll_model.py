@@ -438,6 +438,52 @@ def test_resistor_noise_above_its_corner_is_4kt_over_r():
     assert resistor[0] == pytest.approx(current[0], rel=0.01)
 
 
+def locked_output_rms(params, disturb, count=20000, seed=7):
+    """RMS output time error of the behavioural loop at N = 18 under a per-cycle disturbance."""
+    vctrl = model.lock_voltage(params, 8, 18 * F_REF)
+    loop = model.Loop(params, 8, vctrl)
+    loop.align(0.0, 18, 500)
+    random = np.random.default_rng(seed)
+    periods = np.array([disturb(loop, random) for _ in range(count)])
+    output = np.cumsum(periods[1:] - 1 / F_REF)[500:]
+    return np.std(output), model.kappa_per_v(params, 8, vctrl)
+
+
+def predicted_rms(params, phase_psd):
+    offsets = np.logspace(math.log10(F_REF / 80000), math.log10(F_REF / 2), 400)
+    return model.integrated_jitter_s(offsets, phase_psd(offsets), 18 * F_REF, lo=offsets[0], hi=F_REF / 2)
+
+
+def test_reference_noise_transfer_agrees_with_the_loop():
+    """1 ps rms white on every reference edge: the loop's output rms matches |H|²·2σ²/f_ref."""
+    params = make_params()
+
+    def disturb(loop, random):
+        return loop.edge(18, 500, ref_shift_s=1e-12 * random.standard_normal()).div_period_s
+
+    found, kappa = locked_output_rms(params, disturb)
+    expected = predicted_rms(params, lambda f: model.reference_noise_to_phase(
+        params, 18, kappa, f, np.full(f.shape, model.white_edge_psd(1e-12, F_REF))))
+    print(f"reference noise: loop {found * 1e15:.1f} fs, transfer {expected * 1e15:.1f} fs")
+    assert found == pytest.approx(expected, rel=0.06)
+
+
+def test_pump_noise_transfer_agrees_with_the_loop():
+    """A white 1e-22 A²/Hz current as a random charge each cycle, σ² = (S/2)·T."""
+    params = make_params()
+    charge = math.sqrt(1e-22 / 2 / F_REF)
+
+    def disturb(loop, random):
+        period = loop.edge(18, 500).div_period_s
+        loop.inject(charge * random.standard_normal())
+        return period
+
+    found, kappa = locked_output_rms(params, disturb)
+    expected = predicted_rms(params, lambda f: model.pump_noise_to_phase(params, 18, kappa, f, np.full(f.shape, 1e-22)))
+    print(f"pump noise: loop {found * 1e15:.1f} fs, transfer {expected * 1e15:.1f} fs")
+    assert found == pytest.approx(expected, rel=0.06)
+
+
 # Ripple jitter
 
 def test_ripple_through_the_ring():
