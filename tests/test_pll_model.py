@@ -641,6 +641,25 @@ def test_spur_lines_pick_the_largest(amplitudes):
     assert levels[worst] == pytest.approx(-50.85, abs=0.01)
 
 
+def test_spur_of_a_modulated_reference_through_the_loop():
+    """A 2 ps sine on the reference at 390.6 kHz reads 20·log10(π·f_out·2 ps·|H|) at the output."""
+    params = make_params()
+    vctrl = model.lock_voltage(params, 8, 18 * F_REF)
+    loop = model.Loop(params, 8, vctrl)
+    loop.align(0.0, 18, 500)
+    k = np.arange(1024 + 4096)
+    shifts = 2e-12 * np.sin(2 * np.pi * 8 * k / 1024)
+    periods = np.array([loop.edge(18, 500, ref_shift_s=shift).div_period_s for shift in shifts])
+    output = np.cumsum(periods[1:] - 1 / F_REF)
+    frequencies, levels = model.spur_lines(output[1023:], F_REF, 18 * F_REF, 1024, 2e6)
+    closed, _ = model.loop_transfers(params, model.kappa_per_v(params, 8, vctrl), [8 * F_REF / 1024])
+    expected = 20 * math.log10(math.pi * 18 * F_REF * 2e-12 * abs(closed[0]))
+    worst = int(np.argmax(levels))
+    print(f"{levels[worst]:.2f} dBc at {frequencies[worst] / 1e3:.1f} kHz against {expected:.2f}")
+    assert frequencies[worst] == pytest.approx(8 * F_REF / 1024)
+    assert levels[worst] == pytest.approx(expected, abs=0.1)
+
+
 def test_spur_lines_refuse_a_short_record():
     with pytest.raises(model.ModelError):
         model.spur_lines(np.zeros(100), F_REF, F_OUT, 1024, 2e6)
