@@ -98,3 +98,26 @@ def test_pump_noise_is_scaled_by_the_reset_share():
     assert scaled == pytest.approx([5e-24, 10e-24], rel=1e-9)
     with pytest.raises(BenchError, match="no share"):
         txclk_model.pump_conducting_psd(params, sources, 25e-9)
+
+
+def fake_spur(params, n_int, frac, gain, lms):
+    """Known spurs: the trimmed loop fails at N_int 17 with fraction 64."""
+    if lms and n_int == 17 and frac == 64:
+        raise pll_model.ModelError("G did not settle within 65536 cycles at N = 17.00098")
+    level = -40.0 - n_int - frac / 1000 + (10.0 if not lms else 0.0)
+    return pll_model.Spur(dbc=level, frequency_hz=1e5, n_int=n_int, frac=frac,
+                          gain_error_pct=(0.5 if frac == 64 else -0.8) * (1 if lms else 10), settle_edges=4096)
+
+
+@pytest.mark.parametrize("fractions", [[64, 128], [128, 64]])
+def test_spur_sweep_keeps_the_worst_and_lists_failures(monkeypatch, fractions):
+    monkeypatch.setattr(txclk_model.pll_model, "spur", fake_spur)
+    summary = txclk_model.spur_sweep(straight_params(), fractions, n_ints=(16, 17))
+    trimmed, untrimmed = summary["trimmed"], summary["untrimmed"]
+    assert trimmed["failed"] == ["G did not settle within 65536 cycles at N = 17.00098"]
+    # -40 - 16 - 0.064 is the highest level left
+    assert trimmed["worst"].dbc == pytest.approx(-56.064, abs=1e-9)
+    assert trimmed["gain_error_pct"] == pytest.approx(-0.8, abs=1e-9)
+    assert untrimmed["failed"] == []
+    assert untrimmed["worst"].dbc == pytest.approx(-46.064, abs=1e-9)
+    assert untrimmed["gain_error_pct"] == pytest.approx(-8.0, abs=1e-9)
