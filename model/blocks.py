@@ -14,12 +14,11 @@ from scipy.signal import lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from txclk_loop import (BenchError, Corner, KICKED, START_POINT, T_REF, bits, check_supply,  # noqa: E402
-                        initial_lines, operating_point, ring_kick, run_in, tuning_deck)
+from txclk_loop import (BenchError, START_POINT, T_REF, check_supply, operating_point,  # noqa: E402
+                        ring_kick, run_in, tuning_deck)
 
 F_REF = 50e6
 TARGETS_N = (16.0, 18.25, 20.0)
-PRESET_FRACTION = 0.473
 
 # ring decks
 GRID_V = [round(0.40 + 0.05 * index, 2) for index in range(19)]
@@ -93,7 +92,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def steps(levels, times, edge=100e-12, start=0.0):
+def steps(levels, times, edge=100e-12):
     """PWL points for a signal that holds each level from its time on, with finite edges."""
     points = [(0.0, levels[0])]
     for level, moment in zip(levels[1:], times[1:]):
@@ -726,10 +725,6 @@ def measure_dtc(corner):
 
 
 # Sampler
-
-def trim_levels(trim, vdd):
-    return [vdd * bit for bit in bits(trim, 6)]
-
 
 def sampler_schedule():
     differences = SAMPLER_CENTRE_S + SAMPLER_TRIM_SPAN_S
