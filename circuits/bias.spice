@@ -92,7 +92,7 @@ xnd50_1 ngate50 ngate50 diode50_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.
 xnd50_2 ngate50 ngate50 diode50_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xnd50_3 ngate50 ngate50 diode50_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xnd50_4 ngate50 ngate50 diode50_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xr_diode50 diode50_source vss vss sky130_fd_pr__res_high_po w=1 l=6.8 $ 2.5 kOhm, matches the sink
+xr_diode50 diode50_source vss vss sky130_fd_pr__res_high_po w=1 l=13.6 $ 5 kOhm, matches the sink
 
 * Start-up boost of the 50 uA leg
 * While fast_start is high another 100 uA and ten more diodes join at the same current
@@ -120,8 +120,8 @@ xboost_n_6 ngate50 ngate50 boost_ground vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1
 xboost_n_7 ngate50 ngate50 boost_ground vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xboost_n_8 ngate50 ngate50 boost_ground vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xboost_n_9 ngate50 ngate50 boost_ground vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xr_boost_0 boost_ground boost_bottom vss sky130_fd_pr__res_high_po w=1 l=6.8 $ 2.5 kOhm, matches the diodes
-xr_boost_1 boost_ground boost_bottom vss sky130_fd_pr__res_high_po w=1 l=6.8 $ second 2.5 kOhm for ten diodes
+xr_boost_0 boost_ground boost_bottom vss sky130_fd_pr__res_high_po w=1 l=13.6 $ 5 kOhm, matches the diodes
+xr_boost_1 boost_ground boost_bottom vss sky130_fd_pr__res_high_po w=1 l=13.6 $ second 5 kOhm for ten diodes
 xboost_n_switch boost_bottom fast_start vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um keeps its drop near 2 mV
 
 * Ring current filter
@@ -136,15 +136,15 @@ xcf_ring_2 iring_gate vss sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45 $ 15 pF
 xcf_ring_3 iring_gate vss sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45 $ 15 pF
 
 * Ring sink
-* The filter quiets the gate, so the sink's own noise is what reaches the ring. A 2.5 kOhm
-* source resistor, 0.12 V at 50 uA, more than halves its flicker noise and cuts its thermal
-* noise by a quarter, and still leaves the sink in saturation down to 0.35 V.
+* The filter quiets the gate, so the sink's own noise is what reaches the ring. A 5 kOhm
+* source resistor, 0.25 V at 50 uA, cuts its flicker noise by about six and its thermal noise
+* by half, and still leaves the sink in saturation down to 0.45 V.
 xiring_0 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, 50 uA
 xiring_1 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xiring_2 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xiring_3 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xiring_4 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xr_iring iring_source vss vss sky130_fd_pr__res_high_po w=1 l=6.8 $ 2.5 kOhm degeneration
+xr_iring iring_source vss vss sky130_fd_pr__res_high_po w=1 l=13.6 $ 5 kOhm degeneration
 
 * Regulator reference
 * A replica diode and a follower at equal current density cancel Vgs, so the follower's

@@ -11,30 +11,44 @@ xrvtoi vtoi_source gnd_filter vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * Sense mirror at vdd
 * The native drain must sit above vctrl, so its current is read at vdd and folded down.
-* Low threshold keeps the diode 0.4 V below vdd, and 2 um keeps the copy linear.
-xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsense_copy fold vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 16/2 um puts the fold diode's gate near the iring node, so both NMOS see equal drains
-xfold_diode fold fold vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfold_sink iring fold vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* At 160/2 um the diode runs in weak inversion and sits about 0.5 V below vdd, which leaves
+* the native drain room at 1.71 V and 1.23 V. 2 um keeps the copy linear.
+xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16
+xsense_copy fold vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=2 ad=23.2 as=46.4 pd=160.58 ps=321.16
+* 16/2 um with 8.7 kOhm below each: the fold's noise falls by the degeneration, and the
+* sink still leaves 0.4 V of drain room at the iring node.
+xfold_diode fold fold fold_source vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_fold_diode fold_source vss vss sky130_fd_pr__res_high_po w=1 l=25.5
+xfold_sink iring fold fold_sink_source vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_fold_sink fold_sink_source vss vss sky130_fd_pr__res_high_po w=1 l=25.5
 
 * Current reference diode
-* The bias sinks iring and the fold adds the V-to-I current. At 200/1 um the diode runs
-* near weak inversion, so the feed stays saturated down to 0.2 V, and its gate settles in 2 ns.
-xreference iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+* The bias sinks iring and the fold adds the V-to-I current. The diode and every feed device
+* carry a source resistor that drops about 0.1 V, so their channel noise reaches the ring
+* divided by the degeneration and the resistors' own noise stays below the shot noise of the
+* feed. At 200/1 um the diode stays near weak inversion, so the feed keeps its drain room.
+xreference iring iring reference_source vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+xr_reference vreg reference_source vss sky130_fd_pr__res_high_po w=1 l=4.67
 
 * Ring feed
 * The base carries 22 units and the band bits add 1, 2, 4 and 8, so the current part of
 * the band step is largest at the low codes, where the plate part is smallest. The switches
-* drop under 10 mV.
-xfeed ring_supply iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=247 l=1 ad=71.63 as=71.63 pd=494.58 ps=494.58
-xfeed_unit0 feed_drain0 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=11.23 l=1 ad=3.2567 as=3.2567 pd=23.04 ps=23.04
+* drop under 10 mV. Each source resistor scales inversely with its device's width. The lengths
+* allow for the kit's contact resistance, about 380 Ohm at 1 um width, which would otherwise
+* leave the short base and diode resistors high and widen the band step.
+xfeed ring_supply iring feed_source vreg sky130_fd_pr__pfet_01v8_lvt w=247 l=1 nf=3 ad=47.75 as=47.75 pd=330.49 ps=330.49
+xr_feed vreg feed_source vss sky130_fd_pr__res_high_po w=1 l=3.56
+xfeed_unit0 feed_drain0 iring unit_source0 vreg sky130_fd_pr__pfet_01v8_lvt w=11.23 l=1 ad=3.2567 as=3.2567 pd=23.04 ps=23.04
+xr_unit0 vreg unit_source0 vss sky130_fd_pr__res_high_po w=1 l=102.85
 xfeed_switch0 ring_supply band0_b feed_drain0 vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeed_unit1 feed_drain1 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=22.46 l=1 ad=6.5134 as=6.5134 pd=45.5 ps=45.5
+xfeed_unit1 feed_drain1 iring unit_source1 vreg sky130_fd_pr__pfet_01v8_lvt w=22.46 l=1 ad=6.5134 as=6.5134 pd=45.5 ps=45.5
+xr_unit1 vreg unit_source1 vss sky130_fd_pr__res_high_po w=1 l=50.84
 xfeed_switch1 ring_supply band1_b feed_drain1 vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfeed_unit2 feed_drain2 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=44.92 l=1 ad=13.0268 as=13.0268 pd=90.42 ps=90.42
+xfeed_unit2 feed_drain2 iring unit_source2 vreg sky130_fd_pr__pfet_01v8_lvt w=44.92 l=1 ad=13.0268 as=13.0268 pd=90.42 ps=90.42
+xr_unit2 vreg unit_source2 vss sky130_fd_pr__res_high_po w=1 l=24.83
 xfeed_switch2 ring_supply band2_b feed_drain2 vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed_unit3 feed_drain3 iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=89.84 l=1 ad=26.0536 as=26.0536 pd=180.26 ps=180.26
+xfeed_unit3 feed_drain3 iring unit_source3 vreg sky130_fd_pr__pfet_01v8_lvt w=89.84 l=1 ad=26.0536 as=26.0536 pd=180.26 ps=180.26
+xr_unit3 vreg unit_source3 vss sky130_fd_pr__res_high_po w=1 l=11.83
 xfeed_switch3 ring_supply band3_b feed_drain3 vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Stage 1

@@ -6,7 +6,19 @@ zero, so the relative gain could not hold near 0.47 V.
 
 The V-to-I device is now a native `nfet_03v3_nvt`, whose gate-source voltage is 0.02 to 0.26 V.
 Its drain must then stay above vctrl, which a diode at vreg cannot give, so you read its current
-with a low-threshold PMOS diode at vdd and fold it down to the reference diode. At ss and -40 C
-that diode sits about 0.65 V below vdd, the native device leaves saturation near the top of the
-window, and the relative gain at 1.23 V falls to 0.085 /V (schematic simulation, vco bench, ss
-process at -40 C and 1.71 V). That crossing is not mended yet.
+with a low-threshold PMOS diode at vdd and fold it down to the reference diode.
+
+## Drain room at 1.71 V
+
+With a 40/2 um sense diode the diode sat about 0.64 V below vdd at 16 uA. At 1.71 V and
+vctrl = 1.23 V the native kept only 0.108 V of drain-source voltage against a saturation
+voltage of 0.133 V (Review of the first loop, case L4), so its current, and the relative gain
+near the top of the window, fell with vdd. At ss and -40 C the relative gain at 1.23 V fell
+to 0.085 /V.
+
+The sense diode and its copy are now 160/2 um in two fingers. They run in weak inversion and
+drop about 0.1 V less, which keeps the native in saturation at 1.71 V and 1.23 V. Run the
+pushing bench at both ends of the comparator window to see it.
+
+When you change the sense mirror, read the native's drain-source and saturation voltages at the
+lowest vdd and the top of the window, not only at 1.8 V.
