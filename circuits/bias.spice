@@ -137,8 +137,9 @@ xcf_ring_3 iring_gate vss sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45 $ 15 pF
 
 * Ring sink
 * The filter quiets the gate, so the sink's own noise is what reaches the ring. A 5 kOhm
-* source resistor, 0.25 V at 50 uA, cuts its flicker noise by about six and its thermal noise
-* by half, and still leaves the sink in saturation down to 0.45 V.
+* source resistor, 0.25 V at 50 uA, divides the sink's channel noise by its degeneration and
+* leaves the resistor's own noise well below the sink's shot noise. The sink stays in
+* saturation down to about 0.45 V.
 xiring_0 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, 50 uA
 xiring_1 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xiring_2 iring iring_gate iring_source vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
