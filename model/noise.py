@@ -222,6 +222,39 @@ hsense sense 0 vhold 1
 """
 
 
+def dtc_ramp_deck(corner):
+    """The DTC at mid code, two reference edges through 100 Ohm, for the ramp's fall time."""
+    vdd = corner.vdd
+    codes = "\n".join(f"vcode{i} code{i} 0 {vdd if i == 9 else 0}" for i in range(10))
+    return corner.preamble("DTC ramp time at mid code", "") + f"""vsource ref_source 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+rsource ref_source ref 100
+{codes}
+xdtc vdd 0 ref {" ".join(f"code{i}" for i in range(10))} ref_dly dtc
+cload ref_dly 0 10f
+.control
+set num_threads=1
+tran 5p 24n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(xdtc.drive) v(xdtc.ramp)
+.endc
+.end
+"""
+
+
+def ramp_time(time, drive, ramp, vdd, threshold):
+    """Fall time of the ramp on the last reference edge, from the drive's mid-swing to the threshold."""
+    rises = rising_crossings(time, drive, vdd / 2)
+    falls = rising_crossings(time, -np.asarray(ramp, dtype=float), -threshold)
+    if len(rises) == 0:
+        raise NoiseError("the DTC drive never rose")
+    start = rises[-1]
+    after = falls[falls > start]
+    if len(after) == 0:
+        raise NoiseError("the DTC ramp never reached the threshold")
+    return float(after[0] - start)
+
+
 def dtc_deck(corner, levels):
     """Discharge current of the DTC ramp and its noise, with the ramp held at each level."""
     vdd = corner.vdd
@@ -616,15 +649,14 @@ def running(corner, folder):
     return columns, rising_crossings(time, ring1, level)
 
 
-def noise_sources(corner=None, band=None, vctrl_v=None, dtc_ramp_s=None, sampler_noise_s=None, f_ref_hz=50e6):
+def noise_sources(corner=None, band=None, vctrl_v=None, sampler_noise_s=None, f_ref_hz=50e6):
     """Each noise source at this corner's supply and temperature, for the model bench.
 
-    dtc_ramp_s is the DTC's ramp time at mid code and sampler_noise_s the arbiter's rms input
-    noise, both from their benches' fits. Every entry is an estimate.
+    band and vctrl_v default to the band nearest 912.5 MHz at the pump's preset. The sampler's
+    time noise is its fitted rms input noise (Params.sampler_noise_s) when given. Every entry
+    is an estimate.
     """
     corner = corner if isinstance(corner, Corner) else Corner(corner)
-    if dtc_ramp_s is None or sampler_noise_s is None:
-        raise NoiseError("give the DTC's ramp time and the sampler's noise from their fits")
     vctrl = vctrl_v if vctrl_v is not None else round(0.473 * corner.vdd, 4)
 
     # find the band nearest the target
@@ -673,6 +705,7 @@ def noise_sources(corner=None, band=None, vctrl_v=None, dtc_ramp_s=None, sampler
         "pump": pump_deck(corner, vctrl),
         "filter": filter_deck(corner),
         "dtc": dtc_deck(corner, levels),
+        "dtc_ramp": dtc_ramp_deck(corner),
         "held": held_deck(corner, band, vctrl, vreg_v, points),
     })
     base = step_frequency(results["base"][0])
@@ -690,6 +723,8 @@ def noise_sources(corner=None, band=None, vctrl_v=None, dtc_ramp_s=None, sampler
     thermal = 4 * BOLTZMANN * corner.temperature_k
     resistance = thermal / resistor_current
     ramp_current, ramp_psd = parse_levels(results["dtc"][1], len(levels))
+    ramp = read_columns(results["dtc_ramp"][0] / "ramp.txt")
+    dtc_ramp_s = ramp_time(ramp["time"], ramp["v(xdtc.drive)"], ramp["v(xdtc.ramp)"], vdd, levels[-1])
     dtc_variance = ramp_time_noise(levels, ramp_current, ramp_psd, dtc_ramp_s)
     held = parse_held(results["held"][1], BIAS_POINTS)
 
@@ -742,12 +777,15 @@ def noise_sources(corner=None, band=None, vctrl_v=None, dtc_ramp_s=None, sampler
         "dtc": {
             "kind": "DTC time noise at the reference path", "unit": "s2_per_hz",
             "psd_s2_per_hz": [2 * dtc_variance / f_ref_hz] * flat, "rms_s": math.sqrt(dtc_variance),
-            "note": f"{ESTIMATE}; white ramp current noise over a {dtc_ramp_s * 1e9:.3f} ns ramp",
+            "ramp_s": dtc_ramp_s,
+            "note": f"{ESTIMATE}; white ramp current noise over the {dtc_ramp_s * 1e9:.3f} ns ramp at mid code",
         },
         "sampler": {
             "kind": "sampler time noise at the reference path", "unit": "s2_per_hz",
-            "psd_s2_per_hz": [2 * sampler_noise_s ** 2 / f_ref_hz] * flat, "rms_s": sampler_noise_s,
-            "note": f"{ESTIMATE}; the arbiter's fitted input noise, which reaches the output only through the gain loop",
+            "psd_s2_per_hz": None if sampler_noise_s is None else [2 * sampler_noise_s ** 2 / f_ref_hz] * flat,
+            "rms_s": sampler_noise_s,
+            "note": (f"{ESTIMATE}; the arbiter's fitted input noise, which reaches the output only through the gain loop"
+                     if sampler_noise_s is not None else "no fitted sampler noise was given"),
         },
     }
 
@@ -782,12 +820,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
-    parser.add_argument("--dtc-ramp", type=float, required=True, help="DTC ramp time at mid code, s")
-    parser.add_argument("--sampler-noise", type=float, required=True, help="arbiter rms input noise, s")
+    parser.add_argument("--sampler-noise", type=float, help="arbiter rms input noise from its fit, s")
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--reuse", action="store_true", help="reuse runs whose deck is unchanged")
     arguments = parser.parse_args()
-    sources = noise_sources(Corner(reuse=arguments.reuse), band=arguments.band, vctrl_v=arguments.vctrl, dtc_ramp_s=arguments.dtc_ramp,
+    sources = noise_sources(Corner(reuse=arguments.reuse), band=arguments.band, vctrl_v=arguments.vctrl,
                             sampler_noise_s=arguments.sampler_noise)
     arguments.output.write_text(json.dumps(sources, indent=1))
     index = int(np.argmin(np.abs(np.asarray(sources["offsets_hz"]) - 1e6)))
@@ -798,6 +835,7 @@ def main():
         f"{sources['vreg']['gain_hz_per_v']:.4e} Hz/V (estimate)")
     say(f"pump at 1 MHz: {math.sqrt(sources['pump']['psd_a2_per_hz'][index]) * 1e12:.2f} pA/rtHz while on (estimate)")
     say(f"DTC: {sources['dtc']['rms_s'] * 1e15:.1f} fs rms a sample (estimate)")
+    say(f"wrote {arguments.output}")
 
 
 if __name__ == "__main__":

@@ -274,3 +274,18 @@ def test_probe_variant_brings_out_nodes():
     text = noise.ring_probe(RING)
     assert text.splitlines()[0].endswith("iring vco ring_supply ring1 ring2 ring3")
     assert ".subckt ring_vco_probe" in text
+
+
+def test_ramp_time_from_the_last_edge():
+    time = np.linspace(0, 40e-9, 40001)
+    drive = np.where((time % 20e-9) > 1e-9, 1.8, 0.0) * ((time % 20e-9) < 11e-9)
+    phase = time % 20e-9
+    ramp = np.clip(1.8 - 0.9e9 * (phase - 1e-9), 0.0, 1.8) * ((phase < 11e-9)) + 1.8 * (phase >= 11e-9)
+    assert noise.ramp_time(time, drive, ramp, 1.8, 0.75) == pytest.approx(1.05 / 0.9e9, abs=2e-12)
+
+
+def test_ramp_time_refuses_a_ramp_that_stays_high():
+    time = np.linspace(0, 20e-9, 2001)
+    drive = np.where(time > 1e-9, 1.8, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.ramp_time(time, drive, np.full_like(time, 1.8), 1.8, 0.75)
