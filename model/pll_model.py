@@ -701,6 +701,9 @@ REGRESSOR_HALF = 1 << (RESIDUE_BITS - 1)
 # The tt preset that the loop bench derives from its DTC curve (1.285 ns, 2.518 ps a code)
 DEFAULT_PRESET_GAIN = 1741
 
+# Calibration options that make Calibration follow txclk_logic
+LOGIC_CALIBRATION = {"error_filter": "logic", "gears": 4, "gear_window": 64, "settle_net": 8}
+
 
 class ErrorFilter:
     """Fixed-point 1 − H(z) at nominal loop gain, on the regressor ½ − r in 16-bit units.
@@ -773,17 +776,31 @@ class Calibration:
     one code once early outnumbers late, or late early, by 2^offset_shift. Both stop at an end
     and report it. The defaults are the logic's reset values. error_filter chooses the
     sampled loop's exact 1 − H in fixed point ("exact") or the logic's own ("logic").
+
+    With gears above 0 the gain loop starts with a step 2^gears times larger and counts its own
+    moves in windows of gear_window. A window whose net move (up less down) is at most a quarter
+    of the window drops one gear. While a gear is left, the offset loop waits 2^gear times
+    longer for each trim step, except at an integer ratio, where G never moves. From gear 0 on,
+    each window sets settled when its net move is at most settle_net and clears it otherwise.
+    LOGIC_CALIBRATION holds the logic's settings.
     """
 
     def __init__(self, params, n_int, frac, preset_gain, gain_loop=True, offset_loop=True,
                  step_shift=6, offset_shift=4, deadband=1024, loop_gain=NOMINAL_LOOP_GAIN,
-                 seed=1, operating=None, error_filter="exact"):
+                 seed=1, operating=None, error_filter="exact", gears=0, gear_window=64,
+                 settle_net=8):
         self.params = params
         self.n_int, self.frac = n_int, frac
         self.n = n_int + frac / (1 << RESIDUE_BITS)
         self.band, vctrl, self.kappa_per_v = operating_point(params, self.n) if operating is None else operating
         self.gain_loop, self.offset_loop = gain_loop, offset_loop
         self.step = 1 << step_shift
+        if not 0 <= gears <= 7 or gear_window < 2 or settle_net < 0:
+            raise ModelError(f"gears {gears}, gear_window {gear_window}, settle_net {settle_net} out of range")
+        self.gear, self.gear_window, self.settle_net = gears, gear_window, settle_net
+        self.moves = self.net_moves = 0
+        self.settled = False
+        self.gear_drops = []
         self.limit = 1 << offset_shift
         self.deadband = deadband
         self.loop = Loop(params, self.band, vctrl, seed)
@@ -828,17 +845,21 @@ class Calibration:
             filtered = self.error_filter.step(REGRESSOR_HALF - int(residues[k]))
 
             # Step the gain
+            gear = self.gear
             if self.gain_loop and not self.gain_end and abs(filtered) > self.deadband:
-                stepped = self.gain_accumulator + (self.step if edge.early == (filtered > 0) else -self.step)
+                up = edge.early == (filtered > 0)
+                step = self.step << self.gear
+                stepped = self.gain_accumulator + (step if up else -step)
                 if not 0 < stepped >> GAIN_FRACTION_BITS < GAIN_MAX:
                     self.gain_end = True
                 else:
                     self.gain_accumulator = stepped
+                    self._count_move(up, len(self.gains))
 
             # Step the trim
             if self.offset_loop and not self.trim_end:
                 self.balance += 1 if edge.early else -1
-                if abs(self.balance) >= self.limit:
+                if abs(self.balance) >= self.limit << (gear if self.frac else 0):
                     moved = self.trim + (1 if self.balance > 0 else -1)
                     self.balance = 0
                     if not 0 <= moved < 64:
@@ -846,6 +867,20 @@ class Calibration:
                     else:
                         self.trim = moved
         return self
+
+    def _count_move(self, up, cycle):
+        """Count a gain move; at a window's end drop a gear or judge G settled."""
+        self.moves += 1
+        self.net_moves += 1 if up else -1
+        if self.moves < self.gear_window:
+            return
+        if self.gear > 0:
+            if 4 * abs(self.net_moves) <= self.gear_window:
+                self.gear -= 1
+                self.gear_drops.append(cycle)
+        else:
+            self.settled = abs(self.net_moves) <= self.settle_net
+        self.moves = self.net_moves = 0
 
     def settle(self, window=2048, codes=2, longest=65536):
         """Run until G moves by at most codes over a window, at most longest cycles in all.

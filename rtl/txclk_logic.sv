@@ -9,8 +9,9 @@ module txclk_logic #(
     parameter int VCTRL_FAIL_CYCLES = 1024,
     parameter int LOSS_VCTRL_CYCLES = 256,
     parameter int LOSS_RUN          = 2048,
-    parameter int SETTLE_WINDOW     = 1024,
-    parameter int SETTLE_CODES      = 8,
+    parameter int GEARS             = 4,
+    parameter int GEAR_WINDOW       = 64,
+    parameter int SETTLE_NET        = 8,
     parameter int DEADBAND          = 1024,
     // A decision reaches the LMS three divider edges after its own edge: the capture on the
     // reference's falling edge, then two synchroniser flops.
@@ -350,7 +351,7 @@ module txclk_logic #(
     logic [9:0]  candidate_error;
     logic        neighbour_tried;
     logic        lms_run;
-    logic [21:0] lock_timer;
+    logic [22:0] lock_timer;
     logic [10:0] vctrl_outside_cycles;
     logic        off_window;
     logic        integer_ratio;
@@ -362,10 +363,12 @@ module txclk_logic #(
 
     assign integer_ratio = frac == 16'd0;
 
-    // Time out after 2^(21 - shift) cycles
-    // G moves at most 2^shift / 256 codes a cycle, so this is twice its walk from end to end
-    // and a short DTC reaches gain end first. Large steps keep a floor of 8192 cycles.
-    assign timed_out = lock_timer[step_shift > 4'd8 ? 5'd13 : 5'd21 - 5'(step_shift)];
+    // Time out after 2^(22 - shift) cycles
+    // At gear 0 G moves at most 2^shift / 256 codes a cycle, so this is four times its walk
+    // from end to end and a short DTC reaches gain end first. Near an integer ratio the gain
+    // loop moves on a few cycles in each spur period, and its gears and settling take up to
+    // 22000 cycles in the model. Large steps keep a floor of 16384 cycles.
+    assign timed_out = lock_timer[step_shift > 4'd8 ? 5'd14 : 5'd22 - 5'(step_shift)];
 
     assign vctrl_stuck = vctrl_outside_cycles >= 11'(VCTRL_FAIL_CYCLES);
     assign pinned_high = vctrl_high_sync[1];
@@ -510,7 +513,7 @@ module txclk_logic #(
 
                     // Start both LMS loops on the count and window, then wait for lock
                     ACQUIRE: begin
-                        lock_timer <= lock_timer + 22'd1;
+                        lock_timer <= lock_timer + 23'd1;
                         if (count_done && count_near && !count_vctrl_outside && lms_enable)
                             lms_run <= 1'b1;
 
@@ -746,17 +749,22 @@ module txclk_logic #(
     end
 
     // Trim the DTC gain
-    // Sign-sign LMS: G moves up when the decision and the filtered regressor agree.
+    // Sign-sign LMS: G moves up when the decision and the filtered regressor agree. The step
+    // starts 2^GEARS times larger, so that G reaches the whole corner spread from one preset.
     logic        gain_up;
     logic        gain_move;
     logic [20:0] gain_stepped;
     logic [19:0] gain_step;
+    logic [2:0]  gear;
+    logic        gain_stepping;
 
-    assign gain_move    = filtered_sign[EARLY_LATENCY] != 2'b00;
-    assign gain_up      = decision == (filtered_sign[EARLY_LATENCY] == 2'b01);
-    assign gain_step    = 20'd1 << div_step_shift;
-    assign gain_stepped = gain_up ? {1'b0, gain_accumulator} + {1'b0, gain_step}
-                                  : {1'b0, gain_accumulator} - {1'b0, gain_step};
+    assign gain_move     = filtered_sign[EARLY_LATENCY] != 2'b00;
+    assign gain_up       = decision == (filtered_sign[EARLY_LATENCY] == 2'b01);
+    assign gain_step     = 20'd1 << (div_step_shift + 4'(gear));
+    assign gain_stepped  = gain_up ? {1'b0, gain_accumulator} + {1'b0, gain_step}
+                                   : {1'b0, gain_accumulator} - {1'b0, gain_step};
+    assign gain_stepping = running && gain_move && !gain_end && !gain_stepped[20]
+                           && gain_stepped[19:8] != 12'd0 && gain_stepped[19:8] != 12'd4095;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -765,12 +773,51 @@ module txclk_logic #(
         end else if (!running) begin
             gain_accumulator <= {div_gain_preset, 8'd0};
             gain_end         <= 1'b0;
+        end else if (gain_stepping) begin
+            gain_accumulator <= gain_stepped[19:0];
         end else if (gain_move && !gain_end) begin
             // Stop at either end and report it
-            if (gain_stepped[20] || gain_stepped[19:8] == 12'd0 || gain_stepped[19:8] == 12'd4095) begin
-                gain_end <= 1'b1;
+            gain_end <= 1'b1;
+        end
+    end
+
+    // Shift down and judge the gain settled
+    // Each window counts GEAR_WINDOW moves of G, however many cycles they take, so a fraction
+    // near an integer, whose regressor seldom leaves the deadband, is judged on as many moves
+    // as any other. A window whose net move is within a quarter of its moves drops one gear.
+    // From gear 0 on, each window sets or clears gain_settled.
+    logic [5:0]        move_count;
+    logic signed [7:0] net_moves;
+    logic signed [7:0] net_next;
+    logic [7:0]        net_size;
+
+    assign net_next = net_moves + (gain_up ? 8'sd1 : -8'sd1);
+    assign net_size = net_next < 0 ? 8'(-net_next) : 8'(net_next);
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            gear         <= 3'(GEARS);
+            move_count   <= '0;
+            net_moves    <= '0;
+            gain_settled <= 1'b0;
+        end else if (!running) begin
+            gear         <= 3'(GEARS);
+            move_count   <= '0;
+            net_moves    <= '0;
+            gain_settled <= 1'b0;
+        end else if (gain_stepping) begin
+            if (move_count == 6'(GEAR_WINDOW - 1)) begin
+                move_count <= '0;
+                net_moves  <= '0;
+                if (gear != 3'd0) begin
+                    if (10'(net_size) * 10'd4 <= 10'(GEAR_WINDOW))
+                        gear <= gear - 3'd1;
+                end else begin
+                    gain_settled <= net_size <= 8'(SETTLE_NET);
+                end
             end else begin
-                gain_accumulator <= gain_stepped[19:0];
+                move_count <= move_count + 6'd1;
+                net_moves  <= net_next;
             end
         end
     end
@@ -778,10 +825,14 @@ module txclk_logic #(
     // Centre the sampler
     // Each trim step waits for 2^shift more decisions of one sign than of the other. A higher
     // trim delays ref_dly, which makes early less frequent.
-    logic signed [13:0] offset_balance;
-    logic signed [13:0] offset_limit;
+    // While G is far off, its sawtooth makes early and late unequal, so each gear left makes
+    // the trim step wait twice as long. An integer ratio is exempt because G never moves there.
+    logic signed [17:0] offset_balance;
+    logic signed [17:0] offset_limit;
+    logic [4:0]         offset_wait;
 
-    assign offset_limit = 14'sd1 <<< div_offset_shift;
+    assign offset_wait  = 5'(div_offset_shift) + (div_frac == 16'd0 ? 5'd0 : 5'(gear));
+    assign offset_limit = 18'sd1 <<< offset_wait;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -793,20 +844,20 @@ module txclk_logic #(
             trim           <= 6'd32;
             trim_end       <= 1'b0;
         end else if (!trim_end) begin
-            if (offset_balance + (decision ? 14'sd1 : -14'sd1) >= offset_limit) begin
+            if (offset_balance + (decision ? 18'sd1 : -18'sd1) >= offset_limit) begin
                 offset_balance <= '0;
                 if (trim == 6'd63)
                     trim_end <= 1'b1;
                 else
                     trim <= trim + 6'd1;
-            end else if (offset_balance + (decision ? 14'sd1 : -14'sd1) <= -offset_limit) begin
+            end else if (offset_balance + (decision ? 18'sd1 : -18'sd1) <= -offset_limit) begin
                 offset_balance <= '0;
                 if (trim == 6'd0)
                     trim_end <= 1'b1;
                 else
                     trim <= trim - 6'd1;
             end else begin
-                offset_balance <= offset_balance + (decision ? 14'sd1 : -14'sd1);
+                offset_balance <= offset_balance + (decision ? 18'sd1 : -18'sd1);
             end
         end
     end
@@ -848,30 +899,6 @@ module txclk_logic #(
                 early_count <= early_count + 8'(decision);
                 if (run_length > longest_run)
                     longest_run <= run_length;
-            end
-        end
-    end
-
-    // Judge the gain settled
-    logic [9:0]  settle_cycle;
-    logic [11:0] settle_start;
-    logic [11:0] settle_change;
-
-    assign settle_change = gain >= settle_start ? gain - settle_start : settle_start - gain;
-
-    always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n) begin
-            settle_cycle <= '0;
-            settle_start <= '0;
-            gain_settled <= 1'b0;
-        end else begin
-            settle_cycle <= settle_cycle + 10'd1;
-            if (!running) begin
-                gain_settled <= 1'b0;
-                settle_start <= gain;
-            end else if (settle_cycle == 10'(SETTLE_WINDOW - 1)) begin
-                gain_settled <= settle_change <= 12'(SETTLE_CODES);
-                settle_start <= gain;
             end
         end
     end

@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -602,6 +603,78 @@ def test_offset_loop_cancels_the_sampler_offset():
     run = model.Calibration(params, 18, 1 << 14, 1741, gain_loop=False)
     run.run(2000)
     assert np.mean(run.trims[-500:]) == pytest.approx(32 + 10 / 1.9, abs=1.0)
+
+
+def logic_params(corner):
+    return model.Params.from_json(Path(__file__).resolve().parent / "cases" / f"logic_params_{corner}.json")
+
+
+def geared(params, n_int, frac, gain, **changes):
+    return model.Calibration(params, n_int, frac, gain, **{**model.LOGIC_CALIBRATION, **changes})
+
+
+def test_gears_drop_on_a_balanced_window():
+    """A window of 64 moves with a net of 16 drops a gear; a net of 18 keeps it."""
+    run = geared(banded_params(), 18, 1 << 14, 1741)
+    for ups in (41, 40):
+        for k in range(64):
+            run._count_move(k < ups, k)
+    assert run.gear == 3
+    for k in range(64):
+        run._count_move(k < 32, k)
+    assert run.gear == 2
+
+
+def test_settled_needs_a_small_net_at_gear_zero():
+    """At gear 0 a net of 8 in 64 moves sets settled and a net of 10 clears it."""
+    run = geared(banded_params(), 18, 1 << 14, 1741, gears=0)
+    for ups, expected in ((36, True), (37, False), (28, True), (27, False)):
+        for k in range(64):
+            run._count_move(k < ups, k)
+        assert run.settled is expected, ups
+
+
+def test_gear_options_are_checked():
+    for changes in ({"gears": 8}, {"gears": -1}, {"gear_window": 1}, {"settle_net": -1}):
+        with pytest.raises(model.ModelError):
+            geared(banded_params(), 18, 1 << 14, 1741, **changes)
+
+
+def test_offset_loop_waits_while_gears_are_left():
+    """With G held at gear 4 a +10 ps offset moves trim 16 times slower, except at N = 20."""
+    params = banded_params(sampler_noise_s=0.5e-12, sampler_offset_s=10e-12)
+    plain = model.Calibration(params, 18, 1 << 14, 1741, gain_loop=False).run(400)
+    slow = geared(params, 18, 1 << 14, 1741, gain_loop=False).run(400)
+    integer = geared(params, 20, 0, 1741, gain_loop=False).run(400)
+    print(f"trim after 400 cycles: plain {plain.trim}, geared {slow.trim}, integer {integer.trim}")
+    assert plain.trim >= 32 + 4 and integer.trim >= 32 + 4
+    assert 32 <= slow.trim <= 33
+
+
+@pytest.mark.parametrize("corner, n_int, frac", [("ss", 19, 62915), ("ss", 19, 65472), ("ff", 16, 64),
+                                                 ("ff", 16, 65472)])
+def test_gears_reach_the_corner_gain_from_the_tt_preset(corner, n_int, frac):
+    """From 1741 to about 1069 at ss, N near 20, and 3205 at ff, N near 16, settled within 1 %."""
+    params = logic_params(corner)
+    run = geared(params, n_int, frac, model.DEFAULT_PRESET_GAIN)
+    while not run.settled and len(run.gains) < 32768 and not (run.gain_end or run.trim_end):
+        run.run(256)
+    print(f"{corner} {n_int} + {frac}/65536: settled after {len(run.gains)} cycles, "
+          f"G {run.gain:.1f} against {run.best_gain:.1f}, trim {run.trim}")
+    assert run.settled and not run.gain_end and not run.trim_end
+    assert abs(run.gain_error_pct(1)) < 1.0
+    run.run(4096)
+    assert abs(run.gain_error_pct(4096)) < 0.5
+
+
+def test_geared_settling_waits_for_a_slow_walk():
+    """At N = 18 + 1023/1024 from the tt preset, settled is first set with G within 1 %."""
+    run = geared(banded_params(), 18, 65472, model.DEFAULT_PRESET_GAIN)
+    while not run.settled and len(run.gains) < 32768:
+        run.run(64)
+    print(f"settled after {len(run.gains)} cycles, G error {run.gain_error_pct(1):.2f} %")
+    assert run.settled
+    assert abs(run.gain_error_pct(1)) < 1.0
 
 
 def test_settling_rule_waits_for_a_slow_walk():

@@ -238,6 +238,7 @@ class Bench:
         fast_start_cycles = 0
         band_moved_in_start = False
         lms_start_us = None
+        gain_at_lock = None
         band_at_start = int(dut.band.value)
         state = None
         for cycle in range(limit_cycles):
@@ -254,6 +255,7 @@ class Bench:
             if lms_start_us is None and int(dut.lms_run.value):
                 lms_start_us = self.time_us()
             if int(dut.locked.value) or int(dut.cal_fail.value):
+                gain_at_lock = int(dut.gain.value) if int(dut.locked.value) else None
                 break
             if cycle % 5000 == 4999:
                 self.log.info("%s: %d cycles, state %d, band %d, G %d, trim %d", label,
@@ -269,6 +271,7 @@ class Bench:
             "lms_start_at_us": lms_start_us,
             "fast_start_cycles": fast_start_cycles,
             "band_moved_in_start": band_moved_in_start,
+            "gain_at_lock": gain_at_lock,
         }
 
 
@@ -328,6 +331,12 @@ def judge_lock(checks, bench, case, acquired, hold_records):
     fraction = n - math.floor(n)
     if fraction > 0:
         target = ideal_gain(params, n)
+        if acquired.get("gain_at_lock") is not None:
+            lock_pct = 100.0 * (acquired["gain_at_lock"] - target) / target
+            checks.figures["gain_error_at_lock_pct"] = lock_pct
+            checks.expect(abs(lock_pct) < 1.0,
+                          f"G within 1 % of {target:.0f} when lock is declared "
+                          f"({acquired['gain_at_lock']}, {lock_pct:+.2f} %)")
         mean_gain = sum(gains) / len(gains)
         error_pct = 100.0 * (mean_gain - target) / target
         worst_pct = 100.0 * max(abs(g - target) for g in gains) / target
