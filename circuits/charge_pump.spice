@@ -5,15 +5,114 @@
 * Reference mirror
 * Every current below is a whole number of 10 uA units of these two cells, so the ratios hold
 * at every corner.
-Xref_diode icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; takes the 20 uA bias sink
+Xref_diode_0 icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; two units take the 20 uA bias sink
+Xref_diode_1 icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
 Xnbias_feed nbias icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
 Xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; NMOS unit, 10 uA
 
 * Main up source, 50 units
-Xup_source up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=50 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 50 units for 487 uA, the diode's larger drop costs 2 %
+Xup_source_0 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 50 units for 487 uA, the diode's larger drop costs 2 %
+Xup_source_1 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_2 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_3 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_4 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_5 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_6 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_7 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_8 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_9 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_10 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_11 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_12 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_13 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_14 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_15 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_16 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_17 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_18 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_19 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_20 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_21 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_22 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_23 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_24 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_25 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_26 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_27 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_28 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_29 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_30 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_31 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_32 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_33 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_34 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_35 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_36 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_37 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_38 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_39 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_40 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_41 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_42 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_43 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_44 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_45 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_46 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_47 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_48 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xup_source_49 up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
 
 * Main down source, 50 units
-Xdn_source dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=50 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; gate set by the replica loop
+Xdn_source_0 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; gate set by the replica loop
+Xdn_source_1 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_2 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_3 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_4 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_5 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_6 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_7 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_8 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_9 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_10 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_11 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_12 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_13 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_14 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_15 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_16 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_17 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_18 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_19 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_20 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_21 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_22 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_23 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_24 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_25 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_26 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_27 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_28 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_29 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_30 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_31 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_32 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_33 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_34 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_35 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_36 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_37 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_38 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_39 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_40 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_41 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_42 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_43 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_44 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_45 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_46 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_47 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_48 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xdn_source_49 dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
 
 * Steering switches
 * The idle current is steered into the buffer node, which follows vctrl, so the source drains
@@ -22,6 +121,24 @@ Xup_switch up_drain up_on_b vctrl vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=
 Xup_park up_drain up_park_b buffer vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=1.74 ad=1.74 ps=12.6 pd=12.6  ; same as the switch it replaces
 Xdn_switch dn_drain dn_on vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; 120 mV at 490 uA and vctrl 0.85 V
 Xdn_park dn_drain dn_park buffer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; same as the switch it replaces
+
+* Buffer source and sink
+* A parked source draws its whole current from the buffer while the other one is on. The
+* buffer source and sink switch in together with the main switches and return that current,
+* so the buffer holds its level on pulses of any length. When idle they spill into
+* each other on a node held at vctrl, so their drains are at the buffer level when they switch.
+* Their drains swing to a rail while the spill node is one-sided, so each takes its gate
+* through its own low-pass to keep that kick off the main mirror gates.
+Xsource_filter icp source_gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.8  ; 50 kOhm into the 3 pF gate
+Xsink_filter ngate sink_gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.8  ; 50 kOhm
+Xsink_hold sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; 2 pF beside the 1 pF gate
+Xbuffer_source source_drain source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=50 as=116 ad=116 ps=830 pd=830  ; equal to the up source, needs only a few percent
+Xbuffer_sink sink_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=50 as=29 ad=29 ps=230 pd=230  ; equal to the down source
+Xsource_on source_drain source_on_b buffer vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=1.74 ad=1.74 ps=12.6 pd=12.6  ; same as the main switches
+Xsource_idle source_drain source_idle_b spill vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=7 as=1.74 ad=1.74 ps=12.6 pd=12.6
+Xsink_on sink_drain sink_on buffer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6
+Xsink_idle sink_drain sink_idle spill vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6
+Xspill_amp vdd vss vctrl spill spill icp nbias charge_pump_amplifier
 
 * Switch drive with preset
 * Preset parks both sources on the buffer instead of cutting their gates, so the mirrors stay
@@ -32,16 +149,41 @@ Xup_park_gate vdd vss up_b preset up_park_b charge_pump_nor
 Xdn_on_gate vdd vss dn_b preset dn_on charge_pump_nor
 Xdn_park_gate vdd vss dn preset_b dn_park charge_pump_nand
 
+* Buffer source and sink drive
+* Their own gates leave the main switches' edges as they were, which a doubled load slowed
+* enough to raise the gain near zero error by a tenth.
+Xsource_on_gate vdd vss up preset_b source_on_b charge_pump_nand
+Xsource_idle_gate vdd vss up_b preset source_idle_b charge_pump_nor
+Xsink_on_gate vdd vss dn_b preset sink_on charge_pump_nor
+Xsink_idle_gate vdd vss dn preset_b sink_idle charge_pump_nand
+
 * Replica branch, one seventh
-Xrep_up_source rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; 70 uA
+Xrep_up_source_0 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; seven units, 70 uA
+Xrep_up_source_1 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xrep_up_source_2 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xrep_up_source_3 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xrep_up_source_4 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xrep_up_source_5 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
+Xrep_up_source_6 rep_up_drain icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6  ; unit
 Xrep_up_switch rep_up_drain vss replica vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.6 pd=12.6  ; one unit of the main switch
 Xrep_dn_switch rep_dn_drain vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; one unit of the main switch
-Xrep_dn_source rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 as=0.58 ad=0.58 ps=4.6 pd=4.6
+Xrep_dn_source_0 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; seven units
+Xrep_dn_source_1 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xrep_dn_source_2 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xrep_dn_source_3 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xrep_dn_source_4 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xrep_dn_source_5 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
+Xrep_dn_source_6 rep_dn_drain ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6  ; unit
 
 * Replica loop
 * The amplifier and the replica's down source form a two-stage loop, so the Miller capacitor
 * across the second stage sets its bandwidth near 10 MHz.
-Xmatch_amp vdd vss replica vctrl ngate icp nbias charge_pump_amplifier
+* The loop follows vctrl through a 100 ns low-pass. A long pulse moves vctrl by up to 40 mV/ns,
+* which the loop cannot follow, and its slewing raised the down current by up to a half during
+* and after the pulse.
+Xmatch_filter vctrl vctrl_slow vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.8  ; 50 kOhm
+Xmatch_hold vctrl_slow vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; 2 pF
+Xmatch_amp vdd vss replica vctrl_slow ngate icp nbias charge_pump_amplifier
 Xmatch_comp ngate replica sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; 2 pF Miller capacitor
 
 * Buffer follower
@@ -103,6 +245,9 @@ Cwire_vctrl vctrl vss 20f
 Cwire_buffer buffer vss 10f
 Cwire_up up_drain vss 10f
 Cwire_dn dn_drain vss 10f
+Cwire_source source_drain vss 10f
+Cwire_sink sink_drain vss 10f
+Cwire_spill spill vss 5f
 Cwire_ngate ngate vss 10f
 .ends charge_pump
 
