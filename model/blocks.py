@@ -40,7 +40,7 @@ STAIR_V = 0.85
 RIPPLE_BAND = 8
 RIPPLE_VPP = 0.02
 RIPPLE_HZ = 10e6
-RIPPLE_SETTLE = 15e-9
+RIPPLE_SETTLE = 45e-9
 RIPPLE_LENGTH = 100e-9
 
 # pump deck
@@ -50,8 +50,9 @@ COMPARATOR_JUMP = 10e-9
 COMPARATOR_REST = 25e-9
 COMPARATOR_SPAN = 0.06
 COMPARATOR_TIME = 60e-9
-PUMP_ERRORS_S = [e * 1e-12 for e in (-200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200)]
+PUMP_ERRORS_S = [e * 1e-12 for e in (-100, -50, -20, -10, 0, 10, 20, 50, 100)]
 PUMP_WARMUP = 2
+STEP_SETTLE = 1
 PUMP_SMALL_S = 20e-12
 SUPPLY_STEP_V = 0.02
 STEP_ERRORS_S = [-100e-12, 0.0, 100e-12]
@@ -346,7 +347,7 @@ def edge_pulses(edges, high, vdd, rise=80e-12):
 
 def pump_schedule():
     """Time errors a cycle: warm-up, the sweep, then the sweep's middle again after a supply step."""
-    errors = [0.0] * PUMP_WARMUP + PUMP_ERRORS_S + [0.0] * PUMP_WARMUP + STEP_ERRORS_S
+    errors = [0.0] * PUMP_WARMUP + PUMP_ERRORS_S + [0.0] * STEP_SETTLE + STEP_ERRORS_S
     step_at = FIRST_EDGE + (PUMP_WARMUP + len(PUMP_ERRORS_S)) * T_REF - T_REF / 2
     return errors, step_at
 
@@ -375,8 +376,9 @@ def pump_deck(corner):
         ".options method=trap",
         ".control", "set num_threads=1",
         "op", "print v(vctrl) v(icp)",
-        # the charge a cycle is read to 1 fC only with a step limit of 20 ps; 100 ps read 65 uA for 490
-        f"tran 2p {stop:.6e} 0 20p",
+        # the charge a cycle is read to 1 fC only with a small step limit (100 ps read 65 uA for
+        # 490), and at tt a 20 ps limit stalled with "timestep too small" in the bias where 15 ps ran
+        f"tran 2p {stop:.6e} 0 15p",
         "wrdata pump.txt i(vsense) v(vctrl) v(up) v(dn)",
         ".endc", ".end",
     ]
