@@ -35,7 +35,7 @@ ESTIMATE = "estimate"
 # The kit's models need ngspice's HSPICE compatibility and one thread a run.
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-# ring variants: the first adds taps on internal nodes, the second splits the feed from the stages
+# internal nodes that the probe variant of the ring brings out
 PROBE_PORTS = "ring_supply ring1 ring2 ring3"
 
 

@@ -43,7 +43,7 @@ single part. It cannot take degeneration without giving back the native's drain 
 so a further cut needs a V-to-I path that carries less of the ring current, for example a
 smaller tuning share with a larger fixed share from the bias sink.
 
-The pushing bench reads 0.072 to 0.085 % at both window ends and mid-window over the three
+The pushing bench reads 0.068 to 0.085 % at both window ends and mid-window over the three
 corners, against 0.047 to 0.059 % at mid-window before. It still meets 0.1 %, but with less
 margin. The wider sense mirror runs in weak inversion and is the likely path, since its copy
 sees the whole vdd ripple on its drain.
