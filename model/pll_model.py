@@ -798,6 +798,7 @@ class Calibration:
         if not 0 <= gears <= 7 or gear_window < 2 or settle_net < 0:
             raise ModelError(f"gears {gears}, gear_window {gear_window}, settle_net {settle_net} out of range")
         self.gear, self.gear_window, self.settle_net = gears, gear_window, settle_net
+        self.geared = gears > 0
         self.moves = self.net_moves = 0
         self.settled = False
         self.gear_drops = []
@@ -885,8 +886,10 @@ class Calibration:
     def settle(self, window=2048, codes=2, longest=65536):
         """Run until G moves by at most codes over a window, at most longest cycles in all.
 
-        This is stricter than the logic's own criterion (8 codes in 1024 cycles), which a slow
-        walk at a fraction near an integer passes while G is still a few percent off.
+        This is stricter than the logic's former criterion (8 codes in 1024 cycles), which a slow
+        walk at a fraction near an integer passes while G is still a few percent off. With gears,
+        G must also have reached gear 0 and be judged settled by the logic's own rule, because
+        near an integer ratio G can stand still for a window at a high gear.
         Returns the cycles it took, or None where G never settled within longest.
         """
         while len(self.gains) < longest:
@@ -894,7 +897,7 @@ class Calibration:
             self.run(window)
             if self.gain_end:
                 return None
-            if abs(self.gain - start) <= codes:
+            if abs(self.gain - start) <= codes and (self.geared is False or self.settled):
                 return len(self.gains)
         return None
 

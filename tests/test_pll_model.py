@@ -667,6 +667,16 @@ def test_gears_reach_the_corner_gain_from_the_tt_preset(corner, n_int, frac):
     assert abs(run.gain_error_pct(4096)) < 0.5
 
 
+def test_settle_waits_for_gear_zero():
+    """At ss and N = 19 + 1/1024, G stands still for 2048 cycles at gear 4, 16 % high; settle waits on."""
+    run = geared(logic_params("ss"), 19, 64, model.DEFAULT_PRESET_GAIN, seed=2)
+    run.run(1024)
+    cycles = run.settle()
+    print(f"settled after {cycles} cycles at gear {run.gear}, G error {run.gain_error_pct(1):.2f} %")
+    assert cycles is not None and run.gear == 0 and run.settled
+    assert abs(run.gain_error_pct(1)) < 1.0
+
+
 def test_geared_settling_waits_for_a_slow_walk():
     """At N = 18 + 1023/1024 from the tt preset, settled is first set with G within 1 %."""
     run = geared(banded_params(), 18, 65472, model.DEFAULT_PRESET_GAIN)
