@@ -67,13 +67,6 @@ def print_response(results):
 
 # Jitter
 
-def ramp_time(measurements):
-    ramp = measurements.dtc.get("ramp_time_s")
-    if ramp is None:
-        raise BenchError("the DTC run gave no ramp time")
-    return ramp
-
-
 def contributions(params, sources, n, kappa, reset_s, temperature_k):
     """Output phase PSD of each noise source through the loop's transfers."""
     offsets = np.asarray(sources["offsets_hz"], dtype=float)
@@ -106,7 +99,7 @@ def jitter(params, measurements, corner):
     band, vctrl, kappa = pll_model.operating_point(params, N_JITTER)
     say(f"jitter at N {N_JITTER}: band {band}, vctrl {vctrl:.3f} V, kappa {kappa:.4f} /V")
     sources = noise.noise_sources(corner.name, band=band, vctrl_v=round(vctrl, 4),
-                                  dtc_ramp_s=ramp_time(measurements), sampler_noise_s=params.sampler_noise_s)
+                                  sampler_noise_s=params.sampler_noise_s)
     offsets = np.asarray(sources["offsets_hz"], dtype=float)
     temperature_k = 273.15 + noise.temperature_c(corner.header.read_text())
     parts = contributions(params, sources, N_JITTER, kappa, measurements.pump["reset_s"], temperature_k)
@@ -214,7 +207,8 @@ def report_blocks(measurements, params):
     say(f"filter R {params.r_ohm:.0f} ohm, C1 {params.c1_f * 1e12:.1f} pF, C2 {params.c2_f * 1e12:.2f} pF")
     inl = np.asarray(params.dtc_inl_s)
     say(f"DTC offset {params.dtc_offset_s * 1e9:.4f} ns, LSB {params.dtc_lsb_s * 1e12:.4f} ps, "
-        f"INL {np.max(np.abs(inl)) * 1e12:.2f} ps, fit misfit {measurements.dtc['dtc_misfit_s'] * 1e12:.2f} ps")
+        f"INL {np.max(np.abs(inl)) * 1e12:.2f} ps, fit misfit {measurements.dtc['dtc_misfit_s'] * 1e12:.2f} ps, "
+        f"ramp {measurements.dtc['ramp_time_s'] * 1e9:.3f} ns at mid code")
     say(f"sampler offset {params.sampler_offset_s * 1e12:.2f} ps, trim step {params.trim_lsb_s * 1e12:.3f} ps")
 
 
