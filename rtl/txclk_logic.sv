@@ -366,8 +366,9 @@ module txclk_logic #(
     // Time out after 2^(22 - shift) cycles
     // At gear 0 G moves at most 2^shift / 256 codes a cycle, so this is four times its walk
     // from end to end and a short DTC reaches gain end first. Near an integer ratio the gain
-    // loop moves on a few cycles in each spur period, and its gears and settling take up to
-    // 22000 cycles in the model. Large steps keep a floor of 16384 cycles.
+    // loop moves on only a few cycles of each spur period, and its gears and settling took up
+    // to 34000 cycles in the model's trimmed spur sweep. Large steps keep a floor of 16384
+    // cycles.
     assign timed_out = lock_timer[step_shift > 4'd8 ? 5'd14 : 5'd22 - 5'(step_shift)];
 
     assign vctrl_stuck = vctrl_outside_cycles >= 11'(VCTRL_FAIL_CYCLES);
@@ -760,7 +761,7 @@ module txclk_logic #(
 
     assign gain_move     = filtered_sign[EARLY_LATENCY] != 2'b00;
     assign gain_up       = decision == (filtered_sign[EARLY_LATENCY] == 2'b01);
-    assign gain_step     = 20'd1 << (div_step_shift + 4'(gear));
+    assign gain_step     = 20'd1 << (5'(div_step_shift) + 5'(gear));
     assign gain_stepped  = gain_up ? {1'b0, gain_accumulator} + {1'b0, gain_step}
                                    : {1'b0, gain_accumulator} - {1'b0, gain_step};
     assign gain_stepping = running && gain_move && !gain_end && !gain_stepped[20]
