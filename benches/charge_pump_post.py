@@ -40,9 +40,9 @@ PRESET_RATIO = 0.473
 TRIP_LOW_RATIO = 0.248
 TRIP_HIGH_RATIO = 0.694
 
-# Fit ranges of the small-signal and large-signal gains, ps
-NEAR_ZERO_PS = (2, 20)
-LARGE_PS = (100, 200)
+# Fit ranges of the gains, ps, wide enough for the measured errors around 2 to 20 and 100 to 200 ps
+NEAR_ZERO_PS = (1.5, 25)
+LARGE_PS = (80, 250)
 
 # Noise frequencies, Hz
 NOISE_HZ = {"10khz": 1e4, "1mhz": 1e6}

@@ -20,8 +20,9 @@ WARM_CYCLES = 3
 CYCLE_NS = 20.0
 START_NS = 10.0
 
-# Fit range of the width gain near zero, ps
-NEAR_ZERO_PS = (1, 5)
+# Fit ranges of the width gain, ps, wide enough for the measured errors around 1, 5, 50 and 100 ps
+NEAR_ZERO_PS = (0.5, 6)
+LARGE_PS = (40, 120)
 
 # A width difference below this share of the error counts as dead
 DEAD_SHARE = 0.5
@@ -133,7 +134,7 @@ def analyse(directory):
         print(f"  {label(int(programmed))}: input {error:.2f} ps, width difference {difference:.2f} ps")
     figures["dead_zone_ps"] = dead_zone(errors_ps[signed], differences[signed])
     figures["width_gain_near_zero"] = width_gain(errors_ps[signed], differences[signed], *NEAR_ZERO_PS)
-    figures["width_gain_large"] = width_gain(errors_ps[signed], differences[signed], 50, 100)
+    figures["width_gain_large"] = width_gain(errors_ps[signed], differences[signed], *LARGE_PS)
     return figures
 
 
