@@ -106,7 +106,7 @@ def analyse(directory):
     for index, margin in margins:
         times = []
         for sign, rising in (("plus", True), ("minus", False)):
-            path = os.path.join(directory, f"resolution_{sign}_{int(index)}.txt")
+            path = os.path.join(directory, f"resolution_{sign}_{int(index)}")
             time, waves = read_table(path, WAVE_NAMES)
             times.append(resolution_time(time, waves, rising))
             print(f"  {sign} {margin:g} ps: {times[-1] * 1e12:.1f} ps")
