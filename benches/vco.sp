@@ -12,16 +12,16 @@ vfast fast_start 0 0
 xbias vdd_bias 0 enable fast_start icp iring ireg icmp vref_reg bias
 xregulator vdd_regulator 0 enable vref_reg ireg vreg regulator
 
-* Pump and comparator inputs on the unused bias outputs
-xpump_diode icp icp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwindow_diode icmp icmp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * Control voltage, held through the loop filter
-.param control=0.85 code=15
+.param control={0.248*vdd + 0.02} code=0
 vcontrol control_source 0 {control}
 rcontrol control_source vctrl 10
 xfilter vctrl gnd_filter loop_filter
 rground gnd_filter 0 0.5
+
+* Pump and comparator inputs on the unused bias outputs
+xpump_diode icp icp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwindow_diode icmp icmp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Band bits through the logic's output drivers
 vband0 band_source0 0 {vdd*(code - 2*floor(code/2))}
@@ -33,12 +33,18 @@ xdriver1 band_source1 0 0 vdd_bias vdd_bias band1 sky130_fd_sc_hd__buf_1
 xdriver2 band_source2 0 0 vdd_bias vdd_bias band2 sky130_fd_sc_hd__buf_1
 xdriver3 band_source3 0 0 vdd_bias vdd_bias band3 sky130_fd_sc_hd__buf_1
 
-* Ring and its loads (prescaler input 3 fF, route 10 fF, output buffer)
+* Ring
 xring vreg vdd_ring 0 gnd_filter vctrl band0 band1 band2 band3 iring vco ring_vco
-cprescaler vco 0 3f
+
+* Prescaler, dividing by 4
+xprescaler vdd_bias 0 vco 0 pout prescaler
 croute vco 0 10f
+
+* Serializer flop, toggling on the buffered clock
 xbuffer vdd_bias 0 vco clk_out output_buffer
-cserializer clk_out 0 40f
+cwire_clk clk_out 0 40f
+xserializer clk_out serial_d 0 0 vdd_bias vdd_bias serial_q sky130_fd_sc_hd__dfxtp_1
+xserial_inverter serial_q 0 0 vdd_bias vdd_bias serial_d sky130_fd_sc_hd__inv_1
 
 * Start the ring near its running point
 * Mid-rail nodes draw about the running current, so the ring supply starts close to its
@@ -55,148 +61,121 @@ option gminsteps=0
 
 * Keep results in the constants plot so that they outlast each run
 let half = 0
+let trip_low = 0
+let trip_high = 0
+let supply = 0
+let read_low = 0
+let read_high = 0
 let slowest = 0
-let fastest = 0
 let ratio = 0
 let expected = 0
 let stop = 0
 let step = 0
-let frequency = 0
-let current = 0
-let first = 0
-let last = 0
-let low = vector(16)
-let high = vector(16)
-let supply = vector(16)
-let inner = vector(2)
 let index = 0
 let code = 0
 let upper = 0
 let voltage = 0
+let level = 0
 
 * Time the slowest and the fastest point first
-* These two runs allow 0.40 to 1.75 GHz and give the first and last entries of the table.
-echo "timing band 0 at 0.47 V and band 15 at 1.23 V"
-alterparam code = 0
-alterparam control = 0.47
-reset
+* These two runs allow 0.40 to 1.75 GHz and set the run lengths of the others. The first
+* runs at band 0, 20 mV inside the low trip, from the netlist's own parameters.
 tran 25p 34n 0 25p
 let half[0] = v(vdd_bias)[0]/2
+let supply[0] = v(vdd_bias)[0]
+
+* Window trips
+* The pump's taps sit at 0.248 and 0.694 of vdd. Its comparators could not be read in this
+* deck, because with the pump present the ring's operating points fail source stepping.
+let trip_low[0] = 0.248*supply
+let trip_high[0] = 0.694*supply
+echo "$&trip_low $&trip_high $&supply" > vco_trips.txt
+let read_low[0] = trip_low + 0.02
+let read_high[0] = trip_high - 0.02
+echo "window trips $&trip_low and $&trip_high V, rows read at $&read_low and $&read_high V"
+echo "# kind code vctrl first_edge last_edge regulator_current ring_current" > vco_runs.txt
+
 meas tran first_edge when v(vco)=$&half rise=5
 meas tran last_edge when v(vco)=$&half rise=10
+meas tran regulator_current avg i(vsupply_regulator) from=$&first_edge to=$&last_edge
+meas tran ring_current avg i(vsupply_ring) from=$&first_edge to=$&last_edge
+echo "0 0 $&read_low $&first_edge $&last_edge $&regulator_current $&ring_current" >> vco_runs.txt
 let slowest[0] = 5/(last_edge - first_edge)
-let low[0] = slowest/1e9
 
-alterparam code = 15
-alterparam control = 1.23
-reset
+* Move the later runs by altering the sources
+let code[0] = 15
+let level[0] = supply*(code - 2*floor(code/2))
+alter vband0 dc=$&level
+let level[0] = supply*(floor(code/2) - 2*floor(code/4))
+alter vband1 dc=$&level
+let level[0] = supply*(floor(code/4) - 2*floor(code/8))
+alter vband2 dc=$&level
+let level[0] = supply*floor(code/8)
+alter vband3 dc=$&level
+alter vcontrol dc=$&read_high
 tran 11p 14n 0 11p
 meas tran first_edge when v(vco)=$&half rise=5
 meas tran last_edge when v(vco)=$&half rise=10
-let fastest[0] = 5/(last_edge - first_edge)
-let high[15] = fastest/1e9
 meas tran regulator_current avg i(vsupply_regulator) from=$&first_edge to=$&last_edge
 meas tran ring_current avg i(vsupply_ring) from=$&first_edge to=$&last_edge
-let supply[15] = -(regulator_current + ring_current)*1e3
-let ratio[0] = fastest/slowest
-let first[0] = low[0]
-let last[0] = high[15]
-echo "band 0 at 0.47 V: $&first GHz"
-echo "band 15 at 1.23 V: $&last GHz"
+echo "0 15 $&read_high $&first_edge $&last_edge $&regulator_current $&ring_current" >> vco_runs.txt
+let ratio[0] = 5/(last_edge - first_edge)/slowest
 
-* Sweep the other points at both ends of the comparator window
+* Sweep the other points at both ends of the window
 * Each run lasts 11.5 periods at 85 % of the frequency interpolated from the timing runs,
 * with about 50 steps a period. The first four periods settle the ring supply.
-let index[0] = 0
-while index < 32
+let index[0] = 1
+while index < 31
   let code[0] = floor(index/2)
   let upper[0] = index - 2*code
-  if index > 0
-  if index < 31
-    let expected[0] = slowest*ratio^((code + upper)/16)
-    let stop[0] = 11.5/(0.85*expected)
-    let step[0] = 1/(50*expected)
-    let voltage[0] = 0.47 + 0.76*upper
-    alterparam code = $&code
-    alterparam control = $&voltage
-    reset
-    tran $&step $&stop 0 $&step
-    meas tran first_edge when v(vco)=$&half rise=5
-    meas tran last_edge when v(vco)=$&half rise=10
-    let frequency[0] = 5/(last_edge - first_edge)/1e9
-    meas tran regulator_current avg i(vsupply_regulator) from=$&first_edge to=$&last_edge
-    meas tran ring_current avg i(vsupply_ring) from=$&first_edge to=$&last_edge
-    let current[0] = -(regulator_current + ring_current)*1e3
-    if upper = 0
-      let low[code] = frequency
-    else
-      let high[code] = frequency
-      let supply[code] = current
-    end
-    echo "band $&code at $&voltage V: $&frequency GHz, ring and regulator $&current mA"
-  end
-  end
+  let expected[0] = slowest*ratio^((code + upper)/16)
+  let stop[0] = 11.5/(0.85*expected)
+  let step[0] = 1/(50*expected)
+  let voltage[0] = read_low + (read_high - read_low)*upper
+  let level[0] = supply*(code - 2*floor(code/2))
+  alter vband0 dc=$&level
+  let level[0] = supply*(floor(code/2) - 2*floor(code/4))
+  alter vband1 dc=$&level
+  let level[0] = supply*(floor(code/4) - 2*floor(code/8))
+  alter vband2 dc=$&level
+  let level[0] = supply*floor(code/8)
+  alter vband3 dc=$&level
+  alter vcontrol dc=$&voltage
+  tran $&step $&stop 0 $&step
+  meas tran first_edge when v(vco)=$&half rise=5
+  meas tran last_edge when v(vco)=$&half rise=10
+  meas tran regulator_current avg i(vsupply_regulator) from=$&first_edge to=$&last_edge
+  meas tran ring_current avg i(vsupply_ring) from=$&first_edge to=$&last_edge
+  echo "0 $&code $&voltage $&first_edge $&last_edge $&regulator_current $&ring_current" >> vco_runs.txt
+  echo "band $&code at $&voltage V done"
   let index[0] = index + 1
 end
 
 * Middle band 0.1 V inside the window ends, for the relative gain
-alterparam code = 7
+let code[0] = 7
 let index[0] = 0
 while index < 2
   let expected[0] = slowest*ratio^((7 + index)/16)
   let stop[0] = 11.5/(0.85*expected)
   let step[0] = 1/(50*expected)
-  let voltage[0] = 0.57 + 0.56*index
-  alterparam control = $&voltage
-  reset
+  let voltage[0] = read_low + 0.1 + (read_high - read_low - 0.2)*index
+  let level[0] = supply*(code - 2*floor(code/2))
+  alter vband0 dc=$&level
+  let level[0] = supply*(floor(code/2) - 2*floor(code/4))
+  alter vband1 dc=$&level
+  let level[0] = supply*(floor(code/4) - 2*floor(code/8))
+  alter vband2 dc=$&level
+  let level[0] = supply*floor(code/8)
+  alter vband3 dc=$&level
+  alter vcontrol dc=$&voltage
   tran $&step $&stop 0 $&step
   meas tran first_edge when v(vco)=$&half rise=5
   meas tran last_edge when v(vco)=$&half rise=10
-  let inner[index] = 5/(last_edge - first_edge)/1e9
-  let frequency[0] = inner[index]
-  echo "band 7 at $&voltage V: $&frequency GHz"
+  meas tran regulator_current avg i(vsupply_regulator) from=$&first_edge to=$&last_edge
+  meas tran ring_current avg i(vsupply_ring) from=$&first_edge to=$&last_edge
+  echo "1 7 $&voltage $&first_edge $&last_edge $&regulator_current $&ring_current" >> vco_runs.txt
+  echo "band 7 at $&voltage V done"
   let index[0] = index + 1
 end
-
-* Find the smallest overlap and the largest step between adjacent bands
-let overlap = 100
-let largest_step = 0
-let index[0] = 0
-while index < 15
-  let next = index + 1
-  let span = high[index] - low[index]
-  let next_span = high[next] - low[next]
-  let narrower = span
-  if next_span < span
-    let narrower = next_span
-  end
-  let shared = 100*(high[index] - low[next])/narrower
-  if shared < overlap
-    let overlap = shared
-  end
-  let step_low = 100*(low[next]/low[index] - 1)
-  let step_high = 100*(high[next]/high[index] - 1)
-  if step_low > largest_step
-    let largest_step = step_low
-  end
-  if step_high > largest_step
-    let largest_step = step_high
-  end
-  let index[0] = index + 1
-end
-
-* Report
-let lowest_ghz = low[0]
-let highest_ghz = high[15]
-let kappa_low = ln(inner[0]/low[7])/0.1
-let kappa_high = ln(high[7]/inner[1])/0.1
-let ring_ma = supply[15]
-echo "lowest_ghz = $&lowest_ghz"
-echo "highest_ghz = $&highest_ghz"
-echo "overlap_pct = $&overlap"
-echo "band_step_pct = $&largest_step"
-echo "kappa_low_per_v = $&kappa_low"
-echo "kappa_high_per_v = $&kappa_high"
-echo "ring_ma = $&ring_ma"
 .endc
 .end

@@ -52,20 +52,22 @@ x1 top bottom dtc_cap256
 
 * Bit driver, switch and plate keeper
 * Every bit gets 0.75 um of switch per unit capacitor, so the switch R*C is the same
-* for all bits and the bank stays binary when on and when off.
-.subckt dtc_bit vdd vss code plate ramp switch_width=0.75 fingers=1 driver_width=0.42
+* for all bits and the bank stays binary when on and when off. Only the two switches wider
+* than 100 um take nf, in fingers of 96 um, because the kit evaluates a multi-finger device's
+* bin at its finger width and narrow fingers fail at ff and -40 C.
+.subckt dtc_bit vdd vss code plate ramp switch_width=0.75 fingers=1 driver_width=0.42 switch_nf=1
 xn_input code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate load for the logic
 xp_input code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
 xn_driver gate code_b vss vss sky130_fd_pr__nfet_01v8 w={driver_width} l=0.15 ad={0.29*driver_width} as={0.29*driver_width} pd={2*driver_width+0.58} ps={2*driver_width+0.58} $ switch gate settles in about 1 ns at ss
 xp_driver gate code_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*driver_width} l=0.15 ad={0.58*driver_width} as={0.58*driver_width} pd={4*driver_width+0.58} ps={4*driver_width+0.58} $ twice the NMOS
-xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 nf={fingers} ad={0.29*switch_width} as={0.29*switch_width} pd={switch_width+0.58*fingers+0.58} ps={switch_width+0.58*fingers+0.58} $ R*C 16 ps at ss
+xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 nf={switch_nf} ad={0.29*switch_width} as={0.29*switch_width} pd={switch_width+0.58*fingers+0.58} ps={switch_width+0.58*fingers+0.58} $ R*C 16 ps at ss
 
 * Off plate keeper
 * An off plate would otherwise float and drift with leakage over its whole off-time. The
-* keeper shorts the bit's capacitor while the ramp rests low, so each cycle starts with
-* the plate at the ramp's level. It is off at the top of the ramp and carries only the
-* small share of the swing that the plate's own capacitance takes during the fall.
-xn_keeper plate code_b ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, resets the MSB plate within one low half
+* keeper joins the plate to the ramp while the ramp rests low, so the bit's capacitor holds
+* no charge of its own from cycle to cycle. It is off at the top of the ramp and carries only
+* the small share of the swing that the plate's own capacitance takes during the fall.
+xn_keeper plate code_b ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, settles the MSB plate in a few cycles
 .ends dtc_bit
 
 .subckt dtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly
@@ -119,8 +121,8 @@ xbit4 vdd vss code4 plate4 ramp dtc_bit switch_width=12 fingers=4
 xbit5 vdd vss code5 plate5 ramp dtc_bit switch_width=24 fingers=8
 xbit6 vdd vss code6 plate6 ramp dtc_bit switch_width=48 fingers=16 driver_width=0.5
 xbit7 vdd vss code7 plate7 ramp dtc_bit switch_width=96 fingers=32 driver_width=1
-xbit8 vdd vss code8 plate8 ramp dtc_bit switch_width=192 fingers=64 driver_width=2
-xbit9 vdd vss code9 plate9 ramp dtc_bit switch_width=384 fingers=128 driver_width=4
+xbit8 vdd vss code8 plate8 ramp dtc_bit switch_width=192 fingers=64 driver_width=2 switch_nf=2
+xbit9 vdd vss code9 plate9 ramp dtc_bit switch_width=384 fingers=128 driver_width=4 switch_nf=4
 
 xcap0 ramp plate0 dtc_cap1
 xcap1 ramp plate1 dtc_cap2
