@@ -11,11 +11,11 @@ xrvtoi vtoi_source gnd_filter vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * Sense mirror at vdd
 * The native drain must sit above vctrl, so its current is read at vdd and folded down.
-* At 80/1 um the diode runs near weak inversion and sits about 0.1 V closer to vdd than a
-* 40/2 um one, which leaves the native drain room at 1.71 V and 1.23 V. The gate area stays at
-* 80 um2 a device, so the node still settles in about 5 ns.
-xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsense_copy fold vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* At 80/1.5 um the diode runs near weak inversion and sits closer to vdd than a 40/2 um one,
+* which leaves the native drain room at 1.71 V and 1.23 V. The gate area of 120 um2 a device
+* keeps the node's settling near 8 ns, and 1.5 um keeps the copy close to linear.
+xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsense_copy fold vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 16/2 um with 8.7 kOhm below each: the fold's noise falls by the degeneration, and the
 * sink still leaves 0.4 V of drain room at the iring node.
 xfold_diode fold fold fold_source vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -16,9 +16,12 @@ voltage of 0.133 V (Review of the first loop, case L4), so its current, and the 
 near the top of the window, fell with vdd. At ss and -40 C the relative gain at 1.23 V fell
 to 0.085 /V.
 
-The sense diode and its copy are now 160/2 um in two fingers. They run in weak inversion and
-drop about 0.1 V less, which keeps the native in saturation at 1.71 V and 1.23 V. Run the
-pushing bench at both ends of the comparator window to see it.
+The sense diode and its copy are now 80/1.5 um. They run near weak inversion and drop less,
+which keeps the native in saturation at 1.71 V and 1.23 V. Run the pushing bench at the top of
+the comparator window to see it. A 160/2 um pair gave more drain room but four times the gate
+area, and the V-to-I node then settled too slowly (see the note on the sense mirror's
+settling). An 80/1 um pair settled fast, but its copy's channel-length modulation compressed
+the V-to-I current towards the top of the window and widened the spread of the relative gain.
 
 When you change the sense mirror, read the native's drain-source and saturation voltages at the
 lowest vdd and the top of the window, not only at 1.8 V.
