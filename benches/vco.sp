@@ -51,6 +51,11 @@ xserial_inverter serial_q 0 0 vdd_bias vdd_bias serial_d sky130_fd_sc_hd__inv_1
 * final level. The small offsets break the symmetry, and the ring starts at once.
 .ic v(xring.ring1)=0.45 v(xring.ring2)=0.55 v(xring.ring3)=0.5
 
+* Start the prescaler and serializer in one of their states
+* Without these the operating point fails source stepping and ngspice falls back to a
+* transient start of minutes.
+.ic v(xprescaler.q1)={vdd} v(xprescaler.q2)=0 v(xprescaler.q2_b)={vdd} v(xprescaler.q3)=0 v(serial_q)=0
+
 .control
 set num_threads=1
 option noinit
