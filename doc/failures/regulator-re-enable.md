@@ -7,15 +7,15 @@ The same bench showed a second fault on the first start. The trim node was pre-c
 Three changes were made to the regulator:
 
 - An NMOS on enable_b discharges the window capacitor within about 30 ns of a disable, so every enable starts a whole window.
-- The replica carries 40 µA in a device four times the trim device, so the trim node starts at about the 10 µA that the 1:18.75 pass mirror needs for the ring.
+- The replica carries 40 µA in a device eight times the trim device, so the trim node starts at about the 5 µA that the 1:37.5 pass mirror needs for the ring.
 - The replica holds the trim node for the whole window. When it was released halfway, the integrator integrated the start-up divider's extra 70 µA, and vreg stepped up by 1 % when the window ended.
 
 The regulator bench now gives these figures on the schematic, with fast_start held 5 µs:
 
 | Corner | Start error at release | Start settling to 1 % | Re-enable error at release | Re-enable settling to 1 % |
 |---|---|---|---|---|
-| tt | 0.05 % | 2.52 µs | 0.02 % | 1.43 µs |
-| ss | 0.03 % | 3.41 µs | 0.08 % | 2.37 µs |
-| ff | 0.06 % | 1.86 µs | 0.06 % | 0.56 µs |
+| tt | 0.08 % | 1.70 µs | 0.08 % | 1.14 µs |
+| ss | 0.05 % | 2.50 µs | 0.05 % | 2.09 µs |
+| ff | 0.07 % | 1.06 µs | 0.07 % | 1.00 µs |
 
 Note that the window ends on a fast internal edge. A transient with a 10 ns maximum step misjudged the turn-off of the start-up divider's switches and showed a false 1.4 % step in vreg at ff, so the bench holds the step to 1 ns. If you change the ring's current, rescale the replica with it and rerun the regulator bench at every corner.
