@@ -630,7 +630,7 @@ def read_code(time, signals, at, vdd):
         level = signals[f"v({name})"][index]
         if 0.1 * vdd < level < 0.9 * vdd:
             raise BenchError(f"{name} at {level:.2f} V at {at * 1e9:.3f} ns")
-        word = 2 * word + (level > vdd / 2)
+        word = 2 * word + int(level > vdd / 2)
     return word
 
 
