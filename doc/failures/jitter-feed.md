@@ -56,4 +56,9 @@ smaller tuning share with a larger fixed share from the bias sink.
 The relative gain at band 7, 0.1 V inside the window ends, is 0.160 and 0.134 /V at tt and
 0.153 and 0.126 /V at ss (vco bench, attempt 5), against 0.154 and 0.133 /V and 0.150 and
 0.124 /V before. The degeneration raised the gain at the bottom of the window because the
-feed's output resistance rose.
+feed's output resistance rose. Over the three corners it spans 0.126 to 0.163 /V, about ±12.8 % around
+its middle, against ±11.7 % before.
+
+The pushing bench with attempt 5 reads 0.076 and 0.083 % at tt (mid-window and top of the
+window), 0.084 and 0.082 % at ss and 0.070 and 0.089 % at ff, against 0.047 to 0.059 % at
+mid-window before. It meets 0.1 % with less margin.
