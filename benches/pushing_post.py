@@ -86,7 +86,7 @@ def main():
     if len(fields) != 3:
         raise ValueError("pushing_trips.txt must hold both trips and the supply")
     trip_low, trip_high, supply = (float(field) for field in fields)
-    print(f"comparator trips {trip_low:.4f} and {trip_high:.4f} V")
+    print(f"window trips {trip_low:.4f} and {trip_high:.4f} V")
 
     removed = {}
     for end in ("low", "high"):
