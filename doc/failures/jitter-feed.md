@@ -59,6 +59,6 @@ The relative gain at band 7, 0.1 V inside the window ends, is 0.160 and 0.134 /V
 feed's output resistance rose. Over the three corners it spans 0.126 to 0.163 /V, about ±12.8 % around
 its middle, against ±11.7 % before.
 
-The pushing bench with attempt 5 reads 0.076 and 0.083 % at tt (mid-window and top of the
-window), 0.084 and 0.082 % at ss and 0.070 and 0.089 % at ff, against 0.047 to 0.059 % at
-mid-window before. It meets 0.1 % with less margin.
+The pushing bench with attempt 5 reads 0.079, 0.076 and 0.083 % at tt (bottom, middle and top
+of the window), 0.083, 0.084 and 0.082 % at ss and 0.074, 0.070 and 0.089 % at ff, against
+0.047 to 0.059 % at mid-window before. It meets 0.1 % with less margin.
