@@ -213,9 +213,10 @@ def report_blocks(measurements, params):
 
 
 def spur_job(params, mode, n_int, frac):
-    """One ratio's spur; a calibration that fails comes back as its message."""
+    """One ratio's spur, calibrated as the logic calibrates; a calibration that fails comes back as its message."""
     try:
-        return pll_model.spur(params, n_int, frac, pll_model.DEFAULT_PRESET_GAIN, mode == "trimmed")
+        return pll_model.spur(params, n_int, frac, pll_model.DEFAULT_PRESET_GAIN, mode == "trimmed",
+                              **pll_model.LOGIC_CALIBRATION)
     except pll_model.ModelError as error:
         return str(error)
 

@@ -100,8 +100,9 @@ def test_pump_noise_is_scaled_by_the_reset_share():
         txclk_model.pump_conducting_psd(params, sources, 25e-9)
 
 
-def fake_spur(params, n_int, frac, gain, lms):
+def fake_spur(params, n_int, frac, gain, lms, **options):
     """Known spurs: the trimmed loop fails at N_int 17 with fraction 64."""
+    assert options == pll_model.LOGIC_CALIBRATION
     if lms and n_int == 17 and frac == 64:
         raise pll_model.ModelError("G did not settle within 65536 cycles at N = 17.00098")
     level = -40.0 - n_int - frac / 1000 + (10.0 if not lms else 0.0)
