@@ -4,7 +4,10 @@ PYTHON ?= python3
 CORNER ?= tt
 LOOP_RUN = build/signoff/txclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop test signoff clean
+.PHONY: setup loop blocks logic results test signoff clean
+
+BLOCKS = bias regulator charge_pump pfd bang_bang
+CORNERS = tt ss ff
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -20,11 +23,23 @@ loop: setup
 	SPICE_USERINIT_DIR=build/signoff/txclk.sim.loop/spice $(PYTHON) model/txclk_loop.py full
 	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/lock $(CORNER) doc/lock_transient_$(CORNER).png
 
+# Block benches that carry no locked row, so signoff run leaves them out
+blocks: setup
+	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	  signoff sim signoff/txclk.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+logic: setup
+	$(PYTHON) tests/logic/run_logic.py
+
+results:
+	$(PYTHON) doc/results.py
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
 	signoff run signoff/txclk.toml
+	signoff run signoff/dtc.toml
 
 clean:
 	rm -rf build

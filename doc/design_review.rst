@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification and
 working concrete cases through it. A second set of cases (S1 to S6) came later from a reading of
-the plan and the specification, with nothing simulated. Each row gives the failing case, how bad
+the plan and the specification, with nothing simulated, and a third (L1 to L27) from a review of
+the first transistor loop. Each row gives the failing case, how bad
 it is, what changed, and the test or run that covers it now. "Not built yet" means the covering
 test belongs to a part that does not exist yet, and that part stands in ``signoff/pending``.
 
@@ -22,7 +23,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - Loop gain centred at Icp·κ·f_ref = 3700 A/(V·s), spread held to ×0.78 to ×1.38, with
        budgets for κ, Icp·R and Icp.
-     - Not built yet (model bench bandwidth and peaking rows).
+     - model bench bandwidth_mhz and peaking_db at N = 16, 18.25 and 20 at every corner;
+       ``tests/test_pll_model.py`` (3000 A/(V·s) gives 1.69 MHz).
    * - R2
      - The swallow counter takes s at its terminal count, so a code registered together with s
        serves the wrong division cycle, and 1 − r wraps to 0 at r = 0.
@@ -37,31 +39,33 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - ``early`` is captured on the reference's falling edge with a fixed pipeline, and the
        residue is delayed to match.
-     - Not built yet (logic bench with a slow arbiter model).
+     - Logic bench, whose sampler model resolves later as the error shrinks.
    * - R4
      - For fractions within about 0.01 of an integer, 1 − H is negative at the spur frequency and
        plain sign-sign LMS drives the gain to an end.
      - serious
      - Filtered-x LMS through a fixed-point model of 1 − H(z).
-     - Not built yet (model and logic benches at fractions 0.005 to 0.995).
+     - Logic bench at fractions 0.005, 0.5 and 0.995 and at loop gain ×0.78 and ×1.38;
+       ``tests/test_pll_model.py``.
    * - R5
      - A binary band search at 0.85 V can end on a band that needs vctrl outside the window.
      - serious
      - 16 bands with steps of at most 6 %, the neighbour band counted, end bands judged at the
        window edges, and a lock timeout that tries the neighbour once.
-     - The vco bench (band step and overlap); the band search is not built yet.
+     - The vco bench (band step and overlap); logic bench cold starts at N = 16, 18.25 and 20.
+       The sweep of N over each band table is listed in ``signoff/pending``.
    * - R6
      - A lock detector with ±1 in 32 cycles declares lock on a loop pinned 0.5 to 2.4 % off.
      - serious
      - Lock needs the count within ±1 over 128 cycles, balanced sampler decisions and vctrl
        inside window comparators at 0.45 and 1.25 V.
-     - Comparators are in the charge pump; the lock detector is not built yet.
+     - Logic bench: rings pinned 0.5 and 1.2 % short of the target never lock.
    * - R7
      - Noise of the ring's bias branch and of vreg alone exceeds the jitter budget.
      - serious
      - RC filters on the ring's current reference and the regulator reference, shorted by
        fast_start during start-up.
-     - Filters are in the bias cell; the jitter model and its planted fault are not built yet.
+     - model bench jitter_ps by source; the planted fault ``filter_short``.
    * - R8
      - An N step to 18.50 still leaves about 100 ps in the last 20 cycles of a 3 µs run at ss.
      - moderate
@@ -89,14 +93,14 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
        milliseconds, so lock_lost and auto-relock would interrupt the clock.
      - serious
      - Loss of lock is to get its own, much longer criterion, sized for correlated decisions.
-     - Not built yet (lock detector), listed in ``signoff/pending``.
+     - Logic bench: 2×10⁵ cycles with sampler noise raise no lock_lost.
    * - S2
      - Lock waits for balanced sampler decisions, which need a trimmed DTC gain and sampler
        offset, but trimming starts only at lock.
      - serious
      - Both LMS loops are to start once the count and vctrl conditions hold, with the sampler
        condition applied after they converge.
-     - Not built yet (sequencer), listed in ``signoff/pending``.
+     - Logic bench cold starts.
    * - S3
      - fast_start ends after 100 reference cycles, before the bias filters settle, so the band
        is chosen on a drifting ring.
@@ -105,8 +109,7 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
        high, so in schematic runs vref_reg and iring are within 1 % 0.8 to 1.9 µs after enable
        at every corner and crossing. The regulator is slower and reaches 1 % only 4.4 µs after
        enable at ss, so fast_start and the band search must wait for it.
-     - Bias start-up runs at every corner (schematic); the sequencer and a start-up bench of
-       bias, regulator and ring are not built yet, listed in ``signoff/pending``.
+     - bias and regulator benches at every corner; the sequencer holds fast_start 7.68 µs.
    * - S4
      - A band chosen at -40 °C cannot hold lock when the die warms to 125 °C, because nothing
        budgets the ring's drift at a fixed band.
@@ -125,6 +128,165 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - Tuning measured out to 0.40 and 1.30 V counts control voltages at which the comparators
        refuse lock.
      - serious
-     - The vco bench measures only between 0.47 and 1.23 V, the comparator trip points less
-       20 mV of offset.
+     - The vco bench measures only inside the comparators' trips at the corner's own supply
+       (0.248 and 0.694 of vdd), less 20 mV of offset.
      - The vco bench.
+   * - L1
+     - The first tt lock run was not the 300 ps step it claimed: the reference led by only
+       26 ps after edge 0, the first DTC edge was late, the pump injected about 300 fC extra at
+       the first two edges, and the ring started about 1000 ppm fast.
+     - serious
+     - The loop bench preloads the accumulator as in lock, aligns edge 0 and moves every later
+       edge 300 ps early, starts the DTC's off plates at the ramp's level (the late first edge),
+       and corrects the ring's frequency once before edge 0.
+     - The loop bench prints the built step at edges 0 to 3, the start charge and the start
+       frequency error; model_phase_step and model_frequency_step at every corner.
+   * - L2
+     - After a 200 ns disable the regulator's start-up window stayed high, so vreg reached only
+       1.296 V by the end of fast_start.
+     - serious
+     - An NMOS on enable_b empties the window capacitor on disable, and the trim integrator's
+       pre-charge replica is sized for the ring's real load.
+     - Regulator bench: start and re-enable error at the end of fast_start at tt, ss and ff.
+   * - L3
+     - The pump's preset and trips scale with vdd, but the vco bench read its rows at fixed
+       0.47 and 1.23 V.
+     - serious
+     - The vco and pushing benches read at the comparators' vdd fractions less 20 mV; the band
+       search judges end bands by a trial lock inside the window at the supply at hand.
+     - vco bench (trips printed); logic bench cases at N = 20 with the ss set and N = 16 with
+       the ff set. Reading at trips measured in the deck is listed as ``vco_window_trips``.
+   * - L4
+     - At 1.71 V the V-to-I's native device left saturation near the top of the window, and
+       pushing was measured only at mid-window.
+     - moderate
+     - A wider sense mirror gives the native drain room; the pushing bench reports the worse
+       of both window ends.
+     - pushing bench at every corner.
+   * - L5
+     - Single-finger devices over 100 µm stop the kit's binned library.
+     - moderate
+     - Every device over 100 µm has fingers of at most 100 µm.
+     - Not run yet with the binned library, listed in ``signoff/pending``.
+   * - L6
+     - The pump's parking buffer could not hold a parked source, so the charge on +5 ns was
+       63 % of Icp·Δt.
+     - moderate
+     - Two sources the size of the main ones return the parked source's current to the buffer;
+       the replica loop follows vctrl through a 100 ns low-pass.
+     - charge_pump bench: charge from ±2 ps to ±10 ns, symmetric within 2.4 % at tt.
+   * - L7
+     - The detector and pump's gain near zero error is about 12 % above the nominal Icp.
+     - moderate
+     - The model takes the gain near zero error from its own pump run.
+     - model bench bandwidth and peaking rows; charge_pump bench gain_near_zero_ua.
+   * - L8
+     - Ripple reaches the output through the DTC as well as the ring.
+     - moderate
+     - The ripple-jitter model carries the ripple through the ring, the DTC, the pump and the
+       output buffer.
+     - model.ripple_jitter_ps at every corner.
+   * - L9
+     - ``m=`` leaves the kit's mismatch at one unit's sigma.
+     - minor
+     - The pump's matched sources and the DTC's bank are repeated instances.
+     - spur_mismatch; the pump match run is not built yet, listed in ``signoff/pending``.
+   * - L10
+     - Phase-error tests compared picoseconds with a 1e-8 absolute tolerance.
+     - serious
+     - Every known-answer test compares in the signal's units with a stated tolerance.
+     - ``tests/test_measure.py`` and ``tests/test_loop_bench.py``, with tests that catch the
+       loop bench's gain ×2, a wrong first-code formula, a doubled target and swapped up/dn.
+   * - L11
+     - Overlap, band step, κ, INL, largest step and drift removal were computed in deck
+       control blocks with no known answer.
+     - moderate
+     - Python post scripts with known-answer tests.
+     - ``tests/test_tuning_post.py``, ``tests/test_pump_post.py``, ``tests/test_supply_post.py``.
+   * - L12
+     - Figures in the README and ``signoff/pending`` came from no named run.
+     - moderate
+     - A bench for each figure; ``doc/results.md`` is written by ``doc/results.py`` from the
+       CI run's values with its commit.
+     - ``doc/results.md``; the README's block table names its runs.
+   * - L13
+     - Eight of eleven cells had no bench.
+     - moderate
+     - Benches for bias, regulator, charge_pump, pfd and bang_bang.
+     - ``make blocks``. prescaler, swallow_counter and output_buffer still have none.
+   * - L14
+     - The ring and DTC benches loaded them with capacitors in place of the next stages.
+     - minor
+     - The prescaler cell, a kit flop as serializer and the sampler now load them.
+     - vco, pushing and dtc benches.
+   * - L15
+     - The README had no top-level pin or register table.
+     - minor
+     - Both tables added.
+     - README.
+   * - L16
+     - ``make loop CORNER=ss`` overwrote the tt plot and labelled it tt.
+     - minor
+     - The plot is named and titled by corner.
+     - Makefile.
+   * - L17
+     - Comparing the model with a behavioural-ring run, as a share of the response's peak,
+       could not catch a ×1.5 loop gain.
+     - serious
+     - The model is compared with ten all-transistor cycles as the rms difference over edges
+       1 to 10 over the transistors' own rms.
+     - pytest: ×1.5 and ×0.67 loop gain read about 26 to 28 %; model_phase_step and
+       model_frequency_step, not yet measured, listed in ``signoff/pending``.
+   * - L18
+     - The CPU plan used an old cost per time step.
+     - serious
+     - Budgets rebased on the measured rate.
+     - The CI run's wall and CPU time in ``doc/results.md``; over budget, listed in
+       ``signoff/pending``.
+   * - L19
+     - A plain 9.7 ns div_clk hides the real high time before the falling-edge code register.
+     - serious
+     - The code loads straight from a rising-edge register.
+     - The flow's timing rows, not built yet.
+   * - L20
+     - At an integer N, G drifted with no restoring force.
+     - serious
+     - A zero sign makes no update and G holds inside a deadband of the filtered regressor.
+     - Logic bench: N = 20.0 with ±20 ps sampler offset, G unchanged over 10⁵ cycles.
+   * - L21
+     - The gain needed spreads ×0.6 to ×1.8 of one preset.
+     - moderate
+     - A geared gain loop, with the offset loop slowed while gears are left.
+     - Logic bench cases from the tt preset with the ss and ff sets, and at ×0.5 and ×1.8.
+   * - L22
+     - A no-corner logic bench cannot use each corner's fit.
+     - moderate
+     - Committed parameter sets that bound the corners; the model bench runs cold start with
+       its own corner's fit.
+     - logic_bench; model.lock_time_us and model.lms_time_us.
+   * - L23
+     - A short DTC satisfied the lock rule, and the timeout ended before G reached an end.
+     - serious
+     - Lock needs no calibration failure and G settled; the timeout outlasts G's walk.
+     - Logic bench: a DTC short of one period ends in cal_fail "gain end", never lock.
+   * - L24
+     - The schematic figures of the layout comparison lose their wire loads.
+     - minor
+     - The comparison takes the last schematic run before the layout.
+     - Not built yet (the DTC layout).
+   * - L25
+     - An off DTC plate floated, and its delay moved about 9 ps with its history.
+     - serious
+     - A minimum keeper holds each off plate at the ramp's level.
+     - dtc bench: history_shift_lsb at tt, ss and ff (0.05 to 0.19 LSB against 0.5).
+   * - L26
+     - The trimmed spur rises fast with gain error.
+     - moderate
+     - LMS step and deadband sized for a steady G error under 1 %.
+     - spur bench: g_error_pct; logic bench: G error after lock.
+   * - L27
+     - The ring's feed current alone gave about 15.7 ps of jitter.
+     - serious
+     - Degenerated reference diode, feed, fold and bias sink.
+     - model.jitter_ps by source at every corner; ``doc/failures/jitter-feed.md`` records
+       each attempt.

@@ -5,81 +5,121 @@ It takes a 50 MHz reference and a 16-bit fraction and delivers 0.80 to 1.00 GHz 
 flop. It is built on the SKY130 kit at 1.8 V ±5 %, from -40 to 125 °C. A first-order accumulator
 sets the divider, and a digital-to-time converter (DTC) in the reference path delays each reference
 edge by the accumulator's residue, so the phase detector and pump work near zero phase error. A
-bang-bang sampler and an LMS loop are planned to trim the DTC gain. In this release the gain is
-preset from the DTC's measured curve at each corner, and only the accumulator of the logic
-exists.
+bang-bang sampler gives the sign of what is left, and two LMS loops in the logic trim the DTC gain
+and the sampler's offset with it.
 
 ```
  ref 50 MHz ─► dtc ─► ref_dly ─┬─► pfd ─► charge_pump ─► loop_filter ─► vctrl
      code[9:0] ▲               └─► bang_bang ─► early      │ vctrl_low/high
                │                    ▲  trim[5:0]           ▼
-   accumulator ┤ s[2:0]      div ───┴──── swallow_counter ◄── prescaler ◄──┐
-   (SystemVerilog)           band[3:0] ─► ring_vco (V-to-I to gnd_filter,   │
-                                           3 starved stages, 16 bands) ─────┘
-                         bias (filtered) ─► regulator ─► vreg    ring ─► output_buffer ─► serializer flop
+   txclk_logic ┤ s[2:0]      div ───┴──── swallow_counter ◄── prescaler ◄──┐
+   (accumulator, LMS,        band[3:0] ─► ring_vco (V-to-I to gnd_filter,   │
+    band search, sequencer,                3 starved stages, 16 bands) ─────┘
+    lock, registers)     bias (filtered) ─► regulator ─► vreg    ring ─► output_buffer ─► serializer flop
 ```
 
 ## Getting started
 
 You need the tools of this machine image (ngspice 45 with its d_cosim library, Icarus Verilog,
 the SKY130 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose
-last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is listed in
-`signoff/pending`.
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which holds every row and part not met or not built yet.
 
-The first command installs the Python packages and runs the transistor loop at the typical
-corner with N = 18.25. It prints the band, control voltage and DTC gain it chose, the lock
-figures of the last 20 reference cycles, and the power at 1.00 GHz, and it writes
-`doc/lock_transient.png`. It takes about an hour on one corner:
+| Command | What it does |
+|---|---|
+| `make test` | the test suite that CI runs (pytest, about a minute) |
+| `make signoff` | `signoff run` on `signoff/txclk.toml` and `signoff/dtc.toml` |
+| `make results` | writes `doc/results.md` from the last sign-off run |
+| `make blocks` | the block benches that no locked row reads, at tt, ss and ff |
+| `make logic` | the logic bench by hand |
+| `make loop CORNER=tt` | the loop bench, then the whole 1.6 µs transistor run from its locked start |
 
-    make loop
+CI (`.ci/run`) installs the Python packages, runs `make test`, then `signoff run` on both
+configurations, prints `signoff/pending`, and prints its wall time and the CPU time of
+everything it ran.
 
-The second runs the test suite that CI runs:
+## Top level
 
-    make test
+The IP is `pll_core` (`circuits/pll_core.spice`) with `txclk_logic` (`rtl/txclk_logic.sv`)
+beside it. These are the pins that you connect:
 
-CI (`.ci/run`) runs the test suite and then `signoff run signoff/txclk.toml`, and prints
-`signoff/pending`.
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 % |
+| ref | in | 50 MHz reference, also ref_clk of the logic (20 ns) |
+| rst_n | in | asynchronous reset, active low; each clock domain releases it synchronously |
+| reg_address[2:0] | in | register address |
+| reg_write_data[31:0] | in | write data |
+| reg_write | in | write strobe, one ref_clk cycle |
+| reg_read_data[31:0] | out | the addressed register, combinational from the address |
+| locked | out | loop locked |
+| lock_lost | out | lock was lost (sticky) |
+| cal_fail | out | calibration failed; the cause is in STATUS |
+| clk_out | out | 0.80 to 1.00 GHz to the serializer flop |
 
-## Results
+Between `txclk_logic` and `pll_core` run enable, fast_start, preset, band[3:0], s[2:0],
+code[9:0], trim[5:0], div (the logic's div_clk), early, vctrl_low and vctrl_high.
 
-All figures below come from schematic simulation (no layout is extracted yet) in the CI run of
-`signoff run signoff/txclk.toml` on the commit that carries this README. No figure comes from the
-loop model, which is not built yet.
+## Registers
 
-| Row | Limit | tt | ss | ff |
+| Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
-| vco.lowest_ghz (0.47 V, band 0) | ≤ 0.80 GHz | 0.585 | 0.441 | 0.780 |
-| vco.highest_ghz (1.23 V, band 15) | ≥ 1.00 GHz | 1.312 | 1.036 | 1.650 |
-| vco.overlap_pct | ≥ 10 % | 56.2 | 51.8 | 59.2 |
-| vco.band_step_pct (plan: ≤ 6 %) | | 5.38 | 5.59 | 5.10 |
-| vco.kappa_low_per_v / kappa_high_per_v, band 7 | | 0.154 / 0.133 | 0.150 / 0.124 | 0.157 / 0.136 |
-| pushing.pushing_pct | ≤ 0.1 % | 0.055 | 0.059 | 0.047 |
-| dtc.range_ns | ≥ 1.25 ns | 2.590 | 3.832 | 1.597 |
-| dtc.inl_ps (end-point line) | | 3.53 | 4.15 | 3.68 |
-| dtc.lsb_ps (plan: ≤ 6 ps at ss) | | 2.53 | 3.75 | 1.56 |
-| loop.phase_error_ps, last 20 cycles, N = 18.25 | ≤ 100 ps | 18.1 | open | open |
-| loop.frequency_error_ppm, last 20 cycles | ≤ 200 ppm | 40.9 | open | open |
-| loop.power_mw, N = 20, 0.997 GHz | ≤ 22 mW | 4.37 | not run | not run |
+| 0 | CONTROL | [0] enable, [1] start (pulse, reads 0), [2] auto_relock, [3] lms_enable, [4] band_override | 0, 0, 1, 1, 0 | R/W |
+| 1 | DIVIDE | [4:0] n_int, 16 to 20; 20 only with a zero fraction | 18 | R/W |
+| 2 | FRACTION | [15:0] frac; a nonzero value is refused while n_int = 20 | 16384 | R/W |
+| 3 | BAND | [3:0] override band; [19:16] chosen band | 8 | R/W, R |
+| 4 | DTC_GAIN | [11:0] preset G, 1 to 4094; [27:16] trimmed G | 1741 | R/W, R |
+| 5 | LMS | [3:0] step shift μ, 0 to 11; [7:4] offset-loop step shift, 2 to 12; [21:16] trim (read only); [31:8] must be 0 on write | 6, 4 | R/W, R |
+| 6 | STATUS | [0] locked, [1] lock_lost (write 1 to clear), [2] calibrated, [3] cal_fail, [5:4] cause (0 gain end, 1 trim end, 2 band, 3 no lock), [6] bad_write (write 1 to clear), [11:8] state | 0 | R, W1C |
+| 7 | none | any write is refused and sets bad_write; reads 0 | | |
 
-At tt the loop bench chose band 8 with vctrl preset at 0.818 V (κ 0.143 /V) for N = 18.25, and
-band 10 at 0.833 V for N = 20. The DTC curve gave an offset of 1.285 ns and 2.518 ps a code, so
-G = 1741. The mean phase error over the last 20 cycles was -2.8 ps and vctrl ended at 0.809 V.
-`doc/lock_transient.png`, drawn by `model/plot_lock.py` from that CI run's lock waveform, shows
-the per-cycle error t(div) - t(ref_dly) and vctrl over the 1.6 µs run.
+A write out of range is refused, sets STATUS.bad_write and keeps the old value. The state field
+reads 0 idle, 1 start-up, 2 settings, 3 preset, 4 search, 5 choose, 6 close, 7 acquire, 8 locked,
+9 lost and 10 failed.
 
-The pushing figure is taken after a straight-line drift is removed: the band plates that are
-switched off float and settle for several microseconds after start, which moves the frequency
-by about 0.1 % over the bench's window. Without that correction the figure at ss was 0.110 %.
-The loop at ss and ff stops in its tuning step: for one band the deck's operating point lands on
-a false solution with vref_reg near 0.15 V and the regulator off, so the ring does not run and
-the bench fails. The lock rows at those corners stay open.
+## Start-up and calibration
+
+After `start` the sequencer enables the bias and regulator and holds fast_start for 384
+reference cycles (7.68 µs). The regulator bench shows vreg within 1 % 2.50 µs after a first
+enable and 2.09 µs after a re-enable at ss, and the bias bench shows its outputs settled 2.18 µs
+after enable at ss, so the hold covers both with margin. The sequencer then presets vctrl with
+the pump off and searches the 16 bands, counting div_clk over 128 reference cycles a step. It
+counts the chosen band's neighbour and keeps the nearer band, and it judges an end band by a trial
+lock inside the comparators' window at the supply at hand.
+
+The sequencer then closes the loop with G at its preset (DTC_GAIN) and trim at 32. Both LMS
+loops start once the divider count is within ±1 of its target with vctrl inside the comparators.
+The gain loop is a filtered-x sign-sign LMS: the regressor passes through a fixed-point model of
+1 − H(z) before its sign is taken, and a zero sign makes no update. It starts in gear 4, where
+each move of G is 16 times the programmed step, so G reaches the whole corner spread (about 1070
+at ss near N = 20 to 3200 at ff near N = 16) from the one preset. The loop counts its own moves in
+windows of 64. A window whose up and down moves differ by at most 16 drops one gear. From gear 0
+on, each window sets "G settled" when up and down moves differ by at most 8. While a gear is left,
+the offset loop waits 2^gear times as many net decisions for each trim step, because the sawtooth
+of a large gain error makes early and late unequal. At an integer ratio G never moves.
+
+Lock needs the count within ±1 over 128 cycles, vctrl inside the window, balanced sampler
+decisions (32 to 96 early of 128, no run over 16) and, except at an integer ratio, G settled.
+Loss of lock has its own criterion: the count off by more than 2 in two windows running, vctrl
+outside the window for 256 cycles, or 2048 equal decisions in a row. The lock timeout is
+2^(22 − μ) reference cycles, at least 16384, which outlasts G's longest walk to an end. A short
+DTC therefore ends in cal_fail with cause "gain end" and never in lock.
+
+## Divider and code timing
+
+The s register written at div's rising edge j sets division cycle j + 2, because the swallow
+counter loads s at its terminal count. The DTC code for reference edge j + 2 comes from the same
+accumulator update and loads straight from a rising-edge register on div's falling edge. The
+swallow counter holds div high for two vco periods, so in lock the code changes about 2 ns after
+ref_dly rises, while the DTC's inner node rests low (dtc bench: div falls 1.95 to 1.98 ns after
+ref_dly at tt, ss and ff).
 
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in `circuits/`, one a file. `circuits/pll_core.spice`
-only wires them and is not a cell of its own. The accumulator is `rtl/accumulator.sv`; in the
-transistor loop it runs in Icarus through ngspice's d_cosim, and its outputs reach the core through
-kit buffers.
+only wires them and is not a cell of its own. Every figure comes from the kit's continuous
+("combined") device models, which signoff uses. Every device wider than 100 µm now has
+fingers of at most 100 µm, but no bench has yet been run with the kit's binned library.
 
 | Cell | Ports |
 |---|---|
@@ -95,37 +135,101 @@ kit buffers.
 | swallow_counter | vdd vss pout vco s0 s1 s2 mc div |
 | output_buffer | vdd vss vco clk_out |
 
-The divider and the accumulator share one timing rule. The s register written at div's rising
-edge j sets division cycle j + 2, because the swallow counter loads s at its terminal count. The
-DTC code for reference edge j + 2 comes from the same accumulator update and is loaded on div's
-falling edge, which in lock falls while the DTC's inner node rests low.
-
 ## Benches
 
-| Bench | Kind | What it prints |
-|---|---|---|
-| vco | deck, bias + regulator + ring | lowest_ghz, highest_ghz, overlap_pct between 0.47 and 1.23 V |
-| pushing | deck, bias + regulator + ring | pushing_pct for 20 mV peak-to-peak at 10 MHz on vdd |
-| dtc | deck | range_ns, inl_ps, largest_step_ps, lsb_ps, d0_ns |
-| loop | command, `model/txclk_loop.py loop` | band, vctrl preset, DTC gain, phase_error_ps, frequency_error_ppm, power_mw |
+Deck benches are plain ngspice decks in `benches/`, each with a Python post script that does
+the arithmetic and has known-answer tests in `tests/`. The command benches are scripts in
+`model/` and `tests/logic/`.
 
-The loop bench measures the ring's tuning and the DTC curve at its own corner, starts the whole
-core in lock at N = 18.25 with the reference 300 ps early, runs 1.6 µs, and judges the last 20
-reference cycles. A second run of ten reference cycles at N = 20 gives the power.
+| Bench | Kind | What it prints | In CI |
+|---|---|---|---|
+| vco | deck, bias + regulator + ring with prescaler, buffer and serializer flop | lowest_ghz, highest_ghz, overlap_pct, band_step_pct, κ at the window ends | yes |
+| pushing | deck, the same | pushing_pct, the worse of both window ends, and the raw figure | yes |
+| dtc | deck, DTC with sampler and detector loads, code changed every cycle | range_ns, inl_ps, largest_step_ps, lsb_ps, history_shift_lsb, power_mw | yes |
+| bias | deck | settling from a supply ramp and from enable, output currents | no (`make blocks`) |
+| regulator | deck, real bias and a ring load | start-up, re-enable after 200 ns, load step, psrr_10mhz_db, noise | no (`make blocks`) |
+| charge_pump | deck, with the real pfd and filter | currents and match, trips, charge against error from ±2 ps to ±10 ns, gain near zero, noise | no (`make blocks`) |
+| pfd | deck, with the real pump | reset pulse, up/dn overlap, dead zone | no (`make blocks`) |
+| bang_bang | deck | offset against trim, resolution time against input difference | no (`make blocks`) |
+| model | command, `model/txclk_model.py model` | bandwidth_mhz and peaking_db at N = 16, 18.25, 20 and both window ends, jitter_ps by source, ripple_jitter_ps, lock_time_us, lms_time_us | yes |
+| spur | command, `model/txclk_model.py spur` | spur_dbc, untrimmed_spur_dbc, g_error_pct | yes, and under 5 mismatch samples |
+| loop | command, `model/txclk_loop.py loop` | lock figures, the step runs' checks and their comparison with the model, power | yes |
+| logic | command, `tests/logic/run_logic.py` | failures, reset_unknowns | yes |
+
+signoff runs only the benches that a locked row reads, so the five block benches run by hand
+(`make blocks`). Their figures below come from `signoff sim signoff/txclk.toml BENCH --corner C`
+on the schematic, run while the benches were built (commits 886a55c to 5d66238).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| regulator: vreg error at the end of fast_start, first start / re-enable | 0.082 / 0.083 % | 0.047 / 0.047 % | 0.070 / 0.071 % |
+| regulator: settling to 1 % after enable, first start / re-enable | 1.70 / 1.14 µs | 2.50 / 2.09 µs | 1.06 / 1.00 µs |
+| regulator: psrr_10mhz_db (budget ≥ 30) | 47.9 | 49.4 | 47.0 |
+| regulator: worst noise, 0.5 to 10 MHz (budget ≤ 10 nV/√Hz) | 11.9 | 14.3 | 10.7 |
+| bias: slowest output settled after enable | 1.63 µs | 2.18 µs | 1.20 µs |
+| bias: icp / iring | 19.5 / 48.9 µA | 16.3 / 40.7 µA | 23.2 / 58.2 µA |
+| charge_pump: up / down current at the preset | 478.8 / 478.8 µA | 401.5 / 401.5 µA | not finished |
+| charge_pump: worst up/down match over 0.40 to 1.30 V | −0.016 % | −0.036 % | not finished |
+| charge_pump: gain near zero (±2 to ±20 ps) / at ±100 to ±200 ps | 577.8 / 489.1 µA | 496.8 / 424.3 µA | not finished |
+| pfd: up/dn overlap at zero error (budget 150 to 250 ps) | 216.0 ps | 265.3 ps | 179.5 ps |
+| pfd: dead zone | 0 | 0 | 0 |
+| bang_bang: offset at trim 32 / trim range | −0.05 / −56.0 to +62.9 ps | −0.05 / −69.9 to +81.9 ps | not run |
+
+## Model
+
+The loop model (`model/pll_model.py`) runs the loop one reference cycle at a time. The DTC delays
+the reference edge, the detector and pump put the measured charge as a pulse into R, C1 and C2,
+whose state is updated exactly, the ring runs its division cycle at the frequency that the band
+table gives at the filter voltage, and the sampler decides with its offset, trim and seeded
+noise. The linear sampled (impulse-invariant) loop gives bandwidth, peaking, the noise transfers
+and the ripple jitter. Both LMS loops run on the time-domain model with the logic's own rules,
+and the fractional spur is read from the output phase over whole periods. At 3700 A/(V·s) the
+model gives 2.10 MHz and 1.16 dB (`tests/test_pll_model.py`, test parameter set).
+
+The model and spur benches fit the model at their own corner from block runs in
+`model/blocks.py`: all 16 bands at 0.85 V, the bands that N = 16, 18.25 and 20 need swept over
+the window, the detector and pump's charge curve and its gain near zero error, the comparators'
+trips, the filter from an `.ac` run, the DTC curve with the code changing every cycle, and the
+sampler's offset and trim step. `model/noise.py` estimates each noise source at the corner: the
+ring's devices from 30 charge kicks (impulse sensitivity) and `.noise` at 24 points of the cycle,
+the ring's feed current, vreg, the pump, the DTC and the filter resistor. Random jitter and phase
+noise are estimates from simulated sensitivities and device noise, and say so.
+`doc/phase_noise.png`, drawn by `model/plot_phase_noise.py`, shows phase noise by source from
+the noise estimate at tt on the schematic of commit ffb0669, before the ring's final sense
+mirror.
+
+The spur sweep covers 18 fractions at N_int 16 to 19 by the rule in `pll_model.spur_fractions`:
+for m = 6 to 10, k/2^m with k = 1 and with the largest odd k that keeps the spur below 2 MHz,
+and the mirror 1 − k/2^m of each. The fractions are chosen by that rule, never by the result.
+
+## Transistor loop
+
+The loop bench starts every deck from one full operating point with `uic`, because under
+signoff's `ngbehavior=hsa` the operating point of some band decks lands on a false solution
+with the bias off. It tunes only the chosen band. The lock figures come from the specification's
+two-run form at every corner. The settling run lasts 1.6 µs with the ring as an XSPICE `d_osc`
+fitted to the corner's tuning curve of the chosen band and the divider and accumulator in
+d_cosim, while every other block is on transistors, and the 300 ps step at edge 1. Ten-cycle
+runs with every block on transistors, started in lock, apply the 300 ps phase step and then the
+N step from 18.25 to 18.3125 at edge 1, check the division counts and the sign of the correction,
+and are compared with the model edge by edge. The power run is ten cycles at N = 20 on
+transistors at tt. `make loop` adds the whole 1.6 µs transistor run at tt.
+
+## Results
+
+`doc/results.md` holds the figures of every locked row at tt, ss and ff from the CI run of
+`signoff run`, written by `doc/results.py` with the commit it ran on. Rows still open are
+listed, with their reasons and best figures, in `signoff/pending`.
 
 ## Simulation time
 
-The loop deck holds about 700 transistors, the accumulator in Icarus, and 13 bridge outputs
-driven through kit buffers. An adc_bridge alone doubles ngspice's Newton iterations a time step,
-and `bypass=1` halves them again. At tt a 300 ns run of the closed loop took 10 minutes on one
-thread (73 time points a nanosecond, about 27 ms a point), so run 1 of 1.6 µs projects to about
-50 minutes a corner, and the bench as a whole to about an hour with its tuning and DTC runs.
-That is longer than the 30 minutes a corner after which the specification lets a settling run
-with a behavioural ring and dividers, plus ten reference cycles on transistors, take the place
-of the whole run. That two-run form is not built yet and is listed in `signoff/pending`. The
-three corners run side by side, so CI takes about an hour on 8 cores.
+The figures of the last CI run (wall time and CPU time of everything it ran) are in
+`doc/results.md`. signoff runs the benches side by side. The loop bench is the longest, because
+its ten-cycle all-transistor runs cost about 27 to 54 ms a time point.
 
 ## Documents
 
-- `doc/design_review.rst`: the cases found in the plan, their fixes and what covers them.
+- `doc/design_review.rst`: the cases found in the plan and in the reviews of the first loop,
+  their fixes and what covers them.
 - `doc/failures/`: short notes on design failures met, each with its cause and fix.
+- `doc/results.md`: the results table of the last CI run.
