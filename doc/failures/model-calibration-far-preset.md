@@ -21,3 +21,5 @@ converged, and the worst trimmed spur read −50.4 dBc at ss, −56.6 dBc at tt 
 at ff, with G within 0.24 % of the best fit. The logic needs that one-shot measurement, or
 an offset loop that waits for G to settle and a gain walk that reaches ×1.8 from the
 preset, before calibration can pass at ss and ff.
+
+The logic now takes the second way: the geared gain loop and the slowed offset loop in `logic-calibration-far-preset.md`. With `pll_model.LOGIC_CALIBRATION` the trimmed sweep from 1741 converges on every fraction of the ss and ff sets.
