@@ -7,7 +7,8 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,7 @@ T_REF = 1 / F_REF
 PHASE_STEP = 300e-12
 RUN_LENGTH = 1.6e-6
 STEP_CYCLES = 10
-POWER_CYCLES = 10
+POWER_CYCLES = 2
 N_LOCK = 18.25
 FRAC_LOCK = 1 << 14
 N_STEP = 18.3125
@@ -37,8 +38,15 @@ class BenchError(RuntimeError):
     pass
 
 
+# Runs go side by side in threads, so lines are written whole and ngspice processes are counted.
+PRINTING = threading.Lock()
+SIMULATIONS = threading.BoundedSemaphore(int(os.environ.get("LOOP_SIMULATIONS", "4")))
+
+
 def say(text):
-    print(f"loop: {text}", flush=True)
+    with PRINTING:
+        sys.stdout.write(f"loop: {text}\n")
+        sys.stdout.flush()
 
 
 def setting(name, default=None):
@@ -93,9 +101,10 @@ def ngspice(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
-    say(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with SIMULATIONS:
+        say(f"running {name}")
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
     lowered = result.stdout.lower()
     if result.returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
@@ -186,7 +195,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None):
+def tuning_deck(corner, points, kick, start=None, guess=SUPPLY_GUESS, transient=None):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -212,8 +221,8 @@ def tuning_deck(corner, points, kick, start=None):
               for index, bit in enumerate(bits(points[0][0], 4))]
     lines.append(kick)
     if start is None:
-        lines.append(SUPPLY_GUESS)
-        transient = "tran 10p 60n 0 40p"
+        lines.append(guess)
+        transient = transient or "tran 10p 60n 0 40p"
     else:
         lines += initial_lines(start, skip=KICKED)
         transient = "tran 10p 60n 0 40p uic"
@@ -258,6 +267,26 @@ def tuning_start(corner):
     text = ngspice(corner, "tune_start", tuning_deck(corner, [START_POINT], ring_kick("")))
     state = check_supply(operating_point(text))
     return state, parse_tuning(text, 1)
+
+
+def nodeset_lines(state):
+    nodes = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
+    return "\n".join(".nodeset " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6))
+
+
+def supply_at(corner, name, band, vctrl, start):
+    """Bias and regulator state at the loop's own band and preset vctrl.
+
+    The ring's bias node iring settles slowly through the large mirror gates, and its level
+    follows vctrl and the band, so a loop deck held at the band-0 state drifts for tens of
+    nanoseconds. Steer this operating point with the band-0 state to keep it off the false
+    solution.
+    """
+    guess = nodeset_lines({node: value for node, value in start.items()
+                           if node.startswith(("xbias.", "xregulator.")) or node in SUPPLY_NETS})
+    deck = tuning_deck(corner, [(band, vctrl)], ring_kick(""), guess=guess, transient="tran 10p 20p")
+    deck = re.sub(r"^meas .*\n|^let f_ring.*\n|^echo tune.*\n", "", deck, flags=re.MULTILINE)
+    return supply_state(ngspice(corner, name, deck))
 
 
 def guess_band(f_low, f_high, target):
@@ -374,7 +403,9 @@ CORE_PORTS = ("vdd 0 ref vdd 0 0 {band} {trim} s0 s1 s2 {code} ref_dly div early
 CODES = [f"code{bit}" for bit in range(9, -1, -1)]
 # The d_cosim output vector, most significant first
 OUTPUTS = ["s2", "s1", "s0"] + CODES
-HOLD_LENGTH = 45e-9
+HOLD_LENGTH = 28e-9
+PROBE_LENGTH = 3.5e-9
+START_TOLERANCE_PPM = 500
 FILTER_C1 = 250e-12
 FILTER_C2 = 11e-12
 OSCILLATOR_V = np.linspace(CURVE_V[0], CURVE_V[-1], 13)
@@ -641,16 +672,18 @@ def free_frequency(vco, start, stop):
     return measure.frequency(edges)
 
 
-def hold_run(corner, name, setup, start, opening, behavioural):
+def hold_run(corner, name, setup, start, opening, behavioural, length=HOLD_LENGTH, edges=True):
     """Run the core with only the opening reference edges."""
-    saves = ["v(div)", "v(xcore.up)", "v(xcore.dn)"] + [f"v({code})" for code in CODES]
-    if not behavioural:
+    saves = ["v(div)", "v(xcore.up)", "v(xcore.dn)", f"v({control_node(behavioural)})"] + [f"v({code})" for code in CODES]
+    if not behavioural and edges:
         saves.append("v(vco)")
-    reference = reference_pwl(corner, opening, HOLD_LENGTH) if opening else "vrefsrc refsrc 0 0"
+    reference = reference_pwl(corner, opening, length) if opening else "vrefsrc refsrc 0 0"
     extra = ["+edges"] if behavioural else []
     run_in(corner, name, loop_deck(corner, f"divider edges without reference, {name}", setup, reference,
-                                   HOLD_LENGTH, saves, start, extra, behavioural))
+                                   length, saves, start, extra, behavioural))
     time, signals = measure.read_wrdata(corner.folder / name / "run.txt", saves)
+    if not edges:
+        return time, signals, None
     if behavioural:
         vco = read_edge_file(corner.folder / name / "vco_edges.txt")
     else:
@@ -675,39 +708,42 @@ def pump_active(time, signals, vdd, after):
     return float(time[np.argmax(active)]) if np.any(active) else None
 
 
-def start_in_lock(corner, name, setup, behavioural=False):
-    """Operating point, ring frequency at the preset corrected once, and the divider's first clean edge.
+def start_in_lock(corner, name, setup, behavioural=False, correct=True):
+    """Operating point, the ring's frequency at the preset, and the divider's first clean edge.
 
     Latches start wherever the operating point left them, so div can rise just after time
-    zero and set the detector's dn. Where it does, an opening reference edge answers it at once.
+    zero and set the detector's dn. A short probe finds out, and where it does, an opening
+    reference edge answers it at once. A transistor ring more than START_TOLERANCE_PPM off
+    the target gets one vctrl correction from κ and a second hold run.
     """
     target = target_hz(setup["n"])
     state = core_start(corner, f"{name}_op", setup, behavioural)
     figures = {}
-    opening = []
-    for attempt in ("preset", "start"):
-        time, signals, vco = hold_run(corner, f"{name}_{attempt}", setup, state, opening, behavioural)
-        if not opening and signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
-            divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
-            rise = divider[0] if divider.size and divider[0] < 3e-9 else 0.0
-            opening = [max(0.05e-9, rise - setup["dtc"][0] + 0.05e-9)]
-            say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
-            time, signals, vco = hold_run(corner, f"{name}_{attempt}_opened", setup, state, opening, behavioural)
 
-        # the free-running ring in the last 10 ns before the next detector pulse, since its
-        # feed is still settling in the first 15 ns
+    # probe the detector's start
+    time, signals, _ = hold_run(corner, f"{name}_probe", setup, state, [], behavioural, PROBE_LENGTH, edges=False)
+    opening = []
+    if signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
+        divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
+        rise = divider[0] if divider.size and divider[0] < 3e-9 else 0.0
+        opening = [max(0.05e-9, rise - setup["dtc"][0] + 0.05e-9)]
+        say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
+
+    for attempt in ("preset", "corrected"):
+        time, signals, vco = hold_run(corner, f"{name}_{attempt}", setup, state, opening, behavioural)
+
+        # free-running ring up to the first detector pulse
         quiet_until = pump_active(time, signals, corner.vdd, 6e-9) or HOLD_LENGTH
         frequency = free_frequency(vco, max(8e-9, quiet_until - 10e-9), quiet_until)
-        error = measure.ppm(frequency, target)
-        figures[f"{attempt}_frequency_error_ppm"] = float(error)
+        error = float(measure.ppm(frequency, target))
+        figures[f"{attempt}_frequency_error_ppm"] = error
+        figures["start_frequency_error_ppm"] = error
         say(f"{name}: ring at {frequency / 1e9:.6f} GHz after the {attempt}, {error:+.0f} ppm")
-        if behavioural:
-            figures["start_frequency_error_ppm"] = error
+        if behavioural or not correct or abs(error) <= START_TOLERANCE_PPM or attempt == "corrected":
             break
-        if attempt == "preset":
-            vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
-            state = with_vctrl(state, vctrl)
-            figures["start_vctrl_v"] = vctrl
+        vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
+        state = with_vctrl(state, vctrl)
+        figures["start_vctrl_v"] = vctrl
 
     divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
     floor = opening[0] + setup["dtc"][0] + 1e-9 if opening else 4e-9
@@ -816,12 +852,12 @@ def record_file(corner, name, record, shifts):
     (corner.folder / name / "edges.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-def model_params(corner):
-    """This corner's loop description for the model, from the block measurements."""
+def model_params(corner, setup):
+    """This corner's loop description for the model, from the block measurements at the setup's ratio."""
     try:
         import blocks
         import pll_model
-        return blocks.measure_params(corner, pll_model)
+        return blocks.loop_params(corner, setup, pll_model)
     except Exception as error:
         raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
 
@@ -846,14 +882,24 @@ def model_error(params, setup, record, shifts):
 
 
 def power_run(corner, setup):
-    """Ten reference cycles in lock at N = 20, power from the core's supply."""
-    placed = start_in_lock(corner, "power_start", setup)
+    """Whole reference cycles in lock at N = 20, power from the core's supply.
+
+    The preset is not corrected, since a start error of 0.1 % moves the power far less than 1 %.
+    """
+    placed = start_in_lock(corner, "power_start", setup, correct=False)
     record = closed_run(corner, "power", setup, placed, POWER_CYCLES + 1, 0.0, more_saves=["i(vdd)"])
     vco = record["vco"]
     stop = float(record["reference"][-1])
     start = stop - POWER_CYCLES * T_REF
     current = record["signals"]["i(vdd)"]
+
+    # report each cycle's power, to show the average is settled
+    for index in range(POWER_CYCLES):
+        begin = start + index * T_REF
+        cycle = measure.average_power(record["time"], current, corner.vdd, begin, begin + T_REF)
+        say(f"power: cycle {index + 1} of {POWER_CYCLES} at {cycle * 1e3:.3f} mW")
     return {
+        "power_start_frequency_error_ppm": placed["figures"]["start_frequency_error_ppm"],
         "power_mw": measure.average_power(record["time"], current, corner.vdd, start, stop) * 1e3,
         "power_run_ghz": measure.frequency(vco[vco >= start]) / 1e9,
     }
@@ -872,16 +918,16 @@ def last_cycles(record, n, count=20):
     }
 
 
-def step_runs(corner, setup, pool):
+def step_runs(corner, setup):
     """Ten cycles on transistors from lock: the phase step and the N step, each at edge 1."""
     placed = start_in_lock(corner, "step_start", setup)
-    for key, value in placed["figures"].items():
-        print(f"{key} = {value:.6g}", flush=True)
-    code_step = pool.submit(closed_run, corner, "step", setup, placed, STEP_CYCLES, PHASE_STEP)
+    print_figures(placed["figures"])
     step_time = int(round((placed["first"] + 2e-9) * 1e12))
-    n_step = pool.submit(closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
-                         [f"+step_ps={step_time}", f"+step_n_int={int(N_STEP)}", f"+step_frac={FRAC_STEP}"])
-    return placed, code_step.result(), n_step.result()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        code_step = pool.submit(closed_run, corner, "step", setup, placed, STEP_CYCLES, PHASE_STEP)
+        n_step = pool.submit(closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
+                             [f"+step_ps={step_time}", f"+step_n_int={int(N_STEP)}", f"+step_frac={FRAC_STEP}"])
+        return placed, code_step.result(), n_step.result()
 
 
 def report_step(corner, setup, placed, step, n_step):
@@ -924,8 +970,7 @@ def full_bench(corner):
 
 
 def loop_bench(corner):
-    workers = int(os.environ.get("LOOP_WORKERS", "3"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         curve = pool.submit(dtc_curve, corner)
         start, known = tuning_start(corner)
         known.update(measure_points(corner, "tune_ends", [(15, MIDDLE_V)], start))
@@ -934,6 +979,11 @@ def loop_bench(corner):
             targets["power"] = target_hz(N_POWER)
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
+
+        # hold the supply at each loop's own band and preset
+        supplies = {key: pool.submit(supply_at, corner, f"supply_{key}", choice["band"], choice["vctrl"], start)
+                    for key, choice in chosen.items()}
+        supplies = {key: future.result() for key, future in supplies.items()}
         offset, slope = curve.result()
 
     gain = dtc_gain(1 / (target_hz(N_LOCK)), slope)
@@ -946,56 +996,77 @@ def loop_bench(corner):
     print(f"dtc_gain = {gain}", flush=True)
 
     vvp = build_logic(corner)
-    common = {"vvp": vvp, "gain": gain, "dtc": (offset, slope), "supply": {
-        node: value for node, value in start.items()
-        if node.startswith(("xbias.", "xregulator.")) or node in SUPPLY_NETS}}
+    common = {"vvp": vvp, "gain": gain, "dtc": (offset, slope)}
     lock_setup = {**common, "n": N_LOCK, "n_int": 18, "frac": FRAC_LOCK, "band": lock["band"],
-                  "vctrl": lock["vctrl"], "kappa": lock["kappa"], "curve": lock["curve"]}
+                  "vctrl": lock["vctrl"], "kappa": lock["kappa"], "curve": lock["curve"],
+                  "supply": supplies["lock"]}
 
-    figures = {}
+    # Each run reports as soon as it ends, the step runs last. A failed run fails the bench
+    # once every figure measured elsewhere has been printed.
     failures = []
-    phase_shifts = [0.0] + [-PHASE_STEP] * STEP_CYCLES
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        settling = pool.submit(settling_run, corner, lock_setup)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {pool.submit(settling_run, corner, lock_setup): "settling"}
         if corner.name == "tt":
             power = chosen["power"]
             print(f"power_band = {power['band']}")
             print(f"power_vctrl_preset_v = {power['vctrl']:.4f}", flush=True)
             power_setup = {**common, "n": N_POWER, "n_int": 20, "frac": 0, "band": power["band"],
-                           "vctrl": power["vctrl"], "kappa": power["kappa"], "curve": power["curve"]}
-            power_future = pool.submit(power_run, corner, power_setup)
-        placed, step, n_step = step_runs(corner, lock_setup, pool)
+                           "vctrl": power["vctrl"], "kappa": power["kappa"], "curve": power["curve"],
+                           "supply": supplies["power"]}
+            jobs[pool.submit(power_run, corner, power_setup)] = "power"
+        steps = pool.submit(step_runs, corner, lock_setup)
+
+        settled = None
+        model = None if corner.name == "tt" else pool.submit(model_params, corner, lock_setup)
+        for future in as_completed(jobs):
+            label = jobs[future]
+            try:
+                result = future.result()
+            except (BenchError, measure.MeasureError) as error:
+                failures.append(f"{label} run failed: {error}")
+                say(failures[-1])
+                continue
+            if label == "settling":
+                settled = result
+                shifts = [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)
+                record_file(corner, "settling", settled, shifts)
+                print_figures({"settling_start_frequency_error_ppm": settled["start_frequency_error_ppm"]})
+                print_figures(last_cycles(settled, N_LOCK))
+            else:
+                print_figures(result)
+            if model is None:
+                model = pool.submit(model_params, corner, lock_setup)
+        if model is None:
+            model = pool.submit(model_params, corner, lock_setup)
+
+        # step runs
+        try:
+            placed, step, n_step = steps.result()
+        except (BenchError, measure.MeasureError) as error:
+            raise BenchError(f"step runs failed: {error}" + "".join(f"; {failure}" for failure in failures)) from None
+        phase_shifts = [0.0] + [-PHASE_STEP] * STEP_CYCLES
         save_start(corner, lock_setup, placed)
         record_file(corner, "step", step, phase_shifts)
         record_file(corner, "n_step", n_step, [0.0] * (STEP_CYCLES + 1))
-        figures.update(report_step(corner, lock_setup, placed, step, n_step))
+        figures = report_step(corner, lock_setup, placed, step, n_step)
         print_figures(figures)
-        if corner.name == "tt":
-            print_figures(power_future.result())
 
         # the model, fed this corner's block measurements and the runs' moduli and codes
         try:
-            params = model_params(corner)
+            params = model.result()
             params.to_json(corner.folder / "model_params.json")
         except BenchError as error:
             params = None
             failures.append(f"phase_step_error_pct and frequency_step_error_pct not measured: {error}")
         if params is not None:
-            for label, record, shifts in (("phase", step, phase_shifts), ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))):
+            runs = [("phase", step, phase_shifts), ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))]
+            if settled is not None:
+                runs.append(("settling", settled, [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)))
+            for label, record, shifts in runs:
                 try:
                     print_figures({f"{label}_step_error_pct": model_error(params, lock_setup, record, shifts)})
                 except BenchError as error:
                     failures.append(f"{label}_step_error_pct not measured: {error}")
-
-        settled = settling.result()
-        settling_shifts = [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)
-        record_file(corner, "settling", settled, settling_shifts)
-        print_figures(last_cycles(settled, N_LOCK))
-        if params is not None:
-            try:
-                print_figures({"settling_step_error_pct": model_error(params, lock_setup, settled, settling_shifts)})
-            except BenchError as error:
-                say(f"settling run not compared: {error}")
 
     # A figure the comparison could not give is left out, so its row fails on its own, while
     # the lock and power rows keep their figures.
@@ -1003,13 +1074,17 @@ def loop_bench(corner):
         say(failure)
     if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok") if figures[key] != 1]:
         raise BenchError("the step run failed " + " and ".join(step_fail))
+    if any(" run failed" in failure for failure in failures):
+        raise BenchError("; ".join(failure for failure in failures if " run failed" in failure))
 
 
 def settling_run(corner, setup):
     """1.6 µs with the ring and dividers behavioural, the 300 ps step at edge 1."""
     placed = start_in_lock(corner, "settling_start", setup, behavioural=True)
     cycles = int(round(RUN_LENGTH / T_REF)) - 2
-    return closed_run(corner, "settling", setup, placed, cycles, PHASE_STEP, behavioural=True)
+    record = closed_run(corner, "settling", setup, placed, cycles, PHASE_STEP, behavioural=True)
+    record["start_frequency_error_ppm"] = placed["figures"]["start_frequency_error_ppm"]
+    return record
 
 
 def full_run(corner, setup, placed):
@@ -1019,7 +1094,7 @@ def full_run(corner, setup, placed):
     record_file(corner, "lock", record, [0.0] + [-PHASE_STEP] * cycles)
     figures = {f"full_{key}": value for key, value in last_cycles(record, setup["n"]).items()}
     try:
-        params = model_params(corner)
+        params = model_params(corner, setup)
         figures["full_phase_step_error_pct"] = model_error(params, setup, record, [0.0] + [-PHASE_STEP] * cycles)
     except BenchError as error:
         say(f"full run not compared: {error}")
@@ -1027,8 +1102,10 @@ def full_run(corner, setup, placed):
 
 
 def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+    with PRINTING:
+        sys.stdout.write(text)
+        sys.stdout.flush()
 
 
 def main():
