@@ -107,6 +107,18 @@ def average_power(time, current, supply, start, stop):
     return -supply * charge / (stop - start)
 
 
+def time_average(time, values, start, stop):
+    """Mean of a waveform over [start, stop], weighted by time, for unevenly spaced points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    points = np.interp(grid, time, values)
+    return float(np.sum(0.5 * (points[1:] + points[:-1]) * np.diff(grid)) / (stop - start))
+
+
 def line_fit(codes, delays):
     """Offset and slope of delay against code, and the largest deviation from that line."""
     codes = np.asarray(codes, dtype=float)

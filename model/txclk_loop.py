@@ -195,7 +195,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None, guess=SUPPLY_GUESS, transient=None):
+def tuning_deck(corner, points, kick, start=None, record=()):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -221,8 +221,8 @@ def tuning_deck(corner, points, kick, start=None, guess=SUPPLY_GUESS, transient=
               for index, bit in enumerate(bits(points[0][0], 4))]
     lines.append(kick)
     if start is None:
-        lines.append(guess)
-        transient = transient or "tran 10p 60n 0 40p"
+        lines.append(SUPPLY_GUESS)
+        transient = "tran 10p 60n 0 40p"
     else:
         lines += initial_lines(start, skip=KICKED)
         transient = "tran 10p 60n 0 40p uic"
@@ -234,6 +234,7 @@ def tuning_deck(corner, points, kick, start=None, guess=SUPPLY_GUESS, transient=
         lines += [
             f"alter vctrl = {vctrl}",
             transient,
+            *([f"wrdata running.txt v(vco) " + " ".join(f"v({node})" for node in record)] if record else []),
             f"meas tran t_first when v(vco)={half} rise=1 td=35n",
             f"meas tran t_last when v(vco)={half} rise=10 td=35n",
             "let f_ring = 9 / (t_last - t_first)",
@@ -269,24 +270,32 @@ def tuning_start(corner):
     return state, parse_tuning(text, 1)
 
 
-def nodeset_lines(state):
-    nodes = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
-    return "\n".join(".nodeset " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6))
+RING_STAGE = re.compile(r"^xring_vco\.(ring\d|tap\d|plate\d+_\d+)$")
 
 
-def supply_at(corner, name, band, vctrl, start):
-    """Bias and regulator state at the loop's own band and preset vctrl.
+def running_node(node):
+    """A bias, regulator or ring feed node, whose running level a loop deck starts from."""
+    held = node.startswith(("xbias.", "xregulator.", "xring_vco.")) or node in SUPPLY_NETS
+    return held and not RING_STAGE.match(node)
 
-    The ring's bias node iring settles slowly through the large mirror gates, and its level
-    follows vctrl and the band, so a loop deck held at the band-0 state drifts for tens of
-    nanoseconds. Steer this operating point with the band-0 state to keep it off the false
-    solution.
+
+def running_state(corner, name, band, vctrl, start):
+    """Bias, regulator and ring feed nodes averaged over whole ring periods at the end of a tuning run.
+
+    The ring's supply node sits about 0.3 V higher with the ring held still than running, and
+    the feed lets it down over tens of nanoseconds. A loop deck started from its own operating
+    point therefore runs fast and slows for 30 ns. Start it from the running levels instead.
     """
-    guess = nodeset_lines({node: value for node, value in start.items()
-                           if node.startswith(("xbias.", "xregulator.")) or node in SUPPLY_NETS})
-    deck = tuning_deck(corner, [(band, vctrl)], ring_kick(""), guess=guess, transient="tran 10p 20p")
-    deck = re.sub(r"^meas .*\n|^let f_ring.*\n|^echo tune.*\n", "", deck, flags=re.MULTILINE)
-    return supply_state(ngspice(corner, name, deck))
+    nodes = [node for node in sorted(start) if running_node(node)]
+    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=nodes))
+    parse_tuning(text, 1)
+    time, signals = measure.read_wrdata(corner.folder / name / "running.txt", ["v(vco)"] + [f"v({n})" for n in nodes])
+    edges = measure.crossings(time, signals["v(vco)"], corner.vdd / 2)
+    edges = edges[edges > 35e-9]
+    if edges.size < 6:
+        raise BenchError(f"{name}: only {edges.size} ring edges after 35 ns")
+    state = {node: measure.time_average(time, signals[f"v({node})"], edges[0], edges[-1]) for node in nodes}
+    return check_supply(state)
 
 
 def guess_band(f_low, f_high, target):
@@ -560,7 +569,8 @@ def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), beh
     lines += [reference, "rref refsrc ref 100"]
     lines += logic_lines(corner, setup, extra, behavioural)
     if start is None:
-        held = {f"xcore.{node}": value for node, value in setup["supply"].items()}
+        held = {f"xcore.{node}": value for node, value in setup["supply"].items()
+                if not (behavioural and node.startswith("xring_vco."))}
         held.update({control_node(behavioural): setup["vctrl"], "xcore.xloop_filter.zero": setup["vctrl"],
                      "xcore.xpfd.reset_b": 0.0})
         if not behavioural:
@@ -980,8 +990,8 @@ def loop_bench(corner):
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
 
-        # hold the supply at each loop's own band and preset
-        supplies = {key: pool.submit(supply_at, corner, f"supply_{key}", choice["band"], choice["vctrl"], start)
+        # running supply and feed at each loop's own band and preset
+        supplies = {key: pool.submit(running_state, corner, f"running_{key}", choice["band"], choice["vctrl"], start)
                     for key, choice in chosen.items()}
         supplies = {key: future.result() for key, future in supplies.items()}
         offset, slope = curve.result()

@@ -96,6 +96,28 @@ def test_average_power_window_outside_the_run_fails():
         measure.average_power(time, np.zeros_like(time), 1.8, 50e-9, 150e-9)
 
 
+def test_time_average_weights_uneven_points_by_time():
+    # 1.0 V for the first 3 ns on one coarse step, 0.2 V for the next 1 ns on many fine ones
+    time = np.concatenate(([0.0, 3e-9], np.linspace(3.001e-9, 4e-9, 200)))
+    values = np.where(time <= 3e-9, 1.0, 0.2)
+    assert measure.time_average(time, values, 0.0, 4e-9) == pytest.approx(0.8, abs=2e-3)
+
+
+def test_time_average_of_a_ramp_over_part_of_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    values = 0.1e9 * time
+    assert measure.time_average(time, values, 2e-9, 6e-9) == pytest.approx(0.4, abs=1e-9)
+    assert measure.time_average(time, values, 2.5e-9, 3.5e-9) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_time_average_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, np.zeros_like(time), 5e-9, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, np.zeros_like(time), 6e-9, 5e-9)
+
+
 def test_line_fit_finds_slope_offset_and_bow():
     codes = np.arange(0, 1024, 32)
     delays = 300e-12 + 1.5e-12 * codes

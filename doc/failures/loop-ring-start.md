@@ -1,20 +1,23 @@
 # Loop: ring frequency after the start of a loop deck
 
-A loop deck starts from an operating point in which the ring is held still, and the ring's
-feed and the regulator then settle while the ring runs. In the whole core at tt (band 8,
-vctrl 0.768 V, schematic) the ring's period rose from 717 ps to 1181 ps over the first 40 ns
-and was still rising when the run ended. At ss (band 13, 0.962 V) it rose from 911 ps to
-about 1108 ps over the first 15 ns. The first divider edge comes 17 to 22 ns after the start,
-so the loop's first reference cycles fall inside this transient.
+A loop deck starts from an operating point in which the ring is held still. The first loop
+decks held the bias and regulator at the state of the tuning deck's one operating point
+(band 0, 0.85 V) and let the core find the rest. In the whole core at tt (band 8, vctrl
+0.763 V, schematic) the ring's period then rose from 721 ps to 1121 ps over the first 25 ns,
+so the bench's one vctrl correction was taken from a ring that was still slowing.
 
-The bench measures the free-running ring over the 10 ns before that first divider edge and
-corrects vctrl once from the tuning curve's κ. At tt that measurement read +25600 ppm at the
-preset and +19600 ppm after the correction, because the ring was still slowing. The step runs
-then start with a frequency error that the loop treats as part of its response, so their
-comparison with the model carries it as well. The cause of the slow settling in the whole
-core, which the tuning deck (60 ns runs measured after 35 ns) does not show to this extent,
-is not found yet.
+The held bias state was not the cause. An operating point of the tuning deck at band 8 and
+0.763 V moved iring by only 4 mV from the band-0 state, and the drift stayed as it was. The
+cause is the ring's supply node (`ring_supply`), which the current feed sets. With the ring
+held still the stages draw little current, so the operating point leaves the node at 1.364 V.
+Running, it averages 1.043 V, and the feed lets it down over tens of nanoseconds.
 
-To mend it, let the ring run before the first reference edge: either answer each divider
-edge of a longer start with an aligned reference edge, or hold the pump in preset while the
-ring settles.
+The bench now runs the tuning deck at the loop's own band and preset for 60 ns and averages
+every bias, regulator and ring feed node over whole ring periods after 35 ns. The loop deck's
+operating point holds those running levels, so the ring starts at its running speed.
+
+A second start effect remains. div rises about 0.1 ns into the run and sets the detector's
+dn, and the opening reference edge clears it only when ref_dly arrives about 2 ns later. In
+that time the pump pulls vctrl down by about 0.25 V, and the filter's zero lets it back over
+about 30 ns (tt, hold run, schematic). The probe run and the opening edge keep the loop from
+slipping, but the step runs start with that charge still in the filter.
