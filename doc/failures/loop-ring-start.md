@@ -14,7 +14,8 @@ Running, it averages 1.043 V, and the feed lets it down over tens of nanoseconds
 
 The bench now runs the tuning deck at the loop's own band and preset for 60 ns and averages
 every bias, regulator and ring feed node over whole ring periods after 35 ns. The loop deck's
-operating point holds those running levels, so the ring starts at its running speed.
+operating point holds those running levels. The ring's first period is then 1084 ps against
+the target's 1096 ps (tt, hold run, schematic), and from there the period follows vctrl.
 
 A second start effect remains. div rises about 0.1 ns into the run and sets the detector's
 dn, and the opening reference edge clears it only when ref_dly arrives about 2 ns later. In

@@ -1,0 +1,29 @@
+# Loop: bench time
+
+The loop bench printed its lock and power figures only after the ten-cycle step runs, and the
+runs before them took most of the hour. Three 45 ns hold runs came ahead of each step run
+(the preset, a rerun with the opening edge, the corrected preset), at about 10 minutes each
+on a loaded machine. No corner finished under the 60 minutes that CI allows.
+
+The bench now prints the settling run's figures and, at tt, the power figures as soon as each
+run ends, and the step runs' figures last. A step run that fails still fails the bench, after
+the other figures are out. The hold runs are cut as follows:
+
+| Run | Before | Now |
+|---|---|---|
+| Detector start | a second 45 ns hold run | a 3.5 ns probe |
+| Preset hold | 45 ns | 28 ns |
+| Correction | always | only beyond 500 ppm, never for the power run |
+| Power run | 10 reference cycles | 2 reference cycles, each printed in the log |
+
+Two simulator settings were tried on a 28 ns hold run of the whole core (tt, band 8, vctrl
+0.763 V, schematic), with the ring read over 8 to 18 ns and 18 to 28 ns:
+
+| Setting | Wall time | Ring, 8 to 18 ns | Ring, 18 to 28 ns | Power, 8 to 28 ns |
+|---|---|---|---|---|
+| as the bench runs (trtol cut to 1 by XSPICE) | 175 s | 0.917260 GHz | 0.859676 GHz | 4.1907 mW |
+| `set xtrtol=7` | 174 s | 0.917256 GHz | 0.859692 GHz | 4.1894 mW |
+| `set xtrtol=7`, `bypass=1` | 147 s | 0.936308 GHz | 0.884249 GHz | 4.2758 mW |
+
+The time step is set by the 15 ps limit and the ring's edges, so xtrtol saves nothing.
+`bypass=1` saves 16 % but moves the ring's frequency by 2 to 3 %, so the bench uses neither.
