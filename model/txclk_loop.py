@@ -809,7 +809,8 @@ def closed_run(corner, name, setup, placed, cycles, step, extra=(), behavioural=
     """From the locked start, reference edges 0 to cycles with the phase step from edge 1."""
     dtc = setup["dtc"]
     edges = step_edges(placed["opening"], placed["first"], placed["code"], dtc[0], dtc[1], cycles + 3, step)
-    stop = edges[len(placed["opening"]) + cycles] + 3e-9
+    # end 3 ns after the last ref_dly edge at the DTC's longest delay, so a late divider edge is kept
+    stop = edges[len(placed["opening"]) + cycles] + dtc[0] + 1023 * dtc[1] + 3e-9
     saves = ["v(ref_dly)", "v(div)", f"v({control_node(behavioural)})", "v(xcore.xloop_filter.zero)", *more_saves]
     saves += [f"v({c})" for c in CODES]
     if behavioural:
