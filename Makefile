@@ -16,11 +16,15 @@ LOOP_VDD_tt = 1.8
 LOOP_VDD_ss = 1.71
 LOOP_VDD_ff = 1.89
 
+LOOP_ENV = SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(LOOP_VDD_$(CORNER)) SIGNOFF_DIR=$(LOOP_RUN) \
+	SIGNOFF_HEADER=$(LOOP_RUN)/header.spice SIGNOFF_NETLIST=$(LOOP_RUN)/cells.spice \
+	SPICE_USERINIT_DIR=build/signoff/txclk.sim.loop/spice
+
+# The sign-off form first, then the step runs with the model comparison and the whole transistor run
 loop: setup
 	signoff sim signoff/txclk.toml loop --corner $(CORNER)
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(LOOP_VDD_$(CORNER)) SIGNOFF_DIR=$(LOOP_RUN) \
-	SIGNOFF_HEADER=$(LOOP_RUN)/header.spice SIGNOFF_NETLIST=$(LOOP_RUN)/cells.spice \
-	SPICE_USERINIT_DIR=build/signoff/txclk.sim.loop/spice $(PYTHON) model/txclk_loop.py full
+	$(LOOP_ENV) $(PYTHON) model/txclk_loop.py loop --steps
+	$(LOOP_ENV) $(PYTHON) model/txclk_loop.py full
 	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/lock $(CORNER) doc/lock_transient_$(CORNER).png
 
 # Block benches that carry no locked row, so signoff run leaves them out

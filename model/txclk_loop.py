@@ -980,7 +980,7 @@ def full_bench(corner):
     print_figures(full_run(corner, setup, data["placed"]))
 
 
-def loop_bench(corner):
+def loop_bench(corner, with_steps):
     with ThreadPoolExecutor(max_workers=3) as pool:
         curve = pool.submit(dtc_curve, corner)
         start, known = tuning_start(corner)
@@ -1025,10 +1025,11 @@ def loop_bench(corner):
                            "vctrl": power["vctrl"], "kappa": power["kappa"], "curve": power["curve"],
                            "supply": supplies["power"]}
             jobs[pool.submit(power_run, corner, power_setup)] = "power"
-        steps = pool.submit(step_runs, corner, lock_setup)
+        # The ten-cycle all-transistor runs take over an hour a corner, so only make loop asks for them.
+        steps = pool.submit(step_runs, corner, lock_setup) if with_steps else None
 
         settled = None
-        model = None if corner.name == "tt" else pool.submit(model_params, corner, lock_setup)
+        model = None if corner.name == "tt" or not with_steps else pool.submit(model_params, corner, lock_setup)
         for future in as_completed(jobs):
             label = jobs[future]
             try:
@@ -1045,8 +1046,13 @@ def loop_bench(corner):
                 print_figures(last_cycles(settled, N_LOCK))
             else:
                 print_figures(result)
-            if model is None:
+            if model is None and with_steps:
                 model = pool.submit(model_params, corner, lock_setup)
+        if not with_steps:
+            if failures:
+                raise BenchError("; ".join(failures))
+            say("step runs and the model comparison left out; make loop runs them")
+            return
         if model is None:
             model = pool.submit(model_params, corner, lock_setup)
 
@@ -1123,12 +1129,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop", "full"],
                         help="loop: the sign-off bench; full: the whole transistor run after it")
+    parser.add_argument("--steps", action="store_true",
+                        help="also run the ten-cycle transistor step runs and compare them with the model")
     arguments = parser.parse_args()
     try:
         corner = Corner()
         say(f"{arguments.bench} bench at {corner.name}, {corner.vdd} V")
         if arguments.bench == "loop":
-            loop_bench(corner)
+            loop_bench(corner, arguments.steps)
         else:
             full_bench(corner)
     except (BenchError, measure.MeasureError) as error:
