@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from vco_post import read_table  # noqa: E402
+
 # Code at each reference edge
 # Edge 0 runs at code 0, which the deck's operating point holds. The MSB is then off for six
 # cycles after the operating point, which stands for a long off-time, on for three, and off
@@ -57,24 +60,6 @@ def source_lines(vdd="{vdd}"):
                 lines.append(f"+ {start} {level[edge]}  {end} {level[edge + 1]}")
         lines[-1] += ")"
     return lines
-
-
-def read_table(path, columns):
-    """Rows of numbers from a file the deck wrote, each with exactly `columns` fields."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"{path} was not written")
-    rows = []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
-            if len(fields) != columns:
-                raise ValueError(f"{path}:{number}: expected {columns} fields, got {line!r}")
-            rows.append([float(field) for field in fields])
-    if not rows:
-        raise ValueError(f"{path} holds no data")
-    return np.array(rows)
 
 
 def code_of(bits, vdd):
