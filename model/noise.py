@@ -233,7 +233,7 @@ xdtc vdd 0 ref {" ".join(f"code{i}" for i in range(10))} ref_dly dtc
 cload ref_dly 0 10f
 .control
 set num_threads=1
-tran 5p 24n 0 5p
+tran 5p 30n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(xdtc.drive) v(xdtc.ramp)

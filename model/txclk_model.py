@@ -140,9 +140,17 @@ def cold_start(params, corner):
                             text=True)
     (folder / "runner.log").write_text(result.stdout)
     figures = parse_cold_start(result.stdout)
-    if result.returncode != 0:
+    misses = [line for line in result.stdout.splitlines() if line.startswith("failed: ")]
+    if result.returncode != 0 and not misses:
         raise BenchError(f"the cold start failed (exit {result.returncode}); see {folder / 'runner.log'}")
-    return figures
+
+    # A cold start that ran but missed lock is a design miss, not a failed simulation: it is
+    # printed as such, and its times, which then only mark the run's limit, are left out.
+    for miss in misses:
+        say(f"cold start: {miss}")
+    if misses:
+        return {"cold_start_locked": 0}
+    return {**figures, "cold_start_locked": 1}
 
 
 def parse_cold_start(text):

@@ -1,6 +1,7 @@
 """Model bench arithmetic against known answers"""
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -122,3 +123,28 @@ def test_spur_sweep_keeps_the_worst_and_lists_failures(monkeypatch, fractions):
     assert untrimmed["failed"] == []
     assert untrimmed["worst"].dbc == pytest.approx(-46.064, abs=1e-9)
     assert untrimmed["gain_error_pct"] == pytest.approx(-8.0, abs=1e-9)
+
+
+class StubParams:
+    def to_json(self, path):
+        path.write_text("{}\n")
+
+
+@pytest.mark.parametrize("code, text, expected", [
+    (0, "lock_time_us = 53.66\nlms_time_us = 4.08\n", {"lock_time_us": 53.66, "lms_time_us": 4.08, "cold_start_locked": 1}),
+    (1, "failed: locked within the limit at N = 18.25\nlock_time_us = 1200.00\nlms_time_us = 9.64\n",
+     {"cold_start_locked": 0}),
+])
+def test_a_cold_start_that_misses_lock_is_reported_as_a_miss(monkeypatch, tmp_path, code, text, expected):
+    result = types.SimpleNamespace(returncode=code, stdout=text)
+    monkeypatch.setattr(txclk_model.subprocess, "run", lambda *args, **kwargs: result)
+    corner = types.SimpleNamespace(folder=tmp_path, name="ss")
+    assert txclk_model.cold_start(StubParams(), corner) == expected
+
+
+def test_a_cold_start_that_cannot_run_fails(monkeypatch, tmp_path):
+    result = types.SimpleNamespace(returncode=1, stdout="cold start could not run; see log.txt\n")
+    monkeypatch.setattr(txclk_model.subprocess, "run", lambda *args, **kwargs: result)
+    corner = types.SimpleNamespace(folder=tmp_path, name="ss")
+    with pytest.raises(txclk_model.BenchError, match="printed no lock_time_us"):
+        txclk_model.cold_start(StubParams(), corner)
