@@ -151,9 +151,9 @@ the arithmetic and has known-answer tests in `tests/`. The command benches are s
 | charge_pump | deck, with the real pfd and filter | currents and match, trips, charge against error from ±2 ps to ±10 ns, gain near zero, noise | no (`make blocks`) |
 | pfd | deck, with the real pump | reset pulse, up/dn overlap, dead zone | no (`make blocks`) |
 | bang_bang | deck | offset against trim, resolution time against input difference | no (`make blocks`) |
-| model | command, `model/txclk_model.py model` | bandwidth_mhz and peaking_db at N = 16, 18.25, 20 and both window ends, jitter_ps by source, ripple_jitter_ps, lock_time_us, lms_time_us | yes |
+| model | command, `model/txclk_model.py model` | bandwidth_mhz and peaking_db at N = 16, 18.25, 20 and both window ends, jitter_ps by source, ripple_jitter_ps, cold_start_locked, and lock_time_us and lms_time_us where the cold start locks | yes |
 | spur | command, `model/txclk_model.py spur` | spur_dbc, untrimmed_spur_dbc, g_error_pct | yes, and under 5 mismatch samples |
-| loop | command, `model/txclk_loop.py loop` | lock figures, the step runs' checks and their comparison with the model, power | yes |
+| loop | command, `model/txclk_loop.py loop` | band, vctrl, G, the settling run's lock figures, power at tt; with `--steps` the step runs and their comparison with the model | yes, without `--steps` |
 | logic | command, `tests/logic/run_logic.py` | failures, reset_unknowns | yes |
 
 signoff runs only the benches that a locked row reads, so the five block benches run by hand
@@ -209,23 +209,49 @@ signoff's `ngbehavior=hsa` the operating point of some band decks lands on a fal
 with the bias off. It tunes only the chosen band. The lock figures come from the specification's
 two-run form at every corner. The settling run lasts 1.6 µs with the ring as an XSPICE `d_osc`
 fitted to the corner's tuning curve of the chosen band and the divider and accumulator in
-d_cosim, while every other block is on transistors, and the 300 ps step at edge 1. Ten-cycle
-runs with every block on transistors, started in lock, apply the 300 ps phase step and then the
-N step from 18.25 to 18.3125 at edge 1, check the division counts and the sign of the correction,
-and are compared with the model edge by edge. The power run is ten cycles at N = 20 on
-transistors at tt. `make loop` adds the whole 1.6 µs transistor run at tt.
+d_cosim, while every other block is on transistors, and the 300 ps step at edge 1. The power run is two reference cycles at N = 20 with every
+block on transistors, at tt.
+
+The ten-cycle runs with every block on transistors, started in lock, apply the 300 ps phase step
+and then the N step from 18.25 to 18.3125 at edge 1, check the division counts and the sign of
+the correction, and are compared with the model edge by edge. Each takes over an hour a corner,
+mostly in the whole core's operating point, so CI leaves them out and `make loop` runs them
+(`model/txclk_loop.py loop --steps`), followed by the whole 1.6 µs transistor run. Until they
+run in CI, the rows model_phase_step and model_frequency_step stay open.
 
 ## Results
 
-`doc/results.md` holds the figures of every locked row at tt, ss and ff from the CI run of
-`signoff run`, written by `doc/results.py` with the commit it ran on. Rows still open are
-listed, with their reasons and best figures, in `signoff/pending`.
+`doc/results.md` holds the figures of every locked row at tt, ss and ff from a clean-clone run
+of `.ci/run` on commit 8aa8c4d, written by `doc/results.py`. Rows still open are listed, with
+their reasons and best figures, in `signoff/pending`. In that run the loop bench was stopped
+before it measured anything, because its ten-cycle step runs (since moved to `make loop`) could
+not finish in time, and the model bench failed at ss. The loop bench's sign-off form and the
+model bench at ss were then run with `signoff sim` on commits c94adfc and 2b04e61, which the
+final commit keeps unchanged for these benches:
+
+| Figure (schematic) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 7.62 | 16.34 | 8.86 |
+| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 12.55 | 13.93 | 6.45 |
+| loop.power_mw, N = 20 at 0.994 GHz | ≤ 22 mW | 8.74 | | |
+| loop bench wall time, beside other runs | | 42 min | 41 min | 44 min |
+| model.jitter_ps (estimate) | ≤ 15 ps | 10.74 | 12.13 | 9.62 |
+| model.ripple_jitter_ps | ≤ 25 ps | 23.51 | 25.04 | 13.45 |
+| model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 1.784 to 2.416 | 1.615 to 2.472 | 1.969 to 2.426 |
+| model.peaking_db, 6 values | ≤ 2 dB | 1.058 to 1.285 | 0.868 to 1.129 | 1.291 to 1.484 |
+
+The tt and ff model figures are from the CI run. The jitter splits at tt into the ring's devices
+(5.18 ps), the ring's feed (9.38 ps), the pump (0.68 ps), vreg (0.27 ps), the filter resistor
+(0.16 ps) and the DTC (0.07 ps). The planted fault `filter_short` raised it to 18.9 ps at tt.
 
 ## Simulation time
 
-The figures of the last CI run (wall time and CPU time of everything it ran) are in
-`doc/results.md`. signoff runs the benches side by side. The loop bench is the longest, because
-its ten-cycle all-transistor runs cost about 27 to 54 ms a time point.
+signoff runs the benches side by side. In the clean-clone run on commit 8aa8c4d, with a
+separate loop run at three corners on the same 8 cores, the test suite took about a minute, the
+specification rows 58 minutes and the planted faults about 30 more. That run's wall time and CPU
+time are at the end of `doc/results.md`. It is over the 45 minutes and 200 core-minutes aimed
+at, which `signoff/pending` lists. The block measurements of the model and spur benches (run
+again under each of the 5 mismatch samples) and the loop bench's settling run take most of it.
 
 ## Documents
 
