@@ -26,7 +26,7 @@ def limits(name):
         text = " and ".join(bounds) or "printed"
         if spec.get("stretch"):
             text += " (stretch)"
-        rows[spec["name"]] = (spec["figure"], text, spec.get("unit", ""))
+        rows[spec["name"]] = (spec["figure"], text, spec.get("unit", ""), spec.get("corners"))
     return rows
 
 
@@ -51,9 +51,11 @@ def read_values(path):
     return table, netlists
 
 
-def cell(values):
+def cell(values, held=True):
+    if not held:
+        return "n/a"
     if not values:
-        return "not run"
+        return "no value"
     if len(values) == 1:
         return f"{values[0]:.4g}"
     return f"{min(values):.4g} to {max(values):.4g}"
@@ -66,7 +68,9 @@ def render(commit, build):
         f"Written by `doc/results.py` from `spec/values.csv` of `signoff run signoff/NAME.toml`",
         f"on commit {commit}, for each configuration below. Where a row prints several values at",
         "one corner (bandwidth and peaking at three divide ratios and both window ends), the range",
-        "is given. The last column says which netlist the figures come from.",
+        "is given. \"no value\" means the run recorded no figure for the row (a bench that failed",
+        "at any corner records none), and \"n/a\" a corner that the row does not hold at. The last",
+        "column says which netlist the figures come from.",
         "",
     ]
     for name in CONFIGS:
@@ -76,10 +80,10 @@ def render(commit, build):
         lines += [f"## {name}", "",
                   "| Row | Figure | Limit | Unit | " + " | ".join(places) + " | Netlist |",
                   "|---|---|---|---|" + "---|" * len(places) + "---|"]
-        for row, (figure, bound, unit) in limits(name).items():
+        for row, (figure, bound, unit, corners) in limits(name).items():
             values = table.get(row, {})
-            where = " | ".join(cell(values.get(place, [])) for place in places)
-            source = ", ".join(sorted(netlists.get(row, []))) or "not run"
+            where = " | ".join(cell(values.get(place, []), corners is None or place in corners) for place in places)
+            source = ", ".join(sorted(netlists.get(row, []))) or "none"
             lines.append(f"| {row} | {figure} | {bound} | {unit} | {where} | {source} |")
         lines.append("")
     return "\n".join(lines)
@@ -90,9 +94,11 @@ def main():
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff"), help="signoff's output folder")
     parser.add_argument("--output", default=str(ROOT / "doc" / "results.md"))
     arguments = parser.parse_args()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+    # name the commit of the checkout that made the run, which holds the build folder
+    build = Path(arguments.build).resolve()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=build.parent.parent, capture_output=True,
                             text=True, check=True).stdout.strip()
-    text = render(commit, Path(arguments.build))
+    text = render(commit, build)
     Path(arguments.output).write_text(text)
     print(f"results: wrote {arguments.output} from commit {commit}")
     return 0
