@@ -240,22 +240,25 @@ final commit keeps unchanged for these benches:
 | model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 1.784 to 2.416 | 1.615 to 2.472 | 1.969 to 2.426 |
 | model.peaking_db, 6 values | ≤ 2 dB | 1.058 to 1.285 | 0.868 to 1.129 | 1.291 to 1.484 |
 
-The tt and ff model figures are from the CI run. The jitter splits at tt into the ring's devices
+The tt and ff model figures are printed in the clean-clone run's model bench logs; its table records none for these rows, because the bench failed at ss there. The jitter splits at tt into the ring's devices
 (5.18 ps), the ring's feed (9.38 ps), the pump (0.68 ps), vreg (0.27 ps), the filter resistor
 (0.16 ps) and the DTC (0.07 ps). The planted fault `filter_short` raised it to 18.9 ps at tt.
 
 ## Simulation time
 
-signoff runs the benches side by side. In the clean-clone run on commit 8aa8c4d, with a
-separate loop run at three corners on the same 8 cores, the test suite took about a minute, the
-specification rows 58 minutes and the planted faults about 30 more. That run's wall time and CPU
-time are at the end of `doc/results.md`. It is over the 45 minutes and 200 core-minutes aimed
-at, which `signoff/pending` lists. The block measurements of the model and spur benches (run
-again under each of the 5 mismatch samples) and the loop bench's settling run take most of it.
+signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit 8aa8c4d took
+90 minutes (5409 s) on 8 cores: about a minute of tests, 58 minutes of specification rows, 25
+minutes of planted faults and 6 minutes for the DTC's configuration, which now runs beside the
+synthesiser's. A separate loop run at three corners shared the machine for most of it, and that
+run's loop benches were stopped, so the figure is only a guide. Its CPU time was not recorded,
+because `times` ran in a pipeline; `.ci/run` now prints it. The run is over the 45 minutes and
+200 core-minutes aimed at, which `signoff/pending` lists. The block measurements of the model
+and spur benches, run again under each of the 5 mismatch samples and for the planted filter
+fault, and the loop bench's settling run take most of it.
 
 ## Documents
 
 - `doc/design_review.rst`: the cases found in the plan and in the reviews of the first loop,
   their fixes and what covers them.
 - `doc/failures/`: short notes on design failures met, each with its cause and fix.
-- `doc/results.md`: the results table of the last CI run.
+- `doc/results.md`: the results table of the clean-clone run, written by `doc/results.py`.
