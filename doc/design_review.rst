@@ -283,7 +283,9 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - The trimmed spur rises fast with gain error.
      - moderate
      - LMS step and deadband sized for a steady G error under 1 %.
-     - spur bench: g_error_pct; logic bench: G error after lock.
+     - Logic bench: G error after lock under 1 % in every case. The spur bench's g_error_pct is
+       not printed while the trimmed calibration fails to settle at some ratios on the measured
+       fits, listed in ``signoff/pending``.
    * - L27
      - The ring's feed current alone gave about 15.7 ps of jitter.
      - serious
