@@ -240,7 +240,7 @@ final commit keeps unchanged for these benches:
 | model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 1.784 to 2.416 | 1.615 to 2.472 | 1.969 to 2.426 |
 | model.peaking_db, 6 values | ≤ 2 dB | 1.058 to 1.285 | 0.868 to 1.129 | 1.291 to 1.484 |
 
-The tt and ff model figures are printed in the clean-clone run's model bench logs; its table records none for these rows, because the bench failed at ss there. The jitter splits at tt into the ring's devices
+The tt and ff model figures are printed in the clean-clone run's model bench logs (its table records none for these rows, because the bench failed at ss there), and `signoff sim` of the model bench at tt and ff on commit 2b04e61 gave the same figures. The jitter splits at tt into the ring's devices
 (5.18 ps), the ring's feed (9.38 ps), the pump (0.68 ps), vreg (0.27 ps), the filter resistor
 (0.16 ps) and the DTC (0.07 ps). The planted fault `filter_short` raised it to 18.9 ps at tt.
 
