@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from charge_pump_post import read_table  # noqa: E402
+from charge_pump_post import read_table, report  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
 
 PROBE_FILE = "bang_bang_probes.txt"
@@ -115,10 +115,7 @@ def analyse(directory):
 
 
 def main(arguments):
-    directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in analyse(directory).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(analyse, arguments)
 
 
 if __name__ == "__main__":

@@ -312,15 +312,19 @@ def analyse(directory):
     return figures
 
 
-def main(arguments):
-    if arguments == ["stimulus"]:
+def report(analyse, arguments, stimulus=None):
+    """Print a bench's figures from its run folder, or its stimulus when asked."""
+    if stimulus is not None and arguments == ["stimulus"]:
         print(stimulus())
         return 0
     directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
-    figures = analyse(directory)
-    for name, value in figures.items():
+    for name, value in analyse(directory).items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return report(analyse, arguments, stimulus)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from charge_pump_post import label, pwl_lines, read_table  # noqa: E402
+from charge_pump_post import label, pwl_lines, read_table, report  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
 
 WAVE_FILE = "pfd_wave.txt"
@@ -139,13 +139,7 @@ def analyse(directory):
 
 
 def main(arguments):
-    if arguments == ["stimulus"]:
-        print(stimulus())
-        return 0
-    directory = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in analyse(directory).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(analyse, arguments, stimulus)
 
 
 if __name__ == "__main__":
