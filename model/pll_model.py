@@ -701,8 +701,18 @@ REGRESSOR_HALF = 1 << (RESIDUE_BITS - 1)
 # The tt preset that the loop bench derives from its DTC curve (1.285 ns, 2.518 ps a code)
 DEFAULT_PRESET_GAIN = 1741
 
+# Trim dither: two bits of a 23-bit Fibonacci LFSR (x^23 + x^18 + 1), as in txclk_logic
+DITHER_SEED = (1 << 23) - 1
+DITHER_TAPS = (0, 6)
+
+
+def dither_step(state):
+    feedback = ((state >> 22) ^ (state >> 17)) & 1
+    return ((state << 1) | feedback) & ((1 << 23) - 1)
+
+
 # Calibration options that make Calibration follow txclk_logic
-LOGIC_CALIBRATION = {"error_filter": "logic", "gears": 4, "gear_window": 64, "settle_net": 8}
+LOGIC_CALIBRATION = {"error_filter": "logic", "gears": 4, "gear_window": 64, "settle_net": 8, "trim_dither": True}
 
 
 class ErrorFilter:
@@ -782,13 +792,14 @@ class Calibration:
     of the window drops one gear. While a gear is left, the offset loop waits 2^gear times
     longer for each trim step, except at an integer ratio, where G never moves. From gear 0 on,
     each window sets settled when its net move is at most settle_net and clears it otherwise.
-    LOGIC_CALIBRATION holds the logic's settings.
+    With trim_dither the sampler sees trim plus a triangular dither of one code while either
+    loop runs. LOGIC_CALIBRATION holds the logic's settings.
     """
 
     def __init__(self, params, n_int, frac, preset_gain, gain_loop=True, offset_loop=True,
                  step_shift=6, offset_shift=4, deadband=1024, loop_gain=NOMINAL_LOOP_GAIN,
                  seed=1, operating=None, error_filter="exact", gears=0, gear_window=64,
-                 settle_net=8):
+                 settle_net=8, trim_dither=False):
         self.params = params
         self.n_int, self.frac = n_int, frac
         self.n = n_int + frac / (1 << RESIDUE_BITS)
@@ -804,6 +815,8 @@ class Calibration:
         self.gear_drops = []
         self.limit = 1 << offset_shift
         self.deadband = deadband
+        self.trim_dither = bool(trim_dither)
+        self.lfsr = DITHER_SEED
         self.loop = Loop(params, self.band, vctrl, seed)
         if error_filter not in ERROR_FILTERS:
             raise ModelError(f"error_filter must be one of {sorted(ERROR_FILTERS)}, got {error_filter!r}")
@@ -835,7 +848,7 @@ class Calibration:
         period = 1 / (self.n * self.params.f_ref_hz)
         for k in range(edges):
             gain = self.gain_accumulator >> GAIN_FRACTION_BITS
-            edge = self.loop.edge(int(moduli[k]), dtc_code(gain, complements[k]), self.trim)
+            edge = self.loop.edge(int(moduli[k]), dtc_code(gain, complements[k]), self._dithered_trim())
             self.errors_s.append(edge.phase_error_s)
             self.early.append(edge.early)
             self.gains.append(self.gain)
@@ -868,6 +881,14 @@ class Calibration:
                     else:
                         self.trim = moved
         return self
+
+    def _dithered_trim(self):
+        """Trim with the logic's pseudo-random dither added, held inside 0 to 63."""
+        self.lfsr = dither_step(self.lfsr)
+        if not self.trim_dither or not (self.gain_loop or self.offset_loop):
+            return self.trim
+        bits = sum((self.lfsr >> tap) & 1 for tap in DITHER_TAPS)
+        return min(max(self.trim + bits - 1, 0), 63)
 
     def _count_move(self, up, cycle):
         """Count a gain move; at a window's end drop a gear or judge G settled."""

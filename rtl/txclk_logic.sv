@@ -831,6 +831,7 @@ module txclk_logic #(
     logic signed [17:0] offset_balance;
     logic signed [17:0] offset_limit;
     logic [4:0]         offset_wait;
+    logic [5:0]         trim_code;
 
     assign offset_wait  = 5'(div_offset_shift) + (div_frac == 16'd0 ? 5'd0 : 5'(gear));
     assign offset_limit = 18'sd1 <<< offset_wait;
@@ -838,29 +839,65 @@ module txclk_logic #(
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             offset_balance <= '0;
-            trim           <= 6'd32;
+            trim_code      <= 6'd32;
             trim_end       <= 1'b0;
         end else if (!running) begin
             offset_balance <= '0;
-            trim           <= 6'd32;
+            trim_code      <= 6'd32;
             trim_end       <= 1'b0;
         end else if (!trim_end) begin
             if (offset_balance + (decision ? 18'sd1 : -18'sd1) >= offset_limit) begin
                 offset_balance <= '0;
-                if (trim == 6'd63)
+                if (trim_code == 6'd63)
                     trim_end <= 1'b1;
                 else
-                    trim <= trim + 6'd1;
+                    trim_code <= trim_code + 6'd1;
             end else if (offset_balance + (decision ? 18'sd1 : -18'sd1) <= -offset_limit) begin
                 offset_balance <= '0;
-                if (trim == 6'd0)
+                if (trim_code == 6'd0)
                     trim_end <= 1'b1;
                 else
-                    trim <= trim - 6'd1;
+                    trim_code <= trim_code - 6'd1;
             end else begin
                 offset_balance <= offset_balance + (decision ? 18'sd1 : -18'sd1);
             end
         end
+    end
+
+    // Dither the trim
+    // Without noise at the sampler the error in lock spreads less than one trim step, so the
+    // decisions follow the trim code instead of the gain error and G stalls off its target.
+    // The sampler therefore gets a triangular dither of one code from two LFSR bits while the
+    // loops run. It reaches the sampler only, never the detector, so it adds no jitter.
+    logic [22:0] dither_lfsr;
+    logic [6:0]  trim_sum;
+    logic [5:0]  trim_next;
+
+    assign trim_sum = 7'(trim_code) + 7'(dither_lfsr[0]) + 7'(dither_lfsr[6]);
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            dither_lfsr <= '1;
+            trim_next   <= 6'd32;
+        end else begin
+            dither_lfsr <= {dither_lfsr[21:0], dither_lfsr[22] ^ dither_lfsr[17]};
+            if (!running)
+                trim_next <= trim_code;
+            else if (trim_sum == 7'd0)
+                trim_next <= 6'd0;
+            else if (trim_sum > 7'd64)
+                trim_next <= 6'd63;
+            else
+                trim_next <= 6'(trim_sum - 7'd1);
+        end
+    end
+
+    // Change the trim on div's falling edge, after the sampler has decided
+    always_ff @(negedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n)
+            trim <= 6'd32;
+        else
+            trim <= trim_next;
     end
 
     // Judge the decisions
@@ -917,7 +954,7 @@ module txclk_logic #(
             snapshot_ack_sync <= {snapshot_ack_sync[0], snapshot_ack};
             if (snapshot_ack_sync[1] == snapshot_request) begin
                 snapshot_gain    <= gain;
-                snapshot_trim    <= trim;
+                snapshot_trim    <= trim_code;
                 snapshot_request <= ~snapshot_request;
             end
         end
