@@ -712,7 +712,8 @@ def dither_step(state):
 
 
 # Calibration options that make Calibration follow txclk_logic
-LOGIC_CALIBRATION = {"error_filter": "logic", "gears": 4, "gear_window": 64, "settle_net": 8, "trim_dither": True}
+LOGIC_CALIBRATION = {"error_filter": "logic", "gears": 4, "gear_window": 64, "settle_net": 24,
+                     "settle_windows": 8, "trim_dither": True}
 
 
 class ErrorFilter:
@@ -791,7 +792,8 @@ class Calibration:
     moves in windows of gear_window. A window whose net move (up less down) is at most a quarter
     of the window drops one gear. While a gear is left, the offset loop waits 2^gear times
     longer for each trim step, except at an integer ratio, where G never moves. From gear 0 on,
-    each window sets settled when its net move is at most settle_net and clears it otherwise.
+    each window sets settled when the net move of the last settle_windows windows at gear 0 is at
+    most settle_net, and clears it otherwise.
     With trim_dither the sampler sees trim plus a triangular dither of one code while either
     loop runs. LOGIC_CALIBRATION holds the logic's settings.
     """
@@ -799,16 +801,19 @@ class Calibration:
     def __init__(self, params, n_int, frac, preset_gain, gain_loop=True, offset_loop=True,
                  step_shift=6, offset_shift=4, deadband=1024, loop_gain=NOMINAL_LOOP_GAIN,
                  seed=1, operating=None, error_filter="exact", gears=0, gear_window=64,
-                 settle_net=8, trim_dither=False):
+                 settle_net=8, settle_windows=1, trim_dither=False):
         self.params = params
         self.n_int, self.frac = n_int, frac
         self.n = n_int + frac / (1 << RESIDUE_BITS)
         self.band, vctrl, self.kappa_per_v = operating_point(params, self.n) if operating is None else operating
         self.gain_loop, self.offset_loop = gain_loop, offset_loop
         self.step = 1 << step_shift
-        if not 0 <= gears <= 7 or gear_window < 2 or settle_net < 0:
-            raise ModelError(f"gears {gears}, gear_window {gear_window}, settle_net {settle_net} out of range")
+        if not 0 <= gears <= 7 or gear_window < 2 or settle_net < 0 or not 1 <= settle_windows <= 16:
+            raise ModelError(f"gears {gears}, gear_window {gear_window}, settle_net {settle_net}, "
+                             f"settle_windows {settle_windows} out of range")
         self.gear, self.gear_window, self.settle_net = gears, gear_window, settle_net
+        self.settle_windows = settle_windows
+        self.window_nets = []
         self.geared = gears > 0
         self.moves = self.net_moves = 0
         self.settled = False
@@ -901,7 +906,9 @@ class Calibration:
                 self.gear -= 1
                 self.gear_drops.append(cycle)
         else:
-            self.settled = abs(self.net_moves) <= self.settle_net
+            self.window_nets = (self.window_nets + [self.net_moves])[-self.settle_windows:]
+            self.settled = (len(self.window_nets) == self.settle_windows
+                            and abs(sum(self.window_nets)) <= self.settle_net)
         self.moves = self.net_moves = 0
 
     def settle(self, window=2048, codes=2, longest=65536):

@@ -11,7 +11,8 @@ module txclk_logic #(
     parameter int LOSS_RUN          = 2048,
     parameter int GEARS             = 4,
     parameter int GEAR_WINDOW       = 64,
-    parameter int SETTLE_NET        = 8,
+    parameter int SETTLE_NET        = 24,
+    parameter int SETTLE_WINDOWS    = 8,
     parameter int DEADBAND          = 1024,
     // A decision reaches the LMS three divider edges after its own edge: the capture on the
     // reference's falling edge, then two synchroniser flops.
@@ -367,8 +368,8 @@ module txclk_logic #(
     // At gear 0 G moves at most 2^shift / 256 codes a cycle, so this is four times its walk
     // from end to end and a short DTC reaches gain end first. Near an integer ratio the gain
     // loop moves on only a few cycles of each spur period, and its gears and settling took up
-    // to 34000 cycles in the model's trimmed spur sweep. Large steps keep a floor of 16384
-    // cycles.
+    // to 40000 cycles in the model's trimmed spur sweep on the corner fits. Large steps keep a
+    // floor of 16384 cycles.
     assign timed_out = lock_timer[step_shift > 4'd8 ? 5'd14 : 5'd22 - 5'(step_shift)];
 
     assign vctrl_stuck = vctrl_outside_cycles >= 11'(VCTRL_FAIL_CYCLES);
@@ -786,14 +787,27 @@ module txclk_logic #(
     // Each window counts GEAR_WINDOW moves of G, however many cycles they take, so a fraction
     // near an integer, whose regressor seldom leaves the deadband, is judged on as many moves
     // as any other. A window whose net move is within a quarter of its moves drops one gear.
-    // From gear 0 on, each window sets or clears gain_settled.
-    logic [5:0]        move_count;
-    logic signed [7:0] net_moves;
-    logic signed [7:0] net_next;
-    logic [7:0]        net_size;
+    // From gear 0 on, each window sets or clears gain_settled on the net move of the last
+    // SETTLE_WINDOWS windows. One window is too short, because the sampler's dither spreads the
+    // moves: a walk 2 % off can show a net of 8 in 64 moves, and a settled G a net of 16.
+    logic [5:0]         move_count;
+    logic signed [7:0]  net_moves;
+    logic signed [7:0]  net_next;
+    logic [7:0]         net_size;
+    logic signed [7:0]  window_nets [SETTLE_WINDOWS - 1];
+    logic [3:0]         settle_count;
+    logic signed [11:0] settle_sum;
+    logic [11:0]        settle_size;
 
     assign net_next = net_moves + (gain_up ? 8'sd1 : -8'sd1);
     assign net_size = net_next < 0 ? 8'(-net_next) : 8'(net_next);
+
+    always_comb begin
+        settle_sum = 12'(net_next);
+        for (int i = 0; i < SETTLE_WINDOWS - 1; i++)
+            settle_sum = settle_sum + 12'(window_nets[i]);
+    end
+    assign settle_size = settle_sum < 0 ? 12'(-settle_sum) : 12'(settle_sum);
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -801,11 +815,17 @@ module txclk_logic #(
             move_count   <= '0;
             net_moves    <= '0;
             gain_settled <= 1'b0;
+            settle_count <= '0;
+            for (int i = 0; i < SETTLE_WINDOWS - 1; i++)
+                window_nets[i] <= '0;
         end else if (!running) begin
             gear         <= 3'(GEARS);
             move_count   <= '0;
             net_moves    <= '0;
             gain_settled <= 1'b0;
+            settle_count <= '0;
+            for (int i = 0; i < SETTLE_WINDOWS - 1; i++)
+                window_nets[i] <= '0;
         end else if (gain_stepping) begin
             if (move_count == 6'(GEAR_WINDOW - 1)) begin
                 move_count <= '0;
@@ -814,7 +834,14 @@ module txclk_logic #(
                     if (10'(net_size) * 10'd4 <= 10'(GEAR_WINDOW))
                         gear <= gear - 3'd1;
                 end else begin
-                    gain_settled <= net_size <= 8'(SETTLE_NET);
+                    // Judge only once SETTLE_WINDOWS windows at gear 0 are in
+                    window_nets[0] <= net_next;
+                    for (int i = 1; i < SETTLE_WINDOWS - 1; i++)
+                        window_nets[i] <= window_nets[i - 1];
+                    if (settle_count != 4'(SETTLE_WINDOWS - 1))
+                        settle_count <= settle_count + 4'd1;
+                    gain_settled <= settle_count == 4'(SETTLE_WINDOWS - 1)
+                                    && settle_size <= 12'(SETTLE_NET);
                 end
             end else begin
                 move_count <= move_count + 6'd1;

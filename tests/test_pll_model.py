@@ -625,17 +625,124 @@ def test_gears_drop_on_a_balanced_window():
     assert run.gear == 2
 
 
-def test_settled_needs_a_small_net_at_gear_zero():
-    """At gear 0 a net of 8 in 64 moves sets settled and a net of 10 clears it."""
-    run = geared(banded_params(), 18, 1 << 14, 1741, gears=0)
+def test_one_window_rule_needs_a_small_net():
+    """With one window, a net of 8 in 64 moves sets settled and a net of 10 clears it."""
+    run = geared(banded_params(), 18, 1 << 14, 1741, gears=0, settle_net=8, settle_windows=1)
     for ups, expected in ((36, True), (37, False), (28, True), (27, False)):
         for k in range(64):
             run._count_move(k < ups, k)
         assert run.settled is expected, ups
 
 
+def feed_windows(run, nets):
+    for net in nets:
+        ups = (64 + net) // 2
+        for k in range(64):
+            run._count_move(k < ups, k)
+
+
+@pytest.mark.parametrize("nets, expected", [
+    ([0] * 7, False),
+    ([0] * 8, True),
+    ([4] * 6 + [0, 0], True),
+    ([4] * 6 + [2, 0], False),
+    ([0, 2] + [4] * 6, False),
+    ([-4] * 6 + [0, 0], True),
+    ([-4] * 6 + [-2, 0], False),
+    ([40, -40, 30, -30, 20, -20, 10, -10], True),
+    ([20] + [0] * 7 + [26], False),
+    ([26] + [0] * 7 + [-2], True),
+])
+def test_settled_rule_sums_the_last_eight_windows(nets, expected):
+    """The logic's rule: |net| of the last 8 windows of 64 moves at most 24, judged once 8 are in."""
+    run = geared(banded_params(), 18, 1 << 14, 1741, gears=0)
+    feed_windows(run, nets)
+    print(f"nets {nets}: kept {run.window_nets}, settled {run.settled}")
+    assert run.settled is expected
+
+
+def fit_params(corner):
+    return model.Params.from_json(Path(__file__).resolve().parent / "cases" / f"logic_params_fit_{corner}.json")
+
+
+ONE_WINDOW_UNDITHERED = {**model.LOGIC_CALIBRATION, "trim_dither": False, "settle_net": 8, "settle_windows": 1}
+
+
+def test_dither_generator_steps():
+    """x^23 + x^18 + 1 shifts left and feeds back bits 22 and 17."""
+    assert model.dither_step((1 << 23) - 1) == (1 << 23) - 2
+    assert model.dither_step(1 << 22) == 1
+    assert model.dither_step(1 << 17) == (1 << 18) | 1
+    assert model.dither_step(1) == 2
+    assert model.dither_step((1 << 22) | (1 << 17)) == 1 << 18
+
+
+def test_trim_dither_is_one_code_triangular():
+    """Trim 32 reads 31, 32 and 33 a quarter, a half and a quarter of the time; the ends clip."""
+    run = geared(banded_params(), 18, 1 << 14, 1741)
+    values = [run._dithered_trim() for _ in range(8192)]
+    shares = {code: values.count(code) / len(values) for code in (31, 32, 33)}
+    print(f"shares {shares}")
+    assert set(values) == {31, 32, 33}
+    assert shares[31] == pytest.approx(0.25, abs=0.02)
+    assert shares[32] == pytest.approx(0.50, abs=0.02)
+    assert shares[33] == pytest.approx(0.25, abs=0.02)
+    run.trim = 0
+    assert {run._dithered_trim() for _ in range(64)} == {0, 1}
+    run.trim = 63
+    assert {run._dithered_trim() for _ in range(64)} == {62, 63}
+
+
+def test_trim_dither_only_while_a_loop_runs():
+    plain = geared(banded_params(), 18, 1 << 14, 1741, trim_dither=False)
+    held = geared(banded_params(), 18, 1 << 14, 1741, gain_loop=False, offset_loop=False)
+    assert {plain._dithered_trim() for _ in range(256)} == {32}
+    assert {held._dithered_trim() for _ in range(256)} == {32}
+
+
+def test_undithered_gain_stalls_on_the_tt_fit():
+    """Without dither the sampler follows its trim steps and G rests 1.2 % low at N = 18 + 1/256."""
+    params = fit_params("tt")
+    stalled = model.spur(params, 18, 256, model.DEFAULT_PRESET_GAIN, lms=True, **ONE_WINDOW_UNDITHERED)
+    dithered = model.spur(params, 18, 256, model.DEFAULT_PRESET_GAIN, lms=True, **model.LOGIC_CALIBRATION)
+    print(f"undithered {stalled.gain_error_pct:+.3f} % ({stalled.dbc:.1f} dBc), "
+          f"dithered {dithered.gain_error_pct:+.3f} % ({dithered.dbc:.1f} dBc)")
+    assert stalled.gain_error_pct < -1.0
+    assert abs(dithered.gain_error_pct) < 0.3
+    assert dithered.dbc < stalled.dbc - 10.0
+
+
+def test_one_window_rule_misses_a_limit_cycle_on_the_tt_fit():
+    """At N = 16 + 5/128 undithered windows alternate ±10; the logic's settings settle."""
+    params = fit_params("tt")
+    with pytest.raises(model.ModelError, match="settle"):
+        model.spur(params, 16, 2560, model.DEFAULT_PRESET_GAIN, lms=True, longest=32768, **ONE_WINDOW_UNDITHERED)
+    result = model.spur(params, 16, 2560, model.DEFAULT_PRESET_GAIN, lms=True, **model.LOGIC_CALIBRATION)
+    print(f"settled after {result.settle_edges} cycles, G error {result.gain_error_pct:+.3f} %")
+    assert abs(result.gain_error_pct) < 0.3
+
+
+@pytest.mark.parametrize("source, scale", [("banded", 1.036), ("banded", 0.964), ("tt", 1.036), ("tt", 0.964)])
+def test_settled_rule_fails_a_slow_walk(source, scale):
+    """From 3.6 % off at gear 0, N = 18 + 1023/1024: settled first comes within 1 %, where one
+    dithered window of 64 moves would pass it 1.8 % or more off."""
+    params = banded_params() if source == "banded" else fit_params(source)
+    preset = round(scale * model.best_gain(params, 18 + 65472 / 65536))
+    errors = {}
+    for windows, net in ((8, 24), (1, 8)):
+        run = geared(params, 18, 65472, preset, gears=0, settle_net=net, settle_windows=windows)
+        while not run.settled and len(run.gains) < 40000:
+            run.run(64)
+        assert run.settled
+        errors[windows] = run.gain_error_pct(1)
+    print(f"first settled {errors[8]:+.2f} % off with 8 windows, {errors[1]:+.2f} % with one")
+    assert abs(errors[8]) < 1.0
+    assert abs(errors[1]) > 1.5
+
+
 def test_gear_options_are_checked():
-    for changes in ({"gears": 8}, {"gears": -1}, {"gear_window": 1}, {"settle_net": -1}):
+    for changes in ({"gears": 8}, {"gears": -1}, {"gear_window": 1}, {"settle_net": -1}, {"settle_windows": 0},
+                    {"settle_windows": 17}):
         with pytest.raises(model.ModelError):
             geared(banded_params(), 18, 1 << 14, 1741, **changes)
 
