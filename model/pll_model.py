@@ -6,7 +6,6 @@ import math
 from dataclasses import asdict, dataclass, replace
 
 import numpy as np
-from scipy import signal
 
 TRIM_MID = 32
 CODE_COUNT = 1024
@@ -502,6 +501,10 @@ def linear_edges(params, kappa_per_v, moduli, codes, ref_shift_s, start_error_s,
     divider = np.concatenate([[0.0], np.cumsum(moduli[1:])]) / f_vco_hz
     free = start_error_s + divider - k / params.f_ref_hz - (delays - delays[0]) - (shifts - shifts[0])
     _, denominator, total = closed_loop_polynomials(params, kappa_per_v)
+    # Import scipy here, because importing it costs seconds and the logic bench's every case
+    # loads this module without needing it.
+    from scipy import signal
+
     return signal.lfilter(denominator, total, free)
 
 

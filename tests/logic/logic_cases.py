@@ -68,6 +68,7 @@ class Bench:
         self.div_rise_ps = []
         self.alignment_errors = 0
         self.longest_locked_run = 0
+        self.hold_watch = None
         self.stop = False
         self.log = dut._log
 
@@ -114,6 +115,7 @@ class Bench:
         moduli = deque([16 + int(dut.s.value)] * 2)
         rise_ps = None
         pumped = False
+        inputs = {dut.early: 0, dut.vctrl_low: 0, dut.vctrl_high: 0}
         while not self.stop:
             # Follow the band and the preset switch
             band = int(dut.band.value)
@@ -158,9 +160,12 @@ class Bench:
             # Resolve the sampler and the comparators
             delay = resolution_ps(edge.phase_error_s)
             await Timer(delay, unit="ps")
-            dut.early.value = int(edge.early)
-            dut.vctrl_low.value = int(edge.vctrl_low)
-            dut.vctrl_high.value = int(edge.vctrl_high)
+            # Write only the inputs that change, since every write costs a simulator call
+            for handle, value in ((dut.early, int(edge.early)), (dut.vctrl_low, int(edge.vctrl_low)),
+                                  (dut.vctrl_high, int(edge.vctrl_high))):
+                if inputs[handle] != value:
+                    handle.value = value
+                    inputs[handle] = value
             moduli.append(16 + int(dut.s.value))
 
             # Hold div high for two vco periods
@@ -168,8 +173,18 @@ class Bench:
             await Timer(int(round(high_ps)), unit="ps")
             dut.div_clk.value = 0
             await Timer(1, unit="ps")
-            if int(dut.locked.value):
+            locked = int(dut.locked.value)
+            if locked:
                 self.longest_locked_run = max(self.longest_locked_run, int(dut.run_length.value))
+
+            # Follow G and lock over a watched hold
+            # Watching here, once a divider cycle, saves the hold its own wake-up on every edge.
+            if self.hold_watch is not None:
+                gain = int(dut.gain.value)
+                watch = self.hold_watch
+                watch["low"], watch["high"] = min(watch["low"], gain), max(watch["high"], gain)
+                watch["lost"] = watch["lost"] or not locked
+                watch["edges"] += 1
 
             if self.keep_records:
                 self.records.append((rise_ps, edge.phase_error_s, int(edge.early), edge.vctrl_v,
@@ -400,17 +415,15 @@ async def integer_hold(dut):
     checks.expect(acquired["locked"] == 1, "locked")
     bench.keep_records = False
     start_gain = int(dut.gain.value)
-    low = high = start_gain
-    lost = False
+    watch = {"low": start_gain, "high": start_gain, "lost": False, "edges": 0}
+    bench.hold_watch = watch
     cycles = case["hold_cycles"]
-    for done in range(cycles):
-        await RisingEdge(dut.div_clk)
-        gain = int(dut.gain.value)
-        low, high = min(low, gain), max(high, gain)
-        lost = lost or not int(dut.locked.value)
-        if done % 20000 == 19999:
-            dut._log.info("%s: %d of %d cycles, G %d to %d, trim %d", case["name"], done + 1,
-                          cycles, low, high, int(dut.trim.value))
+    while watch["edges"] < cycles:
+        await Timer(min(cycles - watch["edges"], 20000) * REF_PERIOD_PS, unit="ps")
+        dut._log.info("%s: %d of %d cycles, G %d to %d, trim %d", case["name"], watch["edges"],
+                      cycles, watch["low"], watch["high"], int(dut.trim.value))
+    bench.hold_watch = None
+    low, high, lost = watch["low"], watch["high"], watch["lost"]
     checks.figures.update({"gain_low": low, "gain_high": high, "trim": int(dut.trim.value)})
     checks.expect(high - start_gain <= 1 and start_gain - low <= 1,
                   f"G within one code of {start_gain} over {cycles} cycles ({low} to {high})")

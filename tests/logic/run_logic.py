@@ -19,6 +19,11 @@ def params_path(corner):
     return f"tests/cases/logic_params_{corner}.json"
 
 
+def fit_path(corner):
+    """The model bench's fit at a corner, with the DTC's INL and the pump's curve near zero."""
+    return f"tests/cases/logic_params_fit_{corner}.json"
+
+
 CASES = [
     dict(name="cold_start_16_ff", kind="cold_start", params=params_path("ff"), n=16.0),
     dict(name="cold_start_18.25_tt", kind="cold_start", params=params_path("tt"), n=18.25),
@@ -63,6 +68,11 @@ CASES = [
          n=16 + 1023 / 1024),
     dict(name="settled_rule_18.99902_tt", kind="cold_start", params=params_path("tt"),
          n=18 + 1023 / 1024),
+    dict(name="fit_cold_start_18.25_ss", kind="cold_start", params=fit_path("ss"), n=18.25),
+    dict(name="fit_trim_steps_18.00391_tt", kind="cold_start", params=fit_path("tt"),
+         n=18 + 256 / 65536),
+    dict(name="fit_window_cycle_16.03906_tt", kind="cold_start", params=fit_path("tt"),
+         n=16 + 2560 / 65536),
     dict(name="register_writes", kind="register_writes", params=params_path("tt"), n=18.25),
     dict(name="reset_unknowns", kind="reset_unknowns", params=params_path("tt"), n=18.25),
 ]
