@@ -219,8 +219,8 @@ class Bench:
         if gain_preset is not None:
             await self.write(DTC_GAIN, gain_preset)
 
-    async def start_sequence(self, auto_relock=True):
-        control = 0b1 | (int(auto_relock) << 2) | (1 << 3)
+    async def start_sequence(self, auto_relock=True, lms=True):
+        control = 0b1 | (int(auto_relock) << 2) | (int(lms) << 3)
         await self.write(CONTROL, control)
         await self.write(CONTROL, control | 0b10)
 
@@ -537,6 +537,38 @@ async def short_dtc(dut):
     checks.expect(status["cal_fail"] == 1, "cal_fail raised")
     checks.expect(status["cause"] == "gain end", f"cause reads gain end ({status['cause']})")
     checks.expect(not ever_locked, "never locked")
+    checks.finish()
+
+
+@cocotb.test()
+async def band_sweep(dut):
+    """N from 16 to 20 on a corner's band table: each ratio locks on the band the search
+    keeps, with vctrl inside the comparators' window. The LMS loops stay off, because only the
+    band choice is judged."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    bands = {}
+    for n in case["ratios"]:
+        await bench.configure(n)
+        await bench.start_sequence(lms=False)
+        while int(dut.locked.value):
+            await RisingEdge(dut.ref_clk)
+        acquired = await bench.wait_lock(case.get("limit_cycles", 20000), f"{case['name']} N = {n}")
+        mark = len(bench.records)
+        await bench.wait_cycles(case.get("hold_cycles", 512), case["name"], every=512)
+        held = bench.records[mark:]
+        vctrl = [record[3] for record in held]
+        band = int(dut.band.value)
+        bands[f"{n:.2f}"] = band
+        checks.expect(acquired["locked"] == 1 and acquired["cal_fail"] == 0,
+                      f"N = {n:.2f} locked on band {band} in {acquired['lock_time_us']:.1f} us")
+        checks.expect(bool(vctrl) and all(params.vctrl_low_v < v < params.vctrl_high_v for v in vctrl),
+                      f"N = {n:.2f}: vctrl inside {params.vctrl_low_v:.3f} to {params.vctrl_high_v:.3f} V "
+                      f"({min(vctrl, default=0):.3f} to {max(vctrl, default=0):.3f} V)")
+        checks.expect(all(record[6] for record in held), f"N = {n:.2f}: lock held")
+    checks.figures["bands"] = bands
     checks.finish()
 
 

@@ -73,6 +73,8 @@ CASES = [
          n=18 + 256 / 65536),
     dict(name="fit_window_cycle_16.03906_tt", kind="cold_start", params=fit_path("tt"),
          n=16 + 2560 / 65536),
+    *[dict(name=f"band_sweep_{corner}", kind="band_sweep", params=fit_path(corner), n=16.0,
+           ratios=[16 + k / 4 for k in range(17)]) for corner in ("tt", "ss", "ff")],
     dict(name="register_writes", kind="register_writes", params=params_path("tt"), n=18.25),
     dict(name="reset_unknowns", kind="reset_unknowns", params=params_path("tt"), n=18.25),
 ]

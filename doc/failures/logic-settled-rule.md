@@ -12,3 +12,8 @@ walk, however slow in time, has nearly all of its moves in one direction and fai
 logic testbench at the tt parameter set and N = 18 + 1023/1024 from the preset of 1741, lock
 came at 328 µs with G at 1661 against a target of 1664 (−0.20 %), and G stayed within
 0.26 % over the next 4096 cycles.
+
+With the sampler's trim dither added for the measured corner fits, one window of 64 moves no
+longer tells a walk from a settled G. The rule now sums the net moves of the last eight
+windows at gear 0, as the note "Gain loop never settled on the measured corner fits"
+describes.
