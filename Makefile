@@ -20,10 +20,9 @@ LOOP_ENV = SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(LOOP_VDD_$(CORNER)) SIGNOFF_DI
 	SIGNOFF_HEADER=$(LOOP_RUN)/header.spice SIGNOFF_NETLIST=$(LOOP_RUN)/cells.spice \
 	SPICE_USERINIT_DIR=build/signoff/txclk.sim.loop/spice
 
-# The sign-off form first, then the step runs with the model comparison and the whole transistor run
+# The sign-off form first, then the whole transistor run from its locked start
 loop: setup
 	signoff sim signoff/txclk.toml loop --corner $(CORNER)
-	$(LOOP_ENV) $(PYTHON) model/txclk_loop.py loop --steps
 	$(LOOP_ENV) $(PYTHON) model/txclk_loop.py full
 	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/lock $(CORNER) doc/lock_transient_$(CORNER).png
 

@@ -2,6 +2,8 @@
 """Transistor loop bench"""
 
 import argparse
+import heapq
+import itertools
 import json
 import os
 import re
@@ -38,9 +40,43 @@ class BenchError(RuntimeError):
     pass
 
 
+class Simulators:
+    """ngspice processes shared by every run of the bench, granted to the lowest rank first.
+
+    A thread takes its rank from `ranked`; runs started elsewhere (the block measurements)
+    rank last. Equal ranks are served in the order asked.
+    """
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.local = threading.local()
+
+    def ranked(self, rank, function, *arguments):
+        self.local.rank = rank
+        return function(*arguments)
+
+    def __enter__(self):
+        with self.condition:
+            ticket = (getattr(self.local, "rank", LAST_RANK), next(self.order))
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+
+    def __exit__(self, *exception):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+
 # Runs go side by side in threads, so lines are written whole and ngspice processes are counted.
 PRINTING = threading.Lock()
-SIMULATIONS = threading.BoundedSemaphore(int(os.environ.get("LOOP_SIMULATIONS", "4")))
+LAST_RANK = 9
+SIMULATIONS = Simulators(int(os.environ.get("LOOP_SIMULATIONS", "2")))
 
 
 def say(text):
@@ -172,6 +208,52 @@ def initial_lines(state, skip=()):
     return [".ic " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
 
 
+KIT_NODE = re.compile(r"\.a_\d+_\d+#$")
+
+
+def read_raw(path):
+    """Vector names and a (points, vectors) array from an ngspice binary raw file of real data."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise BenchError(f"{path} is not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: unparsed raw header") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise BenchError(f"{path}: only real data can be read")
+    names = [line.split()[1] for line in lines[start:start + count]]
+    if len(names) != count or len(body) != 8 * count * points or points == 0:
+        raise BenchError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count)
+
+
+def raw_state(names, row):
+    """Node voltages of one point of a raw file, each node that .ic can set.
+
+    The kit cells' inner nodes (a_N_N#) take an initial condition, the models' body nodes do not.
+    """
+    state = {}
+    for name, value in zip(names, row):
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if node.startswith("m.") or ("#" in node and not KIT_NODE.search(node)):
+            continue
+        state[node] = float(value)
+    if not state:
+        raise BenchError("the raw file holds no node voltage")
+    return state
+
+
 # Ring tuning
 
 MIDDLE_V = 0.85
@@ -195,7 +277,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None, record=()):
+def tuning_deck(corner, points, kick, start=None, record=False):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -234,7 +316,7 @@ def tuning_deck(corner, points, kick, start=None, record=()):
         lines += [
             f"alter vctrl = {vctrl}",
             transient,
-            *([f"wrdata running.txt v(vco) " + " ".join(f"v({node})" for node in record)] if record else []),
+            *(["write running.raw"] if record else []),
             f"meas tran t_first when v(vco)={half} rise=1 td=35n",
             f"meas tran t_last when v(vco)={half} rise=10 td=35n",
             "let f_ring = 9 / (t_last - t_first)",
@@ -285,17 +367,22 @@ def running_state(corner, name, band, vctrl, start):
     The ring's supply node sits about 0.3 V higher with the ring held still than running, and
     the feed lets it down over tens of nanoseconds. A loop deck started from its own operating
     point therefore runs fast and slows for 30 ns. Start it from the running levels instead.
+    The run's last point also gives every node of the running ring, prescaler and output
+    buffer, from which the transistor decks start.
     """
-    nodes = [node for node in sorted(start) if running_node(node)]
-    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=nodes))
+    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True))
     parse_tuning(text, 1)
-    time, signals = measure.read_wrdata(corner.folder / name / "running.txt", ["v(vco)"] + [f"v({n})" for n in nodes])
-    edges = measure.crossings(time, signals["v(vco)"], corner.vdd / 2)
+    names, data = read_raw(corner.folder / name / "running.raw")
+    column = {vector: index for index, vector in enumerate(names)}
+    time = data[:, column["time"]]
+    edges = measure.crossings(time, data[:, column["v(vco)"]], corner.vdd / 2)
     edges = edges[edges > 35e-9]
     if edges.size < 6:
         raise BenchError(f"{name}: only {edges.size} ring edges after 35 ns")
-    state = {node: measure.time_average(time, signals[f"v({node})"], edges[0], edges[-1]) for node in nodes}
-    return check_supply(state)
+    state = {node: measure.time_average(time, data[:, column[f"v({node})"]], edges[0], edges[-1])
+             for node in start if running_node(node)}
+    snapshot = raw_state(names, data[-1])
+    return {"average": check_supply(state), "snapshot": check_supply(snapshot)}
 
 
 def guess_band(f_low, f_high, target):
@@ -413,8 +500,14 @@ CODES = [f"code{bit}" for bit in range(9, -1, -1)]
 # The d_cosim output vector, most significant first
 OUTPUTS = ["s2", "s1", "s0"] + CODES
 HOLD_LENGTH = 28e-9
-PROBE_LENGTH = 3.5e-9
-START_TOLERANCE_PPM = 500
+RING_SETTLED = 1e-9
+# XSPICE cuts trtol to 1 unless told otherwise. The transistor runs take ngspice's own 7, as
+# the tuning decks do, with steps of at most 25 ps. The settling run keeps 1, since 7 moved
+# its first edges by up to 27 ps.
+TRUNCATION_TOLERANCE = 7
+CORE_STEP = 25e-12
+SETTLING_STEP = 100e-12
+START_TOLERANCE_PPM = 150
 FILTER_C1 = 250e-12
 FILTER_C2 = 11e-12
 OSCILLATOR_V = np.linspace(CURVE_V[0], CURVE_V[-1], 13)
@@ -548,6 +641,23 @@ xiring_load iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=
 .ends settling_core
 """
 
+START_CORE = """
+* the settling core and the swallow counter, whose operating point starts a transistor run
+.subckt start_core vdd vss ref enable fast_start preset trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly div early vctrl_low vctrl_high vctrl vco
+xbias vdd vss enable fast_start icp iring ireg icmp vref_reg bias
+xregulator vdd vss enable vref_reg ireg vreg regulator
+xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly dtc
+xpfd vdd vss ref_dly div up up_b dn dn_b pfd
+xbang_bang vdd vss ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang
+xcharge_pump vdd vss up up_b dn dn_b preset icp icmp vctrl vctrl_low vctrl_high charge_pump
+xloop_filter vctrl gnd_filter loop_filter
+xswallow_counter vdd vss pout vco s0 s1 s2 mc div swallow_counter
+rgnd_filter gnd_filter vss 0.5
+xiring_load iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=29 as=58 pd=200.58 ps=401.16
+.ends start_core
+"""
+
 
 def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), behavioural=False):
     """The core with the logic in d_cosim, started from a full operating point with uic.
@@ -561,6 +671,9 @@ def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), beh
     if behavioural:
         lines += [SETTLING_CORE,
                   f"xcore vdd 0 ref vdd 0 0 {trim} {code} ref_dly div early vctrl_low vctrl_high vctrl settling_core"]
+    elif start is None:
+        lines += [START_CORE,
+                  f"xcore vdd 0 ref vdd 0 0 {trim} s0 s1 s2 {code} ref_dly div early vctrl_low vctrl_high vctrl vco start_core"]
     else:
         lines += ["xcore " + CORE_PORTS.format(band=rail_bits(setup["band"], 4), trim=trim, code=code) + " pll_core",
                   "xserializer clk_out 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1",
@@ -569,27 +682,26 @@ def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), beh
     lines += [reference, "rref refsrc ref 100"]
     lines += logic_lines(corner, setup, extra, behavioural)
     if start is None:
-        held = {f"xcore.{node}": value for node, value in setup["supply"].items()
-                if not (behavioural and node.startswith("xring_vco."))}
-        held.update({control_node(behavioural): setup["vctrl"], "xcore.xloop_filter.zero": setup["vctrl"],
-                     "xcore.xpfd.reset_b": 0.0})
+        held = {f"xcore.{node}": value for node, value in setup["supply"]["average"].items()
+                if not node.startswith("xring_vco.")}
+        held.update({"vctrl": setup["vctrl"], "xcore.xloop_filter.zero": setup["vctrl"], "xcore.xpfd.reset_b": 0.0})
         if not behavioural:
-            held["div"] = corner.vdd
-            lines.append(ring_kick("xcore"))
+            ring = core_nodes(setup["supply"]["snapshot"])
+            held.update({"div": corner.vdd, "vco": ring["vco"], "xcore.pout": ring["xcore.pout"]})
         lines += initial_lines(held)
         transient = "tran 5p 20p"
     else:
         lines += initial_lines(start)
-        # The ring's edges set the time step of a transistor run. Without them the step is
-        # left to the error control, up to 100 ps.
-        transient = f"tran 5p {stop:.4e} 0 {100e-12 if behavioural else 15e-12:.0e} uic"
+        transient = f"tran 5p {stop:.4e} 0 {SETTLING_STEP if behavioural else CORE_STEP:.4g} uic"
+    # The operating point keeps every vector, since its raw file starts the runs.
     lines += [
         ".options method=trap",
-        ".save " + " ".join(saves),
+        *([] if start is None else [".save " + " ".join(saves)]),
         ".control",
         "set num_threads=1",
+        *([] if behavioural else [f"set xtrtol={TRUNCATION_TOLERANCE}"]),
         transient,
-        "wrdata run.txt " + " ".join(saves),
+        "write op.raw" if start is None else "wrdata run.txt " + " ".join(saves),
         ".endc",
         ".end",
     ]
@@ -606,12 +718,36 @@ def run_in(corner, name, deck):
     return ngspice(sub, name, deck)
 
 
+TUNING_BLOCKS = ("xbias.", "xregulator.", "xring_vco.", "xprescaler.", "xoutput_buffer.")
+
+
+def core_nodes(snapshot):
+    """Nodes of the tuning deck's last point, named as in the whole core."""
+    state = {}
+    for node, value in snapshot.items():
+        if node.startswith(TUNING_BLOCKS) or node in SUPPLY_NETS or node == "pout":
+            state[f"xcore.{node}"] = value
+        elif node in ("vco", "clk_out", "q") or node.startswith("xserializer."):
+            state[node] = value
+    return state
+
+
 def core_start(corner, name, setup, behavioural=False):
-    """The full operating point of the loop deck, which every run of this setup starts from."""
-    text = run_in(corner, name, loop_deck(corner, f"operating point, {name}", setup, "vrefsrc refsrc 0 0",
-                                          20e-12, ["v(div)"], None, behavioural=behavioural))
-    state = operating_point(text)
-    check_supply(state, "xcore.vreg")
+    """The start state that every run of this setup begins from with uic.
+
+    The whole core's own operating point needs gmin stepping and took up to 10 minutes. The
+    core without its ring and dividers (the settling run's core) solves in seconds, so the
+    transistor decks take that point, with div held high, and add the ring, prescaler and
+    output buffer as the running tuning deck left them. The swallow counter starts unsolved,
+    as the kit flops' inner nodes always did.
+    """
+    run_in(corner, name, loop_deck(corner, f"operating point, {name}", setup, "vrefsrc refsrc 0 0",
+                                   20e-12, [], None, behavioural=behavioural))
+    names, data = read_raw(corner.folder / name / "op.raw")
+    state = check_supply(raw_state(names, data[0]), "xcore.vreg")
+    if not behavioural:
+        state["xcore.vctrl"] = state.pop("vctrl")
+        state.update(core_nodes(setup["supply"]["snapshot"]))
 
     # Start the DTC's off plates at the ramp's level, where its keepers leave them every
     # cycle. The operating point leaves them at 0 V under a ramp resting at vdd, and the
@@ -719,37 +855,39 @@ def pump_active(time, signals, vdd, after):
 
 
 def start_in_lock(corner, name, setup, behavioural=False, correct=True):
-    """Operating point, the ring's frequency at the preset, and the divider's first clean edge.
+    """Start state, the ring's frequency at the preset, and the divider's first clean edge.
 
-    Latches start wherever the operating point left them, so div can rise just after time
-    zero and set the detector's dn. A short probe finds out, and where it does, an opening
-    reference edge answers it at once. A transistor ring more than START_TOLERANCE_PPM off
-    the target gets one vctrl correction from κ and a second hold run.
+    A hold run with no reference edge finds the divider's first edge. Should the detector's
+    dn be set at 3 ns all the same, an opening reference edge answers it at once and the hold
+    is run again. A transistor ring more than START_TOLERANCE_PPM off the target gets one
+    vctrl correction from κ and a second hold run.
     """
     target = target_hz(setup["n"])
     state = core_start(corner, f"{name}_op", setup, behavioural)
     figures = {}
-
-    # probe the detector's start
-    time, signals, _ = hold_run(corner, f"{name}_probe", setup, state, [], behavioural, PROBE_LENGTH, edges=False)
     opening = []
-    if signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
-        divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
-        rise = divider[0] if divider.size and divider[0] < 3e-9 else 0.0
-        opening = [max(0.05e-9, rise - setup["dtc"][0] + 0.05e-9)]
-        say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
-
-    for attempt in ("preset", "corrected"):
+    attempts = ["preset", "corrected"]
+    while attempts:
+        attempt = attempts[0]
         time, signals, vco = hold_run(corner, f"{name}_{attempt}", setup, state, opening, behavioural)
+
+        # answer a detector that starts set
+        if not opening and signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
+            divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
+            rise = divider[0] if divider.size and divider[0] < 3e-9 else 0.0
+            opening = [max(0.05e-9, rise - setup["dtc"][0] + 0.05e-9)]
+            say(f"{name}: dn set at start by div from its start state; answered at {opening[0] * 1e9:.3f} ns")
+            continue
+        attempts.pop(0)
 
         # free-running ring up to the first detector pulse
         quiet_until = pump_active(time, signals, corner.vdd, 6e-9) or HOLD_LENGTH
-        frequency = free_frequency(vco, max(8e-9, quiet_until - 10e-9), quiet_until)
+        frequency = free_frequency(vco, max(RING_SETTLED, quiet_until - 10e-9), quiet_until)
         error = float(measure.ppm(frequency, target))
         figures[f"{attempt}_frequency_error_ppm"] = error
         figures["start_frequency_error_ppm"] = error
         say(f"{name}: ring at {frequency / 1e9:.6f} GHz after the {attempt}, {error:+.0f} ppm")
-        if behavioural or not correct or abs(error) <= START_TOLERANCE_PPM or attempt == "corrected":
+        if behavioural or not correct or abs(error) <= START_TOLERANCE_PPM:
             break
         vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
         state = with_vctrl(state, vctrl)
@@ -893,11 +1031,8 @@ def model_error(params, setup, record, shifts):
 
 
 def power_run(corner, setup):
-    """Whole reference cycles in lock at N = 20, power from the core's supply.
-
-    The preset is not corrected, since a start error of 0.1 % moves the power far less than 1 %.
-    """
-    placed = start_in_lock(corner, "power_start", setup, correct=False)
+    """Whole reference cycles in lock at N = 20, power from the core's supply."""
+    placed = start_in_lock(corner, "power_start", setup)
     record = closed_run(corner, "power", setup, placed, POWER_CYCLES + 1, 0.0, more_saves=["i(vdd)"])
     vco = record["vco"]
     stop = float(record["reference"][-1])
@@ -910,6 +1045,7 @@ def power_run(corner, setup):
         cycle = measure.average_power(record["time"], current, corner.vdd, begin, begin + T_REF)
         say(f"power: cycle {index + 1} of {POWER_CYCLES} at {cycle * 1e3:.3f} mW")
     return {
+        "power_preset_frequency_error_ppm": placed["figures"]["preset_frequency_error_ppm"],
         "power_start_frequency_error_ppm": placed["figures"]["start_frequency_error_ppm"],
         "power_mw": measure.average_power(record["time"], current, corner.vdd, start, stop) * 1e3,
         "power_run_ghz": measure.frequency(vco[vco >= start]) / 1e9,
@@ -935,8 +1071,8 @@ def step_runs(corner, setup):
     print_figures(placed["figures"])
     step_time = int(round((placed["first"] + 2e-9) * 1e12))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        code_step = pool.submit(closed_run, corner, "step", setup, placed, STEP_CYCLES, PHASE_STEP)
-        n_step = pool.submit(closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
+        code_step = pool.submit(SIMULATIONS.ranked, 0, closed_run, corner, "step", setup, placed, STEP_CYCLES, PHASE_STEP)
+        n_step = pool.submit(SIMULATIONS.ranked, 0, closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
                              [f"+step_ps={step_time}", f"+step_n_int={int(N_STEP)}", f"+step_frac={FRAC_STEP}"])
         return placed, code_step.result(), n_step.result()
 
@@ -980,7 +1116,7 @@ def full_bench(corner):
     print_figures(full_run(corner, setup, data["placed"]))
 
 
-def loop_bench(corner, with_steps):
+def loop_bench(corner):
     with ThreadPoolExecutor(max_workers=3) as pool:
         curve = pool.submit(dtc_curve, corner)
         start, known = tuning_start(corner)
@@ -991,7 +1127,7 @@ def loop_bench(corner, with_steps):
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
 
-        # running supply and feed at each loop's own band and preset
+        # running supply, feed and ring at each loop's own band and preset
         supplies = {key: pool.submit(running_state, corner, f"running_{key}", choice["band"], choice["vctrl"], start)
                     for key, choice in chosen.items()}
         supplies = {key: future.result() for key, future in supplies.items()}
@@ -1012,11 +1148,13 @@ def loop_bench(corner, with_steps):
                   "vctrl": lock["vctrl"], "kappa": lock["kappa"], "curve": lock["curve"],
                   "supply": supplies["lock"]}
 
-    # Each run reports as soon as it ends, the step runs last. A failed run fails the bench
-    # once every figure measured elsewhere has been printed.
+    # Each run reports as soon as it ends. A failed run fails the bench once every figure
+    # measured elsewhere has been printed.
     failures = []
     with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {pool.submit(settling_run, corner, lock_setup): "settling"}
+        # the step runs' chain is the longest, the block measurements wait for a free simulator
+        jobs = {pool.submit(SIMULATIONS.ranked, 0, step_runs, corner, lock_setup): "step",
+                pool.submit(SIMULATIONS.ranked, 1, settling_run, corner, lock_setup): "settling"}
         if corner.name == "tt":
             power = chosen["power"]
             print(f"power_band = {power['band']}")
@@ -1024,12 +1162,10 @@ def loop_bench(corner, with_steps):
             power_setup = {**common, "n": N_POWER, "n_int": 20, "frac": 0, "band": power["band"],
                            "vctrl": power["vctrl"], "kappa": power["kappa"], "curve": power["curve"],
                            "supply": supplies["power"]}
-            jobs[pool.submit(power_run, corner, power_setup)] = "power"
-        # The ten-cycle all-transistor runs take over an hour a corner, so only make loop asks for them.
-        steps = pool.submit(step_runs, corner, lock_setup) if with_steps else None
+            jobs[pool.submit(SIMULATIONS.ranked, 2, power_run, corner, power_setup)] = "power"
+        jobs[pool.submit(model_params, corner, lock_setup)] = "model"
 
-        settled = None
-        model = None if corner.name == "tt" or not with_steps else pool.submit(model_params, corner, lock_setup)
+        results = {}
         for future in as_completed(jobs):
             label = jobs[future]
             try:
@@ -1038,61 +1174,48 @@ def loop_bench(corner, with_steps):
                 failures.append(f"{label} run failed: {error}")
                 say(failures[-1])
                 continue
+            results[label] = result
             if label == "settling":
-                settled = result
-                shifts = [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)
-                record_file(corner, "settling", settled, shifts)
-                print_figures({"settling_start_frequency_error_ppm": settled["start_frequency_error_ppm"]})
-                print_figures(last_cycles(settled, N_LOCK))
+                shifts = [0.0] + [-PHASE_STEP] * (len(result["errors"]) - 1)
+                record_file(corner, "settling", result, shifts)
+                print_figures({"settling_start_frequency_error_ppm": result["start_frequency_error_ppm"]})
+                print_figures(last_cycles(result, N_LOCK))
+            elif label == "step":
+                placed, step, n_step = result
+                save_start(corner, lock_setup, placed)
+                record_file(corner, "step", step, [0.0] + [-PHASE_STEP] * STEP_CYCLES)
+                record_file(corner, "n_step", n_step, [0.0] * (STEP_CYCLES + 1))
+                step_figures = report_step(corner, lock_setup, placed, step, n_step)
+                print_figures(step_figures)
+            elif label == "model":
+                result.to_json(corner.folder / "model_params.json")
             else:
                 print_figures(result)
-            if model is None and with_steps:
-                model = pool.submit(model_params, corner, lock_setup)
-        if not with_steps:
-            if failures:
-                raise BenchError("; ".join(failures))
-            say("step runs and the model comparison left out; make loop runs them")
-            return
-        if model is None:
-            model = pool.submit(model_params, corner, lock_setup)
 
-        # step runs
-        try:
-            placed, step, n_step = steps.result()
-        except (BenchError, measure.MeasureError) as error:
-            raise BenchError(f"step runs failed: {error}" + "".join(f"; {failure}" for failure in failures)) from None
-        phase_shifts = [0.0] + [-PHASE_STEP] * STEP_CYCLES
-        save_start(corner, lock_setup, placed)
-        record_file(corner, "step", step, phase_shifts)
-        record_file(corner, "n_step", n_step, [0.0] * (STEP_CYCLES + 1))
-        figures = report_step(corner, lock_setup, placed, step, n_step)
-        print_figures(figures)
+    # the model, fed this corner's block measurements and the runs' moduli and codes
+    if "model" in results:
+        runs = []
+        if "step" in results:
+            _, step, n_step = results["step"]
+            runs += [("phase", step, [0.0] + [-PHASE_STEP] * STEP_CYCLES),
+                     ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))]
+        if "settling" in results:
+            settled = results["settling"]
+            runs.append(("settling", settled, [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)))
+        for label, record, shifts in runs:
+            try:
+                print_figures({f"{label}_step_error_pct": model_error(results["model"], lock_setup, record, shifts)})
+            except BenchError as error:
+                failures.append(f"{label}_step_error_pct not measured: {error}")
+                say(failures[-1])
 
-        # the model, fed this corner's block measurements and the runs' moduli and codes
-        try:
-            params = model.result()
-            params.to_json(corner.folder / "model_params.json")
-        except BenchError as error:
-            params = None
-            failures.append(f"phase_step_error_pct and frequency_step_error_pct not measured: {error}")
-        if params is not None:
-            runs = [("phase", step, phase_shifts), ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))]
-            if settled is not None:
-                runs.append(("settling", settled, [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)))
-            for label, record, shifts in runs:
-                try:
-                    print_figures({f"{label}_step_error_pct": model_error(params, lock_setup, record, shifts)})
-                except BenchError as error:
-                    failures.append(f"{label}_step_error_pct not measured: {error}")
-
-    # A figure the comparison could not give is left out, so its row fails on its own, while
-    # the lock and power rows keep their figures.
-    for failure in failures:
-        say(failure)
-    if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok") if figures[key] != 1]:
-        raise BenchError("the step run failed " + " and ".join(step_fail))
-    if any(" run failed" in failure for failure in failures):
-        raise BenchError("; ".join(failure for failure in failures if " run failed" in failure))
+    # A figure the comparison could not give is left out, so its row fails on its own.
+    if failures:
+        raise BenchError("; ".join(failures))
+    if "step" in results:
+        if step_fail := [key for key in ("step_run_count_ok", "step_run_sign_ok", "n_step_run_sign_ok")
+                         if step_figures[key] != 1]:
+            raise BenchError("the step runs failed " + " and ".join(step_fail))
 
 
 def settling_run(corner, setup):
@@ -1129,14 +1252,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop", "full"],
                         help="loop: the sign-off bench; full: the whole transistor run after it")
-    parser.add_argument("--steps", action="store_true",
-                        help="also run the ten-cycle transistor step runs and compare them with the model")
     arguments = parser.parse_args()
     try:
         corner = Corner()
         say(f"{arguments.bench} bench at {corner.name}, {corner.vdd} V")
         if arguments.bench == "loop":
-            loop_bench(corner, arguments.steps)
+            loop_bench(corner)
         else:
             full_bench(corner)
     except (BenchError, measure.MeasureError) as error:

@@ -193,3 +193,50 @@ def test_oscillator_table_follows_the_curve():
     assert frequencies[0] == pytest.approx(851.47e6, abs=1e3)
     assert frequencies[6] == pytest.approx(892.018e6, abs=1e3)
     assert frequencies[-1] == pytest.approx(931.816e6, abs=1e3)
+
+
+def write_raw(path, names, rows, flags="real"):
+    header = ["Title: * test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+RAW_NAMES = ["time", "v(vco)", "v(xf.a_27_47#)", "v(m.xf.x0.msky130_fd_pr__pfet_01v8#body)", "i(vdd)",
+             "v(xring_vco.ring1)"]
+
+
+def test_raw_file_reads_points_in_order(tmp_path):
+    write_raw(tmp_path / "run.raw", RAW_NAMES, [[0.0, 0.1, 1.7, 1.8, -1e-3, 0.2], [1e-12, 0.3, 1.6, 1.8, -2e-3, 0.4]])
+    names, data = loop.read_raw(tmp_path / "run.raw")
+    assert names == RAW_NAMES
+    assert data.shape == (2, 6)
+    assert data[1, 0] == pytest.approx(1e-12, abs=1e-18)
+    assert data[1, 5] == pytest.approx(0.4, abs=1e-12)
+
+
+def test_a_cut_raw_file_fails(tmp_path):
+    write_raw(tmp_path / "run.raw", RAW_NAMES, [[0.0] * 6, [1.0] * 6])
+    (tmp_path / "cut.raw").write_bytes((tmp_path / "run.raw").read_bytes()[:-8])
+    with pytest.raises(loop.BenchError, match="bytes"):
+        loop.read_raw(tmp_path / "cut.raw")
+
+
+def test_a_complex_or_missing_raw_file_fails(tmp_path):
+    write_raw(tmp_path / "ac.raw", RAW_NAMES, [[0.0] * 6], flags="complex")
+    with pytest.raises(loop.BenchError, match="real"):
+        loop.read_raw(tmp_path / "ac.raw")
+    with pytest.raises(loop.BenchError, match="cannot read"):
+        loop.read_raw(tmp_path / "none.raw")
+
+
+def test_raw_state_keeps_kit_nodes_and_drops_body_nodes_and_currents():
+    state = loop.raw_state(RAW_NAMES, [5e-9, 0.1, 1.7, 1.8, -1e-3, 0.2])
+    assert state == {"vco": 0.1, "xf.a_27_47#": 1.7, "xring_vco.ring1": 0.2}
+
+
+def test_core_nodes_move_the_tuning_deck_into_the_core():
+    snapshot = {"xring_vco.ring1": 0.2, "pout": 1.8, "vreg": 1.4, "vco": 0.1, "xserializer.a_27_47#": 1.7,
+                "vctrl": 0.76, "band0": 1.8, "xprescaler.q2": 0.3}
+    assert loop.core_nodes(snapshot) == {"xcore.xring_vco.ring1": 0.2, "xcore.pout": 1.8, "xcore.vreg": 1.4,
+                                         "vco": 0.1, "xserializer.a_27_47#": 1.7, "xcore.xprescaler.q2": 0.3}
