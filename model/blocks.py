@@ -1,10 +1,15 @@
 """Block measurements for the loop model"""
 
+import heapq
+import itertools
 import math
+import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +19,7 @@ from scipy.signal import lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import noise  # noqa: E402
 from txclk_loop import (BenchError, START_POINT, T_REF, check_supply, operating_point,  # noqa: E402
                         ring_kick, run_in, tuning_deck)
 
@@ -42,6 +48,8 @@ RIPPLE_VPP = 0.02
 RIPPLE_HZ = 10e6
 RIPPLE_SETTLE = 45e-9
 RIPPLE_LENGTH = 100e-9
+RING_STEP = 40e-12
+BUFFER_LIMIT = 0.5e-9
 
 # pump deck
 COMPARATOR_FRACTIONS = (0.248, 0.694)
@@ -55,7 +63,9 @@ PUMP_WARMUP = 2
 STEP_SETTLE = 1
 PUMP_SMALL_S = 20e-12
 SUPPLY_STEP_V = 0.02
-STEP_ERRORS_S = [-100e-12, 0.0, 100e-12]
+# The supply step is read at zero error after a -100 ps cycle. The reading, about 0.4 fC a cycle,
+# lies near the deck's numerical noise, so the cycle before it is kept as it was.
+STEP_ERRORS_S = [-100e-12, 0.0]
 DIV_HIGH = 2.2e-9
 FIRST_EDGE = 10e-9
 
@@ -67,7 +77,10 @@ DTC_MIDDLE = 512
 DTC_WARMUP = [DTC_MIDDLE, 256]
 
 # sampler deck
-SAMPLER_PERIOD = 6e-9
+# early is read 3 ns after each edge; the arbiter resolves 0.5 ps in 0.83 ns at ss (bang_bang bench, schematic)
+SAMPLER_PERIOD = 4.5e-9
+SAMPLER_READ = 3.0e-9
+SAMPLER_CHANGE = 3.3e-9
 SAMPLER_CENTRE_S = [round(-8e-12 + 0.5e-12 * k, 15) for k in range(33)]
 SAMPLER_TRIM_SPAN_S = [round(1e-12 * k, 15) for k in range(33)]
 SAMPLER_TRIM = 40
@@ -101,9 +114,74 @@ def steps(levels, times, edge=100e-12):
     return points
 
 
+class Slots:
+    """A count of ngspice processes shared by every deck of a bench, granted by priority.
+
+    Decks on the bench's longest chain ask with a low number and are served first; equal
+    numbers are served in the order asked. Until the chain has ended, decks of BACKGROUND
+    priority hold at most one slot, so that a chain deck that asks a moment after a slot
+    came free never waits behind a deck of minutes.
+    """
+
+    def __init__(self, count):
+        self.count = count
+        self.free = count
+        self.background = 1
+        self.running_background = 0
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+
+    def _next(self):
+        eligible = [ticket for ticket in self.waiting
+                    if ticket[0] < BACKGROUND or self.running_background < self.background]
+        return min(eligible) if eligible else None
+
+    @contextmanager
+    def hold(self, priority=0):
+        background = priority >= BACKGROUND
+        with self.condition:
+            ticket = (priority, next(self.order))
+            self.waiting.append(ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self._next() == ticket)
+            self.waiting.remove(ticket)
+            self.free -= 1
+            self.running_background += background
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.running_background -= background
+                self.condition.notify_all()
+
+    def limit_background(self, slots):
+        with self.condition:
+            self.background = slots
+            self.condition.notify_all()
+
+
+BACKGROUND = 2
+SLOTS = Slots(int(os.environ.get("MODEL_PROCESSES", "2")))
+
+# the ring chain and the noise runs that wait for it go first
+PRIORITY = {"ring_stair": 0, "ring_ramp": 0, "comparators": 0, "filter": 0, "pump": 2, "dtc": 2, "sampler": 3}
+
+
+def time_points(log):
+    """Time points of the last analysis in an ngspice listing."""
+    rows = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", log, re.MULTILINE)
+    return int(rows[-1]) if rows else 0
+
+
 def block_run(corner, name, deck):
     """Each deck in its own folder, named apart from the loop bench's own runs."""
-    return run_in(corner, f"blocks_{name}", deck)
+    with SLOTS.hold(PRIORITY.get(name, 1)):
+        begin = time.monotonic()
+        log = run_in(corner, f"blocks_{name}", deck)
+        say(f"{name}: {time.monotonic() - begin:.0f} s, {time_points(log)} time points")
+    return log
 
 
 def block_folder(corner, name):
@@ -124,27 +202,39 @@ def control_end(text):
 # Ring
 
 def ring_base(corner, band, vctrl, start=None):
-    """Bias, regulator and ring at the loop's loads, as the loop bench builds them."""
-    return control_end(tuning_deck(corner, [(band, vctrl)], ring_kick(""), start))
+    """Bias, regulator and ring at the loop's loads, as the loop bench builds them.
+
+    A deck that solves its own operating point starts the prescaler and the serializer flop in
+    one of their states. Without that, source stepping fails on some mismatch samples, and
+    ngspice's transient start ends before the bias's reference filter has settled.
+    """
+    text = control_end(tuning_deck(corner, [(band, vctrl)], ring_kick(""), start))
+    if start is None:
+        text += (f".ic v(xprescaler.q1)={corner.vdd} v(xprescaler.q2)=0 v(xprescaler.q2_b)={corner.vdd} "
+                 "v(xprescaler.q3)=0 v(q)=0\n")
+    return text
 
 
-def band_stair_deck(corner):
+def band_stair_deck(corner, ripple=True):
     """Every band at one control voltage, then 10 MHz ripple on vdd at the ripple band."""
     text = ring_base(corner, *START_POINT)
     times = [BAND_SETTLE_START + index * BAND_DWELL for index in range(16)]
-    order = list(range(16))
-    ripple_start = times[-1] + BAND_DWELL
-    levels = order + [RIPPLE_BAND]
-    moments = [0.0] + times[1:] + [ripple_start]
+    levels = list(range(16))
+    moments = [0.0] + times[1:]
+    stop = times[-1] + BAND_DWELL
+    ripple_on = None
+    if ripple:
+        levels.append(RIPPLE_BAND)
+        moments.append(stop)
+        ripple_on = stop + RIPPLE_SETTLE
+        stop = ripple_on + RIPPLE_LENGTH
+        text = replace_line(text, r"vdd vdd 0 \S+",
+                            f"vdd vdd 0 sin({corner.vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_on:.6e})")
     for bit in range(4):
         values = [corner.vdd * ((band >> bit) & 1) for band in levels]
         text = replace_line(text, rf"vband{bit} band{bit} 0 \S+", f"vband{bit} band{bit} 0 {pwl(steps(values, moments))}")
     text = replace_line(text, r"vctrl vctrl 0 \S+", f"vctrl vctrl 0 {STAIR_V}")
-    ripple_on = ripple_start + RIPPLE_SETTLE
-    text = replace_line(text, r"vdd vdd 0 \S+",
-                        f"vdd vdd 0 sin({corner.vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_on:.6e})")
-    stop = ripple_on + RIPPLE_LENGTH
-    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 40p",
+    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 {RING_STEP:.3g}",
                        "wrdata stair.txt v(vco) v(clk_out)", ".endc", ".end"]) + "\n"
     return text, times, ripple_on, stop
 
@@ -177,7 +267,7 @@ def ramp_deck(corner, bands, start):
     for bit in range(4):
         values = [corner.vdd * ((band >> bit) & 1) for band in bands]
         text = replace_line(text, rf"vband{bit} band{bit} 0 \S+", f"vband{bit} band{bit} 0 {pwl(steps(values, switches))}")
-    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 40p uic",
+    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 {RING_STEP:.3g} uic",
                        "wrdata ramp.txt v(vco) v(vctrl)", ".endc", ".end"]) + "\n"
     return text, switches, stop
 
@@ -247,7 +337,7 @@ def sine_fit(times, values, frequency):
     return float(math.hypot(coefficients[2], coefficients[3]))
 
 
-def following_delays(edges, outputs, limit=0.5e-9):
+def following_delays(edges, outputs, limit=BUFFER_LIMIT):
     """Delay from each edge to the first output edge after it."""
     outputs = np.asarray(outputs, dtype=float)
     delays = []
@@ -286,9 +376,9 @@ def fill_bands(stair, curves):
     return rows
 
 
-def measure_ring(corner, targets=TARGETS_N):
+def measure_ring(corner, targets=TARGETS_N, ripple=True):
     """Band staircase and supply ripple, then the up and down sweeps of the bands that the targets need."""
-    text, times, ripple_on, stop = band_stair_deck(corner)
+    text, times, ripple_on, stop = band_stair_deck(corner, ripple)
     log = block_run(corner, "ring_stair", text)
     start = check_supply(operating_point(log))
     t, signals = read_columns(block_folder(corner, "ring_stair"), "stair.txt", ["v(vco)", "v(clk_out)"])
@@ -296,13 +386,17 @@ def measure_ring(corner, targets=TARGETS_N):
     stair = np.array([window_frequency(edges, moment + BAND_SETTLE, moment + BAND_DWELL - 0.1e-9) for moment in times])
     if np.any(np.diff(stair) <= 0):
         raise BenchError(f"band frequencies at {STAIR_V} V do not rise with band: {np.round(stair / 1e6, 1)} MHz")
-    middle, frequency = cycle_frequencies(edges[edges >= ripple_on])
-    pushing_hz_per_v = sine_fit(middle, frequency, RIPPLE_HZ) / (RIPPLE_VPP / 2)
-    pushing_relative = pushing_hz_per_v / float(np.mean(frequency))
-    late = edges[edges >= ripple_on]
-    outputs = np.sort(np.concatenate([measure.crossings(t, signals["v(clk_out)"], corner.vdd / 2, rising=True),
-                                      measure.crossings(t, signals["v(clk_out)"], corner.vdd / 2, rising=False)]))
-    buffer_s_per_v = sine_fit(late, following_delays(late, outputs), RIPPLE_HZ) / (RIPPLE_VPP / 2)
+    supply = {"pushing_relative_per_v": None, "buffer_s_per_v": None}
+    if ripple:
+        late = edges[edges >= ripple_on]
+        middle, frequency = cycle_frequencies(late)
+        pushing_hz_per_v = sine_fit(middle, frequency, RIPPLE_HZ) / (RIPPLE_VPP / 2)
+        supply["pushing_relative_per_v"] = pushing_hz_per_v / float(np.mean(frequency))
+        outputs = np.sort(np.concatenate([measure.crossings(t, signals["v(clk_out)"], corner.vdd / 2, rising=True),
+                                          measure.crossings(t, signals["v(clk_out)"], corner.vdd / 2, rising=False)]))
+        # a ring edge in the run's last half nanosecond may have no output edge yet
+        paired = late[late < t[-1] - BUFFER_LIMIT]
+        supply["buffer_s_per_v"] = sine_fit(paired, following_delays(paired, outputs), RIPPLE_HZ) / (RIPPLE_VPP / 2)
 
     bands = sorted(set(nearest_bands(stair, [n * F_REF for n in targets])))
     deck, switches, stop = ramp_deck(corner, bands, start)
@@ -321,8 +415,8 @@ def measure_ring(corner, targets=TARGETS_N):
             raise BenchError(f"band {band} does not tune monotonically across the window")
         curves[band] = curve
         lags[band] = (tau, delay, misfit)
-    return {"stair_hz": stair, "curves": curves, "lags": lags, "rows": fill_bands(stair, curves),
-            "pushing_relative_per_v": pushing_relative, "buffer_s_per_v": buffer_s_per_v, "start": start}
+    return {"stair_hz": stair, "curves": curves, "lags": lags, "rows": fill_bands(stair, curves), "start": start,
+            **supply}
 
 
 # Detector, pump and filter
@@ -345,22 +439,26 @@ def edge_pulses(edges, high, vdd, rise=80e-12):
     return points
 
 
-def pump_schedule():
-    """Time errors a cycle: warm-up, the sweep, then the sweep's middle again after a supply step."""
-    errors = [0.0] * PUMP_WARMUP + PUMP_ERRORS_S + [0.0] * STEP_SETTLE + STEP_ERRORS_S
-    step_at = FIRST_EDGE + (PUMP_WARMUP + len(PUMP_ERRORS_S)) * T_REF - T_REF / 2
+def pump_schedule(supply=True):
+    """Time errors a cycle: warm-up, the sweep, then zero error again after a supply step."""
+    errors = [0.0] * PUMP_WARMUP + PUMP_ERRORS_S
+    step_at = None
+    if supply:
+        step_at = FIRST_EDGE + len(errors) * T_REF - T_REF / 2
+        errors += [0.0] * STEP_SETTLE + STEP_ERRORS_S
     return errors, step_at
 
 
-def pump_deck(corner):
+def pump_deck(corner, supply=True):
     """Detector, pump and filter with the bias; the pump's charge each cycle through an ammeter."""
-    errors, step_at = pump_schedule()
+    errors, step_at = pump_schedule(supply)
     references = [FIRST_EDGE + index * T_REF for index in range(len(errors))]
     dividers = [edge + error for edge, error in zip(references, errors)]
     stop = references[-1] + T_REF
-    supply = pwl([(0.0, corner.vdd), (step_at, corner.vdd), (step_at + 2e-9, corner.vdd + SUPPLY_STEP_V)])
-    lines = [replace_line(corner.preamble("detector and pump charge against time error"),
-                          r"vdd vdd 0 \S+", f"vdd vdd 0 {supply}")]
+    lines = [corner.preamble("detector and pump charge against time error")]
+    if supply:
+        steps_up = pwl([(0.0, corner.vdd), (step_at, corner.vdd), (step_at + 2e-9, corner.vdd + SUPPLY_STEP_V)])
+        lines = [replace_line(lines[0], r"vdd vdd 0 \S+", f"vdd vdd 0 {steps_up}")]
     lines += SUPPLY_LOADS + [
         f"vrefsrc refsrc 0 {pwl(edge_pulses(references, T_REF / 2, corner.vdd))}",
         "rref refsrc ref_dly 100",
@@ -494,17 +592,16 @@ def pump_figures(time, current, references, errors):
     curve = charges[sweep]
     gain = small_signal_gain(curve_errors, curve)
 
-    # supply step: same errors before and after
-    before = {error: charge for error, charge in zip(curve_errors, curve)}
-    after = dict(zip(STEP_ERRORS_S, charges[-len(STEP_ERRORS_S):]))
-    offset_per_v = (after[0.0] - before[0.0]) / SUPPLY_STEP_V
-    span = STEP_ERRORS_S[-1] - STEP_ERRORS_S[0]
-    slope_before = (before[STEP_ERRORS_S[-1]] - before[STEP_ERRORS_S[0]]) / span
-    slope_after = (after[STEP_ERRORS_S[-1]] - after[STEP_ERRORS_S[0]]) / span
-    return {"icp_a": gain, "pump_curve": [[float(e), float(q)] for e, q in zip(curve_errors, curve)],
-            "offset_current_a_per_v": offset_per_v * F_REF,
-            "icp_a_per_v": (slope_after - slope_before) / SUPPLY_STEP_V,
-            "icp_large_a": float(slope_before)}
+    before = dict(zip(curve_errors, curve))
+    large = PUMP_ERRORS_S[-1]
+    figures = {"icp_a": gain, "pump_curve": [[float(e), float(q)] for e, q in zip(curve_errors, curve)],
+               "icp_large_a": float((before[large] - before[-large]) / (2 * large)), "offset_current_a_per_v": None}
+
+    # supply step: zero error before and after
+    if len(charges) > sweep.stop:
+        after = dict(zip(STEP_ERRORS_S, charges[-len(STEP_ERRORS_S):]))
+        figures["offset_current_a_per_v"] = (after[0.0] - before[0.0]) / SUPPLY_STEP_V * F_REF
+    return figures
 
 
 def trip(vctrl, output, level):
@@ -565,8 +662,8 @@ def filter_fit(frequencies, impedance):
     return float(r), float(c1), float(c2)
 
 
-def measure_pump(corner):
-    deck, references, errors = pump_deck(corner)
+def measure_pump(corner, supply=True):
+    deck, references, errors = pump_deck(corner, supply)
     log = block_run(corner, "pump", deck)
     preset = parse_printed(log, "v(vctrl)")
     time, signals = read_columns(block_folder(corner, "pump"), "pump.txt", ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)"])
@@ -608,29 +705,33 @@ def dtc_codes():
     return seen
 
 
-def dtc_schedule():
+def dtc_schedule(supply=True):
     """Codes a cycle: two warm-up cycles, the curve, then the supply codes before and after a step.
 
     The first cycle after the operating point read 4.5 ps off the fit at tt, so two cycles
     go before the curve.
     """
     curve = dtc_codes()
-    sense = list(DTC_SENSE_CODES)
-    codes = DTC_WARMUP + curve + sense + [DTC_MIDDLE] + sense
-    step_cycle = len(DTC_WARMUP) + len(curve) + len(sense)
+    codes = DTC_WARMUP + curve
+    step_cycle = None
+    if supply:
+        sense = list(DTC_SENSE_CODES)
+        codes += sense + [DTC_MIDDLE] + sense
+        step_cycle = len(DTC_WARMUP) + len(curve) + len(sense)
     return codes, curve, step_cycle
 
 
-def dtc_deck(corner):
+def dtc_deck(corner, supply=True):
     """The DTC with the loop's loads, its code changed every reference cycle while its node rests low."""
-    codes, _, step_cycle = dtc_schedule()
+    codes, _, step_cycle = dtc_schedule(supply)
     references = [FIRST_EDGE + index * T_REF for index in range(len(codes))]
     changes = [0.0] + [edge + DTC_CODE_CHANGE for edge in references[:-1]]
-    step_at = references[step_cycle] - T_REF / 2
-    supply = pwl([(0.0, corner.vdd), (step_at, corner.vdd), (step_at + 2e-9, corner.vdd + SUPPLY_STEP_V)])
     stop = references[-1] + T_REF / 2
-    lines = [replace_line(corner.preamble("DTC curve, code changed every cycle"),
-                          r"vdd vdd 0 \S+", f"vdd vdd 0 {supply}")]
+    lines = [corner.preamble("DTC curve, code changed every cycle")]
+    if supply:
+        step_at = references[step_cycle] - T_REF / 2
+        steps_up = pwl([(0.0, corner.vdd), (step_at, corner.vdd), (step_at + 2e-9, corner.vdd + SUPPLY_STEP_V)])
+        lines = [replace_line(lines[0], r"vdd vdd 0 \S+", f"vdd vdd 0 {steps_up}")]
     lines += [
         f"vrefsrc refsrc 0 {pwl(edge_pulses(references, T_REF / 2, corner.vdd))}",
         "rref refsrc ref 100",
@@ -644,7 +745,7 @@ def dtc_deck(corner):
         lines.append(f"vcode{bit} code{bit} 0 {pwl(steps(levels, changes))}")
     # the default tolerance leaves about 3 ps of noise on the slow ramp's crossing
     lines += [".options method=trap reltol=1e-4", ".control", "set num_threads=1",
-              f"tran 5p {stop:.6e} 0 20p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp)", ".endc", ".end"]
+              f"tran 5p {stop:.6e} 0 20p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, codes
 
 
@@ -705,25 +806,44 @@ def dtc_fit(codes, delays):
     return float(offset), float(lsb), fitted - (offset + lsb * every), misfit
 
 
-def measure_dtc(corner):
-    deck, references, codes = dtc_deck(corner)
-    block_run(corner, "dtc", deck)
-    time, signals = read_columns(block_folder(corner, "dtc"), "dtc.txt", ["v(ref)", "v(ref_dly)", "v(xdtc.ramp)"])
-    delays = edge_delays(time, signals["v(ref)"], signals["v(ref_dly)"], references, corner.vdd / 2)
-    _, curve, step_cycle = dtc_schedule()
+def ramp_to_threshold(time, drive, ramp, vdd, threshold, start, stop):
+    """Time from the drive's mid-swing rise to the ramp's fall through a threshold, inside a window."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    rises = measure.crossings(time[inside], np.asarray(drive, dtype=float)[inside], vdd / 2, rising=True)
+    falls = measure.crossings(time[inside], np.asarray(ramp, dtype=float)[inside], threshold, rising=False)
+    if rises.size == 0:
+        raise BenchError(f"the DTC drive does not rise between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    after = falls[falls > rises[0]]
+    if after.size == 0:
+        raise BenchError(f"the DTC ramp does not fall through {threshold:.2f} V after its drive rose")
+    return float(after[0] - rises[0])
 
-    # ramp time at mid code, over the levels the noise estimate steps through
+
+def measure_dtc(corner, supply=True):
+    deck, references, codes = dtc_deck(corner, supply)
+    block_run(corner, "dtc", deck)
+    names = ["v(ref)", "v(ref_dly)", "v(xdtc.ramp)", "v(xdtc.drive)"]
+    time, signals = read_columns(block_folder(corner, "dtc"), "dtc.txt", names)
+    delays = edge_delays(time, signals["v(ref)"], signals["v(ref_dly)"], references, corner.vdd / 2)
+    _, curve, step_cycle = dtc_schedule(supply)
+
+    # ramp time at mid code, between the levels and to the threshold that the noise estimate uses
     middle = references[codes.index(DTC_MIDDLE, len(DTC_WARMUP))]
     ramp = fall_time(time, signals["v(xdtc.ramp)"], corner.vdd - 0.05, 0.7, middle, middle + T_REF / 2)
+    to_threshold = ramp_to_threshold(time, signals["v(xdtc.drive)"], signals["v(xdtc.ramp)"], corner.vdd,
+                                     noise.RAMP_FLOOR_V, middle - 1e-9, middle + T_REF / 2)
     first = len(DTC_WARMUP)
     offset, lsb, inl, misfit = dtc_fit(curve, delays[first:first + len(curve)])
-    sense = len(DTC_SENSE_CODES)
-    before = delays[step_cycle - sense:step_cycle]
-    after = delays[-sense:]
-    per_volt = (after - before) / SUPPLY_STEP_V
-    return {"ramp_time_s": ramp, "dtc_offset_s": offset, "dtc_lsb_s": lsb, "dtc_inl_s": [float(x) for x in inl],
-            "dtc_misfit_s": misfit, "dtc_s_per_v": dict(zip(DTC_SENSE_CODES, per_volt.tolist())),
-            "dtc_points": dict(zip(curve, delays[first:first + len(curve)].tolist()))}
+    figures = {"ramp_time_s": ramp, "ramp_to_threshold_s": to_threshold, "dtc_offset_s": offset, "dtc_lsb_s": lsb,
+               "dtc_inl_s": [float(x) for x in inl], "dtc_misfit_s": misfit, "dtc_s_per_v": None,
+               "dtc_points": dict(zip(curve, delays[first:first + len(curve)].tolist()))}
+    if supply:
+        sense = len(DTC_SENSE_CODES)
+        before = delays[step_cycle - sense:step_cycle]
+        after = delays[-sense:]
+        figures["dtc_s_per_v"] = dict(zip(DTC_SENSE_CODES, ((after - before) / SUPPLY_STEP_V).tolist()))
+    return figures
 
 
 # Sampler
@@ -739,7 +859,7 @@ def sampler_deck(corner):
     differences, trims = sampler_schedule()
     references = [FIRST_EDGE + index * SAMPLER_PERIOD for index in range(len(differences))]
     dividers = [edge + difference for edge, difference in zip(references, differences)]
-    changes = [0.0] + [edge + 4.8e-9 for edge in references[:-1]]
+    changes = [0.0] + [edge + SAMPLER_CHANGE for edge in references[:-1]]
     stop = references[-1] + SAMPLER_PERIOD
     lines = [corner.preamble("sampler offset and trim step")]
     lines += [
@@ -757,7 +877,7 @@ def sampler_deck(corner):
         levels = [corner.vdd * ((trim >> bit) & 1) for trim in trims]
         lines.append(f"vtrim{bit} trim{bit} 0 {pwl(steps(levels, changes))}")
     lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 2p {stop:.6e} 0 20p", "wrdata sampler.txt v(early)", ".endc", ".end"]
+              f"tran 2p {stop:.6e} 0 40p", "wrdata sampler.txt v(early)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, differences, trims
 
 
@@ -782,7 +902,7 @@ def measure_sampler(corner):
     deck, references, differences, trims = sampler_deck(corner)
     block_run(corner, "sampler", deck)
     time, signals = read_columns(block_folder(corner, "sampler"), "sampler.txt", ["v(early)"])
-    reads = np.interp(np.array(references) + 4.5e-9, time, signals["v(early)"]) > corner.vdd / 2
+    reads = np.interp(np.array(references) + SAMPLER_READ, time, signals["v(early)"]) > corner.vdd / 2
     differences = np.array(differences)
     trims = np.array(trims)
     centre = slice(2, 2 + len(SAMPLER_CENTRE_S))
@@ -816,26 +936,64 @@ def timed(seconds, name, function):
     return result
 
 
-JOBS = ("ring", "dtc", "pump", "sampler", "window")
+JOBS = ("ring", "window", "dtc", "pump", "sampler")
 
 
-def measure_all(corner, targets=TARGETS_N):
-    """Every block measurement at this corner, two simulations at a time, longest first.
+def start_all(corner, pool, targets=TARGETS_N, supply=True, chain_after_ring=False):
+    """Start every block measurement in a pool of threads; SLOTS sets how many decks run at once.
 
-    Any failure stops the bench once the running jobs have ended.
+    supply=False leaves out what only the ripple figures read: the ripple at the end of the
+    staircase and the supply steps of the pump and DTC decks. With chain_after_ring, the
+    caller runs more chain decks after the ring and lifts the limit on background decks itself.
     """
+    def ring():
+        try:
+            return measure_ring(corner, targets, supply)
+        finally:
+            if not chain_after_ring:
+                SLOTS.limit_background(SLOTS.count)
+
+    functions = {"ring": ring, "window": lambda: measure_window(corner),
+                 "dtc": lambda: measure_dtc(corner, supply), "pump": lambda: measure_pump(corner, supply),
+                 "sampler": lambda: measure_sampler(corner)}
     seconds = {}
-    functions = {"ring": lambda: measure_ring(corner, targets), "dtc": lambda: measure_dtc(corner),
-                 "pump": lambda: measure_pump(corner), "sampler": lambda: measure_sampler(corner),
-                 "window": lambda: measure_window(corner)}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(timed, seconds, name, functions[name]) for name in JOBS}
-        results = {name: future.result() for name, future in futures.items()}
+
+    # copy the kit cells once, then let the ring chain ask for its slots before the others
+    corner.kit_cells()
+    SLOTS.limit_background(1)
+    futures = {}
+    for name in JOBS:
+        futures[name] = pool.submit(timed, seconds, name, functions[name])
+        if name == "window":
+            time.sleep(0.2)
+    return futures, seconds
+
+
+def collect(corner, futures, seconds):
+    """The measurements once every job has ended; the first failure is raised after all have run."""
+    results, failures = {}, []
+    for name in JOBS:
+        try:
+            results[name] = futures[name].result()
+        except Exception as error:  # noqa: BLE001
+            failures.append(error)
+    if failures:
+        raise failures[0]
     for name in JOBS:
         say(f"{name} decks took {seconds[name]:.0f} s")
     return Measurements(corner=corner.name, vdd_v=corner.vdd, ring=results["ring"],
                         pump={**results["pump"], **results["window"]}, dtc=results["dtc"],
                         sampler=results["sampler"], seconds=seconds)
+
+
+def measure_all(corner, targets=TARGETS_N, supply=True):
+    """Every block measurement at this corner, two simulations at a time, the ring chain first.
+
+    Any failure stops the bench once the running jobs have ended.
+    """
+    with ThreadPoolExecutor(max_workers=len(JOBS)) as pool:
+        futures, seconds = start_all(corner, pool, targets, supply)
+        return collect(corner, futures, seconds)
 
 
 def params_from(measurements, pll_model, sampler_noise_s=0.0):
@@ -857,10 +1015,10 @@ def params_from(measurements, pll_model, sampler_noise_s=0.0):
 
 def loop_params(corner, setup, pll_model):
     """This corner's loop description for the loop bench's comparison, measured as the model bench measures it."""
-    return params_from(measure_all(corner, targets=(setup["n"],)), pll_model)
+    return params_from(measure_all(corner, targets=(setup["n"],), supply=False), pll_model)
 
 
 def measure_params(corner, pll_model=None):
     if pll_model is None:
         import pll_model
-    return params_from(measure_all(corner), pll_model)
+    return params_from(measure_all(corner, supply=False), pll_model)

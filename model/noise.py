@@ -8,7 +8,9 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +31,11 @@ EXTRA_CURRENT_A = 2e-6
 EXTRA_VREG_V = 30e-3
 EXTRA_VCTRL_V = 40e-3
 PROCESSES = int(os.environ.get("NOISE_PROCESSES", "2"))
+RAMP_FLOOR_V = 0.75
+
+# a bench that runs other decks beside these sets a shared limit here (blocks.SLOTS)
+LIMIT = None
+PRIORITY = {"base": 0, "current_step": 0, "vreg_step": 0, "reference": 0, "kicked": 0}
 BOLTZMANN = 1.380649e-23
 ESTIMATE = "estimate"
 
@@ -349,8 +356,12 @@ def ngspice(corner, name, deck):
     done.unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+    with LIMIT.hold(PRIORITY.get(name, 1)) if LIMIT else nullcontext():
+        begin = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+    rows = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", result.stdout, re.MULTILINE)
+    say(f"{name}: {time.monotonic() - begin:.0f} s, {rows[-1] if rows else 0} time points")
     (folder / "deck.log").write_text(result.stdout)
     lowered = result.stdout.lower()
     if result.returncode != 0:
@@ -649,30 +660,57 @@ def running(corner, folder):
     return columns, rising_crossings(time, ring1, level)
 
 
-def noise_sources(corner=None, band=None, vctrl_v=None, sampler_noise_s=None, f_ref_hz=50e6):
+def noise_sources(corner=None, band=None, vctrl_v=None, sampler_noise_s=None, f_ref_hz=50e6, known=None):
     """Each noise source at this corner's supply and temperature, for the model bench.
 
     band and vctrl_v default to the band nearest 912.5 MHz at the pump's preset. The sampler's
     time noise is its fitted rms input noise (Params.sampler_noise_s) when given. Every entry
     is an estimate.
+
+    known holds what a bench has measured already, so that it is not simulated twice:
+    ring_hz (the band's frequency at vctrl_v, where the first runs start), hz_per_vctrl,
+    filter_ohm and dtc_ramp_s (the DTC's ramp time to RAMP_FLOOR_V at mid code, or a
+    function that returns it once its deck has run).
     """
     corner = corner if isinstance(corner, Corner) else Corner(corner)
+    known = known or {}
     vctrl = vctrl_v if vctrl_v is not None else round(0.473 * corner.vdd, 4)
 
     # find the band nearest the target
-    guess = band if band is not None else 8
-    say(f"{corner.name}: timing band {guess} at {vctrl} V")
-    period_guess = 1 / F_TARGET_HZ
-    folder, _ = ngspice(corner, "timing", running_deck(corner, guess, vctrl, period_guess, periods=16))
-    frequency = step_frequency(folder, edges=8)
-    if band is None:
-        band = int(min(15, max(0, guess + round(math.log(F_TARGET_HZ / frequency) / math.log(BAND_STEP)))))
-        if band != guess:
-            say(f"{corner.name}: band {guess} runs at {frequency / 1e9:.4f} GHz, so band {band} is used")
-            folder, _ = ngspice(corner, "timing", running_deck(corner, band, vctrl, period_guess, periods=16))
-            frequency = step_frequency(folder, edges=8)
+    if band is None or "ring_hz" not in known:
+        guess = band if band is not None else 8
+        say(f"{corner.name}: timing band {guess} at {vctrl} V")
+        period_guess = 1 / F_TARGET_HZ
+        folder, _ = ngspice(corner, "timing", running_deck(corner, guess, vctrl, period_guess, periods=16))
+        frequency = step_frequency(folder, edges=8)
+        if band is None:
+            band = int(min(15, max(0, guess + round(math.log(F_TARGET_HZ / frequency) / math.log(BAND_STEP)))))
+            if band != guess:
+                say(f"{corner.name}: band {guess} runs at {frequency / 1e9:.4f} GHz, so band {band} is used")
+                folder, _ = ngspice(corner, "timing", running_deck(corner, band, vctrl, period_guess, periods=16))
+                frequency = step_frequency(folder, edges=8)
+    else:
+        frequency = known["ring_hz"]
     period = 1 / frequency
-    say(f"{corner.name}: band {band} at {vctrl} V runs at {frequency / 1e9:.4f} GHz")
+
+    # gain steps, which also time the ring for the kicks
+    steps = {
+        "base": running_deck(corner, band, vctrl, period, periods=24),
+        "current_step": running_deck(corner, band, vctrl, period, extra_current=EXTRA_CURRENT_A, periods=24),
+        "vreg_step": running_deck(corner, band, vctrl, period, vreg_offset=EXTRA_VREG_V, periods=24),
+    }
+    if "hz_per_vctrl" not in known:
+        steps["vctrl_step"] = running_deck(corner, band, vctrl + EXTRA_VCTRL_V, period, periods=24)
+    results = pool_run(corner, steps)
+    base = step_frequency(results["base"][0])
+    hz_per_a = (step_frequency(results["current_step"][0]) - base) / EXTRA_CURRENT_A
+    hz_per_vreg = (step_frequency(results["vreg_step"][0]) - base) / EXTRA_VREG_V
+    if "hz_per_vctrl" in known:
+        hz_per_vctrl = known["hz_per_vctrl"]
+    else:
+        hz_per_vctrl = (step_frequency(results["vctrl_step"][0]) - base) / EXTRA_VCTRL_V
+    period = 1 / base
+    say(f"{corner.name}: band {band} at {vctrl} V runs at {base / 1e9:.4f} GHz")
 
     # reference and kicked runs
     kicks = kick_times((SETTLE_PERIODS + 0.37) * period, period)
@@ -692,26 +730,21 @@ def noise_sources(corner=None, band=None, vctrl_v=None, sampler_noise_s=None, f_
     bias_phases = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
     points = node_points(columns, reference_edges[-3], reference_edges[-2], bias_phases)
 
-    # gain steps and small-signal decks
+    # small-signal decks
     vdd = corner.vdd
-    levels = np.linspace(vdd - 0.05, 0.75, 6)
-    results = pool_run(corner, {
-        "base": running_deck(corner, band, vctrl, period, periods=24),
-        "current_step": running_deck(corner, band, vctrl, period, extra_current=EXTRA_CURRENT_A, periods=24),
-        "vreg_step": running_deck(corner, band, vctrl, period, vreg_offset=EXTRA_VREG_V, periods=24),
-        "vctrl_step": running_deck(corner, band, vctrl + EXTRA_VCTRL_V, period, periods=24),
+    levels = np.linspace(vdd - 0.05, RAMP_FLOOR_V, 6)
+    decks = {
         "feed": feed_deck(corner, band, vctrl, supply_v, vreg_v),
         "vreg": vreg_deck(corner, band, vctrl),
         "pump": pump_deck(corner, vctrl),
-        "filter": filter_deck(corner),
         "dtc": dtc_deck(corner, levels),
-        "dtc_ramp": dtc_ramp_deck(corner),
         "held": held_deck(corner, band, vctrl, vreg_v, points),
-    })
-    base = step_frequency(results["base"][0])
-    hz_per_a = (step_frequency(results["current_step"][0]) - base) / EXTRA_CURRENT_A
-    hz_per_vreg = (step_frequency(results["vreg_step"][0]) - base) / EXTRA_VREG_V
-    hz_per_vctrl = (step_frequency(results["vctrl_step"][0]) - base) / EXTRA_VCTRL_V
+    }
+    if "filter_ohm" not in known:
+        decks["filter"] = filter_deck(corner)
+    if "dtc_ramp_s" not in known:
+        decks["dtc_ramp"] = dtc_ramp_deck(corner)
+    results = pool_run(corner, decks)
     feed_frequency, feed_psd = parse_spectrum((results["feed"][0] / "feed_spectrum.txt").read_text())
     feed_log = results["feed"][1]
     if "split of feed" not in feed_log:
@@ -719,12 +752,17 @@ def noise_sources(corner=None, band=None, vctrl_v=None, sampler_noise_s=None, f_
     feed_split = group_shares(parse_device_totals(feed_log.split("split of feed", 1)[1], 2e4))
     vreg_frequency, vreg_psd = parse_spectrum((results["vreg"][0] / "vreg_spectrum.txt").read_text())
     pump_frequency, pump_psd = parse_spectrum((results["pump"][0] / "pump_spectrum.txt").read_text())
-    resistor_current = spectrum_value(results["filter"][1])
     thermal = 4 * BOLTZMANN * corner.temperature_k
-    resistance = thermal / resistor_current
+    if "filter_ohm" in known:
+        resistance = known["filter_ohm"]
+    else:
+        resistance = thermal / spectrum_value(results["filter"][1])
     ramp_current, ramp_psd = parse_levels(results["dtc"][1], len(levels))
-    ramp = read_columns(results["dtc_ramp"][0] / "ramp.txt")
-    dtc_ramp_s = ramp_time(ramp["time"], ramp["v(xdtc.drive)"], ramp["v(xdtc.ramp)"], vdd, levels[-1])
+    if "dtc_ramp_s" in known:
+        dtc_ramp_s = known["dtc_ramp_s"]() if callable(known["dtc_ramp_s"]) else known["dtc_ramp_s"]
+    else:
+        ramp = read_columns(results["dtc_ramp"][0] / "ramp.txt")
+        dtc_ramp_s = ramp_time(ramp["time"], ramp["v(xdtc.drive)"], ramp["v(xdtc.ramp)"], vdd, levels[-1])
     dtc_variance = ramp_time_noise(levels, ramp_current, ramp_psd, dtc_ramp_s)
     held = parse_held(results["held"][1], BIAS_POINTS)
 

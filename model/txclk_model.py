@@ -6,6 +6,7 @@ import math
 import subprocess
 import sys
 import time
+import types
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
@@ -90,16 +91,41 @@ def pump_conducting_psd(params, sources, reset_s):
     return np.asarray(sources["pump"]["psd_a2_per_hz"], dtype=float) * share
 
 
-def jitter(params, measurements, corner):
-    """Integrated random jitter at N = 18.25 from the noise estimates, total and by source."""
-    try:
-        import noise
-    except ImportError as error:
-        raise BenchError(f"no noise sources to estimate jitter from ({error})") from None
-    band, vctrl, kappa = pll_model.operating_point(params, N_JITTER)
+def jitter_point(ring, window):
+    """Band, control voltage, κ and ring frequency at N = 18.25, from the ring and window alone.
+
+    The noise runs start from this point before the other blocks are measured; the full
+    parameter set must give the same point.
+    """
+    table = types.SimpleNamespace(source="ring and window measurements", f_ref_hz=blocks.F_REF,
+                                  band_vctrl_v=list(blocks.GRID_V), band_freq_hz=ring["rows"],
+                                  vctrl_low_v=window["vctrl_low_v"], vctrl_high_v=window["vctrl_high_v"])
+    table.band_table = lambda band: pll_model.Params.band_table(table, band)
+    band, vctrl, kappa = pll_model.operating_point(table, N_JITTER)
+    return band, vctrl, kappa, pll_model.ring_frequency_hz(table, band, vctrl)
+
+
+def start_noise(pool, corner, ring, window, dtc_future):
+    """The noise estimate at the jitter point, queued beside the block decks that are still to run."""
+    import noise
+
+    noise.LIMIT = blocks.SLOTS
+    band, vctrl, kappa, frequency = jitter_point(ring, window)
     say(f"jitter at N {N_JITTER}: band {band}, vctrl {vctrl:.3f} V, kappa {kappa:.4f} /V")
-    sources = noise.noise_sources(corner.name, band=band, vctrl_v=round(vctrl, 4),
-                                  sampler_noise_s=params.sampler_noise_s)
+    known = {"ring_hz": frequency, "hz_per_vctrl": kappa * frequency, "filter_ohm": window["r_ohm"],
+             "dtc_ramp_s": lambda: dtc_future.result()["ramp_to_threshold_s"]}
+    return (band, vctrl), pool.submit(noise.noise_sources, corner.name, band=band, vctrl_v=round(vctrl, 4),
+                                      sampler_noise_s=0.0, known=known)
+
+
+def jitter(params, measurements, corner, point, sources):
+    """Integrated random jitter at N = 18.25 from the noise estimates, total and by source."""
+    import noise
+
+    band, vctrl, kappa = pll_model.operating_point(params, N_JITTER)
+    if (band, round(vctrl, 4)) != (point[0], round(point[1], 4)):
+        raise BenchError(f"the noise ran at band {point[0]}, {point[1]:.4f} V, but the model locks N = {N_JITTER} "
+                         f"at band {band}, {vctrl:.4f} V")
     offsets = np.asarray(sources["offsets_hz"], dtype=float)
     temperature_k = 273.15 + noise.temperature_c(corner.header.read_text())
     parts = contributions(params, sources, N_JITTER, kappa, measurements.pump["reset_s"], temperature_k)
@@ -172,28 +198,40 @@ def parse_cold_start(text):
 
 def model_bench(corner):
     started = time.monotonic()
-    measurements = blocks.measure_all(corner)
-    params = blocks.params_from(measurements, pll_model)
-    report_blocks(measurements, params)
     failures = []
+    with ThreadPoolExecutor(max_workers=len(blocks.JOBS) + 2) as pool:
+        futures, seconds = blocks.start_all(corner, pool, chain_after_ring=True)
 
-    print_response(loop_response(measurements, params))
-
-    total, parts = ripple_jitter(params, measurements)
-    say(f"ripple: ring {parts['pushing_hz_per_v'] / 1e6:.2f} MHz/V, DTC {parts['dtc_s_per_v'] * 1e12 * 1e-3:.3f} ps/mV, "
-        f"pump {parts['pump_a_per_v'] * 1e6:.3f} uA/V, output buffer {parts['buffer_s_per_v'] * 1e12 * 1e-3:.4f} ps/mV")
-    figure("ripple_jitter_ps", total * 1e12)
-
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        logic = pool.submit(cold_start, params, corner)
+        # the noise runs continue the ring chain; the other decks may share both slots once they end
+        noise_future = None
         try:
-            total, each, source = jitter(params, measurements, corner)
-            say(f"jitter is an estimate: {source}")
-            for name, value in each.items():
-                figure(f"jitter_{name}_ps", value * 1e12)
-            figure("jitter_ps", total * 1e12)
+            point, noise_future = start_noise(pool, corner, futures["ring"].result(), futures["window"].result(),
+                                              futures["dtc"])
+            noise_future.add_done_callback(lambda _: blocks.SLOTS.limit_background(blocks.SLOTS.count))
         except Exception as error:  # noqa: BLE001
+            blocks.SLOTS.limit_background(blocks.SLOTS.count)
             failures.append(f"jitter not estimated: {error}")
+        measurements = blocks.collect(corner, futures, seconds)
+        params = blocks.params_from(measurements, pll_model)
+        logic = pool.submit(cold_start, params, corner)
+        report_blocks(measurements, params)
+
+        print_response(loop_response(measurements, params))
+
+        total, parts = ripple_jitter(params, measurements)
+        say(f"ripple: ring {parts['pushing_hz_per_v'] / 1e6:.2f} MHz/V, DTC {parts['dtc_s_per_v'] * 1e12 * 1e-3:.3f} ps/mV, "
+            f"pump {parts['pump_a_per_v'] * 1e6:.3f} uA/V, output buffer {parts['buffer_s_per_v'] * 1e12 * 1e-3:.4f} ps/mV")
+        figure("ripple_jitter_ps", total * 1e12)
+
+        if noise_future is not None:
+            try:
+                total, each, source = jitter(params, measurements, corner, point, noise_future.result())
+                say(f"jitter is an estimate: {source}")
+                for name, value in each.items():
+                    figure(f"jitter_{name}_ps", value * 1e12)
+                figure("jitter_ps", total * 1e12)
+            except Exception as error:  # noqa: BLE001
+                failures.append(f"jitter not estimated: {error}")
         try:
             for name, value in logic.result().items():
                 figure(name, value)
@@ -208,7 +246,9 @@ def model_bench(corner):
 def report_blocks(measurements, params):
     ring = measurements.ring
     say(f"bands at {blocks.STAIR_V} V: " + " ".join(f"{f / 1e6:.0f}" for f in ring["stair_hz"]) + " MHz")
-    say(f"swept bands {sorted(ring['curves'])}; pushing {ring['pushing_relative_per_v'] * 100:.3f} %/V at 10 MHz")
+    say(f"swept bands {sorted(ring['curves'])}")
+    if ring["pushing_relative_per_v"] is not None:
+        say(f"pushing {ring['pushing_relative_per_v'] * 100:.3f} %/V at 10 MHz")
     pump = measurements.pump
     say(f"pump {params.icp_a * 1e6:.1f} uA near zero error, {pump['icp_large_a'] * 1e6:.1f} uA at 100 ps; "
         f"preset {params.vctrl_preset_v:.3f} V, trips {params.vctrl_low_v:.3f} and {params.vctrl_high_v:.3f} V")
@@ -255,7 +295,7 @@ def spur_sweep(params, fractions, n_ints=SPUR_N_INTS):
 
 def spur_bench(corner):
     started = time.monotonic()
-    measurements = blocks.measure_all(corner, targets=(N_JITTER,))
+    measurements = blocks.measure_all(corner, targets=(N_JITTER,), supply=False)
     params = blocks.params_from(measurements, pll_model)
     report_blocks(measurements, params)
     fractions = pll_model.spur_fractions(f_ref_hz=params.f_ref_hz)

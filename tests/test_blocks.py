@@ -165,7 +165,20 @@ def test_pump_figures_read_gain_and_supply_steps():
     assert figures["icp_a"] == pytest.approx(500e-6, abs=3e-6)
     # 1 fC a cycle more for 20 mV at 50 MHz is 2.5 uA/V
     assert figures["offset_current_a_per_v"] == pytest.approx(2.5e-6, abs=0.3e-6)
-    assert figures["icp_a_per_v"] == pytest.approx(500e-6, abs=30e-6)
+    assert figures["icp_large_a"] == pytest.approx(500e-6, abs=3e-6)
+
+
+def test_pump_figures_without_the_supply_step():
+    errors, step_at = blocks.pump_schedule(supply=False)
+    assert step_at is None and len(errors) == blocks.PUMP_WARMUP + len(blocks.PUMP_ERRORS_S)
+    references = [blocks.FIRST_EDGE + 20e-9 * k for k in range(len(errors))]
+    # the charge bends away from zero, so the gain near zero exceeds the gain at 100 ps
+    charges = [500e-6 * error - 2e4 * error * abs(error) for error in errors]
+    time, current = pulse_current(references, charges, step=2e-12)
+    figures = blocks.pump_figures(time, current, references, errors)
+    assert figures["offset_current_a_per_v"] is None
+    assert figures["icp_a"] == pytest.approx(500e-6, abs=3e-6)
+    assert figures["icp_large_a"] == pytest.approx(498e-6, abs=0.5e-6)
 
 
 def test_comparator_trip_is_interpolated():
@@ -314,6 +327,29 @@ def test_ramp_time_is_read_between_the_levels():
     assert blocks.fall_time(time, ramp, 1.75, 0.7, 1e-9, 9e-9) == pytest.approx(2.1e-9, abs=2e-12)
 
 
+def drive_and_ramp():
+    """Drive rising at 1.05 ns and 21.05 ns; the ramp after the first falls at 0.9 V/ns from 1.2 ns."""
+    time = np.arange(0, 30e-9, 1e-12)
+    drive = 1.8 * (np.clip((time - 1.0e-9) / 0.1e-9, 0, 1) - np.clip((time - 11e-9) / 0.1e-9, 0, 1)
+                   + np.clip((time - 21.0e-9) / 0.1e-9, 0, 1))
+    ramp = np.where(time < 12e-9, np.clip(1.8 - (time - 1.2e-9) * 0.9e9, 0.0, 1.8), 1.8)
+    return time, drive, ramp
+
+
+def test_ramp_to_threshold_runs_from_the_drive_to_the_crossing():
+    time, drive, ramp = drive_and_ramp()
+    # 1.05 V below 1.8 V at 0.9 V/ns is 1.1667 ns after 1.2 ns, so 1.3167 ns after the drive
+    assert blocks.ramp_to_threshold(time, drive, ramp, 1.8, 0.75, 0.0, 10e-9) == pytest.approx(1.3167e-9, abs=1e-12)
+
+
+def test_ramp_to_threshold_needs_both_events_in_its_window():
+    time, drive, ramp = drive_and_ramp()
+    with pytest.raises(BenchError, match="drive does not rise"):
+        blocks.ramp_to_threshold(time, drive, ramp, 1.8, 0.75, 2e-9, 10e-9)
+    with pytest.raises(BenchError, match="does not fall"):
+        blocks.ramp_to_threshold(time, drive, ramp, 1.8, 0.75, 20e-9, 29e-9)
+
+
 def test_a_ramp_that_never_falls_fails():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(BenchError, match="ramp"):
@@ -351,3 +387,67 @@ def test_following_delays_pair_each_edge():
 def test_a_missing_output_edge_fails():
     with pytest.raises(BenchError, match="no output edge"):
         blocks.following_delays(np.array([1e-9, 2e-9]), np.array([1.1e-9]))
+
+
+# Deck slots
+
+def test_slots_serve_the_lowest_priority_number_first():
+    import threading
+    import time as clock
+
+    slots = blocks.Slots(1)
+    served = []
+
+    def waiter(priority):
+        with slots.hold(priority):
+            served.append(priority)
+
+    # queue four waiters behind a held slot, in an order that is not their priority
+    with slots.hold(0):
+        threads = [threading.Thread(target=waiter, args=(priority,)) for priority in (2, 0, 1, 0)]
+        for thread in threads:
+            thread.start()
+            clock.sleep(0.05)
+    for thread in threads:
+        thread.join(timeout=5)
+    assert served == [0, 0, 1, 2]
+    assert slots.free == 1
+
+
+def test_background_decks_leave_a_slot_to_the_chain():
+    import threading
+    import time as clock
+
+    slots = blocks.Slots(2)
+    served = []
+    release = threading.Event()
+
+    def background():
+        with slots.hold(blocks.BACKGROUND):
+            served.append("background")
+            release.wait(5)
+
+    def waiter(priority, name):
+        with slots.hold(priority):
+            served.append(name)
+
+    # one background deck runs; a second waits although a slot is free, and a chain deck takes it
+    first = threading.Thread(target=background)
+    first.start()
+    clock.sleep(0.05)
+    second = threading.Thread(target=waiter, args=(blocks.BACKGROUND, "second background"))
+    second.start()
+    clock.sleep(0.05)
+    assert served == ["background"]
+    chain = threading.Thread(target=waiter, args=(0, "chain"))
+    chain.start()
+    chain.join(timeout=5)
+    assert served == ["background", "chain"]
+
+    # once the limit is lifted the second background deck runs beside the first
+    slots.limit_background(2)
+    second.join(timeout=5)
+    assert served == ["background", "chain", "second background"]
+    release.set()
+    first.join(timeout=5)
+    assert slots.free == 2 and slots.running_background == 0

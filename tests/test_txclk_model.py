@@ -148,3 +148,21 @@ def test_a_cold_start_that_cannot_run_fails(monkeypatch, tmp_path):
     corner = types.SimpleNamespace(folder=tmp_path, name="ss")
     with pytest.raises(txclk_model.BenchError, match="printed no lock_time_us"):
         txclk_model.cold_start(StubParams(), corner)
+
+
+def test_the_jitter_point_from_ring_and_window_matches_the_full_model():
+    params = straight_params(slopes=(0.16, 0.12))
+    ring = {"rows": params.band_freq_hz}
+    window = {"vctrl_low_v": params.vctrl_low_v, "vctrl_high_v": params.vctrl_high_v}
+    band, vctrl, kappa, frequency = txclk_model.jitter_point(ring, window)
+    assert (band, vctrl, kappa) == pll_model.operating_point(params, txclk_model.N_JITTER)
+    # the point locks the ring at N times the reference
+    assert frequency == pytest.approx(18.25 * 50e6, abs=1e3)
+
+
+def test_a_noise_run_at_another_point_fails_the_jitter():
+    params = straight_params()
+    band, vctrl, _ = pll_model.operating_point(params, txclk_model.N_JITTER)
+    measurements = types.SimpleNamespace(pump={"reset_s": 200e-12})
+    with pytest.raises(BenchError, match="the noise ran at band"):
+        txclk_model.jitter(params, measurements, None, (band + 1, vctrl), {})
