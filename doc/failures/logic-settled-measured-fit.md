@@ -14,4 +14,4 @@ While the calibration loops run, the logic adds a triangular dither of one code 
 
 With the dither a window of 64 moves is too short to judge: a walk 2 % off showed a net of 8 and a settled G a net of 16. The settled rule therefore sums the net moves of the last eight windows at gear 0 (512 moves) and needs at most 24, judged once eight windows are in. From 3.6 % off at N = 18 + 1023/1024 the rule first passed within 0.35 % of the best fit, where one window had passed 1.8 to 2.4 % off.
 
-In the spur sweep in Python on the three fits (`pll_model.spur` with `LOGIC_CALIBRATION`, 18 fractions at N_int 16 to 19) every ratio now settles. The worst trimmed spur reads −50.6 dBc at tt, −50.1 dBc at ss and −46.7 dBc at ff, with the converged G within 0.35 % of the best fit and the longest settling 39936 cycles. The logic's cold start at N = 18.25 locks in 51 µs on the tt fit, 64 µs on the ss fit and 59 µs on the ff fit. The logic bench's cases `fit_cold_start_18.25_ss`, `fit_trim_steps_18.00391_tt` and `fit_window_cycle_16.03906_tt` cover it.
+In the spur sweep in Python on the three fits (`pll_model.spur` with `LOGIC_CALIBRATION`, 18 fractions at N_int 16 to 19) every ratio now settles. The worst trimmed spur reads −50.6 dBc at tt, −50.1 dBc at ss and −46.7 dBc at ff, with the converged G within 0.35 % of the best fit and the longest settling 39936 cycles. The logic's cold start at N = 18.25 (`run_logic.py --cold-start`, as the model bench runs it) locks in 61 µs on the tt fit, 64 µs on the ss fit and 69 µs on the ff fit. The logic bench's cases `fit_cold_start_18.25_ss`, `fit_trim_steps_18.00391_tt` and `fit_window_cycle_16.03906_tt` cover it. The first two did not lock within 1200 µs on the former logic. The third locked there too, because the logic's own latencies break the exact alignment that the model showed, so it only guards the window rule.
