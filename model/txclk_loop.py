@@ -18,6 +18,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+# Run as a script, this file is __main__. The block measurements import it by name, and
+# would otherwise get a second copy with its own count of ngspice processes.
+sys.modules.setdefault("txclk_loop", sys.modules[__name__])
+
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 T_REF = 1 / F_REF

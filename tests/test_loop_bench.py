@@ -240,3 +240,31 @@ def test_core_nodes_move_the_tuning_deck_into_the_core():
                 "vctrl": 0.76, "band0": 1.8, "xprescaler.q2": 0.3}
     assert loop.core_nodes(snapshot) == {"xcore.xring_vco.ring1": 0.2, "xcore.pout": 1.8, "xcore.vreg": 1.4,
                                          "vco": 0.1, "xserializer.a_27_47#": 1.7, "xcore.xprescaler.q2": 0.3}
+
+
+def test_simulators_serve_the_lowest_rank_first():
+    import threading
+    import time
+
+    simulators = loop.Simulators(1)
+    served = []
+
+    def run(rank):
+        def take():
+            with simulators:
+                served.append(rank)
+        simulators.ranked(rank, take)
+
+    simulators.__enter__()
+    threads = [threading.Thread(target=run, args=(rank,)) for rank in (2, 0, loop.LAST_RANK, 1)]
+    for thread in threads:
+        thread.start()
+    for _ in range(200):
+        if len(simulators.waiting) == 4:
+            break
+        time.sleep(0.01)
+    assert len(simulators.waiting) == 4
+    simulators.__exit__(None, None, None)
+    for thread in threads:
+        thread.join(5)
+    assert served == [0, 1, 2, loop.LAST_RANK]
