@@ -914,21 +914,26 @@ class Calibration:
                             and abs(sum(self.window_nets)) <= self.settle_net)
         self.moves = self.net_moves = 0
 
-    def settle(self, window=2048, codes=2, longest=65536):
+    def settle(self, window=2048, codes=2, longest=65536, check=None):
         """Run until G moves by at most codes over a window, at most longest cycles in all.
 
         This is stricter than the logic's former criterion (8 codes in 1024 cycles), which a slow
         walk at a fraction near an integer passes while G is still a few percent off. With gears,
         G must also have reached gear 0 and be judged settled by the logic's own rule, because
-        near an integer ratio G can stand still for a window at a high gear.
+        near an integer ratio G can stand still for a window at a high gear. The window slides
+        by check cycles, a whole window unless given. A shorter check stops sooner, but it moves
+        the spur window's start, and with it a trimmed spur by up to 12 dB at one ratio.
         Returns the cycles it took, or None where G never settled within longest.
         """
+        check = window if check is None else check
+        if not 0 < check <= window:
+            raise ModelError(f"check {check} must lie between 1 and the window of {window}")
         while len(self.gains) < longest:
-            start = self.gain
-            self.run(window)
+            self.run(check)
             if self.gain_end:
                 return None
-            if abs(self.gain - start) <= codes and (self.geared is False or self.settled):
+            if (len(self.gains) >= window and abs(self.gain - self.gains[-window]) <= codes
+                    and (self.geared is False or self.settled)):
                 return len(self.gains)
         return None
 

@@ -940,3 +940,10 @@ def test_worst_spur_is_the_worst_in_either_order():
     assert alone[0] != alone[1]
     with pytest.raises(model.ModelError):
         model.worst_spur(params, [64], "held")
+
+
+def test_settle_refuses_a_check_outside_its_window():
+    run = geared(banded_params(), 18, 1 << 14, 1741)
+    for check in (0, 4096):
+        with pytest.raises(model.ModelError):
+            run.settle(window=2048, check=check)
