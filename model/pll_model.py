@@ -243,6 +243,8 @@ class Loop:
 
     def set_band(self, band: int):
         self.grid, self.row = self.params.band_table(band)
+        self.slopes = [(self.row[i + 1] - self.row[i]) / (self.grid[i + 1] - self.grid[i])
+                       for i in range(len(self.grid) - 1)]
         self.lowest = 0.05 * min(self.row)
         self.band = band
 
@@ -260,7 +262,13 @@ class Loop:
         return (self.charge + self.c1 * self.across) / self.c_total
 
     def frequency_hz(self, vctrl_v=None):
-        return self._floor(_tuning(self.grid, self.row, self.vctrl_v if vctrl_v is None else vctrl_v)[0])
+        return self._floor(self._tuning(self.vctrl_v if vctrl_v is None else vctrl_v)[0])
+
+    def _tuning(self, vctrl_v):
+        """_tuning on the band's table with its slopes computed once, which gives the same numbers."""
+        index = min(max(bisect.bisect_right(self.grid, vctrl_v) - 1, 0), len(self.slopes) - 1)
+        slope = self.slopes[index]
+        return self.row[index] + slope * (vctrl_v - self.grid[index]), slope
 
     def _floor(self, frequency):
         # A ring pushed far below its table would make the linear tuning negative.
@@ -287,7 +295,7 @@ class Loop:
     def _phase(self, current, duration):
         charge, across, area = self._segment(current, duration)
         middle = area / duration if duration > 0 else self.vctrl_v
-        frequency, slope = _tuning(self.grid, self.row, middle)
+        frequency, slope = self._tuning(middle)
         return max(frequency, self.lowest) * duration + slope * (area - middle * duration), charge, across
 
     def _time_for(self, cycles, current):
