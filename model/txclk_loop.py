@@ -57,6 +57,7 @@ class Simulators:
         self.order = itertools.count()
         self.condition = threading.Condition()
         self.local = threading.local()
+        self.first_rank_asks = 0
 
     def ranked(self, rank, function, *arguments):
         self.local.rank = rank
@@ -66,10 +67,17 @@ class Simulators:
         with self.condition:
             ticket = (getattr(self.local, "rank", LAST_RANK), next(self.order))
             heapq.heappush(self.waiting, ticket)
+            self.first_rank_asks += ticket[0] == 0
+            self.condition.notify_all()
             self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
             heapq.heappop(self.waiting)
             self.free -= 1
             self.condition.notify_all()
+
+    def wait_for_asks(self, count, timeout=60):
+        """Wait until runs of rank 0 have asked that many times in all, or the timeout passes."""
+        with self.condition:
+            self.condition.wait_for(lambda: self.first_rank_asks >= count, timeout)
 
     def __exit__(self, *exception):
         with self.condition:
@@ -690,8 +698,12 @@ def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), beh
                 if not node.startswith("xring_vco.")}
         held.update({"vctrl": setup["vctrl"], "xcore.xloop_filter.zero": setup["vctrl"], "xcore.xpfd.reset_b": 0.0})
         if not behavioural:
+            # Hold the retiming chain as just after a div edge, so div's high level is one the
+            # counter holds itself. With div alone held, div can drop and rise again at once.
             ring = core_nodes(setup["supply"]["snapshot"])
-            held.update({"div": corner.vdd, "vco": ring["vco"], "xcore.pout": ring["xcore.pout"]})
+            held.update({"div": corner.vdd, "vco": ring["vco"], "xcore.pout": ring["xcore.pout"],
+                         "xcore.xswallow_counter.retimed": corner.vdd, "xcore.xswallow_counter.delayed1": 0.0,
+                         "xcore.xswallow_counter.delayed2": 0.0})
         lines += initial_lines(held)
         transient = "tran 5p 20p"
     else:
@@ -1069,16 +1081,25 @@ def last_cycles(record, n, count=20):
     }
 
 
-def step_runs(corner, setup):
+def step_runs(corner, setup, queued=None):
     """Ten cycles on transistors from lock: the phase step and the N step, each at edge 1."""
-    placed = start_in_lock(corner, "step_start", setup)
-    print_figures(placed["figures"])
-    step_time = int(round((placed["first"] + 2e-9) * 1e12))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        code_step = pool.submit(SIMULATIONS.ranked, 0, closed_run, corner, "step", setup, placed, STEP_CYCLES, PHASE_STEP)
-        n_step = pool.submit(SIMULATIONS.ranked, 0, closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
-                             [f"+step_ps={step_time}", f"+step_n_int={int(N_STEP)}", f"+step_frac={FRAC_STEP}"])
-        return placed, code_step.result(), n_step.result()
+    try:
+        placed = start_in_lock(corner, "step_start", setup)
+        print_figures(placed["figures"])
+        step_time = int(round((placed["first"] + 2e-9) * 1e12))
+        asks = SIMULATIONS.first_rank_asks
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            code_step = pool.submit(SIMULATIONS.ranked, 0, closed_run, corner, "step", setup, placed, STEP_CYCLES,
+                                    PHASE_STEP)
+            n_step = pool.submit(SIMULATIONS.ranked, 0, closed_run, corner, "n_step", setup, placed, STEP_CYCLES, 0.0,
+                                 [f"+step_ps={step_time}", f"+step_n_int={int(N_STEP)}", f"+step_frac={FRAC_STEP}"])
+            SIMULATIONS.wait_for_asks(asks + 2)
+            if queued is not None:
+                queued.set()
+            return placed, code_step.result(), n_step.result()
+    finally:
+        if queued is not None:
+            queued.set()
 
 
 def report_step(corner, setup, placed, step, n_step):
@@ -1157,8 +1178,9 @@ def loop_bench(corner):
     failures = []
     with ThreadPoolExecutor(max_workers=4) as pool:
         # the step runs' chain is the longest, the block measurements wait for a free simulator
-        jobs = {pool.submit(SIMULATIONS.ranked, 0, step_runs, corner, lock_setup): "step",
-                pool.submit(SIMULATIONS.ranked, 1, settling_run, corner, lock_setup): "settling"}
+        queued = threading.Event()
+        jobs = {pool.submit(SIMULATIONS.ranked, 0, step_runs, corner, lock_setup, queued): "step",
+                pool.submit(SIMULATIONS.ranked, 1, settling_run, corner, lock_setup, queued): "settling"}
         if corner.name == "tt":
             power = chosen["power"]
             print(f"power_band = {power['band']}")
@@ -1222,9 +1244,15 @@ def loop_bench(corner):
             raise BenchError("the step runs failed " + " and ".join(step_fail))
 
 
-def settling_run(corner, setup):
-    """1.6 µs with the ring and dividers behavioural, the 300 ps step at edge 1."""
+def settling_run(corner, setup, steps_queued=None):
+    """1.6 µs with the ring and dividers behavioural, the 300 ps step at edge 1.
+
+    The long run waits until both step runs have asked for a simulator, so that they run side
+    by side rather than one after the other.
+    """
     placed = start_in_lock(corner, "settling_start", setup, behavioural=True)
+    if steps_queued is not None:
+        steps_queued.wait()
     cycles = int(round(RUN_LENGTH / T_REF)) - 2
     record = closed_run(corner, "settling", setup, placed, cycles, PHASE_STEP, behavioural=True)
     record["start_frequency_error_ppm"] = placed["figures"]["start_frequency_error_ppm"]

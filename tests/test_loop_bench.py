@@ -268,3 +268,25 @@ def test_simulators_serve_the_lowest_rank_first():
     for thread in threads:
         thread.join(5)
     assert served == [0, 1, 2, loop.LAST_RANK]
+
+
+def test_simulators_count_the_first_rank_asks():
+    import threading
+
+    simulators = loop.Simulators(1)
+    simulators.__enter__()
+    asks = simulators.first_rank_asks
+
+    def take():
+        with simulators:
+            pass
+
+    threads = [threading.Thread(target=simulators.ranked, args=(rank, take)) for rank in (1, 0, 0)]
+    for thread in threads:
+        thread.start()
+    simulators.wait_for_asks(asks + 2, timeout=5)
+    assert simulators.first_rank_asks == asks + 2
+    simulators.__exit__(None, None, None)
+    for thread in threads:
+        thread.join(5)
+    assert not any(thread.is_alive() for thread in threads)

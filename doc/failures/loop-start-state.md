@@ -9,3 +9,12 @@ The deck now holds the detector's reset low and div high at the operating point,
 detector starts clear and div cannot start with a rising edge. A quiet run then finds the
 divider's first clean edge. If dn is still set at 3 ns, an opening reference edge answers it
 at once and the quiet run is repeated with that edge.
+
+The transistor runs now start from an operating point that leaves out the ring and the
+prescaler (see the note on the whole core's operating point), and the kit cells' inner nodes
+are carried into the run. At the lock setup div then held its high level for two ring periods
+and the detector stayed clear. At the power setup (N = 20, tt, schematic) it did not: div fell
+9 ps into the run and rose again at 0.36 ns, because the retiming flop's state in the operating
+point did not hold div high, and dn rose at 0.78 ns. The operating point now holds the
+retiming chain as it stands just after a div edge (retimed high, delayed1 and delayed2 low),
+so that div's high level is one the counter holds itself.
