@@ -14,8 +14,31 @@ xrvtoi vtoi_source gnd_filter vss sky130_fd_pr__res_high_po w=0.35 l=60
 * At 80/1.5 um the diode runs near weak inversion and sits closer to vdd than a 40/2 um one,
 * which leaves the native drain room at 1.71 V and 1.23 V. The gate area of 120 um2 a device
 * keeps the node's settling near 8 ns, and 1.5 um keeps the copy close to linear.
-xsense vtoi_drain vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsense_copy fold vtoi_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsense vtoi_drain vtoi_drain sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsense_copy copy_drain vtoi_drain sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* Sense supply filter
+* The native's drain follows the sense supply, and its output conductance and drain
+* capacitance turn supply ripple into ring current. 1 kOhm and 77 pF put a pole near 2 MHz,
+* which cuts 10 MHz ripple six times for about 30 mV of drop at the top of the window.
+xr_sense_supply vdd sense_supply vss sky130_fd_pr__res_high_po w=1 l=1.9 $ 1 kOhm
+xc_sense_supply0 vss sense_supply vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.5 pF, five make 77 pF
+xc_sense_supply1 vss sense_supply vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.5 pF
+xc_sense_supply2 vss sense_supply vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.5 pF
+xc_sense_supply3 vss sense_supply vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.5 pF
+xc_sense_supply4 vss sense_supply vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ 15.5 pF
+
+* Copy cascode
+* The copy's drain is held a fixed drop below the sense supply, so its channel-length
+* modulation no longer turns ripple into ring current. The gate rides two diodes below the
+* supply at about the sense diode's current density. The cascode is small because its
+* drain junction and overlap couple the supply into the fold node.
+xsense_cascode fold cascode_gate copy_drain sense_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small drain, still 0.3 V over saturation
+xcascode_top cascode_mid cascode_mid sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 2 uA, the sense diode's density
+xcascode_bottom cascode_gate cascode_gate cascode_mid sense_supply sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xcascode_top
+xr_cascode cascode_gate vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=114 $ 360 kOhm sets about 2 uA
+xcascode_hold sense_supply cascode_gate sense_supply sense_supply sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.7 pF holds the gate to the supply above 1 MHz
+
 * 16/2 um with 8.7 kOhm below each: the fold's noise falls by the degeneration, and the
 * sink still leaves 0.4 V of drain room at the iring node.
 xfold_diode fold fold fold_source vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
