@@ -859,8 +859,9 @@ class Calibration:
 
     def run(self, edges):
         """Run more reference cycles, continuing from where the last call stopped."""
-        moduli, residues, complements = accumulator(self.n_int, self.frac, edges, self.phase)
-        self.phase = int(residues[-1])
+        # Index plain lists, because numpy scalars cost several times more a cycle
+        moduli, residues, complements = (part.tolist() for part in accumulator(self.n_int, self.frac, edges, self.phase))
+        self.phase = residues[-1]
         period = 1 / (self.n * self.params.f_ref_hz)
         for k in range(edges):
             gain = self.gain_accumulator >> GAIN_FRACTION_BITS
