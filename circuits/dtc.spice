@@ -55,7 +55,7 @@ x1 top bottom dtc_cap256
 * for all bits and the bank stays binary when on and when off. Only the two switches wider
 * than 100 um take nf, in fingers of 96 um, because the kit evaluates a multi-finger device's
 * bin at its finger width and narrow fingers fail at ff and -40 C.
-.subckt dtc_bit vdd vss code plate ramp switch_width=0.75 fingers=1 driver_width=0.42 switch_nf=1
+.subckt dtc_bit vdd vss code plate ramp switch_width=0.75 fingers=1 driver_width=0.42 switch_nf=1 keeper_width=0.42
 xn_input code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate load for the logic
 xp_input code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
 xn_driver gate code_b vss vss sky130_fd_pr__nfet_01v8 w={driver_width} l=0.15 ad={0.29*driver_width} as={0.29*driver_width} pd={2*driver_width+0.58} ps={2*driver_width+0.58} $ switch gate settles in about 1 ns at ss
@@ -64,10 +64,12 @@ xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 nf=
 
 * Off plate keeper
 * An off plate would otherwise float and drift with leakage over its whole off-time. The
-* keeper joins the plate to the ramp while the ramp rests low, so the bit's capacitor holds
-* no charge of its own from cycle to cycle. It is off at the top of the ramp and carries only
-* the small share of the swing that the plate's own capacitance takes during the fall.
-xn_keeper plate code_b ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, settles the MSB plate in a few cycles
+* keeper is a transmission gate that joins the plate to the ramp over the whole swing, so the
+* bit's capacitor holds no charge of its own and the plate carries only its own small
+* capacitance along with the ramp. An NMOS keeper alone lets go near the top of the
+* recharge, at a point that follows the code-dependent level the ramp rested at.
+xn_keeper plate code_b ramp vss sky130_fd_pr__nfet_01v8 w={keeper_width} l=0.15 ad={0.29*keeper_width} as={0.29*keeper_width} pd={2*keeper_width+0.58} ps={2*keeper_width+0.58} $ evens the plate within the rest after a switch opens
+xp_keeper plate gate ramp vdd sky130_fd_pr__pfet_01v8 w={keeper_width} l=0.15 ad={0.29*keeper_width} as={0.29*keeper_width} pd={2*keeper_width+0.58} ps={2*keeper_width+0.58} $ same width, conducts near the top
 .ends dtc_bit
 
 .subckt dtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly
@@ -81,36 +83,47 @@ xp_buffer2 drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.
 * Delay inverter
 * The ramp must start from a full vdd, because a ramp that starts short of the rail by
 * an amount that depends on the load bends the curve. The PMOS is sized to recharge the
-* whole bank well within the reference's low half at ss.
-xn_delay ramp drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sets the slope, range 1.6 ns at ff
+* whole bank well within the reference's low half at ss. The discharge device is lvt
+* because its larger overdrive makes its current follow vdd less, which is most of what the
+* ramp's rise from a higher start gives back.
+xn_delay ramp fall vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sets the slope, range 1.5 ns at ff
 xp_delay ramp drive vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145 $ ramp starts within 1 uV of vdd at ss
 
+* Quiet supply for the sharpener
+* The sharpener's threshold moved with vdd and set most of the DTC's supply sensitivity.
+* Its first stage runs from a native follower whose gate is vdd through a 1.8 us filter, so
+* a 10 MHz ripple reaches the threshold about 100 times weaker (estimate), while a slow
+* supply change still passes and is trimmed with the gain.
+xr_quiet vdd quiet_gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=317 $ 1 MOhm
+xc_quiet quiet_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
+xn_follower vdd quiet_gate quiet vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ native, so quiet sits near 0.25 V below vdd
+xc_decouple quiet vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds quiet through the trip
+xr_sink quiet vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=30 $ 95 kOhm, about 16 uA, recovers quiet within a cycle
+
 * Sharpening inverter
-* The wide lvt NMOS pulls the first threshold low on the ramp, where the PMOS has a large
-* overdrive, and the wide first stage drives only a minimum gate. Both keep the sharpener's
-* delay from depending on the ramp's slope.
-xn_sharp sharp_b ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ threshold near 0.7 V
-xp_sharp sharp_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ wide, so the next gate is a small share of its load
+* The wide first stage drives only a minimum gate, which keeps the sharpener's delay from
+* depending on the ramp's slope. Its NMOS sets the threshold, which must stay below 0.75 V
+* at every corner, because the model's ramp noise deck holds the ramp there and needs
+* the discharge on.
+xn_sharp sharp_b ramp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ threshold near 0.7 V
+xp_sharp sharp_b ramp quiet quiet sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ wide, so the next gate is a small share of its load
 xn_sharp2 sharp sharp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on the first stage
 xp_sharp2 sharp sharp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
 xn_output ref_dly sharp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a flop clock and 10 fF
 xp_output ref_dly sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rising edge near 70 ps at tt
 
-* Ramp clamp
-* The clamp pulls the ramp to ground soon after ref_dly rises, so the bank switches on a
-* ramp at rest even at the top codes. Its gate takes ref rather than drive, so it lets go
-* as the PMOS starts the recharge and the two do not fight.
+* Discharge stop
+* The delay NMOS turns off a few gates after ref_dly rises, so the ramp rests near 0.4 V
+* rather than at ground and the recharge draws about a quarter less charge. The bank then
+* switches on a ramp at rest, and the keepers even out the plates.
 xn_late1 late_b ref_dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on ref_dly
 xp_late1 late_b ref_dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
-xn_late2 late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay only
-xp_late2 late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ delay only
-xn_gate_top clamp_b late gate_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
-xn_gate_bottom gate_mid ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair
-xp_gate_late clamp_b late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the clamp
-xp_gate_ref clamp_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the clamp early
-xn_clamp_driver clamp clamp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases the clamp
-xp_clamp_driver clamp clamp_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drives the wide clamp gate
-xn_clamp ramp clamp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 ad=27.8 as=27.8 pd=193 ps=193 $ time constant 0.2 ns at ss
+xn_stop_drive stop_b drive stop_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair
+xn_stop_late stop_mid late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair
+xp_stop_drive stop_b drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases stop_b
+xp_stop_late stop_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stops the discharge
+xn_fall fall stop_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the delay NMOS off
+xp_fall fall stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ starts the discharge
 
 * Switched bank
 xbit0 vdd vss code0 plate0 ramp dtc_bit switch_width=0.75
@@ -118,11 +131,11 @@ xbit1 vdd vss code1 plate1 ramp dtc_bit switch_width=1.5
 xbit2 vdd vss code2 plate2 ramp dtc_bit switch_width=3
 xbit3 vdd vss code3 plate3 ramp dtc_bit switch_width=6 fingers=2
 xbit4 vdd vss code4 plate4 ramp dtc_bit switch_width=12 fingers=4
-xbit5 vdd vss code5 plate5 ramp dtc_bit switch_width=24 fingers=8
-xbit6 vdd vss code6 plate6 ramp dtc_bit switch_width=48 fingers=16 driver_width=0.5
-xbit7 vdd vss code7 plate7 ramp dtc_bit switch_width=96 fingers=32 driver_width=1
-xbit8 vdd vss code8 plate8 ramp dtc_bit switch_width=192 fingers=64 driver_width=2 switch_nf=2
-xbit9 vdd vss code9 plate9 ramp dtc_bit switch_width=384 fingers=128 driver_width=4 switch_nf=4
+xbit5 vdd vss code5 plate5 ramp dtc_bit switch_width=24 fingers=8 keeper_width=1.3
+xbit6 vdd vss code6 plate6 ramp dtc_bit switch_width=48 fingers=16 driver_width=0.5 keeper_width=2.5
+xbit7 vdd vss code7 plate7 ramp dtc_bit switch_width=96 fingers=32 driver_width=1 keeper_width=5
+xbit8 vdd vss code8 plate8 ramp dtc_bit switch_width=192 fingers=64 driver_width=2 switch_nf=2 keeper_width=10
+xbit9 vdd vss code9 plate9 ramp dtc_bit switch_width=384 fingers=128 driver_width=4 switch_nf=4 keeper_width=20
 
 xcap0 ramp plate0 dtc_cap1
 xcap1 ramp plate1 dtc_cap2
