@@ -9,3 +9,6 @@ The stack now takes ref in place of drive, which releases the clamp two stages e
 together with the start of the recharge. Power at code 0 fell to 0.63 mW at tt and the
 curve did not change. If you move the clamp's inputs, measure the DTC supply current at
 code 0, where this loss is the largest share.
+
+The clamp has since been removed. The delay NMOS is now turned off after ref_dly rises,
+through a NAND of drive and the inverted ref_dly, and the ramp rests where it stops.

@@ -10,3 +10,6 @@ Widening the first stage to 20 µm on both sides and raising the fixed load from
 cost is about 0.2 ns more delay at code 0 and about 0.1 mW at tt.
 
 Run the dtc bench at this crossing whenever you touch the sharpener or the fixed load.
+
+The sharpener's first stage has since changed (a regular-threshold 10 µm NMOS on a
+filtered supply), and this crossing has not been run again with it.

@@ -21,3 +21,8 @@ The PMOS was widened at the same time, from 48 to 72 µm, because at ss the ramp
 Keep the clamp if you change the timing of the code register. The bank may only switch
 while the ramp rests low, which at ss means from about 1.5 ns after ref_dly rises until
 about 1.3 ns before the reference falls.
+
+The clamp has since been removed to save power, and the ramp now rests near 0.4 V. The
+keepers, which are now transmission gates scaled with the bit, even out a plate whose
+switch opens at that level within the rest, so a plate stores no level of its own. The
+rule on when the bank may switch still holds.

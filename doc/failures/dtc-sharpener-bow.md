@@ -16,3 +16,7 @@ Three changes bring it to about 4 ps at tt, ss and ff:
 
 A larger second stage made the bow worse, because it loads the first one. If you resize
 the sharpener, check the INL at ss and at ss with -40 °C, where the bow is largest.
+
+The first stage has since moved to a filtered supply near 0.25 V below vdd, with a
+regular-threshold NMOS of 10 µm, to cut the DTC's supply sensitivity (see the note on
+ripple jitter). The dtc bench gives an INL of 5.236 ps at tt with it.
