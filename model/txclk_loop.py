@@ -1000,14 +1000,17 @@ def check_step(name, record, expected_moduli, vdd, vctrl_window):
     count_ok = record["moduli"] == expected_moduli
     if not count_ok:
         say(f"{name}: division counts {record['moduli']}, the accumulator set {expected_moduli}")
-    time, vctrl = record["time"], record["signals"]["v(xcore.vctrl)"]
+    # Read the correction from C1, the loop's integral. vctrl also carries each pulse's kick
+    # through R, which at tt left it 4.2 mV above C1 just before edge 1 and below its start
+    # at edge 10 while C1 had risen by 2.7 mV.
+    time, integral = record["time"], record["signals"]["v(xcore.xloop_filter.zero)"]
     first, last = record["divider"][1], record["divider"][-1]
-    rise = float(np.interp(last, time, vctrl) - np.interp(first - 1e-9, time, vctrl))
+    rise = float(np.interp(last, time, integral) - np.interp(first - 1e-9, time, integral))
     errors = record["errors"]
     sign_ok = errors[1] > 0 and rise > 0 and errors[-1] < errors[1] if vctrl_window == "step" else rise > 0
     if not sign_ok:
         say(f"{name}: error {errors[1] * 1e12:.1f} ps at edge 1, {errors[-1] * 1e12:.1f} ps at the end, "
-            f"vctrl moved {rise * 1e3:+.2f} mV")
+            f"C1 moved {rise * 1e3:+.2f} mV")
     return int(count_ok), int(sign_ok)
 
 

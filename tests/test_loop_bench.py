@@ -166,18 +166,30 @@ def test_built_step_reads_the_step_from_the_stimulus():
 
 
 def test_check_step_catches_swapped_up_and_dn():
-    # with up and dn swapped the pump pulls vctrl down when div is late
+    # with up and dn swapped the pump pulls C1 down when div is late
     time = np.linspace(0, 230e-9, 2301)
     falling = 0.9 - 1e-3 * np.clip(time - 40e-9, 0, None) / 20e-9
     errors = np.array([0, 300, 320, 340, 360, 380, 400, 420, 440, 460, 480]) * 1e-12
-    record = {"moduli": [18] * 10, "time": time, "signals": {"v(xcore.vctrl)": falling},
+    record = {"moduli": [18] * 10, "time": time, "signals": {"v(xcore.xloop_filter.zero)": falling},
               "divider": 20e-9 + np.arange(11) * loop.T_REF, "errors": errors}
     assert loop.check_step("step", record, [18] * 10, 1.8, "step") == (1, 0)
     rising = 0.9 + 1e-3 * np.clip(time - 40e-9, 0, None) / 20e-9
-    record["signals"] = {"v(xcore.vctrl)": rising}
+    record["signals"] = {"v(xcore.xloop_filter.zero)": rising}
     record["errors"] = np.array([0, 300, 250, 180, 120, 70, 30, 5, -10, -15, -12]) * 1e-12
     assert loop.check_step("step", record, [18] * 10, 1.8, "step") == (1, 1)
     assert loop.check_step("step", record, [18] * 9 + [19], 1.8, "step") == (0, 1)
+
+
+def test_check_step_reads_c1_not_the_kicked_vctrl():
+    # vctrl ends below its start after an overshoot, while C1 has risen
+    time = np.linspace(0, 230e-9, 2301)
+    integral = 0.8288 + 2.7e-3 * np.clip(time - 40e-9, 0, 160e-9) / 160e-9
+    kicked = integral + 4.2e-3 * np.exp(-np.clip(time - 20e-9, 0, None) / 26e-9) - 1e-3 * (time > 200e-9)
+    errors = np.array([3.0, 297.2, 270.0, 217.4, 163.6, 118.2, 74.7, 34.1, 6.6, -14.1, -28.8]) * 1e-12
+    record = {"moduli": [18] * 10, "time": time, "errors": errors,
+              "signals": {"v(xcore.xloop_filter.zero)": integral, "v(xcore.vctrl)": kicked},
+              "divider": 22e-9 + np.arange(11) * loop.T_REF}
+    assert loop.check_step("step", record, [18] * 10, 1.8, "step") == (1, 1)
 
 
 def test_filter_charge_counts_both_capacitors():

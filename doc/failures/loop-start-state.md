@@ -18,3 +18,10 @@ and the detector stayed clear. At the power setup (N = 20, tt, schematic) it did
 point did not hold div high, and dn rose at 0.78 ns. The operating point now holds the
 retiming chain as it stands just after a div edge (retimed high, delayed1 and delayed2 low),
 so that div's high level is one the counter holds itself.
+
+The step run's check of the correction's sign read vctrl at the divider's edges 1 and 10.
+In the first step run from the clean start (tt, schematic) C1 rose by 2.7 mV over the ten
+cycles while vctrl ended 1.4 mV below its level before edge 1. The level before edge 1 still
+held 4.2 mV of kick through R from the pulse at edge 0, and edge 10 came during the overshoot,
+where dn pulses pull vctrl below C1. The check now reads C1 (the filter's zero node), which is
+the loop's integral.
