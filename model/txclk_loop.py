@@ -781,13 +781,6 @@ def control_node(behavioural):
     return "vctrl" if behavioural else "xcore.vctrl"
 
 
-def with_vctrl(state, vctrl):
-    moved = dict(state)
-    moved["xcore.vctrl"] = vctrl
-    moved["xcore.xloop_filter.zero"] = vctrl
-    return moved
-
-
 def reference_pwl(corner, edges, stop):
     """A 50 % reference with 80 ps edges, rising at the given 50 % times."""
     rise = 80e-12
@@ -905,8 +898,13 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         say(f"{name}: ring at {frequency / 1e9:.6f} GHz after the {attempt}, {error:+.0f} ppm")
         if behavioural or not correct or abs(error) <= START_TOLERANCE_PPM:
             break
+
+        # The ring's feed follows vctrl over tens of nanoseconds, so a corrected start takes the
+        # ring, its feed and the supply from a tuning run at the new vctrl as well.
         vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
-        state = with_vctrl(state, vctrl)
+        supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"])
+        setup = {**setup, "vctrl": vctrl, "supply": supply}
+        state = core_start(corner, f"{name}_corrected_op", setup)
         figures["start_vctrl_v"] = vctrl
 
     divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
@@ -1171,7 +1169,7 @@ def loop_bench(corner):
     print(f"dtc_gain = {gain}", flush=True)
 
     vvp = build_logic(corner)
-    common = {"vvp": vvp, "gain": gain, "dtc": (offset, slope)}
+    common = {"vvp": vvp, "gain": gain, "dtc": (offset, slope), "tuning_start": start}
     lock_setup = {**common, "n": N_LOCK, "n_int": 18, "frac": FRAC_LOCK, "band": lock["band"],
                   "vctrl": lock["vctrl"], "kappa": lock["kappa"], "curve": lock["curve"],
                   "supply": supplies["lock"]}
