@@ -1028,18 +1028,39 @@ def model_params(corner, setup):
         raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
 
 
+def model_edges(pll_model, params, moduli, codes, shifts, start_error, band, vctrl, charge):
+    """The model's per-edge error from a start in lock, with a charge put on C2 just after edge 0.
+
+    The model's own start charge goes in before edge 0 and would move that edge as well.
+    """
+    loop = pll_model.Loop(params, band, vctrl)
+    loop.align(start_error, moduli[0], codes[0], shifts[0])
+    errors = []
+    for index, (modulus, code, shift) in enumerate(zip(moduli, codes, shifts)):
+        errors.append(loop.edge(modulus, code, pll_model.TRIM_MID, True, shift).phase_error_s)
+        if index == 0:
+            loop.inject(charge)
+    return np.array(errors)
+
+
 def model_error(params, setup, record, shifts):
     """Share of the transistors' rms error by which the model's per-edge error misses it, edges 1 on.
 
     The model starts at its own lock voltage, since its ring at the transistors' vctrl would
-    start with the tuning table's error as a frequency step.
+    start with the tuning table's error as a frequency step. It is given the charge that the
+    transistors' pump put into the filter at edge 0 beyond what the model's pump curve gives
+    for that edge's error, since the pump's first pulse after the start carries a spike that
+    no later pulse has.
     """
     import pll_model
     try:
         vctrl = pll_model.lock_voltage(params, setup["band"], target_hz(setup["n"]))
         moduli = [setup["n_int"]] + list(record["moduli"])
-        predicted = np.asarray(pll_model.run_edges(params, moduli, record["codes"], shifts,
-                                                   float(record["errors"][0]), setup["band"], vctrl))
+        edge = record["divider"][0]
+        charge = filter_charge(record["time"], record["signals"], edge - 1e-9, edge + 8e-9)
+        excess = charge - params.pump_charge_c(float(record["errors"][0]))
+        predicted = model_edges(pll_model, params, moduli, record["codes"], shifts, float(record["errors"][0]),
+                                setup["band"], vctrl, excess)
     except Exception as error:
         raise BenchError(f"the model failed: {type(error).__name__}: {error}") from None
     if predicted.shape != record["errors"].shape:

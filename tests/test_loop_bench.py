@@ -302,3 +302,37 @@ def test_simulators_count_the_first_rank_asks():
     for thread in threads:
         thread.join(5)
     assert not any(thread.is_alive() for thread in threads)
+
+
+def start_charge_record(charge, errors):
+    """A run whose filter took the given charge around edge 0, read by filter_charge."""
+    time = np.array([0.0, 20e-9, 29e-9, 250e-9])
+    zero = np.array([0.8, 0.8, 0.8 + charge / (loop.FILTER_C1 + loop.FILTER_C2)] * 1 + [0.81])
+    signals = {"v(xcore.xloop_filter.zero)": zero, "v(xcore.vctrl)": zero.copy()}
+    return {"time": time, "signals": signals, "errors": np.asarray(errors), "divider": 21e-9 + np.arange(11) * loop.T_REF}
+
+
+def test_model_error_feeds_the_model_the_measured_start_charge():
+    from model import pll_model
+    from tests.test_pll_model import N, lock_schedule, make_params
+
+    params = make_params()
+    moduli, _, codes = lock_schedule(params, 18, 1 << 14, 11)
+    vctrl = pll_model.lock_voltage(params, 8, N * 50e6)
+    shifts = [0.0] + [-300e-12] * 10
+    setup = {"band": 8, "n": N, "n_int": 18}
+
+    # transistors that put 100 fC beyond the pump curve into the filter at edge 0
+    measured = loop.model_edges(pll_model, params, moduli, codes, shifts, 0.0, 8, vctrl, 100e-15)
+    assert measured[0] == pytest.approx(0.0, abs=1e-15)
+    without = loop.model_edges(pll_model, params, moduli, codes, shifts, 0.0, 8, vctrl, 0.0)
+    assert np.allclose(without, pll_model.run_edges(params, moduli, codes, shifts, 0.0, 8, vctrl), rtol=0, atol=1e-15)
+    assert measured[1] < without[1] - 2e-12
+    record = start_charge_record(100e-15 + params.pump_charge_c(0.0), measured)
+    record.update(moduli=list(moduli[1:]), codes=list(codes))
+    assert loop.model_error(params, setup, record, shifts) == pytest.approx(0.0, abs=0.1)
+
+    # the same run read as if no charge had gone in misses by far more
+    record = start_charge_record(params.pump_charge_c(0.0), measured)
+    record.update(moduli=list(moduli[1:]), codes=list(codes))
+    assert loop.model_error(params, setup, record, shifts) > 3
