@@ -81,8 +81,11 @@ DTC_WARMUP = [DTC_MIDDLE, 256]
 SAMPLER_PERIOD = 4.5e-9
 SAMPLER_READ = 3.0e-9
 SAMPLER_CHANGE = 3.3e-9
-SAMPLER_CENTRE_S = [round(-8e-12 + 0.5e-12 * k, 15) for k in range(33)]
-SAMPLER_TRIM_SPAN_S = [round(1e-12 * k, 15) for k in range(33)]
+SAMPLER_COARSE_S = [round(-48e-12 + 4e-12 * k, 15) for k in range(25)]
+SAMPLER_FINE_STEP = 0.5e-12
+SAMPLER_FINE_POINTS = 5
+SAMPLER_TRIM_STEP = 1e-12
+SAMPLER_TRIM_SPAN = (4, 36)
 SAMPLER_TRIM = 40
 
 
@@ -166,7 +169,8 @@ BACKGROUND = 2
 SLOTS = Slots(int(os.environ.get("MODEL_PROCESSES", "2")))
 
 # the ring chain and the noise runs that wait for it go first
-PRIORITY = {"ring_stair": 0, "ring_ramp": 0, "comparators": 0, "filter": 0, "pump": 2, "dtc": 2, "sampler": 3}
+PRIORITY = {"ring_stair": 0, "ring_ramp": 0, "comparators": 0, "filter": 0, "pump": 2, "dtc": 2,
+            "sampler_coarse": 3, "sampler": 3}
 
 
 def time_points(log):
@@ -848,15 +852,27 @@ def measure_dtc(corner, supply=True):
 
 # Sampler
 
-def sampler_schedule():
-    differences = SAMPLER_CENTRE_S + SAMPLER_TRIM_SPAN_S
-    trims = [32] * len(SAMPLER_CENTRE_S) + [SAMPLER_TRIM] * len(SAMPLER_TRIM_SPAN_S)
-    return [0.0, 0.0] + differences, [32, 32] + trims
+def sampler_schedule(coarse_flip=None):
+    """Time differences and trim codes a decision, two warm-up decisions first.
+
+    Without a coarse flip the arbiter is swept from -48 to 48 ps in 4 ps steps at mid trim,
+    which covers its offset under mismatch (about 15 ps on one tt sample). With one, it is
+    swept in 0.5 ps steps around that flip at mid trim, then in 1 ps steps from 4 to 36 ps
+    beyond it at trim 40. Both fine grids lie on fixed lattices, so the readings do not move
+    with the coarse flip.
+    """
+    if coarse_flip is None:
+        return [0.0, 0.0] + SAMPLER_COARSE_S, [32] * (2 + len(SAMPLER_COARSE_S))
+    centre = round(coarse_flip / SAMPLER_FINE_STEP)
+    fine = [round((centre + k) * SAMPLER_FINE_STEP, 15) for k in range(-SAMPLER_FINE_POINTS, SAMPLER_FINE_POINTS + 1)]
+    start = round(coarse_flip / SAMPLER_TRIM_STEP)
+    moved = [round((start + k) * SAMPLER_TRIM_STEP, 15) for k in range(SAMPLER_TRIM_SPAN[0], SAMPLER_TRIM_SPAN[1] + 1)]
+    return [0.0, 0.0] + fine + moved, [32, 32] + [32] * len(fine) + [SAMPLER_TRIM] * len(moved)
 
 
-def sampler_deck(corner):
-    """The arbiter swept through small time differences at two trim codes; early read before each next edge."""
-    differences, trims = sampler_schedule()
+def sampler_deck(corner, coarse_flip=None):
+    """The arbiter swept through small time differences; early read before each next edge."""
+    differences, trims = sampler_schedule(coarse_flip)
     references = [FIRST_EDGE + index * SAMPLER_PERIOD for index in range(len(differences))]
     dividers = [edge + difference for edge, difference in zip(references, differences)]
     changes = [0.0] + [edge + SAMPLER_CHANGE for edge in references[:-1]]
@@ -898,17 +914,22 @@ def flip_point(differences, decisions):
     return float(0.5 * (differences[turns[0]] + differences[turns[0] + 1]))
 
 
-def measure_sampler(corner):
-    deck, references, differences, trims = sampler_deck(corner)
-    block_run(corner, "sampler", deck)
-    time, signals = read_columns(block_folder(corner, "sampler"), "sampler.txt", ["v(early)"])
+def sampler_reads(corner, name, coarse_flip=None):
+    deck, references, differences, trims = sampler_deck(corner, coarse_flip)
+    block_run(corner, name, deck)
+    time, signals = read_columns(block_folder(corner, name), "sampler.txt", ["v(early)"])
     reads = np.interp(np.array(references) + SAMPLER_READ, time, signals["v(early)"]) > corner.vdd / 2
-    differences = np.array(differences)
-    trims = np.array(trims)
-    centre = slice(2, 2 + len(SAMPLER_CENTRE_S))
-    moved = slice(2 + len(SAMPLER_CENTRE_S), None)
+    return np.array(differences[2:]), np.array(trims[2:]), reads[2:]
+
+
+def measure_sampler(corner):
+    """Offset and trim step, from a coarse sweep and then a fine one around its flip."""
+    differences, _, reads = sampler_reads(corner, "sampler_coarse")
+    coarse = flip_point(differences, reads)
+    differences, trims, reads = sampler_reads(corner, "sampler", coarse)
+    centre = trims == 32
     flip_centre = flip_point(differences[centre], reads[centre])
-    flip_moved = flip_point(differences[moved], reads[moved])
+    flip_moved = flip_point(differences[~centre], reads[~centre])
     return {"sampler_offset_s": -flip_centre,
             "trim_lsb_s": (flip_moved - flip_centre) / (SAMPLER_TRIM - 32)}
 

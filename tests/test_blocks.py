@@ -451,3 +451,32 @@ def test_background_decks_leave_a_slot_to_the_chain():
     release.set()
     first.join(timeout=5)
     assert slots.free == 2 and slots.running_background == 0
+
+
+# Sampler sweeps
+
+def test_the_coarse_sampler_sweep_spans_48_ps_each_way_at_mid_trim():
+    differences, trims = blocks.sampler_schedule()
+    assert differences[:2] == [0.0, 0.0]
+    assert min(differences) == pytest.approx(-48e-12, abs=1e-15)
+    assert max(differences) == pytest.approx(48e-12, abs=1e-15)
+    assert np.diff(differences[2:]) == pytest.approx([4e-12] * 24, abs=1e-15)
+    assert set(trims) == {32}
+
+
+@pytest.mark.parametrize("coarse", [-2.0e-12, -1.9e-12, 14.0e-12, -30.0e-12])
+def test_the_fine_sampler_sweep_brackets_the_coarse_flip_on_fixed_lattices(coarse):
+    differences, trims = blocks.sampler_schedule(coarse)
+    differences, trims = np.array(differences[2:]), np.array(trims[2:])
+    centre, moved = differences[trims == 32], differences[trims == blocks.SAMPLER_TRIM]
+    # the 4 ps coarse interval around the flip lies inside the 0.5 ps grid
+    assert centre.min() <= coarse - 2e-12 and centre.max() >= coarse + 2e-12
+    assert np.round(centre / 0.5e-12) == pytest.approx(centre / 0.5e-12, abs=1e-6)
+    # at trim 40 the grid runs 4 to 36 ps beyond the flip in 1 ps steps
+    assert moved.min() == pytest.approx(round(coarse / 1e-12) * 1e-12 + 4e-12, abs=1e-15)
+    assert moved.max() == pytest.approx(round(coarse / 1e-12) * 1e-12 + 36e-12, abs=1e-15)
+    assert np.round(moved / 1e-12) == pytest.approx(moved / 1e-12, abs=1e-6)
+
+
+def test_a_nearby_coarse_flip_keeps_the_same_fine_grid():
+    assert blocks.sampler_schedule(-2.0e-12) == blocks.sampler_schedule(-1.9e-12)
