@@ -1018,8 +1018,14 @@ def record_file(corner, name, record, shifts):
     (corner.folder / name / "edges.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-def model_params(corner, setup):
-    """This corner's loop description for the model, from the block measurements at the setup's ratio."""
+def model_params(corner, setup, steps_queued=None):
+    """This corner's loop description for the model, from the block measurements at the setup's ratio.
+
+    The measurements wait until both step runs have asked for a simulator, since a block deck
+    that takes a free simulator between the step runs' own decks delays the longest chain.
+    """
+    if steps_queued is not None:
+        steps_queued.wait()
     try:
         import blocks
         import pll_model
@@ -1211,7 +1217,7 @@ def loop_bench(corner):
                            "vctrl": power["vctrl"], "kappa": power["kappa"], "curve": power["curve"],
                            "supply": supplies["power"]}
             jobs[pool.submit(SIMULATIONS.ranked, 2, power_run, corner, power_setup)] = "power"
-        jobs[pool.submit(model_params, corner, lock_setup)] = "model"
+        jobs[pool.submit(model_params, corner, lock_setup, queued)] = "model"
 
         results = {}
         for future in as_completed(jobs):
