@@ -821,8 +821,13 @@ def read_code(time, signals, at, vdd):
 
 
 def free_frequency(vco, start, stop):
+    """The ring's frequency from its edges between two times.
+
+    Four edges are enough, since the divider's first edge can come 6 ns into a hold run (ss)
+    and the start is clean from 1 ns on.
+    """
     edges = vco[(vco >= start) & (vco <= stop)]
-    if edges.size < 6:
+    if edges.size < 4:
         raise BenchError(f"only {edges.size} vco edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return measure.frequency(edges)
 
