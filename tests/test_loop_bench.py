@@ -336,3 +336,10 @@ def test_model_error_feeds_the_model_the_measured_start_charge():
     record = start_charge_record(params.pump_charge_c(0.0), measured)
     record.update(moduli=list(moduli[1:]), codes=list(codes))
     assert loop.model_error(params, setup, record, shifts) > 3
+
+
+def test_free_frequency_reads_four_edges_and_refuses_three():
+    vco = 0.3e-9 + 1.1e-9 * np.arange(8)
+    assert loop.free_frequency(vco, 1.0e-9, 4.9e-9) == pytest.approx(1 / 1.1e-9, rel=1e-9)
+    with pytest.raises(loop.BenchError, match="only 3"):
+        loop.free_frequency(vco, 1.0e-9, 3.8e-9)
