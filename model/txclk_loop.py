@@ -735,6 +735,7 @@ def run_in(corner, name, deck):
 
 
 TUNING_BLOCKS = ("xbias.", "xregulator.", "xring_vco.", "xprescaler.", "xoutput_buffer.")
+COUNTER_NODES = ("xcore.xswallow_counter.", "xcore.mc", "div")
 
 
 def core_nodes(snapshot):
@@ -883,7 +884,8 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
     attempts = ["preset", "corrected"]
     while attempts:
         attempt = attempts[0]
-        time, signals, vco = hold_run(corner, f"{name}_{attempt}", setup, state, opening, behavioural)
+        label = f"{name}_{attempt}" + ("_opened" if opening else "")
+        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural)
 
         # answer a detector that starts set
         if not opening and signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
@@ -906,10 +908,13 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
 
         # The ring's feed follows vctrl over tens of nanoseconds, so a corrected start takes the
         # ring, its feed and the supply from a tuning run at the new vctrl as well.
+        # The swallow counter keeps the state that started clean, since another operating point
+        # can leave it one prescaler cycle from its edge (ss).
         vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
         supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"])
         setup = {**setup, "vctrl": vctrl, "supply": supply}
-        state = core_start(corner, f"{name}_corrected_op", setup)
+        counter = {node: value for node, value in state.items() if node.startswith(COUNTER_NODES)}
+        state = {**core_start(corner, f"{name}_corrected_op", setup), **counter}
         figures["start_vctrl_v"] = vctrl
 
     divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
