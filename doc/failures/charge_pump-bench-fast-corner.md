@@ -18,8 +18,9 @@ The detector, the dynamic pump and the filter now take their supply and enable f
 parameter, which the control block sets to zero for the DC sweeps and `.noise` and back to vdd
 for the transient. The static bias has its own enable. Gmin stepping is skipped again after
 every `reset`, because the reset reloads the options. The testbench then ran to its end at ff
-in 8.3 minutes, with up 569.1 µA and down 569.1 µA at the preset level and 563.9 µA at 1.30 V
-(`signoff sim` of the charge_pump bench at ff, schematic).
+in 8 to 10 minutes beside other runs, with up 569.1 µA and down 569.1 µA at the preset level
+and 563.9 µA at 1.30 V (`signoff sim` of the charge_pump bench at ff, schematic). At tt the
+currents and trips came out as with the old deck to within 0.01 %.
 
 Note that the `.noise` operating points at ff still fall back to the transient operating point.
 The result is correct only because the held source starts its PWL at its DC value, so keep the
