@@ -8,25 +8,28 @@ with them on. In the
 loop a bit can stay off for more than a millisecond at small fractional offsets, far longer
 than any bench ran.
 
-Each bit now has a minimum NMOS keeper from its plate to the ramp, gated by the inverted code.
-While the bit is off and the ramp rests low, the keeper joins plate and ramp, so the capacitor
-holds no charge of its own from cycle to cycle and leakage cannot build up. The keeper is off
-near the top of the ramp and carries only the share of the swing that the plate's own
-capacitance takes during the fall, so it does not load the ramp.
+Each bit now has a keeper from its plate to the ramp, gated by the inverted code. It began
+as a minimum NMOS and is now a transmission gate scaled with the bit (20 µm each side for
+the MSB), because the ramp no longer rests at ground (see the note on the ramp's rest
+level). While the bit is off, the keeper holds the plate at the ramp's level over the whole
+swing, so the capacitor holds no charge of its own and leakage cannot build up. The plate
+then carries only its own small capacitance along with the ramp.
 
 The dtc bench starts from an operating point with every bit off, which is the state an
 unbounded off-time at rest leads to, and runs code 511 (MSB off) for six cycles before it
 turns the MSB on. `history_shift_lsb` compares the sixth of those cycles with code 511 one
-cycle after code 512. The MSB plate relaxes from its operating-point level with a time
-constant of a few cycles, so a longer off-time only brings the two closer.
+cycle after code 512. With the transmission gate the MSB plate sits at the ramp's level from
+the first cycle on, so a longer off-time changes nothing.
 
-The figures below come from the dtc bench on the schematic with the keepers.
+The figures below come from the dtc bench on the schematic with the transmission-gate
+keepers.
 
 | Corner | Plate at the first cycle | Plate at the sixth cycle | One cycle after 512 | history_shift_lsb |
 |---|---|---|---|---|
-| ss | -396 mV | -172 mV | -129 mV | 0.190 |
-| ff | -229 mV | -151 mV | -165 mV | 0.051 |
+| tt | 0.0 mV | 0.0 mV | 0.0 mV | 0.031 |
+| ss | -0.1 mV | -0.1 mV | -0.1 mV | 0.073 |
+| ff | 0.0 mV | 0.0 mV | 0.0 mV | 0.007 |
 
 Plate levels are read against the ramp just before the reference edge. If you resize the
-switches or the keeper, check that the sixth-cycle level is still moving toward the one-cycle
-level and that the shift stays below 0.5 LSB at ss.
+switches or the keeper, check that the plate still sits at the ramp's level and that the
+shift stays below 0.5 LSB at ss.
