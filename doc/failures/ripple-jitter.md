@@ -83,6 +83,8 @@ model's ramp noise deck holds the ramp with the discharge on. A scratch DC sweep
 
 ## Result
 
-The model bench's figures for this design are in the README. If you change the
-sharpener, the follower or the discharge device, repeat the model bench at ss, where the
-ramp is longest.
+The model bench at ss on the schematic, with this DTC and the ring whose sense mirror no
+longer passes vdd ripple, logged the DTC at 0.669 ps/mV and the ring at 17.51 MHz/V, and
+printed ripple_jitter_ps = 10.43 against the specification's 25 ps. The model bench was not
+run at tt or ff with this DTC. If you change the sharpener, the follower or the discharge
+device, repeat the model bench at ss, where the ramp is longest.
