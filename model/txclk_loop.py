@@ -869,6 +869,13 @@ def pump_active(time, signals, vdd, after):
     return float(time[np.argmax(active)]) if np.any(active) else None
 
 
+def opening_floor(opening, dtc):
+    """Earliest divider edge that can serve as edge 0."""
+    if not opening:
+        return 4e-9
+    return opening[0] + 0.6 * T_REF + dtc[0] + 1023 * dtc[1] + 1e-9
+
+
 def start_in_lock(corner, name, setup, behavioural=False, correct=True):
     """Start state, the ring's frequency at the preset, and the divider's first clean edge.
 
@@ -885,7 +892,8 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
     while attempts:
         attempt = attempts[0]
         label = f"{name}_{attempt}" + ("_opened" if opening else "")
-        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural)
+        length = HOLD_LENGTH + (T_REF if opening else 0.0)
+        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural, length)
 
         # answer a detector that starts set
         if not opening and signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
@@ -897,7 +905,7 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         attempts.pop(0)
 
         # free-running ring up to the first detector pulse
-        quiet_until = pump_active(time, signals, corner.vdd, 6e-9) or HOLD_LENGTH
+        quiet_until = pump_active(time, signals, corner.vdd, 6e-9) or float(time[-1])
         frequency = free_frequency(vco, max(RING_SETTLED, quiet_until - 10e-9), quiet_until)
         error = float(measure.ppm(frequency, target))
         figures[f"{attempt}_frequency_error_ppm"] = error
@@ -917,11 +925,13 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         state = {**core_start(corner, f"{name}_corrected_op", setup), **counter}
         figures["start_vctrl_v"] = vctrl
 
+    # After an opening edge, edge 0's own reference edge must come after the opening has risen
+    # and fallen, or the opening's ref_dly is read as edge 0 (ss, 1.9 ns off).
     divider = measure.crossings(time, signals["v(div)"], corner.vdd / 2)
-    floor = opening[0] + setup["dtc"][0] + 1e-9 if opening else 4e-9
+    floor = opening_floor(opening, setup["dtc"])
     late = divider[divider > floor]
     if late.size == 0:
-        raise BenchError(f"{name}: the divider gave no clean edge in {HOLD_LENGTH * 1e9:.0f} ns")
+        raise BenchError(f"{name}: the divider gave no clean edge after {floor * 1e9:.1f} ns")
     before = np.searchsorted(time, late[0] - 20e-12)
     for node in ("v(xcore.up)", "v(xcore.dn)"):
         if signals[node][before] > corner.vdd / 2:

@@ -343,3 +343,20 @@ def test_free_frequency_reads_four_edges_and_refuses_three():
     assert loop.free_frequency(vco, 1.0e-9, 4.9e-9) == pytest.approx(1 / 1.1e-9, rel=1e-9)
     with pytest.raises(loop.BenchError, match="only 3"):
         loop.free_frequency(vco, 1.0e-9, 3.8e-9)
+
+
+def test_edge_zero_after_an_opening_edge_keeps_its_own_reference_edge():
+    dtc = (1.864e-9, 3.57e-12)
+    floor = loop.opening_floor([0.05e-9], dtc)
+    assert floor == pytest.approx(0.05e-9 + 12e-9 + 1.864e-9 + 1023 * 3.57e-12 + 1e-9, abs=1e-15)
+    assert loop.opening_floor([], dtc) == pytest.approx(4e-9, abs=1e-15)
+
+    # the first divider edge past the floor, at the largest code, keeps edge 0 after the opening
+    first = floor + 0.1e-9
+    edges = loop.step_edges([0.05e-9], first, 1023, dtc[0], dtc[1], 4, 300e-12)
+    assert len(edges) == 5
+    assert edges[1] == pytest.approx(first - dtc[0] - 1023 * dtc[1], abs=1e-15)
+
+    # a divider edge 3.8 ns in, as the ss run took, loses edge 0 to the opening
+    edges = loop.step_edges([0.05e-9], 3.8e-9, 306, dtc[0], dtc[1], 4, 300e-12)
+    assert len(edges) == 4

@@ -21,3 +21,12 @@ band and vctrl, while at the lock setup (band 8) the two agreed within 41 ppm (t
 schematic). The tuning deck ties the prescaler's mode input low, while in the core the swallow counter
 drives it, and its pattern differs between N = 18.25 and N = 20. The cause has not been
 checked.
+
+In that fallback the first clean divider edge came at about 3.8 ns, just past the floor that
+the bench then set (the opening edge plus the DTC's offset plus 1 ns). Edge 0's own reference
+edge would have fallen before the opening edge had fallen again, so it was left out, and the
+opening edge's ref_dly was read as edge 0. The step run at ss then printed 1898 ps at edge 0
+and a built step of 1896, 1659, 1093 and 553 ps, one reference cycle out of step. After an
+opening edge the first clean divider edge must now lie past the opening edge plus 0.6 of a
+reference period plus the DTC's longest delay, and the hold run is one reference period
+longer. This change has not been run yet either.
