@@ -27,3 +27,19 @@ Two simulator settings were tried on a 28 ns hold run of the whole core (tt, ban
 
 The time step is set by the 15 ps limit and the ring's edges, so xtrtol saves nothing.
 `bypass=1` saves 16 % but moves the ring's frequency by 2 to 3 %, so the bench uses neither.
+
+The step runs now run in the sign-off form at every corner. One bench run at tt on two
+ngspice processes (loop bench code of commit 491bd93, with the power run) took 41 minutes on
+a machine loaded to 10 to 19. Its runs took:
+
+| Run | Minutes |
+|---|---|
+| tuning decks, DTC curve and running-state runs | 2.9 |
+| operating points (start core, three setups) | 0.5 each |
+| step start hold run, 28 ns | 2.0 |
+| step run / N-step run, ten cycles | 15.3 / 13.2 |
+| settling run, 1.6 µs | 23.8 |
+| power run, three cycles | 5.9 |
+
+The settling run and the block measurements for the model now take most of the time. The
+ten-cycle runs at ss took 9.5 minutes each beside the settling run at a load of about 8.
