@@ -36,6 +36,7 @@ to 10 MHz rose to 148 nV/√Hz at 0.5 MHz, psrr_10mhz_db fell to 39.0, and vreg 
 low 12 µs after enable (1.3305 V against 1.383 V). The same copy with the divider also at 1 MΩ
 a side and 40 pF of feed-forward capacitance gave 148 nV/√Hz as well, so the divider did not
 cause it. The 80 µA through 1.2 kΩ takes about 0.1 V from the push node, which the 32/2 µm
-diode was sized to keep above 0.5 V at ss, so the push sink leaves saturation and the fast path
-loses its gain. The change was not kept. A degenerated PMOS mirror needs a narrower drop (a
+diode was sized to keep above 0.5 V at ss. The push sink probably leaves saturation there and
+the fast path loses its gain, but the node voltages of this run were not read. The change was
+not kept. A degenerated PMOS mirror needs a narrower drop (a
 smaller resistor or a wider diode) and a check of the push node at ss before any noise run.
