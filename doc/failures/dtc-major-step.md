@@ -7,6 +7,7 @@ the dtc bench on the schematic.
 | Design | Corner | largest_step_ps | lsb_ps | Step in LSB |
 |---|---|---|---|---|
 | with the ramp clamp and minimum NMOS keepers | tt | 3.350 | 2.5313 | 1.32 |
+| with the ramp clamp and minimum NMOS keepers | ss | 4.850 | 3.7455 | 1.29 |
 | present | tt | 3.780 | 2.2686 | 1.67 |
 | present | ss | 5.270 | 3.5710 | 1.48 |
 | present | ff | 2.780 | 1.4691 | 1.89 |
