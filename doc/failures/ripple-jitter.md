@@ -73,7 +73,12 @@ nearly cancel.
 
 The model's step is read 30 to 70 ns after it, so a filtered stage shows 2 to 4 % of its
 slow share there, more than it would pass at 10 MHz. The figure is therefore on the safe
-side.
+side at 10 MHz. Note that the fix is selective in frequency. With the whole deck started at
+vdd + 20 mV, so that the filter has settled, the same scratch deck gives -1.07, -1.71 and
+-2.32 ps/mV at codes 0, 512 and 1023 at ss, against -2.91 ps/mV at code 1023 before.
+Ripple well below the filter's corner (about 90 kHz) therefore still moves the delay by
+nearly as much as before, and inside the loop's bandwidth the loop passes that movement to
+the output. The specification's row is set at 10 MHz only.
 
 The quiet node has a 95 kOhm sink (about 16 µA). With 200 kOhm it recovered too slowly
 after the recharge, and the delay after a code change differed from the steady delay by
