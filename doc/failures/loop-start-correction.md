@@ -14,7 +14,9 @@ That second operating point left the swallow counter one prescaler cycle from it
 div rose within 3 ns, set dn, and the start fell back on an opening reference edge, whose
 pump pulse lasts until ref_dly arrives about 2 ns later. A corrected start now keeps the
 counter's nodes from the first start, which began clean, and takes everything else from the
-new point. This last change has not been run yet.
+new point. A start at ss run this way (band 14, schematic) read -810 ppm after the preset and
++301 ppm after the correction, with the detector clear and no opening edge. The step runs
+have not been run from it yet.
 
 The whole core's ring at the power setup ran 0.92 % above the tuning deck's ring at the same
 band and vctrl, while at the lock setup (band 8) the two agreed within 41 ppm (tt,
