@@ -636,39 +636,35 @@ def logic_lines(corner, setup, extra, behavioural):
     return lines
 
 
-SETTLING_CORE = """
+# analog blocks that every core without its ring holds
+CORE_BLOCKS = """xbias vdd vss enable fast_start icp iring ireg icmp vref_reg bias
+xregulator vdd vss enable vref_reg ireg vreg regulator
+xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly dtc
+xpfd vdd vss ref_dly div up up_b dn dn_b pfd
+xbang_bang vdd vss ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang
+xcharge_pump vdd vss up up_b dn dn_b preset icp icmp vctrl vctrl_low vctrl_high charge_pump
+xloop_filter vctrl gnd_filter loop_filter
+"""
+
+RING_DIODE = "xiring_load iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=29 as=58 pd=200.58 ps=401.16\n"
+
+SETTLING_CORE = ("""
 * core without ring and dividers, for the settling run
 .subckt settling_core vdd vss ref enable fast_start preset trim0 trim1 trim2 trim3 trim4 trim5
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly div early vctrl_low vctrl_high vctrl
-xbias vdd vss enable fast_start icp iring ireg icmp vref_reg bias
-xregulator vdd vss enable vref_reg ireg vreg regulator
-xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly dtc
-xpfd vdd vss ref_dly div up up_b dn dn_b pfd
-xbang_bang vdd vss ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang
-xcharge_pump vdd vss up up_b dn dn_b preset icp icmp vctrl vctrl_low vctrl_high charge_pump
-xloop_filter vctrl gnd_filter loop_filter
-rgnd_filter gnd_filter vss 0.5
+""" + CORE_BLOCKS + """rgnd_filter gnd_filter vss 0.5
 * the ring's reference diode, which sinks iring from vreg
-xiring_load iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=29 as=58 pd=200.58 ps=401.16
-.ends settling_core
-"""
+""" + RING_DIODE + """.ends settling_core
+""")
 
-START_CORE = """
+START_CORE = ("""
 * the settling core and the swallow counter, whose operating point starts a transistor run
 .subckt start_core vdd vss ref enable fast_start preset trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly div early vctrl_low vctrl_high vctrl vco
-xbias vdd vss enable fast_start icp iring ireg icmp vref_reg bias
-xregulator vdd vss enable vref_reg ireg vreg regulator
-xdtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly dtc
-xpfd vdd vss ref_dly div up up_b dn dn_b pfd
-xbang_bang vdd vss ref_dly div trim0 trim1 trim2 trim3 trim4 trim5 early bang_bang
-xcharge_pump vdd vss up up_b dn dn_b preset icp icmp vctrl vctrl_low vctrl_high charge_pump
-xloop_filter vctrl gnd_filter loop_filter
-xswallow_counter vdd vss pout vco s0 s1 s2 mc div swallow_counter
+""" + CORE_BLOCKS + """xswallow_counter vdd vss pout vco s0 s1 s2 mc div swallow_counter
 rgnd_filter gnd_filter vss 0.5
-xiring_load iring iring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=2 ad=29 as=58 pd=200.58 ps=401.16
-.ends start_core
-"""
+""" + RING_DIODE + """.ends start_core
+""")
 
 
 def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), behavioural=False):
