@@ -52,8 +52,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - 16 bands with steps of at most 6 %, the neighbour band counted, end bands judged at the
        window edges, and a lock timeout that tries the neighbour once.
-     - The vco bench (band step and overlap); logic bench cold starts at N = 16, 18.25 and 20.
-       The sweep of N over each band table is listed in ``signoff/pending``.
+     - The vco bench (band step and overlap); logic bench cold starts at N = 16, 18.25 and 20,
+       and a sweep of N from 16.00 to 20.00 in steps of 0.25 over each corner fit's band table.
    * - R6
      - A lock detector with ±1 in 32 cycles declares lock on a loop pinned 0.5 to 2.4 % off.
      - serious
@@ -122,7 +122,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - The code register is clocked on the falling edge of div. The swallow counter holds div
        high for two vco periods, so in lock the code changes 1.6 to 2.9 ns after ref_dly
-       rises, while the DTC node rests low. The dtc bench changes the code every cycle.
+       rises, while the DTC's ramp rests with its discharge stopped. The dtc bench changes the
+       code every cycle.
      - The accumulator test (code timing) and the dtc bench.
    * - S6
      - Tuning measured out to 0.40 and 1.30 V counts control voltages at which the comparators
@@ -138,7 +139,10 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - The loop bench preloads the accumulator as in lock, aligns edge 0 and moves every later
        edge 300 ps early, starts the DTC's off plates at the ramp's level (the late first edge),
-       and corrects the ring's frequency once before edge 0.
+       and corrects the ring's frequency once before edge 0. Transistor runs start from the
+       core's operating point without the ring and a running tuning deck's last point, kit
+       cells' inner nodes included, so the detector's flops start clear; the charge that the
+       first pulse still puts in beyond the pump curve is given to the model.
      - The loop bench prints the built step at edges 0 to 3, the start charge and the start
        frequency error; model_phase_step and model_frequency_step at every corner.
    * - L2
@@ -174,7 +178,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - moderate
      - Two sources the size of the main ones return the parked source's current to the buffer;
        the replica loop follows vctrl through a 100 ns low-pass.
-     - charge_pump bench: charge from ±2 ps to ±10 ns, symmetric within 2.4 % at tt.
+     - charge_pump bench: charge from ±2 ps to ±10 ns at tt, ss and ff, symmetric within 2.4 %
+       at tt.
    * - L7
      - The detector and pump's gain near zero error is about 12 % above the nominal Icp.
      - moderate
@@ -184,8 +189,11 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - Ripple reaches the output through the DTC as well as the ring.
      - moderate
      - The ripple-jitter model carries the ripple through the ring, the DTC, the pump and the
-       output buffer.
-     - model.ripple_jitter_ps at every corner.
+       output buffer. The ring's sense mirror is cascoded and its supply filtered, and the DTC's
+       sharpener runs from a filtered follower supply, which cut the ring's share from 43 to
+       3.75 MHz/V at tt and the DTC's from 2.9 to 0.67 ps/mV at ss.
+     - model.ripple_jitter_ps at every corner; ``doc/failures/ripple-jitter.md`` and
+       ``doc/failures/ring_vco-supply-ripple.md`` record the attempts.
    * - L9
      - ``m=`` leaves the kit's mismatch at one unit's sigma.
      - minor
@@ -235,8 +243,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - The model is compared with ten all-transistor cycles as the rms difference over edges
        1 to 10 over the transistors' own rms.
-     - pytest: ×1.5 and ×0.67 loop gain read about 26 to 28 %; model_phase_step and
-       model_frequency_step, not yet measured, listed in ``signoff/pending``.
+     - pytest: ×1.5 and ×0.67 loop gain read about 26 to 28 %; the loop bench's step and
+       N-step runs at every corner print model_phase_step and model_frequency_step.
    * - L18
      - The CPU plan used an old cost per time step.
      - serious
@@ -277,15 +285,18 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
    * - L25
      - An off DTC plate floated, and its delay moved about 9 ps with its history.
      - serious
-     - A minimum keeper holds each off plate at the ramp's level.
-     - dtc bench: history_shift_lsb at tt, ss and ff (0.05 to 0.19 LSB against 0.5).
+     - A transmission-gate keeper, scaled with the bit, holds each off plate at the ramp's
+       level.
+     - dtc bench: history_shift_lsb at tt, ss and ff (0.031, 0.073 and 0.007 LSB against 0.5).
    * - L26
      - The trimmed spur rises fast with gain error.
      - moderate
-     - LMS step and deadband sized for a steady G error under 1 %.
-     - Logic bench: G error after lock under 1 % in every case. The spur bench's g_error_pct is
-       not printed while the trimmed calibration fails to settle at some ratios on the measured
-       fits, listed in ``signoff/pending``.
+     - LMS step and deadband sized for a steady G error under 1 %. The sampler's trim is
+       dithered by one code while the loops run, and G settled is judged over eight windows,
+       so the gain loop settles on the measured fits, whose error in lock spreads less than a
+       trim step.
+     - Logic bench: G error after lock under 1 % in every case, with cases on the measured
+       fits; the spur bench prints g_error_pct at every corner.
    * - L27
      - The ring's feed current alone gave about 15.7 ps of jitter.
      - serious

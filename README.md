@@ -94,7 +94,12 @@ The gain loop is a filtered-x sign-sign LMS: the regressor passes through a fixe
 each move of G is 16 times the programmed step, so G reaches the whole corner spread (about 1070
 at ss near N = 20 to 3200 at ff near N = 16) from the one preset. The loop counts its own moves in
 windows of 64. A window whose up and down moves differ by at most 16 drops one gear. From gear 0
-on, each window sets "G settled" when up and down moves differ by at most 8. While a gear is left,
+on, once eight windows are in, each window sets "G settled" when the up and down moves of the
+last eight windows (512 moves) differ by at most 24, and clears it otherwise. While either loop
+runs, the trim sent to the sampler carries a triangular dither of one code from an LFSR, changed
+on div's falling edge. In lock the error at the sampler spreads less than one trim step, so
+without the dither the decisions would follow the trim code rather than G. The dither reaches
+only the sampler, and the trim read back in LMS stays undithered. While a gear is left,
 the offset loop waits 2^gear times as many net decisions for each trim step, because the sawtooth
 of a large gain error makes early and late unequal. At an integer ratio G never moves.
 
@@ -111,8 +116,8 @@ The s register written at div's rising edge j sets division cycle j + 2, because
 counter loads s at its terminal count. The DTC code for reference edge j + 2 comes from the same
 accumulator update and loads straight from a rising-edge register on div's falling edge. The
 swallow counter holds div high for two vco periods, so in lock the code changes about 2 ns after
-ref_dly rises, while the DTC's inner node rests low (dtc bench: div falls 1.95 to 1.98 ns after
-ref_dly at tt, ss and ff).
+ref_dly rises, while the DTC's ramp rests near 0.4 V with its discharge stopped (dtc bench: div
+falls 1.95 to 1.98 ns after ref_dly at tt, ss and ff).
 
 ## Blocks
 
@@ -153,12 +158,14 @@ the arithmetic and has known-answer tests in `tests/`. The command benches are s
 | bang_bang | deck | offset against trim, resolution time against input difference | no (`make blocks`) |
 | model | command, `model/txclk_model.py model` | bandwidth_mhz and peaking_db at N = 16, 18.25, 20 and both window ends, jitter_ps by source, ripple_jitter_ps, cold_start_locked, and lock_time_us and lms_time_us where the cold start locks | yes |
 | spur | command, `model/txclk_model.py spur` | spur_dbc, untrimmed_spur_dbc, g_error_pct | yes, and under 5 mismatch samples |
-| loop | command, `model/txclk_loop.py loop` | band, vctrl, G, the settling run's lock figures, power at tt; with `--steps` the step runs and their comparison with the model | yes, without `--steps` |
+| loop | command, `model/txclk_loop.py loop` | band, vctrl, G, the settling run's lock figures, the step and N-step runs with their comparison with the model, power at tt | yes |
 | logic | command, `tests/logic/run_logic.py` | failures, reset_unknowns | yes |
 
 signoff runs only the benches that a locked row reads, so the five block benches run by hand
-(`make blocks`). Their figures below come from `signoff sim signoff/txclk.toml BENCH --corner C`
-on the schematic, run while the benches were built (commits 886a55c to 5d66238).
+(`make blocks`). Their figures below come from `signoff sim` of each bench at each corner on the
+schematic: the regulator's from the run that built its bench (commit 5d66238), the bias's, the
+detector's, the pump's and the sampler's from runs on their final cells (commits e1fc908,
+62ece75 and 743fddf), with the other cells as at commit 3471d09.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -166,14 +173,20 @@ on the schematic, run while the benches were built (commits 886a55c to 5d66238).
 | regulator: settling to 1 % after enable, first start / re-enable | 1.70 / 1.14 µs | 2.50 / 2.09 µs | 1.06 / 1.00 µs |
 | regulator: psrr_10mhz_db (budget ≥ 30) | 47.9 | 49.4 | 47.0 |
 | regulator: worst noise, 0.5 to 10 MHz (budget ≤ 10 nV/√Hz) | 11.9 | 14.3 | 10.7 |
-| bias: slowest output settled after enable | 1.63 µs | 2.18 µs | 1.20 µs |
+| bias: slowest output settled after enable | 1.63 µs | 2.19 µs | 1.20 µs |
 | bias: icp / iring | 19.5 / 48.9 µA | 16.3 / 40.7 µA | 23.2 / 58.2 µA |
-| charge_pump: up / down current at the preset | 478.8 / 478.8 µA | 401.5 / 401.5 µA | not finished |
-| charge_pump: worst up/down match over 0.40 to 1.30 V | −0.016 % | −0.036 % | not finished |
-| charge_pump: gain near zero (±2 to ±20 ps) / at ±100 to ±200 ps | 577.8 / 489.1 µA | 496.8 / 424.3 µA | not finished |
-| pfd: up/dn overlap at zero error (budget 150 to 250 ps) | 216.0 ps | 265.3 ps | 179.5 ps |
+| bias: largest output dip when fast_start falls | 0.28 % | 0.40 % | 0.22 % |
+| charge_pump: up / down current at the preset | 478.8 / 478.8 µA | 401.5 / 401.5 µA | 569.1 / 569.1 µA |
+| charge_pump: worst up/down match over 0.40 to 1.30 V | −0.016 % | −0.036 % | −0.022 % |
+| charge_pump: gain near zero (±2 to ±20 ps) / at ±100 to ±200 ps | 630.5 / 496.4 µA | 523.6 / 436.1 µA | 679.5 / 570.1 µA |
+| pfd: up/dn overlap at zero error (budget 150 to 250 ps) | 186.9 ps | 237.9 ps | 155.1 ps |
 | pfd: dead zone | 0 | 0 | 0 |
-| bang_bang: offset at trim 32 / trim range | −0.05 / −56.0 to +62.9 ps | −0.05 / −69.9 to +81.9 ps | not run |
+| bang_bang: offset at trim 32 / trim range | −0.05 / −56.0 to +62.9 ps | −0.05 / −69.9 to +81.9 ps | −0.05 / −45.1 to +49.6 ps |
+| bang_bang: resolution time at 0.5 / 50 ps | 624 / 465 ps | 826 / 639 ps | 476 / 346 ps |
+
+The detector's gain near zero error reads higher than at large errors, because the ±5 ps cycles
+give about 1.5 times their input charge at tt. The charge_pump bench takes 8 to 11 minutes a
+corner, most of it in its 1085 ns transient.
 
 ## Model
 
@@ -190,7 +203,13 @@ The model and spur benches fit the model at their own corner from block runs in
 `model/blocks.py`: all 16 bands at 0.85 V, the bands that N = 16, 18.25 and 20 need swept over
 the window, the detector and pump's charge curve and its gain near zero error, the comparators'
 trips, the filter from an `.ac` run, the DTC curve with the code changing every cycle, and the
-sampler's offset and trim step. `model/noise.py` estimates each noise source at the corner: the
+sampler's offset and trim step (a ±48 ps coarse sweep, then fine sweeps). The decks share two
+ngspice processes, the ring's first. The spur bench leaves out the supply steps and the ripple,
+which only the ripple figures read, and sweeps only the band that N = 18.25 needs. The ring's
+response to the 10 MHz ripple is read 45 ns after the staircase reaches band 8, while the ring
+still settles, so the ripple jitter carries that settling as well and reads high.
+`model/noise.py` estimates each noise source at the corner, reusing the block runs for the
+ring's frequency, κ, the filter and the DTC's ramp: the
 ring's devices from 30 charge kicks (impulse sensitivity) and `.noise` at 24 points of the cycle,
 the ring's feed current, vreg, the pump, the DTC and the filter resistor. Random jitter and phase
 noise are estimates from simulated sensitivities and device noise, and say so.
@@ -206,18 +225,28 @@ and the mirror 1 − k/2^m of each. The fractions are chosen by that rule, never
 
 The loop bench starts every deck from one full operating point with `uic`, because under
 signoff's `ngbehavior=hsa` the operating point of some band decks lands on a false solution
-with the bias off. It tunes only the chosen band. The lock figures come from the specification's
+with the bias off. It tunes only the chosen band. The whole core's own operating point does
+not converge (source stepping meets a singular matrix in the pump), so a transistor run starts
+from the operating point of the core without its ring and prescaler, which converges in a few
+seconds, and takes the ring, prescaler, output buffer and serializer flop from the last point of
+a running tuning deck at the chosen band and vctrl. Both states are read from ngspice's raw
+files, the kit cells' inner nodes included, so the detector's flops start clear. Transistor
+runs use `trtol=7` and a 25 ps step limit, which moved the three-cycle step run's per-edge
+error by under 3 ps (1 % of the step) and halved its time; the settling run keeps `trtol=1`,
+because at 7 its first edge moved by 27 ps. The lock figures come from the specification's
 two-run form at every corner. The settling run lasts 1.6 µs with the ring as an XSPICE `d_osc`
 fitted to the corner's tuning curve of the chosen band and the divider and accumulator in
 d_cosim, while every other block is on transistors, and the 300 ps step at edge 1. The power run is two reference cycles at N = 20 with every
 block on transistors, at tt.
 
-The ten-cycle runs with every block on transistors, started in lock, apply the 300 ps phase step
-and then the N step from 18.25 to 18.3125 at edge 1, check the division counts and the sign of
-the correction, and are compared with the model edge by edge. Each takes over an hour a corner,
-mostly in the whole core's operating point, so CI leaves them out and `make loop` runs them
-(`model/txclk_loop.py loop --steps`), followed by the whole 1.6 µs transistor run. Until they
-run in CI, the rows model_phase_step and model_frequency_step stay open.
+The step run and the N-step run, ten reference cycles each with every block on transistors,
+start in lock from one shared start, apply the 300 ps phase step and then the N step from 18.25
+to 18.3125 at edge 1, check the division counts and the sign of the correction (read on C1, the
+loop's integral), and are compared with the model edge by edge over edges 1 to 10. The model is
+given the charge that the transistors' pump put into the filter at edge 0 beyond its pump curve.
+A start is accepted within 150 ppm of its target frequency, and the power run's start is
+corrected once from a tuning run at the corrected vctrl. `make loop` runs the bench and then
+the whole 1.6 µs transistor run at tt.
 
 ## Results
 
