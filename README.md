@@ -251,39 +251,50 @@ the whole 1.6 µs transistor run at tt.
 ## Results
 
 `doc/results.md` holds the figures of every locked row at tt, ss and ff from a clean-clone run
-of `.ci/run` on commit 8aa8c4d, written by `doc/results.py`. Rows still open are listed, with
-their reasons and best figures, in `signoff/pending`. In that run the loop bench was stopped
-before it measured anything, because its ten-cycle step runs (since moved to `make loop`) could
-not finish in time, and the model bench failed at ss. The loop bench's sign-off form and the
-model bench at ss were then run with `signoff sim` on commits c94adfc and 2b04e61, which the
-final commit keeps unchanged for these benches:
+of `.ci/run` on commit a21fdac, written by `doc/results.py`. Rows still open are listed, with
+their reasons and best figures, in `signoff/pending`. In that run the model bench at ff ran out
+of its 27-minute time-out under the run's load, which voided the model rows at ff and in the
+table, so its time-out is now 60 minutes, and the ff figures below come from `signoff sim` of the
+model bench at ff on the same code. The table below collects the figures from the benches' own
+logs of those runs (schematic):
 
-| Figure (schematic) | Limit | tt | ss | ff |
+| Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 7.62 | 16.34 | 8.86 |
-| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 12.55 | 13.93 | 6.45 |
-| loop.power_mw, N = 20 at 0.994 GHz | ≤ 22 mW | 8.74 | | |
-| loop bench wall time, beside other runs | | 42 min | 41 min | 44 min |
-| model.jitter_ps (estimate) | ≤ 15 ps | 10.74 | 12.13 | 9.62 |
-| model.ripple_jitter_ps | ≤ 25 ps | 23.51 | 25.04 | 13.45 |
-| model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 1.784 to 2.416 | 1.615 to 2.472 | 1.969 to 2.426 |
-| model.peaking_db, 6 values | ≤ 2 dB | 1.058 to 1.285 | 0.868 to 1.129 | 1.291 to 1.484 |
+| model.jitter_ps (estimate) | ≤ 15 ps | 10.53 | 12.31 | 9.627 |
+| model.ripple_jitter_ps | ≤ 25 ps | 3.808 | 10.43 | 4.87 |
+| model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 1.891 to 2.458 | 1.65 to 2.433 | 2.001 to 2.365 |
+| model.peaking_db, 6 values | ≤ 2 dB | 1.047 to 1.237 | 0.876 to 1.113 | 1.313 to 1.468 |
+| model.lock_time_us, cold start at N = 18.25 | printed | 63.9 | 66.46 | 76.7 |
+| model.lms_time_us | printed | 8.84 | 9.96 | 14.92 |
+| spur.spur_dbc, after trim | ≤ −30 dBc | −49.68 | −50.15 | −42.69 |
+| spur.untrimmed_spur_dbc | printed | −12.68 | −4.137 | −5.12 |
+| spur.g_error_pct | | −0.259 | 0.347 | 0.366 |
+| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 11.46 | 14.97 | 10.06 |
+| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 15.47 | 2.916 | 9.854 |
+| loop.phase_step_error_pct | ≤ 20 % | 25.76 | 197.4 | 12.88 |
+| loop.frequency_step_error_pct | ≤ 20 % | 6.575 | 281.7 | 2.421 |
+| loop.power_mw, N = 20 at 1.00236 GHz | ≤ 22 mW | 8.342 | | |
 
-The tt and ff model figures are printed in the clean-clone run's model bench logs (its table records none for these rows, because the bench failed at ss there), and `signoff sim` of the model bench at tt and ff on commit 2b04e61 gave the same figures. The jitter splits at tt into the ring's devices
-(5.18 ps), the ring's feed (9.38 ps), the pump (0.68 ps), vreg (0.27 ps), the filter resistor
-(0.16 ps) and the DTC (0.07 ps). The planted fault `filter_short` raised it to 18.9 ps at tt.
+The jitter splits at tt into the ring's devices (4.965 ps), the ring's feed (9.263 ps), the pump
+(0.597 ps), vreg (0.262 ps), the filter resistor (0.149 ps) and the DTC (0.055 ps). Under the five
+mismatch samples at tt the trimmed spur reads −48.35, −46.96, −47.03 and −47.00 dBc; the fourth
+sample's pump run started from a false operating point, and `signoff/pending` gives the details.
+At ss the step runs' edge 0 came 839 ps off the aligned edge (the start was corrected to
+332 ppm, outside the 150 ppm the comparison assumes), so the ss step figures compare a different
+stimulus and say nothing about the model's gain.
 
 ## Simulation time
 
-signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit 8aa8c4d took
-90 minutes (5409 s) on 8 cores: about a minute of tests, 58 minutes of specification rows, 25
-minutes of planted faults and 6 minutes for the DTC's configuration, which now runs beside the
-synthesiser's. A separate loop run at three corners shared the machine for most of it, and that
-run's loop benches were stopped, so the figure is only a guide. Its CPU time was not recorded,
-because `times` ran in a pipeline; `.ci/run` now prints it. The run is over the 45 minutes and
-200 core-minutes aimed at, which `signoff/pending` lists. The block measurements of the model
-and spur benches, run again under each of the 5 mismatch samples and for the planted filter
-fault, and the loop bench's settling run take most of it.
+signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit a21fdac took
+104 minutes (6208 s) on 8 cores, and its processes used 613 CPU minutes. About a minute went
+to the tests, 84 minutes to the specification rows and 18 minutes to the planted faults, while
+the DTC's configuration ran beside the synthesiser's. The loop bench started 35 minutes in,
+after the model and spur benches, and took 47 to 52 minutes a corner with its step runs and
+the block measurements for its model comparison. The model bench took about 25 minutes a
+corner beside the others, and 10 minutes a corner when the planted filter fault reran it.
+The spur bench took about 16 minutes for each corner and each of its five mismatch samples.
+The run is more than twice the 45 minutes and three times the 200 core-minutes aimed at, which
+`signoff/pending` lists.
 
 ## Documents
 
