@@ -143,10 +143,17 @@ def _plain(value):
     return value
 
 
-def _tuning(xs, ys, x):
-    """Piecewise-linear value and slope, extended along the end segments."""
+def _slopes(xs, ys):
+    return [(ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]) for i in range(len(xs) - 1)]
+
+
+def _tuning(xs, ys, x, slopes=None):
+    """Piecewise-linear value and slope, extended along the end segments.
+
+    A caller that looks up one table many times passes its slopes, from _slopes.
+    """
     index = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
-    slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
+    slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index]) if slopes is None else slopes[index]
     return ys[index] + slope * (x - xs[index]), slope
 
 
@@ -243,8 +250,7 @@ class Loop:
 
     def set_band(self, band: int):
         self.grid, self.row = self.params.band_table(band)
-        self.slopes = [(self.row[i + 1] - self.row[i]) / (self.grid[i + 1] - self.grid[i])
-                       for i in range(len(self.grid) - 1)]
+        self.slopes = _slopes(self.grid, self.row)
         self.lowest = 0.05 * min(self.row)
         self.band = band
 
@@ -265,10 +271,7 @@ class Loop:
         return self._floor(self._tuning(self.vctrl_v if vctrl_v is None else vctrl_v)[0])
 
     def _tuning(self, vctrl_v):
-        """_tuning on the band's table with its slopes computed once, which gives the same numbers."""
-        index = min(max(bisect.bisect_right(self.grid, vctrl_v) - 1, 0), len(self.slopes) - 1)
-        slope = self.slopes[index]
-        return self.row[index] + slope * (vctrl_v - self.grid[index]), slope
+        return _tuning(self.grid, self.row, vctrl_v, self.slopes)
 
     def _floor(self, frequency):
         # A ring pushed far below its table would make the linear tuning negative.
