@@ -18,6 +18,8 @@ import numpy as np
 F_TARGET_HZ = 912.5e6
 BAND_STEP = 1.054
 OFFSETS_HZ = np.geomspace(1e4, 25e6, 61)
+# Keep the kick pattern and its timing from the base run, because the ring share moves by a
+# few percent when the kicks land at other phases.
 KICKS = 30
 KICK_CHARGE_C = 1e-15
 KICK_WIDTH_S = 10e-12
