@@ -3,7 +3,7 @@
 import bisect
 import json
 import math
-from dataclasses import asdict, dataclass, replace
+from dataclasses import MISSING, asdict, dataclass, fields, replace
 
 import numpy as np
 
@@ -13,6 +13,7 @@ GAIN_SHIFT = 18
 GAIN_MAX = 4095
 RESIDUE_BITS = 16
 MODULUS_RANGE = (16, 20)
+NEWTON_DONE_S = 1e-13
 
 
 class ModelError(ValueError):
@@ -42,6 +43,9 @@ class Params:
     vctrl_low_v: float
     vctrl_high_v: float
     vctrl_preset_v: float
+    # The ring follows vctrl through its V-to-I and supply feed. A parameter set from before
+    # the lag was measured reads as a ring without lag.
+    ring_lag_s: float = 0.0
 
     def __post_init__(self):
         self.check()
@@ -76,17 +80,25 @@ class Params:
                 raise ModelError("pump_curve needs points on both sides of zero error")
         if not self.vctrl_low_v < self.vctrl_preset_v < self.vctrl_high_v:
             raise ModelError("the preset must lie between the comparator trips")
+        lag = self.ring_lag_s
+        if not (isinstance(lag, (int, float)) and math.isfinite(lag) and lag >= 0):
+            raise ModelError(f"ring_lag_s must be zero or a positive time, got {lag!r}")
 
     def to_json(self, path):
+        # Leave out an optional field at its default, so that a set with no lag is written as
+        # it was before the lag was added
+        data = {name: value for name, value in asdict(self).items()
+                if self.__dataclass_fields__[name].default is MISSING
+                or value != self.__dataclass_fields__[name].default}
         with open(path, "w") as handle:
-            json.dump(_plain(asdict(self)), handle, indent=1)
+            json.dump(_plain(data), handle, indent=1)
             handle.write("\n")
 
     @classmethod
     def from_json(cls, path):
         with open(path) as handle:
             data = json.load(handle)
-        missing = [name for name in cls.__dataclass_fields__ if name not in data]
+        missing = [field.name for field in fields(cls) if field.name not in data and field.default is MISSING]
         unknown = [name for name in data if name not in cls.__dataclass_fields__]
         if missing or unknown:
             raise ModelError(f"{path}: missing {missing}, unknown {unknown}")
@@ -223,10 +235,11 @@ class Loop:
     """The loop in the time domain, one reference cycle a call.
 
     The filter state is kept as the total charge on C1 and C2 and the voltage across R, which
-    both have exact solutions for a constant pump current. Within a segment the ring's tuning
-    is linearised at the segment's middle voltage. Reference edge k always meets division
-    edge k, so an error beyond a reference period is carried whole, where a real detector
-    would slip a cycle.
+    both have exact solutions for a constant pump current. The ring runs at the tuning of its
+    own control voltage, which follows vctrl through one pole of ring_lag_s and also has an
+    exact solution. Within a segment the ring's tuning is linearised at the segment's mean
+    control voltage. Reference edge k always meets division edge k, so an error beyond a
+    reference period is carried whole, where a real detector would slip a cycle.
     """
 
     def __init__(self, params: Params, band: int, vctrl_v: float, seed: int = 1):
@@ -234,6 +247,7 @@ class Loop:
         self.random = np.random.default_rng(seed)
         self.pump = params.pump_table()
         self.c1, self.c2, self.c_total, self.tau = params.c1_f, params.c2_f, params.c_total_f, params.tau_s
+        self.lag = params.ring_lag_s
         self.set_band(band)
         self.preset(vctrl_v)
         self.time = 0.0
@@ -253,10 +267,13 @@ class Loop:
         self.slopes = _slopes(self.grid, self.row)
         self.lowest = 0.05 * min(self.row)
         self.band = band
+        self.piece = (math.inf, -math.inf, 0.0, 0.0, 0.0)
 
     def preset(self, vctrl_v: float):
+        """Hold vctrl at a voltage long enough for the ring to follow it."""
         self.charge = self.c_total * vctrl_v
         self.across = 0.0
+        self.ring_v = vctrl_v
 
     def inject(self, charge_c):
         """Put a charge on C2 at once, as a detector spike or a start charge does."""
@@ -267,10 +284,19 @@ class Loop:
     def vctrl_v(self):
         return (self.charge + self.c1 * self.across) / self.c_total
 
-    def frequency_hz(self, vctrl_v=None):
-        return self._floor(self._tuning(self.vctrl_v if vctrl_v is None else vctrl_v)[0])
+    def frequency_hz(self, ring_v=None):
+        """The ring's frequency now, or at a given control voltage after its lag."""
+        return self._floor(self._tuning(self.ring_v if ring_v is None else ring_v)[0])
 
     def _tuning(self, vctrl_v):
+        # Keep the last piece of the table, since the next lookup nearly always falls in it
+        low, high, base_v, base_hz, slope = self.piece
+        if low <= vctrl_v < high:
+            return base_hz + slope * (vctrl_v - base_v), slope
+        index = min(max(bisect.bisect_right(self.grid, vctrl_v) - 1, 0), len(self.grid) - 2)
+        self.piece = (self.grid[index] if index > 0 else -math.inf,
+                      self.grid[index + 1] if index < len(self.grid) - 2 else math.inf,
+                      self.grid[index], self.row[index], self.slopes[index])
         return _tuning(self.grid, self.row, vctrl_v, self.slopes)
 
     def _floor(self, frequency):
@@ -285,7 +311,8 @@ class Loop:
     # Filter and ring over one segment
 
     def _segment(self, current, duration):
-        """Charge, voltage across R and the area under vctrl (V·s) after a constant current."""
+        """Charge, voltage across R, the ring's control voltage and the area under it (V·s)
+        after a constant current."""
         tau = self.tau
         decay = math.exp(-duration / tau)
         steady = current * tau / self.c2
@@ -293,32 +320,55 @@ class Loop:
         charge = self.charge + current * duration
         area = (self.charge * duration + 0.5 * current * duration ** 2
                 + self.c1 * (steady * duration + (self.across - steady) * tau * (1 - decay))) / self.c_total
-        return charge, across, area
+        if not self.lag:
+            return charge, across, (charge + self.c1 * across) / self.c_total, area
+
+        # Pass vctrl = a + b·t + c·exp(-t/tau) through the lag
+        lag = self.lag
+        a = (self.charge + self.c1 * steady) / self.c_total
+        b = current / self.c_total
+        c = self.c1 * (self.across - steady) / self.c_total
+        lag_decay = math.exp(-duration / lag)
+        rate = 1 / lag - 1 / tau
+        # The exponential term's response, written to stay exact as the lag nears tau
+        if rate > 0:
+            kernel = -decay * math.expm1(-duration * rate) / (rate * lag)
+        elif rate < 0:
+            kernel = lag_decay * math.expm1(duration * rate) / (rate * lag)
+        else:
+            kernel = decay * duration / lag
+        ring = a + b * (duration - lag) + (self.ring_v - a + b * lag) * lag_decay + c * kernel
+        return charge, across, ring, area - lag * (ring - self.ring_v)
 
     def _phase(self, current, duration):
-        charge, across, area = self._segment(current, duration)
-        middle = area / duration if duration > 0 else self.vctrl_v
+        charge, across, ring, area = self._segment(current, duration)
+        middle = area / duration if duration > 0 else self.ring_v
         frequency, slope = self._tuning(middle)
-        return max(frequency, self.lowest) * duration + slope * (area - middle * duration), charge, across
+        return max(frequency, self.lowest) * duration + slope * (area - middle * duration), charge, across, ring
 
-    def _time_for(self, cycles, current):
-        """Time for the ring to run the given cycles under a constant pump current."""
+    def _time_for(self, cycles, current, guess=None):
+        """Time for the ring to run the given cycles under a constant pump current.
+
+        A caller that knows the time closely (from a pass before) gives it as the guess, which
+        saves a Newton step.
+        """
         if cycles <= 0:
             return 0.0
-        duration = cycles / self.frequency_hz()
+        duration = cycles / self.frequency_hz() if guess is None or guess <= 0 else guess
         for _ in range(8):
-            phase, charge, across = self._phase(current, duration)
-            end = self.frequency_hz((charge + self.c1 * across) / self.c_total)
-            step = (phase - cycles) / end
+            phase, _, _, ring = self._phase(current, duration)
+            step = (phase - cycles) / self.frequency_hz(ring)
             duration = max(duration - step, 0.1 * duration)
-            if abs(step) < 1e-16:
+            # The ring's frequency moves by under 1e16 Hz/s even during a pulse, so the step
+            # after one below 0.1 ps would be under 1e-19 s.
+            if abs(step) < NEWTON_DONE_S:
                 break
         return duration
 
     def _advance(self, current, duration):
         if duration <= 0:
             return
-        phase, self.charge, self.across = self._phase(current, duration)
+        phase, self.charge, self.across, self.ring_v = self._phase(current, duration)
         self.cycles += phase
         self.time += duration
         self._clip()
@@ -365,19 +415,22 @@ class Loop:
             # A pump curve makes the current depend on the pulse's width, which the current
             # itself shortens, so that case takes a second pass.
             self._advance(0.0, delayed - self.time)
-            start = (self.charge, self.across, self.cycles, self.time)
+            start = (self.charge, self.across, self.ring_v, self.cycles, self.time)
             error = arrival - delayed
+            pulse = arrival - self.time
             for _ in range(1 if self.pump is None else 2):
-                self.charge, self.across, self.cycles, self.time = start
+                self.charge, self.across, self.ring_v, self.cycles, self.time = start
                 current = self._pulse_current(error)
-                self._advance(current, self._time_for(modulus - self.cycles, current))
+                pulse = self._time_for(modulus - self.cycles, current, pulse)
+                self._advance(current, pulse)
                 error = self.time - delayed
             divider = self.time
             self.cycles = 0.0
 
         # Decide early and read the comparators
         offset = p.sampler_offset_s - (trim - TRIM_MID) * p.trim_lsb_s
-        early = error + offset + p.sampler_noise_s * self.random.standard_normal() > 0
+        noise = p.sampler_noise_s * self.random.standard_normal() if p.sampler_noise_s else 0.0
+        early = error + offset + noise > 0
         vctrl = self.vctrl_v
         period = divider - self.last_div
         self.last_div = divider
@@ -442,15 +495,37 @@ def open_loop_polynomials(params, kappa_per_v, icp_a=None):
     A charge Q at a reference edge moves later divider edges earlier by κ times the area of
     the filter's voltage response, so edge m after it arrives earlier by
     κ·Q·(m·T/Ctot + A·(1 − p^m)) with A = C1·τ/(C2·Ctot) and p = exp(−T/τ).
+
+    With a ring lag λ the ring follows that response through one pole, and the area becomes
+    m·T/Ctot − λ·(1 − q^m)/Ctot + A·(τ·(1 − p^m) − λ·(1 − q^m))/(τ − λ) with q = exp(−T/λ).
     """
     p = params
     period = 1 / p.f_ref_hz
     gain = (p.icp_a if icp_a is None else icp_a) * kappa_per_v
     pole = math.exp(-period / p.tau_s)
     area = p.c1_f * p.tau_s / (p.c2_f * p.c_total_f)
-    numerator = gain * np.array([0.0, period / p.c_total_f + area * (1 - pole),
-                                 -pole * period / p.c_total_f - area * (1 - pole)])
-    denominator = np.polymul(np.polymul([1.0, -1.0], [1.0, -1.0]), [1.0, -pole])
+    if not p.ring_lag_s:
+        numerator = gain * np.array([0.0, period / p.c_total_f + area * (1 - pole),
+                                     -pole * period / p.c_total_f - area * (1 - pole)])
+        denominator = np.polymul(np.polymul([1.0, -1.0], [1.0, -1.0]), [1.0, -pole])
+        return numerator, denominator
+
+    # A lag equal to τ would need a double pole. It is moved by a part in a million instead,
+    # which moves no figure.
+    lag = p.ring_lag_s
+    if abs(lag - p.tau_s) < 1e-9 * p.tau_s:
+        lag = p.tau_s * (1 + 1e-6)
+    follow = math.exp(-period / lag)
+    # Multiply with convolve, since polymul would drop the leading zero of the delay
+    delay, integrator = [0.0, 1.0], [1.0, -1.0]
+    filter_pole, lag_pole = [1.0, -pole], [1.0, -follow]
+    ramp = period / p.c_total_f * np.convolve(delay, np.convolve(filter_pole, lag_pole))
+    settle = np.convolve(delay, integrator)
+    ring = -lag * (1 - follow) / p.c_total_f * np.convolve(settle, filter_pole)
+    share = area / (p.tau_s - lag) * (p.tau_s * (1 - pole) * np.convolve(settle, lag_pole)
+                                      - lag * (1 - follow) * np.convolve(settle, filter_pole))
+    numerator = gain * (ramp + ring + share)
+    denominator = np.convolve(np.convolve(integrator, integrator), np.convolve(filter_pole, lag_pole))
     return numerator, denominator
 
 
@@ -548,6 +623,11 @@ def bandwidth_peaking(params: Params, n: float, kappa_per_v: float) -> tuple[flo
 
 # Noise transfers
 
+def ring_lag(params, offsets_hz):
+    """The ring's response to vctrl relative to an instant one."""
+    return 1 / (1 + 2j * np.pi * np.asarray(offsets_hz, dtype=float) * params.ring_lag_s)
+
+
 def filter_impedance(params, offsets_hz):
     """Impedance of R with C1, in parallel with C2, seen by the pump."""
     p = params
@@ -569,13 +649,15 @@ def reference_noise_to_phase(params, n, kappa_per_v, offsets_hz, time_psd_s2_per
 def pump_noise_to_phase(params, n, kappa_per_v, offsets_hz, current_psd_a2_per_hz):
     """Output phase PSD (rad²/Hz) from a current noise (A²/Hz) into the filter node.
 
-    The current is integrated by the filter and the ring, −κ·Z/(jω) in output time, and the
-    sampled loop corrects it through 1 − H. Aliasing of noise above f_ref/2 is left out. A
-    pump that conducts only part of the cycle gives its PSD already scaled by that share.
+    The current is integrated by the filter and the ring, −κ·Z/(jω) in output time (through
+    the ring's lag), and the sampled loop corrects it through 1 − H. Aliasing of noise above
+    f_ref/2 is left out. A pump that conducts only part of the cycle gives its PSD already
+    scaled by that share.
     """
     offsets = np.asarray(offsets_hz, dtype=float)
     _, error = loop_transfers(params, kappa_per_v, offsets)
-    open_time = kappa_per_v * filter_impedance(params, offsets) / (2j * np.pi * offsets)
+    through = filter_impedance(params, offsets) * ring_lag(params, offsets)
+    open_time = kappa_per_v * through / (2j * np.pi * offsets)
     omega_out = 2 * np.pi * n * params.f_ref_hz
     return omega_out ** 2 * np.abs(open_time * error) ** 2 * np.asarray(current_psd_a2_per_hz, dtype=float)
 
@@ -697,7 +779,8 @@ def ripple_jitter_pp_s(params, n, ring_pushing_hz_per_v, dtc_delay_s_per_v, pump
     closed, error = loop_transfers(params, kappa_per_v, [f_ripple])
     ring = abs(ring_pushing_hz_per_v) * amplitude / (2 * math.pi * f_ripple * f_out) * abs(error[0])
     dtc = abs(dtc_delay_s_per_v) * amplitude * abs(closed[0])
-    open_time = kappa_per_v * filter_impedance(params, [f_ripple])[0] / (2j * math.pi * f_ripple)
+    through = filter_impedance(params, [f_ripple])[0] * ring_lag(params, [f_ripple])[0]
+    open_time = kappa_per_v * through / (2j * math.pi * f_ripple)
     pump = abs(pump_current_a_per_v) * amplitude * abs(open_time * error[0])
     buffer = abs(buffer_delay_s_per_v) * amplitude
     return 2 * (ring + dtc + pump + buffer)
@@ -740,7 +823,7 @@ class ErrorFilter:
     """
 
     def __init__(self, params, loop_gain=NOMINAL_LOOP_GAIN, bits=FILTER_BITS):
-        design = replace(params, **NOMINAL_FILTER)
+        design = replace(params, ring_lag_s=0.0, **NOMINAL_FILTER)
         total = closed_loop_polynomials(design, 1.0, icp_a=loop_gain / design.f_ref_hz)[2]
         pole = math.exp(-1 / (design.f_ref_hz * design.tau_s))
         self.bits = bits
