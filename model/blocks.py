@@ -20,8 +20,8 @@ from scipy.signal import lfilter
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import noise  # noqa: E402
-from txclk_loop import (BenchError, START_POINT, T_REF, check_supply, operating_point,  # noqa: E402
-                        ring_kick, run_in, tuning_deck)
+from txclk_loop import (BenchError, START_POINT, T_REF, check_supply, initial_lines,  # noqa: E402
+                        operating_point, ring_kick, run_in, tuning_deck)
 
 F_REF = 50e6
 TARGETS_N = (16.0, 18.25, 20.0)
@@ -62,6 +62,9 @@ PUMP_ERRORS_S = [e * 1e-12 for e in (-100, -50, -20, -10, 0, 10, 20, 50, 100)]
 PUMP_WARMUP = 2
 STEP_SETTLE = 1
 PUMP_SMALL_S = 20e-12
+# A 100 ps step limit holds the charge a cycle to 1 fC of the 15 ps limit only with trtol=1
+PUMP_STEP = 100e-12
+PUMP_OPTIONS = "trtol=1"
 SUPPLY_STEP_V = 0.02
 # The supply step is read at zero error after a -100 ps cycle. The reading, about 0.4 fC a cycle,
 # lies near the deck's numerical noise, so the cycle before it is kept as it was.
@@ -75,6 +78,8 @@ DTC_CODE_CHANGE = 7.5e-9
 DTC_SENSE_CODES = (0, 1023)
 DTC_MIDDLE = 512
 DTC_WARMUP = [DTC_MIDDLE, 256]
+DTC_STEP = 100e-12
+DTC_OPTIONS = "trtol=1"
 
 # sampler deck
 # early is read 3 ns after each edge; the arbiter resolves 0.5 ps in 0.83 ns at ss (bang_bang bench, schematic)
@@ -87,6 +92,8 @@ SAMPLER_FINE_POINTS = 5
 SAMPLER_TRIM_STEP = 1e-12
 SAMPLER_TRIM_SPAN = (4, 36)
 SAMPLER_TRIM = 40
+# a 100 ps step limit turned the decisions three times across the sweep at tt
+SAMPLER_STEP = 40e-12
 
 
 def say(text):
@@ -169,7 +176,7 @@ BACKGROUND = 2
 SLOTS = Slots(int(os.environ.get("MODEL_PROCESSES", "2")))
 
 # the ring chain and the noise runs that wait for it go first
-PRIORITY = {"ring_stair": 0, "ring_ramp": 0, "comparators": 0, "filter": 0, "pump": 2, "dtc": 2,
+PRIORITY = {"ring_stair": 0, "ring_ramp": 0, "comparators": 0, "filter": 0, "pump_bias": 2, "pump": 2, "dtc": 2,
             "sampler_coarse": 3, "sampler": 3}
 
 
@@ -380,8 +387,8 @@ def fill_bands(stair, curves):
     return rows
 
 
-def measure_ring(corner, targets=TARGETS_N, ripple=True):
-    """Band staircase and supply ripple, then the up and down sweeps of the bands that the targets need."""
+def measure_stair(corner, ripple=True):
+    """Every band's frequency at the staircase voltage, and the ring's and buffer's answer to supply ripple."""
     text, times, ripple_on, stop = band_stair_deck(corner, ripple)
     log = block_run(corner, "ring_stair", text)
     start = check_supply(operating_point(log))
@@ -401,11 +408,14 @@ def measure_ring(corner, targets=TARGETS_N, ripple=True):
         # a ring edge in the run's last half nanosecond may have no output edge yet
         paired = late[late < t[-1] - BUFFER_LIMIT]
         supply["buffer_s_per_v"] = sine_fit(paired, following_delays(paired, outputs), RIPPLE_HZ) / (RIPPLE_VPP / 2)
+    return {"stair_hz": stair, "start": start, **supply}
 
-    bands = sorted(set(nearest_bands(stair, [n * F_REF for n in targets])))
-    deck, switches, stop = ramp_deck(corner, bands, start)
-    block_run(corner, "ring_ramp", deck)
-    t, signals = read_columns(block_folder(corner, "ring_ramp"), "ramp.txt", ["v(vco)", "v(vctrl)"])
+
+def measure_sweeps(corner, stair, bands, name="ring_ramp"):
+    """Tuning curve and lag of each band, from one deck that sweeps them in turn."""
+    deck, switches, stop = ramp_deck(corner, bands, stair["start"])
+    block_run(corner, name, deck)
+    t, signals = read_columns(block_folder(corner, name), "ramp.txt", ["v(vco)", "v(vctrl)"])
     edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
     middle, frequency = cycle_frequencies(edges)
     curves, lags = {}, {}
@@ -419,8 +429,18 @@ def measure_ring(corner, targets=TARGETS_N, ripple=True):
             raise BenchError(f"band {band} does not tune monotonically across the window")
         curves[band] = curve
         lags[band] = (tau, delay, misfit)
-    return {"stair_hz": stair, "curves": curves, "lags": lags, "rows": fill_bands(stair, curves), "start": start,
-            **supply}
+    return curves, lags
+
+
+def ring_result(stair, curves, lags):
+    return {**stair, "curves": dict(curves), "lags": dict(lags), "rows": fill_bands(stair["stair_hz"], curves)}
+
+
+def measure_ring(corner, targets=TARGETS_N, ripple=True):
+    """Band staircase and supply ripple, then the up and down sweeps of the bands that the targets need."""
+    stair = measure_stair(corner, ripple)
+    bands = sorted(set(nearest_bands(stair["stair_hz"], [n * F_REF for n in targets])))
+    return ring_result(stair, *measure_sweeps(corner, stair, bands))
 
 
 # Detector, pump and filter
@@ -453,8 +473,39 @@ def pump_schedule(supply=True):
     return errors, step_at
 
 
-def pump_deck(corner, supply=True):
-    """Detector, pump and filter with the bias; the pump's charge each cycle through an ammeter."""
+# The simulator integrates the sensed current into a probe capacitor (1 mV a femtocoulomb), so a
+# cycle's charge does not depend on the output grid. A sum over the grid read 65 uA for 490 with a
+# 100 ps step limit, because ngspice takes a backward-Euler step after every source corner.
+CHARGE_PROBE = ["fcharge 0 charge vsense 1", "ccharge charge 0 1p", "rcharge charge 0 1e9"]
+CHARGE_PER_V = 1e-12
+
+
+def bias_deck(corner):
+    """The bias alone with diode loads on its outputs, whose operating point converges on every sample."""
+    lines = [corner.preamble("bias operating point")] + SUPPLY_LOADS + [
+        "xicp_load icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "xicmp_load icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        ".options method=trap", ".control", "set num_threads=1", "tran 10p 100p", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_start(corner):
+    """The bias's inner nodes and reference from its own operating point, to hold in a larger deck's."""
+    state = operating_point(block_run(corner, "pump_bias", bias_deck(corner)))
+    held = {node: value for node, value in state.items() if node.startswith("xbias.") or node == "vref_reg"}
+    if "vref_reg" not in held or len(held) < 2:
+        raise BenchError("the bias deck's operating point holds no bias node")
+    return held
+
+
+def pump_deck(corner, supply=True, start=None):
+    """Detector, pump and filter with the bias; the pump's charge each cycle through an ammeter.
+
+    The whole deck's operating point can land on a false bias state (on mismatch sample 4 at tt,
+    gmin stepping failed and source stepping left vref_reg at 0.12 V), which its slow
+    reference filter keeps for the whole run. With a start, the bias's own operating point is
+    held while the rest of the deck solves its own. The detector's flops start reset.
+    """
     errors, step_at = pump_schedule(supply)
     references = [FIRST_EDGE + index * T_REF for index in range(len(errors))]
     dividers = [edge + error for edge, error in zip(references, errors)]
@@ -475,13 +526,13 @@ def pump_deck(corner, supply=True):
         "xcharge_pump vdd 0 up up_b dn dn_b preset icp icmp pump_out vctrl_low vctrl_high charge_pump",
         "vsense pump_out vctrl 0",
         "xloop_filter vctrl 0 loop_filter",
-        ".options method=trap",
+        *CHARGE_PROBE,
+        ".ic v(xpfd.reset_b)=0",
+        *initial_lines(start or {}),
+        f".options method=trap {PUMP_OPTIONS}",
         ".control", "set num_threads=1",
-        "op", "print v(vctrl) v(icp)",
-        # the charge a cycle is read to 1 fC only with a small step limit (100 ps read 65 uA for
-        # 490), and at tt a 20 ps limit stalled with "timestep too small" in the bias where 15 ps ran
-        f"tran 2p {stop:.6e} 0 15p",
-        "wrdata pump.txt i(vsense) v(vctrl) v(up) v(dn)",
+        f"tran 2p {stop:.6e} 0 {PUMP_STEP:.3g}",
+        "wrdata pump.txt v(charge) v(vctrl) v(up) v(dn)",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n", references, errors
@@ -547,19 +598,22 @@ def parse_printed(text, name):
         raise BenchError(f"unparsed {name}: {match.group(1)!r}") from None
 
 
-def cycle_charges(time, current, references):
-    """Charge delivered in each reference cycle, from 5 ns before its edge to 15 ns after."""
+def cycle_charges(time, charge, references):
+    """Charge delivered in each reference cycle, from 5 ns before its edge to 15 ns after.
+
+    charge is the running integral of the pump current; both ends of a cycle lie where the
+    detector is idle, so the integral is flat there and reads well between output points.
+    """
     time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if time.size < 2 or time.size != charge.size or not np.all(np.isfinite(charge)):
+        raise BenchError("the pump's charge record is missing or garbled")
     charges = []
     for edge in references:
         start, stop = edge - 5e-9, edge + 15e-9
         if start < time[0] or stop > time[-1]:
             raise BenchError(f"the run does not cover the cycle at {edge * 1e9:.1f} ns")
-        inside = (time > start) & (time < stop)
-        grid = np.concatenate(([start], time[inside], [stop]))
-        values = np.interp(grid, time, current)
-        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+        charges.append(float(np.interp(stop, time, charge) - np.interp(start, time, charge)))
     return np.array(charges)
 
 
@@ -589,8 +643,8 @@ def small_signal_gain(errors, charges, span=PUMP_SMALL_S):
     return float(slope)
 
 
-def pump_figures(time, current, references, errors):
-    charges = cycle_charges(time, current, references)
+def pump_figures(time, charge, references, errors):
+    charges = cycle_charges(time, charge, references)
     sweep = slice(PUMP_WARMUP, PUMP_WARMUP + len(PUMP_ERRORS_S))
     curve_errors = np.array(errors[sweep])
     curve = charges[sweep]
@@ -666,17 +720,26 @@ def filter_fit(frequencies, impedance):
     return float(r), float(c1), float(c2)
 
 
+def check_pump_start(state, vdd):
+    """The detector must start idle; its flops are reset by the deck's initial condition."""
+    for node in ("up", "dn"):
+        if not abs(state.get(node, vdd)) < 0.1 * vdd:
+            raise BenchError(f"the pump deck starts with {node} at {state.get(node)} V: a false operating point")
+    return state
+
+
 def measure_pump(corner, supply=True):
-    deck, references, errors = pump_deck(corner, supply)
+    deck, references, errors = pump_deck(corner, supply, bias_start(corner))
     log = block_run(corner, "pump", deck)
-    preset = parse_printed(log, "v(vctrl)")
-    time, signals = read_columns(block_folder(corner, "pump"), "pump.txt", ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)"])
-    figures = pump_figures(time, signals["i(vsense)"], references, errors)
+    start = operating_point(log)
+    check_pump_start(start, corner.vdd)
+    time, signals = read_columns(block_folder(corner, "pump"), "pump.txt", ["v(charge)", "v(vctrl)", "v(up)", "v(dn)"])
+    figures = pump_figures(time, signals["v(charge)"] * CHARGE_PER_V, references, errors)
 
     # both sources conduct for the reset pulse at zero error
     middle = references[PUMP_WARMUP + PUMP_ERRORS_S.index(0.0)]
     widths = [high_time(time, signals[node], corner.vdd / 2, middle - 1e-9, middle + 5e-9) for node in ("v(up)", "v(dn)")]
-    return {**figures, "reset_s": float(np.mean(widths)), "vctrl_preset_v": preset}
+    return {**figures, "reset_s": float(np.mean(widths)), "vctrl_preset_v": start["vctrl"]}
 
 
 def measure_window(corner):
@@ -748,8 +811,8 @@ def dtc_deck(corner, supply=True):
         levels = [corner.vdd * ((code >> bit) & 1) for code in codes]
         lines.append(f"vcode{bit} code{bit} 0 {pwl(steps(levels, changes))}")
     # the default tolerance leaves about 3 ps of noise on the slow ramp's crossing
-    lines += [".options method=trap reltol=1e-4", ".control", "set num_threads=1",
-              f"tran 5p {stop:.6e} 0 20p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", ".endc", ".end"]
+    lines += [f".options method=trap reltol=1e-4 {DTC_OPTIONS}", ".control", "set num_threads=1",
+              f"tran 5p {stop:.6e} 0 {DTC_STEP:.3g}", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, codes
 
 
@@ -825,6 +888,12 @@ def ramp_to_threshold(time, drive, ramp, vdd, threshold, start, stop):
 
 
 def measure_dtc(corner, supply=True):
+    """The DTC's line, INL and ramp, and with supply its delay's answer to a supply step.
+
+    Every bench takes the whole curve. The model bench's own figures read only the line and
+    the ramp, but its cold start reads the INL: at tt the LMS time read 8.84 us with it and
+    8.32 us without it (logic cold start at N = 18.25 on the model bench's parameters).
+    """
     deck, references, codes = dtc_deck(corner, supply)
     block_run(corner, "dtc", deck)
     names = ["v(ref)", "v(ref_dly)", "v(xdtc.ramp)", "v(xdtc.drive)"]
@@ -838,10 +907,11 @@ def measure_dtc(corner, supply=True):
     to_threshold = ramp_to_threshold(time, signals["v(xdtc.drive)"], signals["v(xdtc.ramp)"], corner.vdd,
                                      noise.RAMP_FLOOR_V, middle - 1e-9, middle + T_REF / 2)
     first = len(DTC_WARMUP)
-    offset, lsb, inl, misfit = dtc_fit(curve, delays[first:first + len(curve)])
+    measured = delays[first:first + len(curve)]
+    offset, lsb, inl, misfit = dtc_fit(curve, measured)
     figures = {"ramp_time_s": ramp, "ramp_to_threshold_s": to_threshold, "dtc_offset_s": offset, "dtc_lsb_s": lsb,
                "dtc_inl_s": [float(x) for x in inl], "dtc_misfit_s": misfit, "dtc_s_per_v": None,
-               "dtc_points": dict(zip(curve, delays[first:first + len(curve)].tolist()))}
+               "dtc_points": dict(zip(curve, measured.tolist()))}
     if supply:
         sense = len(DTC_SENSE_CODES)
         before = delays[step_cycle - sense:step_cycle]
@@ -893,7 +963,7 @@ def sampler_deck(corner, coarse_flip=None):
         levels = [corner.vdd * ((trim >> bit) & 1) for trim in trims]
         lines.append(f"vtrim{bit} trim{bit} 0 {pwl(steps(levels, changes))}")
     lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 2p {stop:.6e} 0 40p", "wrdata sampler.txt v(early)", ".endc", ".end"]
+              f"tran 2p {stop:.6e} 0 {SAMPLER_STEP:.3g}", "wrdata sampler.txt v(early)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, differences, trims
 
 
@@ -966,6 +1036,8 @@ def start_all(corner, pool, targets=TARGETS_N, supply=True, chain_after_ring=Fal
     supply=False leaves out what only the ripple figures read: the ripple at the end of the
     staircase and the supply steps of the pump and DTC decks. With chain_after_ring, the
     caller runs more chain decks after the ring and lifts the limit on background decks itself.
+    Every swept band stays in the one ramp deck, because a band's fitted tuning curve follows
+    what the deck swept before it: band 8 alone at tt moved κ at 912.5 MHz by 5 %.
     """
     def ring():
         try:

@@ -118,17 +118,35 @@ def pulse_current(references, charges, width=50e-12, step=5e-12):
     return grid, np.interp(grid, corners_t, corners_i)
 
 
-def test_cycle_charges_integrate_each_cycle():
+def running_charge(references, charges, width=50e-12, step=5e-12, offset=1e-15):
+    """The probe's record: the pump current integrated from the start, on a coarse output grid."""
+    time, current = pulse_current(references, charges, width, step)
+    integral = np.concatenate(([offset], offset + np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    coarse = np.union1d(np.arange(0, time[-1], 400e-12), time[-1])
+    return coarse, np.interp(coarse, time, integral)
+
+
+def test_cycle_charges_read_each_cycle_from_the_running_charge():
     references = [10e-9 + 20e-9 * k for k in range(4)]
     charges = [10e-15, -5e-15, 0.0, 100e-15]
-    time, current = pulse_current(references, charges)
-    assert blocks.cycle_charges(time, current, references) == pytest.approx(charges, abs=0.2e-15)
+    time, charge = running_charge(references, charges)
+    assert blocks.cycle_charges(time, charge, references) == pytest.approx(charges, abs=0.05e-15)
 
 
 def test_a_cycle_outside_the_run_fails():
     time = np.linspace(0, 30e-9, 100)
     with pytest.raises(BenchError, match="does not cover"):
         blocks.cycle_charges(time, np.zeros_like(time), [20e-9])
+
+
+def test_a_garbled_charge_record_fails():
+    time = np.linspace(0, 60e-9, 100)
+    charge = np.zeros_like(time)
+    charge[50] = np.nan
+    with pytest.raises(BenchError, match="garbled"):
+        blocks.cycle_charges(time, charge, [20e-9])
+    with pytest.raises(BenchError, match="garbled"):
+        blocks.cycle_charges(time, charge[:-1], [20e-9])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -160,8 +178,8 @@ def test_pump_figures_read_gain_and_supply_steps():
     for index, error in enumerate(errors):
         gain, offset = (500e-6, -6e-15) if index < step_index else (510e-6, -5e-15)
         charges.append(gain * error + offset)
-    time, current = pulse_current(references, charges, step=2e-12)
-    figures = blocks.pump_figures(time, current, references, errors)
+    time, charge = running_charge(references, charges, step=2e-12)
+    figures = blocks.pump_figures(time, charge, references, errors)
     assert figures["icp_a"] == pytest.approx(500e-6, abs=3e-6)
     # 1 fC a cycle more for 20 mV at 50 MHz is 2.5 uA/V
     assert figures["offset_current_a_per_v"] == pytest.approx(2.5e-6, abs=0.3e-6)
@@ -174,8 +192,8 @@ def test_pump_figures_without_the_supply_step():
     references = [blocks.FIRST_EDGE + 20e-9 * k for k in range(len(errors))]
     # the charge bends away from zero, so the gain near zero exceeds the gain at 100 ps
     charges = [500e-6 * error - 2e4 * error * abs(error) for error in errors]
-    time, current = pulse_current(references, charges, step=2e-12)
-    figures = blocks.pump_figures(time, current, references, errors)
+    time, charge = running_charge(references, charges, step=2e-12)
+    figures = blocks.pump_figures(time, charge, references, errors)
     assert figures["offset_current_a_per_v"] is None
     assert figures["icp_a"] == pytest.approx(500e-6, abs=3e-6)
     assert figures["icp_large_a"] == pytest.approx(498e-6, abs=0.5e-6)
@@ -480,3 +498,13 @@ def test_the_fine_sampler_sweep_brackets_the_coarse_flip_on_fixed_lattices(coars
 
 def test_a_nearby_coarse_flip_keeps_the_same_fine_grid():
     assert blocks.sampler_schedule(-2.0e-12) == blocks.sampler_schedule(-1.9e-12)
+
+
+# Pump start
+
+def test_a_pump_deck_that_starts_with_a_detector_output_high_fails():
+    assert blocks.check_pump_start({"up": 1e-7, "dn": 2e-7}, 1.8)
+    with pytest.raises(BenchError, match="dn at 1.8"):
+        blocks.check_pump_start({"up": 1e-7, "dn": 1.8}, 1.8)
+    with pytest.raises(BenchError, match="up at None"):
+        blocks.check_pump_start({"dn": 0.0}, 1.8)
