@@ -88,7 +88,7 @@ class Simulators:
 # Runs go side by side in threads, so lines are written whole and ngspice processes are counted.
 PRINTING = threading.Lock()
 LAST_RANK = 9
-SIMULATIONS = Simulators(int(os.environ.get("LOOP_SIMULATIONS", "2")))
+SIMULATIONS = Simulators(int(os.environ.get("LOOP_SIMULATIONS", "3")))
 
 
 def say(text):
@@ -289,7 +289,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None, record=False):
+def tuning_deck(corner, points, kick, start=None, record=False, label="tune"):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -321,47 +321,63 @@ def tuning_deck(corner, points, kick, start=None, record=False):
         lines += initial_lines(start, skip=KICKED)
         transient = "tran 10p 60n 0 40p uic"
     lines += [".options method=trap", ".control", "set num_threads=1"]
-    half = corner.vdd / 2
-    for band, vctrl in points:
-        for index, bit in enumerate(bits(band, 4)):
-            lines.append(f"alter vband{index} = {corner.vdd if bit else 0}")
+    for index, (band, vctrl) in enumerate(points):
+        for bit_index, bit in enumerate(bits(band, 4)):
+            lines.append(f"alter vband{bit_index} = {corner.vdd if bit else 0}")
         lines += [
             f"alter vctrl = {vctrl}",
             transient,
             *(["write running.raw"] if record else []),
-            f"meas tran t_first when v(vco)={half} rise=1 td=35n",
-            f"meas tran t_last when v(vco)={half} rise=10 td=35n",
-            "let f_ring = 9 / (t_last - t_first)",
-            f"echo tune {band} {vctrl} $&f_ring",
+            f"wrdata {label}_{index}.txt v(vco)",
+            f"echo tune {band} {vctrl} {label}_{index}.txt",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_tuning(text, expected):
+# The ring's period scatters by a few picoseconds from edge to edge at the tuning decks' 40 ps
+# step, so every edge after the settling time goes into the fit. A meas from td=35n over nine
+# periods read band 10 at 0.85 V (tt) 2400 ppm low, because its first crossing came 24 ps early.
+TUNING_SETTLED = 35e-9
+TUNING_EDGES = 8
+
+
+def ring_frequency(time, vco, vdd, settled=TUNING_SETTLED):
+    """The ring's frequency from a straight-line fit of every rising edge after the settling time."""
+    edges = measure.crossings(time, vco, vdd / 2)
+    edges = edges[edges > settled]
+    if edges.size < TUNING_EDGES:
+        raise BenchError(f"only {edges.size} ring edges after {settled * 1e9:.0f} ns")
+    return measure.frequency(edges)
+
+
+def parse_tuning(text, expected, folder, vdd):
+    """Frequency of each point that a tuning deck names, from the ring's waveform it wrote."""
     table = {}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0] == "tune":
             try:
-                table[(int(fields[1]), float(fields[2]))] = float(fields[3])
+                point = (int(fields[1]), float(fields[2]))
             except ValueError:
                 raise BenchError(f"unparsed tuning line {line!r}") from None
+            time, signals = measure.read_wrdata(Path(folder) / fields[3], ["v(vco)"])
+            table[point] = ring_frequency(time, signals["v(vco)"], vdd)
     if len(table) != expected:
         raise BenchError(f"tuning gave {len(table)} of {expected} points")
     return table
 
 
 def measure_points(corner, name, points, start=None):
-    text = ngspice(corner, name, tuning_deck(corner, points, ring_kick(""), start))
-    return parse_tuning(text, len(points))
+    text = ngspice(corner, name, tuning_deck(corner, points, ring_kick(""), start, label=name))
+    return parse_tuning(text, len(points), corner.folder, corner.vdd)
 
 
 def tuning_start(corner):
     """The one operating point that every tuning deck starts from, with its own point."""
-    text = ngspice(corner, "tune_start", tuning_deck(corner, [START_POINT], ring_kick("")))
+    text = ngspice(corner, "tune_start", tuning_deck(corner, [START_POINT], ring_kick(""), label="tune_start"))
     state = check_supply(operating_point(text))
-    return state, parse_tuning(text, 1)
+    return state, parse_tuning(text, 1, corner.folder, corner.vdd)
 
 
 RING_STAGE = re.compile(r"^xring_vco\.(ring\d|tap\d|plate\d+_\d+)$")
@@ -382,8 +398,8 @@ def running_state(corner, name, band, vctrl, start):
     The run's last point also gives every node of the running ring, prescaler and output
     buffer, from which the transistor decks start.
     """
-    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True))
-    parse_tuning(text, 1)
+    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name))
+    parse_tuning(text, 1, corner.folder / name, corner.vdd)
     names, data = read_raw(corner.folder / name / "running.raw")
     column = {vector: index for index, vector in enumerate(names)}
     time = data[:, column["time"]]
@@ -422,6 +438,12 @@ def preset_on_curve(voltages, frequencies, target, band):
         raise BenchError(f"no single control voltage gives {target / 1e9:.4f} GHz on band {band}")
     kappa = float(np.polyval(np.polyder(fit), MIDDLE_V) / np.polyval(fit, MIDDLE_V))
     return float(roots[0]), kappa
+
+
+def curve_kappa(curve, vctrl):
+    """κ at a control voltage, from the quadratic through the band's three tuning points."""
+    fit = np.polyfit(CURVE_V, curve, 2)
+    return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
 
 
 def choose_band(corner, target, known, start):
@@ -520,6 +542,8 @@ TRUNCATION_TOLERANCE = 7
 CORE_STEP = 25e-12
 SETTLING_STEP = 100e-12
 START_TOLERANCE_PPM = 150
+EDGE_ZERO_EARLIEST = 15e-9
+COUNTER_SEAT = 0.2e-9
 FILTER_C1 = 250e-12
 FILTER_C2 = 11e-12
 OSCILLATOR_V = np.linspace(CURVE_V[0], CURVE_V[-1], 13)
@@ -829,11 +853,12 @@ def free_frequency(vco, start, stop):
     return measure.frequency(edges)
 
 
-def hold_run(corner, name, setup, start, opening, behavioural, length=HOLD_LENGTH, edges=True):
+def hold_run(corner, name, setup, start, opening, behavioural, length=HOLD_LENGTH, edges=True, more=()):
     """Run the core with only the opening reference edges."""
     saves = ["v(div)", "v(xcore.up)", "v(xcore.dn)", f"v({control_node(behavioural)})"] + [f"v({code})" for code in CODES]
     if not behavioural and edges:
         saves.append("v(vco)")
+    saves += [f"v({node})" for node in more if f"v({node})" not in saves]
     reference = reference_pwl(corner, opening, length) if opening else "vrefsrc refsrc 0 0"
     extra = ["+edges"] if behavioural else []
     run_in(corner, name, loop_deck(corner, f"divider edges without reference, {name}", setup, reference,
@@ -865,6 +890,15 @@ def pump_active(time, signals, vdd, after):
     return float(time[np.argmax(active)]) if np.any(active) else None
 
 
+def counter_seat(time, signals, counter, vdd):
+    """The counter's nodes just after the divider's first edge, if that edge comes too early for edge 0."""
+    rises = measure.crossings(time, signals["v(div)"], vdd / 2)
+    if not rises.size or rises[0] >= EDGE_ZERO_EARLIEST:
+        return None
+    moment = float(rises[0] + COUNTER_SEAT)
+    return moment, {node: float(np.interp(moment, time, signals[f"v({node})"])) for node in counter}
+
+
 def opening_floor(opening, dtc):
     """Earliest divider edge that can serve as edge 0."""
     if not opening:
@@ -882,14 +916,31 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
     """
     target = target_hz(setup["n"])
     state = core_start(corner, f"{name}_op", setup, behavioural)
+    counter = [] if behavioural else [node for node in state if node.startswith(COUNTER_NODES)]
     figures = {}
     opening = []
+    seated = behavioural
     attempts = ["preset", "corrected"]
     while attempts:
         attempt = attempts[0]
-        label = f"{name}_{attempt}" + ("_opened" if opening else "")
+        label = f"{name}_{attempt}" + ("_seated" if counter and seated else "") + ("_opened" if opening else "")
         length = HOLD_LENGTH + (T_REF if opening else 0.0)
-        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural, length)
+        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural, length, more=counter)
+
+        # The start's one update loads a new code at div's first fall, about 2 ns in, and bits
+        # that turn off then hold the supply across their plates until the keepers even them
+        # out. Should the divider's first edge come soon after, take the counter as it stands
+        # just after that edge, so that the next divider edge is a whole division cycle away.
+        if not seated:
+            seated = True
+            seat = counter_seat(time, signals, counter, corner.vdd)
+            if seat:
+                moment, nodes = seat
+                state = {**state, **nodes}
+                say(f"{name}: first divider edge before {EDGE_ZERO_EARLIEST * 1e9:.0f} ns; "
+                    f"counter taken from {moment * 1e9:.2f} ns")
+                figures["counter_seated_ns"] = moment * 1e9
+                continue
 
         # answer a detector that starts set
         if not opening and signals["v(xcore.dn)"][np.searchsorted(time, 3e-9)] > corner.vdd / 2:
@@ -914,7 +965,8 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         # ring, its feed and the supply from a tuning run at the new vctrl as well.
         # The swallow counter keeps the state that started clean, since another operating point
         # can leave it one prescaler cycle from its edge (ss).
-        vctrl = float(state["xcore.vctrl"]) - (frequency / target - 1) / setup["kappa"]
+        start_vctrl = float(state["xcore.vctrl"])
+        vctrl = start_vctrl - (frequency / target - 1) / curve_kappa(setup["curve"], start_vctrl)
         supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"])
         setup = {**setup, "vctrl": vctrl, "supply": supply}
         counter = {node: value for node, value in state.items() if node.startswith(COUNTER_NODES)}
@@ -1034,8 +1086,47 @@ def record_file(corner, name, record, shifts):
     (corner.folder / name / "edges.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
+def band_row(curve):
+    """The chosen band's tuning table for the model, from the quadratic through its three tuning points."""
+    voltages, frequencies = oscillator_table(curve)
+    return list(voltages), [float(f) for f in frequencies]
+
+
+def filter_parts(corner, blocks):
+    """R, C1 and C2 of the loop filter from its small-signal impedance."""
+    blocks.block_run(corner, "filter", blocks.filter_deck(corner))
+    frequency, signals = blocks.read_columns(blocks.block_folder(corner, "filter"), "filter.txt",
+                                             ["vr(vctrl)", "vi(vctrl)"])
+    return blocks.filter_fit(frequency, signals["vr(vctrl)"] + 1j * signals["vi(vctrl)"])
+
+
+def comparison_params(corner, setup, pump, parts, window, pll_model):
+    """The model's loop description for the step comparison, from what ten edges can see.
+
+    The pump deck gives the detector and pump's charge curve, the filter deck R, C1 and C2, the
+    bench's own tuning decks the chosen band's curve, and its DTC deck the offset and LSB. The
+    sampler's offset and trim step set only the early decisions and the comparator trips only
+    their flags, so neither moves an edge; they are taken as zero and as the pump's tap fractions
+    of vdd. The DTC is taken without INL, which moved the tt figures by 0.04 (phase) and 0.17
+    (frequency) percentage points on the same records. Other bands are left out.
+    """
+    voltages, row = band_row(setup["curve"])
+    rows = [None] * 16
+    rows[setup["band"]] = row
+    r, c1, c2 = parts
+    source = (f"loop bench at {corner.name}, {corner.vdd} V (model/txclk_loop.py, schematic): band "
+              f"{setup['band']} from its three tuning points, pump and filter decks, DTC line; no DTC INL, "
+              f"sampler offset and trim step not measured")
+    return pll_model.Params(
+        source=source, vdd_v=corner.vdd, f_ref_hz=F_REF, band_vctrl_v=voltages, band_freq_hz=rows,
+        icp_a=pump["icp_a"], pump_curve=pump["pump_curve"], r_ohm=r, c1_f=c1, c2_f=c2,
+        dtc_offset_s=setup["dtc"][0], dtc_lsb_s=setup["dtc"][1], dtc_inl_s=None,
+        sampler_offset_s=0.0, sampler_noise_s=0.0, trim_lsb_s=0.0,
+        vctrl_low_v=window[0], vctrl_high_v=window[1], vctrl_preset_v=pump["vctrl_preset_v"])
+
+
 def model_params(corner, setup, steps_queued=None):
-    """This corner's loop description for the model, from the block measurements at the setup's ratio.
+    """This corner's loop description for the model, from the pump and filter decks and the bench's own decks.
 
     The measurements wait until both step runs have asked for a simulator, since a block deck
     that takes a free simulator between the step runs' own decks delays the longest chain.
@@ -1045,7 +1136,10 @@ def model_params(corner, setup, steps_queued=None):
     try:
         import blocks
         import pll_model
-        return blocks.loop_params(corner, setup, pll_model)
+        parts = filter_parts(corner, blocks)
+        pump = blocks.measure_pump(corner, supply=False)
+        window = [fraction * corner.vdd for fraction in blocks.COMPARATOR_FRACTIONS]
+        return comparison_params(corner, setup, pump, parts, window, pll_model)
     except Exception as error:
         raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
 

@@ -6,10 +6,30 @@ import pytest
 from model import txclk_loop as loop
 
 
-TUNING_LOG = """tune 8 0.55 8.5147E+08
-tune 8 0.85 8.92018E+08
-tune 8 1.15 9.31816E+08
+TUNING_LOG = """tune 8 0.55 tune_0.txt
+tune 8 0.85 tune_1.txt
+tune 8 1.15 tune_2.txt
 """
+
+
+def ring_waveform(frequency, stop=60e-9, early=None, vdd=1.8):
+    """A ring's output as wrdata writes it: 80 ps edges, and a different frequency before 35 ns if given."""
+    time = np.arange(0.0, stop, 5e-12)
+    phase = frequency * time
+    if early is not None:
+        phase = np.where(time < 35e-9, early * time, early * 35e-9 + frequency * (time - 35e-9))
+    wave = vdd * np.clip(0.5 + 12 * (0.25 - np.abs((phase % 1.0) - 0.5)), 0.0, 1.0)
+    return time, wave
+
+
+def write_waveform(path, time, wave):
+    np.savetxt(path, np.column_stack([time, wave]))
+
+
+def tuning_files(folder, frequencies=(850e6, 890e6, 930e6)):
+    for index, frequency in enumerate(frequencies):
+        write_waveform(folder / f"tune_{index}.txt", *ring_waveform(frequency))
+
 
 OPERATING_POINT = """Initial Transient Solution
 --------------------------
@@ -28,24 +48,44 @@ xring_vco.ring1                              0
 """
 
 
-def test_tuning_lines_are_read():
-    table = loop.parse_tuning(TUNING_LOG, 3)
-    assert table[(8, 0.85)] == pytest.approx(892.018e6)
+def test_tuning_lines_read_the_ring_from_its_waveform(tmp_path):
+    tuning_files(tmp_path)
+    table = loop.parse_tuning(TUNING_LOG, 3, tmp_path, 1.8)
+    assert table[(8, 0.55)] == pytest.approx(850e6, abs=0.01e6)
+    assert table[(8, 0.85)] == pytest.approx(890e6, abs=0.01e6)
+    assert table[(8, 1.15)] == pytest.approx(930e6, abs=0.01e6)
 
 
-def test_a_missing_tuning_point_fails():
+def test_ring_frequency_leaves_out_the_edges_before_settling():
+    # 4 % fast for the first 35 ns, as a ring that has just started
+    time, wave = ring_waveform(900e6, early=936e6)
+    assert loop.ring_frequency(time, wave, 1.8) == pytest.approx(900e6, abs=0.02e6)
+    assert loop.ring_frequency(time, wave, 1.8, settled=0.0) > 910e6
+
+
+def test_ring_frequency_needs_eight_edges():
+    time, wave = ring_waveform(200e6)
+    with pytest.raises(loop.BenchError, match="only 5 ring edges"):
+        loop.ring_frequency(time, wave, 1.8)
+
+
+def test_a_missing_tuning_point_fails(tmp_path):
+    tuning_files(tmp_path)
     with pytest.raises(loop.BenchError, match="2 of 3"):
-        loop.parse_tuning(TUNING_LOG.replace("tune 8 1.15 9.31816E+08\n", ""), 3)
+        loop.parse_tuning(TUNING_LOG.replace("tune 8 1.15 tune_2.txt\n", ""), 3, tmp_path, 1.8)
 
 
-def test_a_garbled_tuning_line_fails():
+def test_a_garbled_tuning_line_fails(tmp_path):
+    tuning_files(tmp_path)
     with pytest.raises(loop.BenchError, match="unparsed"):
-        loop.parse_tuning(TUNING_LOG.replace("8.92018E+08", "8.92O18E+08"), 3)
+        loop.parse_tuning(TUNING_LOG.replace("8 0.85", "8 O.85"), 3, tmp_path, 1.8)
 
 
-def test_a_failed_measurement_leaves_the_point_out():
-    with pytest.raises(loop.BenchError):
-        loop.parse_tuning(TUNING_LOG.replace(" 8.92018E+08", ""), 3)
+def test_a_missing_waveform_fails(tmp_path):
+    tuning_files(tmp_path)
+    (tmp_path / "tune_1.txt").unlink()
+    with pytest.raises(Exception, match="tune_1.txt"):
+        loop.parse_tuning(TUNING_LOG, 3, tmp_path, 1.8)
 
 
 def test_supply_state_keeps_bias_and_regulator_nodes_only():
@@ -360,3 +400,91 @@ def test_edge_zero_after_an_opening_edge_keeps_its_own_reference_edge():
     # a divider edge 3.8 ns in, as the ss run took, loses edge 0 to the opening
     edges = loop.step_edges([0.05e-9], 3.8e-9, 306, dtc[0], dtc[1], 4, 300e-12)
     assert len(edges) == 4
+
+
+class ComparisonCorner:
+    name = "tt"
+    vdd = 1.8
+
+
+def comparison_setup():
+    # a band whose curve is 900, 930 and 954 MHz at 0.55, 0.85 and 1.15 V
+    return {"band": 8, "curve": [900e6, 930e6, 954e6], "dtc": (1.3155e-9, 2.2681e-12), "n": 18.25}
+
+
+PUMP = {"icp_a": 630e-6, "pump_curve": [[-100e-12, -50e-15], [0.0, 1e-15], [100e-12, 52e-15]], "vctrl_preset_v": 0.851}
+
+
+def test_band_row_follows_the_quadratic_through_the_three_points():
+    voltages, row = loop.band_row([900e6, 930e6, 954e6])
+    assert voltages[0] == pytest.approx(0.55, abs=1e-9) and voltages[-1] == pytest.approx(1.15, abs=1e-9)
+    assert row[voltages.index(min(voltages, key=lambda v: abs(v - 0.85)))] == pytest.approx(930e6, abs=1.0)
+    assert row[0] == pytest.approx(900e6, abs=1.0) and row[-1] == pytest.approx(954e6, abs=1.0)
+
+    # slope at 0.85 V is the mean of the two chords: 90 MHz/V, not the 80 or 100 of either half
+    middle = len(row) // 2
+    slope = (row[middle + 1] - row[middle - 1]) / (voltages[middle + 1] - voltages[middle - 1])
+    assert slope == pytest.approx(90e6, abs=0.1e6)
+
+
+def test_comparison_params_take_the_bench_own_band_and_dtc_line():
+    from model import pll_model
+
+    params = loop.comparison_params(ComparisonCorner(), comparison_setup(), PUMP, (2.5e3, 250e-12, 11e-12),
+                                    (0.4464, 1.2492), pll_model)
+    assert [band for band, row in enumerate(params.band_freq_hz) if row is not None] == [8]
+    assert pll_model.lock_voltage(params, 8, 930e6) == pytest.approx(0.85, abs=1e-4)
+    # the table's segment from 0.85 to 0.90 V carries the quadratic's slope at 0.875 V, 88.3 MHz/V
+    slope = pll_model.kappa_per_v(params, 8, 0.86) * pll_model.ring_frequency_hz(params, 8, 0.86)
+    assert slope == pytest.approx(88.33e6, abs=0.05e6)
+    assert params.dtc_delay_s(512) == pytest.approx(1.3155e-9 + 512 * 2.2681e-12, abs=1e-16)
+    assert params.dtc_inl_s is None and params.sampler_offset_s == 0.0
+    assert params.pump_charge_c(100e-12) == pytest.approx(52e-15, abs=1e-18)
+    assert params.pump_charge_c(-100e-12) == pytest.approx(-50e-15, abs=1e-18)
+    assert (params.r_ohm, params.c1_f, params.c2_f) == (2.5e3, 250e-12, 11e-12)
+
+
+def test_comparison_params_refuse_a_missing_pump_figure_and_a_turning_curve():
+    from model import pll_model
+
+    with pytest.raises(KeyError):
+        loop.comparison_params(ComparisonCorner(), comparison_setup(), {"icp_a": 630e-6}, (2.5e3, 250e-12, 11e-12),
+                               (0.4464, 1.2492), pll_model)
+    turning = {**comparison_setup(), "curve": [900e6, 960e6, 940e6]}
+    with pytest.raises(loop.BenchError, match="turns over"):
+        loop.comparison_params(ComparisonCorner(), turning, PUMP, (2.5e3, 250e-12, 11e-12), (0.4464, 1.2492), pll_model)
+
+
+def test_curve_kappa_is_read_at_the_voltage_asked():
+    # 900, 930 and 954 MHz at 0.55, 0.85 and 1.15 V: 100 MHz/V at 0.70 V, 80 MHz/V at 1.00 V
+    curve = [900e6, 930e6, 954e6]
+    assert loop.curve_kappa(curve, 0.70) == pytest.approx(100e6 / 915.75e6, rel=1e-6)
+    assert loop.curve_kappa(curve, 1.00) == pytest.approx(80e6 / 942.75e6, rel=1e-6)
+
+
+def divider_run(rise):
+    time = np.arange(0.0, 28e-9, 10e-12)
+    div = np.where((time >= rise) & (time < rise + 2.2e-9), 1.71, 0.0)
+    count = np.clip((time - 1e-9) / 1e-9, 0.0, 1.0) * 1.71
+    return time, {"v(div)": div, "v(xcore.xswallow_counter.count_x)": count}
+
+
+def test_counter_seat_takes_the_counter_just_after_an_early_divider_edge():
+    time, signals = divider_run(1.505e-9)
+    moment, nodes = loop.counter_seat(time, signals, ["div", "xcore.xswallow_counter.count_x"], 1.71)
+    assert moment == pytest.approx(1.705e-9, abs=6e-12)
+    assert nodes["div"] == pytest.approx(1.71, abs=1e-9)
+    assert nodes["xcore.xswallow_counter.count_x"] == pytest.approx(0.705 * 1.71, abs=1e-3)
+
+
+def test_counter_seat_leaves_a_late_divider_edge_alone():
+    time, signals = divider_run(19.5e-9)
+    assert loop.counter_seat(time, signals, ["div"], 1.71) is None
+    time, signals = divider_run(40e-9)
+    assert loop.counter_seat(time, signals, ["div"], 1.71) is None
+
+
+def test_counter_seat_needs_every_counter_node():
+    time, signals = divider_run(1.5e-9)
+    with pytest.raises(KeyError):
+        loop.counter_seat(time, signals, ["xcore.xswallow_counter.count_y"], 1.71)
