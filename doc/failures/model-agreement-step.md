@@ -71,6 +71,12 @@ against the curve's −7.2 fC. The comparison read:
 | the same at 1.5 times the pump gain | 23.16 % | 31.47 % |
 | the same at 0.67 times the pump gain | 27.09 % | 18.46 % |
 
+The tt N-step run, repeated in the same way, read 2.54 % with the model as before and 2.47 %
+with the lag and the start frequency. The ss step run, repeated in the same way, shows the
+same cause: its charge at edge 0 (275 ps of error) fell from 385.8 fC to 107.8 fC, against the
+curve's 113.6 fC. Its comparison still reads 175 to 189 %, because the step it applied is not
+the one the model is given (edge 0 came 839 ps off its aligned place).
+
 On the saved records, whose pump started wrong, the lag alone makes the tt figure worse
 (29.10 %), because it slows the model further while the transistors' pump delivered more.
 
