@@ -31,7 +31,8 @@ edge 0, at 1.6 ps of error, and 63, 38, 22, 14 and 12 fC more than its curve at 
 In the N-step run, whose large errors come 140 to 200 ns after the start, the excess at 250
 to 310 ps was only 9 to 15 fC.
 
-The pump alone reproduces this. The detector, pump and filter deck, started from the step
+The pump alone reproduces this. The model bench's detector, pump and filter deck (as it stood
+at a21fdac, run by hand), started from the step
 run's state of those blocks and fed the run's ten errors, delivered 87.8, 194.1, 157.9, 120.6,
 89.1 and 61.0 fC at edges 0 to 5, against 89.5, 199.6, 161.6, 119.7, 86.8 and 62.8 fC in
 the loop. Started from its own operating point, the same deck gave 138.1, 123.7, 96.1, 73.2
@@ -58,8 +59,10 @@ the preset at tt. That moves each edge by 2.2 ps a cycle with the loop open.
 
 ## Result
 
-The tt and ff step runs were repeated from their saved decks with only the pump's nodes
-changed, to its own operating point at the run's vctrl (schematic of a21fdac). Each pulse then
+The tt and ff step runs were repeated by hand from their saved decks with only the pump's
+nodes changed, to its own operating point at the run's vctrl (schematic of a21fdac). These
+reruns are no bench of the project, and the loop bench gives its own figures once its start is
+changed. Each pulse then
 delivered its curve's charge within 4 fC, and the charge at edge 0 fell to −6.4 fC at tt,
 against the curve's −7.2 fC. The comparison read:
 
