@@ -329,18 +329,17 @@ def held_deck(corner, band, vctrl, vreg_v, points):
              "hsense sense 0 vhold1 1",
              ".control",
              "set num_threads=1",
+             "set filetype=ascii",
              "option gminsteps=0"]
-    run = 0
+
+    # One run a point gives both frequencies, with each device's density in the spectrum plot.
     for index, (v1, v2, v3, vs) in enumerate(points):
         lines += [f"alter vhold1 dc = {v1:.6f}", f"alter vhold2 dc = {v2:.6f}",
-                  f"alter vhold3 dc = {v3:.6f}", f"alter vholds dc = {vs:.6f}"]
-        for tag, frequency in (("flicker", FLICKER_HZ), ("white", WHITE_HZ)):
-            run += 1
-            lines += [f"noise v(sense) vhold1 lin 2 {frequency * 0.99:.6e} {frequency * 1.01:.6e} 1",
-                      f"setplot noise{2 * run}",
-                      f"echo point {index} {tag} {2 * 0.01 * frequency:.6e}",
-                      "print all",
-                      "setplot const"]
+                  f"alter vhold3 dc = {v3:.6f}", f"alter vholds dc = {vs:.6f}",
+                  f"noise v(sense) vhold1 lin 2 {FLICKER_HZ:.6e} {WHITE_HZ:.6e} 1",
+                  f"setplot noise{2 * index + 1}",
+                  f"write point{index}.raw",
+                  "setplot const"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -404,27 +403,76 @@ def parse_device_totals(text, bandwidth_hz):
         number = float(value)
         if not math.isfinite(number) or number < 0:
             raise NoiseError(f"garbled noise figure for {name}")
-        device = re.match(r"^(?:m\.|r\.)?(.+?)\.m?sky130\w*$", name)
-        resistor = re.match(r"^r\.(.+?)\.(rbody|rhead)$", name)
+        device = device_of(name)
         if device:
-            totals[device.group(1)] = totals.get(device.group(1), 0.0) + number ** 2 / bandwidth_hz
-        elif resistor:
-            totals[resistor.group(1)] = totals.get(resistor.group(1), 0.0) + number ** 2 / bandwidth_hz
+            totals[device] = totals.get(device, 0.0) + number ** 2 / bandwidth_hz
     if not totals:
         raise NoiseError("no device noise in the output")
     return totals
 
 
-def parse_held(text, points):
+def device_of(name):
+    """The device or resistor a noise vector belongs to, or None for one generator's part of it."""
+    device = re.match(r"^(?:m\.|r\.)?(.+?)\.m?sky130\w*$", name)
+    if device:
+        return device.group(1)
+    resistor = re.match(r"^r\.(.+?)\.(rbody|rhead)$", name)
+    return resistor.group(1) if resistor else None
+
+
+def device_densities(columns, frequency_hz):
+    """PSD of each device's contribution (unit²/Hz) at one frequency of a noise run's spectrum plot.
+
+    ngspice gives each device's density in unit/√Hz, like onoise_spectrum. Resistor body and
+    head terms are summed per resistor.
+    """
+    if "frequency" not in columns:
+        raise NoiseError("the noise spectrum has no frequency vector")
+    rows = np.nonzero(np.isclose(columns["frequency"], frequency_hz, rtol=1e-6, atol=0.0))[0]
+    if len(rows) != 1:
+        raise NoiseError(f"the noise spectrum has no single point at {frequency_hz:.4e} Hz")
+    totals = {}
+    for name, values in columns.items():
+        match = re.match(r"^onoise[._](\S+)$", name)
+        device = device_of(match.group(1)) if match else None
+        if device is None:
+            continue
+        value = float(values[rows[0]])
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"garbled noise density for {name}")
+        totals[device] = totals.get(device, 0.0) + value ** 2
+    if not totals:
+        raise NoiseError("no device noise in the spectrum")
+    return totals
+
+
+def read_raw(path):
+    """The vectors of an ASCII rawfile of real values, as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":", 1)[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":", 1)[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split()[1] for index in range(count)]
+        numbers = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NoiseError(f"{path} is garbled: {error}") from error
+    if count < 1 or points < 1 or len(numbers) != count * points:
+        raise NoiseError(f"{path} holds {len(numbers)} values for {count} vectors of {points} points")
+    data = np.array(numbers).reshape(points, count)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def parse_held(folder, points):
     """Per bias point, per device noise current PSD (A²/Hz) at the flicker and white frequencies."""
-    blocks = re.split(r"^point (\d+) (flicker|white) (\S+)\s*$", text, flags=re.MULTILINE)
-    result = {"flicker": [None] * points, "white": [None] * points}
-    for index in range(1, len(blocks) - 3, 4):
-        point, tag, bandwidth, body = int(blocks[index]), blocks[index + 1], float(blocks[index + 2]), blocks[index + 3]
-        result[tag][point] = parse_device_totals(body, bandwidth)
-    for tag in result:
-        if any(entry is None for entry in result[tag]):
-            raise NoiseError(f"missing {tag} noise at some bias points")
+    result = {"flicker": [], "white": []}
+    for index in range(points):
+        columns = read_raw(Path(folder) / f"point{index}.raw")
+        result["flicker"].append(device_densities(columns, FLICKER_HZ))
+        result["white"].append(device_densities(columns, WHITE_HZ))
     return result
 
 
@@ -766,7 +814,7 @@ def noise_sources(corner=None, band=None, vctrl_v=None, sampler_noise_s=None, f_
         ramp = read_columns(results["dtc_ramp"][0] / "ramp.txt")
         dtc_ramp_s = ramp_time(ramp["time"], ramp["v(xdtc.drive)"], ramp["v(xdtc.ramp)"], vdd, levels[-1])
     dtc_variance = ramp_time_noise(levels, ramp_current, ramp_psd, dtc_ramp_s)
-    held = parse_held(results["held"][1], BIAS_POINTS)
+    held = parse_held(results["held"][0], BIAS_POINTS)
 
     # ring devices
     h = periodic_interpolate(phases, sensitivity, bias_phases)

@@ -174,6 +174,94 @@ def test_device_totals_garbled_raises():
         noise.parse_device_totals(TOTALS.replace("4.0e-08", "-4.0e-08"), 2e4)
 
 
+
+# Device densities of the held deck
+
+HELD_SPECTRUM = {
+    "frequency": [1e4, 1e8],
+    "inoise_spectrum": [1e-3, 1e-4],
+    "onoise.m.xring.xstage1_p.msky130_fd_pr__pfet_01v8_lvt": [3e-11, 2e-12],
+    "onoise.m.xring.xstage1_p.msky130_fd_pr__pfet_01v8_lvt.1overf": [2.9e-11, 1e-13],
+    "onoise.m.xring.xstage1_p.msky130_fd_pr__pfet_01v8_lvt.id": [2e-12, 2e-12],
+    "onoise_r.xring.xr_feed.rbody": [4e-13, 3e-13],
+    "onoise_r.xring.xr_feed.rhead": [3e-13, 4e-13],
+    "onoise_r.xring.xr_feed.rbody_thermal": [4e-13, 3e-13],
+    "onoise.m.xbias.xiring_0.msky130_fd_pr__nfet_01v8": [1e-12, 5e-13],
+    "onoise_spectrum": [3.1e-11, 2.2e-12],
+}
+
+
+def write_raw(path, vectors, points=2):
+    names = list(vectors)
+    lines = ["Title: * held", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [vectors[name][point] for name in names]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_raw_reads_every_vector(tmp_path):
+    write_raw(tmp_path / "point0.raw", HELD_SPECTRUM)
+    columns = noise.read_raw(tmp_path / "point0.raw")
+    assert len(columns) == len(HELD_SPECTRUM)
+    assert list(columns["frequency"]) == [1e4, 1e8]
+    assert columns["onoise_r.xring.xr_feed.rhead"][1] == pytest.approx(4e-13, rel=1e-12)
+
+
+def test_raw_missing_or_short_raises(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "point0.raw")
+    write_raw(tmp_path / "point0.raw", HELD_SPECTRUM)
+    text = (tmp_path / "point0.raw").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "short.raw")
+    (tmp_path / "complex.raw").write_text("\n".join(text[:-1] + ["\t1.0e-12,0.0"]) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "complex.raw")
+
+
+def test_densities_square_each_device_at_its_frequency():
+    columns = {name: np.array(values) for name, values in HELD_SPECTRUM.items()}
+    flicker = noise.device_densities(columns, 1e4)
+    white = noise.device_densities(columns, 1e8)
+    assert set(flicker) == {"xring.xstage1_p", "xring.xr_feed", "xbias.xiring_0"}
+    assert flicker["xring.xstage1_p"] == pytest.approx(9e-22, rel=1e-9)
+    assert white["xring.xstage1_p"] == pytest.approx(4e-24, rel=1e-9)
+    assert flicker["xring.xr_feed"] == pytest.approx(16e-26 + 9e-26, rel=1e-9)
+    assert white["xbias.xiring_0"] == pytest.approx(25e-26, rel=1e-9)
+
+
+def test_densities_refuse_a_missing_frequency_or_a_negative_value():
+    columns = {name: np.array(values) for name, values in HELD_SPECTRUM.items()}
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities(columns, 1e6)
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities({name: values for name, values in columns.items() if name != "frequency"}, 1e4)
+    columns["onoise.m.xbias.xiring_0.msky130_fd_pr__nfet_01v8"] = np.array([-1e-12, 5e-13])
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities(columns, 1e4)
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1e-11])}, 1e4)
+
+
+def test_held_reads_each_point(tmp_path):
+    write_raw(tmp_path / "point0.raw", HELD_SPECTRUM)
+    doubled = {name: [2 * value for value in values] if name.startswith("onoise") else values
+               for name, values in HELD_SPECTRUM.items()}
+    write_raw(tmp_path / "point1.raw", doubled)
+    held = noise.parse_held(tmp_path, 2)
+    assert held["flicker"][0]["xring.xstage1_p"] == pytest.approx(9e-22, rel=1e-9)
+    assert held["flicker"][1]["xring.xstage1_p"] == pytest.approx(36e-22, rel=1e-9)
+    assert held["white"][1]["xbias.xiring_0"] == pytest.approx(100e-26, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.parse_held(tmp_path, 3)
+
+
 def test_feed_groups():
     totals = {"xring.xreference": 1.0, "xring.xr_feed": 2.0, "xring.xfold_sink": 3.0,
               "xbias.xiring_3": 2.0, "xbias.xp_in_a": 2.0}
