@@ -62,9 +62,6 @@ PUMP_ERRORS_S = [e * 1e-12 for e in (-100, -50, -20, -10, 0, 10, 20, 50, 100)]
 PUMP_WARMUP = 2
 STEP_SETTLE = 1
 PUMP_SMALL_S = 20e-12
-# A 100 ps step limit holds the charge a cycle to 1 fC of the 15 ps limit only with trtol=1
-PUMP_STEP = 100e-12
-PUMP_OPTIONS = "trtol=1"
 SUPPLY_STEP_V = 0.02
 # The supply step is read at zero error after a -100 ps cycle. The reading, about 0.4 fC a cycle,
 # lies near the deck's numerical noise, so the cycle before it is kept as it was.
@@ -78,8 +75,6 @@ DTC_CODE_CHANGE = 7.5e-9
 DTC_SENSE_CODES = (0, 1023)
 DTC_MIDDLE = 512
 DTC_WARMUP = [DTC_MIDDLE, 256]
-DTC_STEP = 100e-12
-DTC_OPTIONS = "trtol=1"
 
 # sampler deck
 # early is read 3 ns after each edge; the arbiter resolves 0.5 ps in 0.83 ns at ss (bang_bang bench, schematic)
@@ -474,8 +469,7 @@ def pump_schedule(supply=True):
 
 
 # The simulator integrates the sensed current into a probe capacitor (1 mV a femtocoulomb), so a
-# cycle's charge does not depend on the output grid. A sum over the grid read 65 uA for 490 with a
-# 100 ps step limit, because ngspice takes a backward-Euler step after every source corner.
+# cycle's charge does not depend on the output grid. The probe does not stand between blocks.
 CHARGE_PROBE = ["fcharge 0 charge vsense 1", "ccharge charge 0 1p", "rcharge charge 0 1e9"]
 CHARGE_PER_V = 1e-12
 
@@ -529,9 +523,12 @@ def pump_deck(corner, supply=True, start=None):
         *CHARGE_PROBE,
         ".ic v(xpfd.reset_b)=0",
         *initial_lines(start or {}),
-        f".options method=trap {PUMP_OPTIONS}",
+        ".options method=trap",
         ".control", "set num_threads=1",
-        f"tran 2p {stop:.6e} 0 {PUMP_STEP:.3g}",
+        # the charge a cycle holds its gain near zero to 1 % only with a small step limit (at ss,
+        # 30 ps with trtol=1 read 3.7 % high), and at tt a 20 ps limit stalled with "timestep too
+        # small" in the bias where 15 ps ran
+        f"tran 2p {stop:.6e} 0 15p",
         "wrdata pump.txt v(charge) v(vctrl) v(up) v(dn)",
         ".endc", ".end",
     ]
@@ -811,8 +808,8 @@ def dtc_deck(corner, supply=True):
         levels = [corner.vdd * ((code >> bit) & 1) for code in codes]
         lines.append(f"vcode{bit} code{bit} 0 {pwl(steps(levels, changes))}")
     # the default tolerance leaves about 3 ps of noise on the slow ramp's crossing
-    lines += [f".options method=trap reltol=1e-4 {DTC_OPTIONS}", ".control", "set num_threads=1",
-              f"tran 5p {stop:.6e} 0 {DTC_STEP:.3g}", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", ".endc", ".end"]
+    lines += [".options method=trap reltol=1e-4", ".control", "set num_threads=1",
+              f"tran 5p {stop:.6e} 0 20p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", ".endc", ".end"]
     return "\n".join(lines) + "\n", references, codes
 
 
