@@ -295,6 +295,9 @@ def spur_sweep(params, fractions, n_ints=SPUR_N_INTS):
 
 def spur_bench(corner):
     started = time.monotonic()
+
+    # The ratios from 16 to 20 lock on the bands that the staircase picks (5 to 10 at tt), each
+    # read as the swept band's curve scaled to its own frequency, so one band is swept.
     measurements = blocks.measure_all(corner, targets=(N_JITTER,), supply=False)
     params = blocks.params_from(measurements, pll_model)
     report_blocks(measurements, params)
