@@ -493,7 +493,7 @@ def bias_start(corner):
 
 
 def pump_deck(corner, supply=True, start=None):
-    """Detector, pump and filter with the bias; the pump's charge each cycle through an ammeter.
+    """Detector, pump and filter with the bias; the pump's charge each cycle from a probe on an ammeter.
 
     The whole deck's operating point can land on a false bias state (on mismatch sample 4 at tt,
     gmin stepping failed and source stepping left vref_reg at 0.12 V), which its slow
@@ -583,16 +583,6 @@ def filter_deck(corner):
              "wrdata filter.txt vr(vctrl) vi(vctrl)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def parse_printed(text, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise BenchError(f"the run printed no {name}")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise BenchError(f"unparsed {name}: {match.group(1)!r}") from None
 
 
 def cycle_charges(time, charge, references):

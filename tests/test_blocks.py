@@ -256,14 +256,6 @@ def test_a_filter_of_another_shape_fails():
         blocks.filter_fit(frequencies, 1 / (2j * np.pi * frequencies * 260e-12) + 2j * np.pi * frequencies * 1e-6)
 
 
-def test_printed_values_are_read():
-    assert blocks.parse_printed("v(vctrl) = 8.5122094306e-01\n", "v(vctrl)") == pytest.approx(0.85122, abs=1e-5)
-    with pytest.raises(BenchError, match="printed no"):
-        blocks.parse_printed("nothing here\n", "v(vctrl)")
-    with pytest.raises(BenchError, match="unparsed"):
-        blocks.parse_printed("v(vctrl) = nan(ind)x\n", "v(vctrl)")
-
-
 # DTC
 
 def dtc_delays(codes, weights, bow):
