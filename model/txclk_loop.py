@@ -537,7 +537,7 @@ HOLD_LENGTH = 28e-9
 RING_SETTLED = 1e-9
 # XSPICE cuts trtol to 1 unless told otherwise. The transistor runs take ngspice's own 7, as
 # the tuning decks do, with steps of at most 25 ps. The settling run keeps 1, since 7 moved
-# its first edges by up to 27 ps.
+# its first edges by up to 27 ps, and its lock figures at tt by 6.5 ps and 2.6 ppm.
 TRUNCATION_TOLERANCE = 7
 CORE_STEP = 25e-12
 SETTLING_STEP = 100e-12

@@ -43,3 +43,28 @@ a machine loaded to 10 to 19. Its runs took:
 
 The settling run and the block measurements for the model now take most of the time. The
 ten-cycle runs at ss took 9.5 minutes each beside the settling run at a load of about 8.
+
+## Block measurements and the third simulator
+
+The step comparison took its model from a whole copy of the model bench's block measurements
+(the ring staircase and ramp, the comparators, the whole DTC curve, the pump, the filter and the
+sampler), which ran beside the step and settling runs and took about 30 minutes of a corner on
+a loaded machine. Ten edges see only the pump's charge curve, the filter, the chosen band's κ
+and the DTC's offset and LSB, so the comparison now runs the pump and filter decks alone and
+takes the rest from the bench's own tuning and DTC decks. On the records of one tt run (loop
+bench, schematic, commit d5a8005) the figures moved from 25.76 % and 6.575 % to 25.86 % and
+6.466 %.
+
+The settling run waited for a simulator until both step runs had ended, so the chain was
+tuning, start, step runs and then the settling run. The bench now runs three ngspice processes
+(`LOOP_SIMULATIONS`), and the settling run goes beside the two step runs.
+
+Two settings of the settling run were tried on its whole 1.6 µs at tt (same circuits and start):
+
+| Setting | Run time | phase_error_ps | frequency_error_ppm |
+|---|---|---|---|
+| trtol 1, 100 ps (kept) | about 19 minutes | 11.46 | 15.47 |
+| `set xtrtol=7`, 100 ps | 656 s | 17.98 | 12.83 |
+
+`xtrtol=7` also moved the per-edge error of a 400 ns run by up to 17 ps, and a 50 ps limit with
+it by up to 10 ps, so the settling run keeps trtol 1.
