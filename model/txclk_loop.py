@@ -916,16 +916,16 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
     """
     target = target_hz(setup["n"])
     state = core_start(corner, f"{name}_op", setup, behavioural)
-    counter = [] if behavioural else [node for node in state if node.startswith(COUNTER_NODES)]
+    counter_nodes = [] if behavioural else [node for node in state if node.startswith(COUNTER_NODES)]
     figures = {}
     opening = []
     seated = behavioural
     attempts = ["preset", "corrected"]
     while attempts:
         attempt = attempts[0]
-        label = f"{name}_{attempt}" + ("_seated" if counter and seated else "") + ("_opened" if opening else "")
+        label = f"{name}_{attempt}" + ("_seated" if counter_nodes and seated else "") + ("_opened" if opening else "")
         length = HOLD_LENGTH + (T_REF if opening else 0.0)
-        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural, length, more=counter)
+        time, signals, vco = hold_run(corner, label, setup, state, opening, behavioural, length, more=counter_nodes)
 
         # The start's one update loads a new code at div's first fall, about 2 ns in, and bits
         # that turn off then hold the supply across their plates until the keepers even them
@@ -933,7 +933,7 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         # just after that edge, so that the next divider edge is a whole division cycle away.
         if not seated:
             seated = True
-            seat = counter_seat(time, signals, counter, corner.vdd)
+            seat = counter_seat(time, signals, counter_nodes, corner.vdd)
             if seat:
                 moment, nodes = seat
                 state = {**state, **nodes}
