@@ -17,9 +17,9 @@ The bias alone, with diode loads on its outputs, converges directly on this samp
 0.696 V). The pump deck now runs that small deck first and holds the bias's inner nodes and
 vref_reg at its operating point, with the detector's reset held low, while the whole deck
 solves its own operating point. On sample 4 at tt, dynamic gmin stepping then completes with
-icp at 0.616 V, and the pump reads 557 µA near zero error and 508 µA at 100 ps (pump deck
-without the supply step at a 100 ps step limit with trtol=1, schematic of d5a8005, a setting
-that was not kept). At tt on the nominal models, the deck with this
+icp at 0.616 V. The spur bench on that sample then read the pump at 571 µA near zero error and
+511 µA at 100 ps, and printed spur_dbc -50.17 dBc, untrimmed_spur_dbc -12.42 dBc and
+g_error_pct -0.247 (schematic of d5a8005 with this deck). At tt on the nominal models, the deck with this
 start and a 15 ps step limit reads every point of the pump curve within 0.008 fC of the deck
 that solved its own operating point.
 
