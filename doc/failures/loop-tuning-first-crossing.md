@@ -15,3 +15,9 @@ picoseconds from edge to edge (994 to 1000 ps at band 10), and means over nine p
 Each tuning point now writes the ring's output, and the bench fits a straight line to every
 rising edge after 35 ns (26 edges at band 10, tt). The same run then reads 1001.85, 1002.13 and
 1002.41 MHz at 0.850, 0.852 and 0.854 V.
+
+In the loop bench at tt (schematic, start commit's circuits) the power run's preset then read
++707 ppm and its corrected start -8 ppm, where before it read +3148 ppm and the corrected start
+fell back on an opening edge; the power run ran at 1.00077 GHz instead of 1.00236 GHz. The lock
+setup's preset read +476 ppm and was corrected to -9 ppm. The whole core's ring still runs
+about 500 to 700 ppm faster than the tuning deck's at the same band and vctrl.
