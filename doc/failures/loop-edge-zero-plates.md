@@ -21,3 +21,8 @@ well did not help: the kit flops' inner latches kept their own state, and div ro
 first hold run. Where the divider's first edge comes before 15 ns, it takes the counter as it
 stood 0.2 ns after that edge and runs the hold again, so that the first clean divider edge is
 about a whole division cycle away.
+
+In the loop bench at ss (schematic, start commit's circuits) the counter was taken from 6.12 ns,
+the first clean divider edge came at 15.8 ns, and the step runs' built step read 0.94, 303.7,
+306.5 and 309.1 ps at edges 0 to 3, with 9.4 fC of start charge beyond the pump curve. The start
+read +164 ppm at the preset and +29 ppm after the correction.
