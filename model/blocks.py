@@ -37,7 +37,7 @@ RAMP_ENTRY = 25e-9
 RAMP_SKIP = 5e-9
 LAG_STEP = 50e-12
 LAG_TAUS = [2e-9 * k for k in range(1, 21)]
-LAG_DELAYS = [1e-9 * k for k in range(9)]
+LAG_DELAYS = [1e-9 * k for k in range(17)]
 LAG_MISFIT = 0.006
 BAND_DWELL = 10e-9
 BAND_SETTLE = 2.5e-9
@@ -1090,7 +1090,14 @@ def params_from(measurements, pll_model, sampler_noise_s=0.0):
         sampler_offset_s=m.sampler["sampler_offset_s"], sampler_noise_s=sampler_noise_s,
         trim_lsb_s=m.sampler["trim_lsb_s"],
         vctrl_low_v=m.pump["vctrl_low_v"], vctrl_high_v=m.pump["vctrl_high_v"],
-        vctrl_preset_v=m.pump["vctrl_preset_v"])
+        vctrl_preset_v=m.pump["vctrl_preset_v"], ring_lag_s=ring_lag_s(m.ring["lags"]))
+
+
+def ring_lag_s(lags):
+    """The ring's lag behind vctrl as one pole: each swept band's fitted delay and pole, averaged."""
+    if not lags:
+        raise BenchError("no swept band gives the ring's lag")
+    return float(np.mean([tau + delay for tau, delay, _ in lags.values()]))
 
 
 def loop_params(corner, setup, pll_model):

@@ -70,6 +70,22 @@ def test_lag_fit_recovers_the_curve_behind_the_lag():
     assert abs(np.polyval(plain, 0.45) - ring_curve(0.45)) > 2e6
 
 
+def test_lag_fit_finds_a_delay_past_eight_nanoseconds():
+    samples, frequencies, time, vctrl = lagged_readings(6e-9, 12e-9)
+    _, tau, delay, _ = blocks.lag_fit(samples, frequencies, time, vctrl)
+    assert tau == pytest.approx(6e-9, abs=0.1e-9) and delay == pytest.approx(12e-9, abs=0.1e-9)
+
+
+def test_ring_lag_is_the_mean_of_each_band_s_delay_and_pole():
+    lags = {5: (8e-9, 8e-9, 1e5), 8: (6e-9, 4e-9, 2e5)}
+    assert blocks.ring_lag_s(lags) == pytest.approx(13e-9, abs=1e-12)
+
+
+def test_ring_lag_needs_a_swept_band():
+    with pytest.raises(BenchError, match="lag"):
+        blocks.ring_lag_s({})
+
+
 def test_a_sweep_that_is_no_lagged_cubic_fails():
     samples, frequencies, time, vctrl = lagged_readings(8e-9, 3e-9)
     frequencies = frequencies + 30e6 * np.sign(np.sin(samples / 7e-9))
