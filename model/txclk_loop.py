@@ -2,6 +2,7 @@
 """Transistor loop bench"""
 
 import argparse
+import dataclasses
 import heapq
 import itertools
 import json
@@ -306,9 +307,10 @@ def tuning_deck(corner, points, kick, start=None, record=False, label="tune"):
         "xserializer clk_out 0 0 0 vload vload q sky130_fd_sc_hd__dfxtp_1",
         "vload vload 0 {}".format(corner.vdd),
         "cwire clk_out 0 40f",
-        "xicp_load icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-        "xireg_load ireg ireg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-        "xicmp_load icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        # the pump's reference diodes, two on icp and one on icmp; the regulator takes ireg itself
+        "xicp_load0 icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6",
+        "xicp_load1 icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6",
+        "xicmp_load icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6",
         f"vctrl vctrl 0 {points[0][1]}",
     ]
     lines += [f"vband{index} band{index} 0 {corner.vdd if bit else 0}"
@@ -1011,11 +1013,11 @@ def edge_record(corner, time, signals, reference, divider, vco, placed, dtc, cyc
     return {"errors": errors, "divider": edges, "reference": aligned, "moduli": moduli, "codes": codes}
 
 
-def filter_charge(time, signals, start, stop):
+def filter_charge(time, signals, start, stop, c1=FILTER_C1, c2=FILTER_C2):
     """Charge the pump put into the filter between two times, from both capacitors' voltages."""
     zero = np.interp([start, stop], time, signals["v(xcore.xloop_filter.zero)"])
     vctrl = np.interp([start, stop], time, signals["v(xcore.vctrl)"])
-    return FILTER_C1 * (zero[1] - zero[0]) + FILTER_C2 * (vctrl[1] - vctrl[0])
+    return c1 * (zero[1] - zero[0]) + c2 * (vctrl[1] - vctrl[0])
 
 
 def built_step(record, references, dtc, t_vco):
@@ -1100,7 +1102,7 @@ def filter_parts(corner, blocks):
     return blocks.filter_fit(frequency, signals["vr(vctrl)"] + 1j * signals["vi(vctrl)"])
 
 
-def comparison_params(corner, setup, pump, parts, window, pll_model):
+def comparison_params(corner, setup, pump, parts, window, pll_model, ring_lag_s=0.0):
     """The model's loop description for the step comparison, from what ten edges can see.
 
     The pump deck gives the detector and pump's charge curve, the filter deck R, C1 and C2, the
@@ -1108,7 +1110,8 @@ def comparison_params(corner, setup, pump, parts, window, pll_model):
     sampler's offset and trim step set only the early decisions and the comparator trips only
     their flags, so neither moves an edge; they are taken as zero and as the pump's tap fractions
     of vdd. The DTC is taken without INL, which moved the tt figures by 0.04 (phase) and 0.17
-    (frequency) percentage points on the same records. Other bands are left out.
+    (frequency) percentage points on the same records. Other bands are left out. The ring's lag
+    behind vctrl comes from the ring ramp deck's fit of the chosen band.
     """
     voltages, row = band_row(setup["curve"])
     rows = [None] * 16
@@ -1116,13 +1119,14 @@ def comparison_params(corner, setup, pump, parts, window, pll_model):
     r, c1, c2 = parts
     source = (f"loop bench at {corner.name}, {corner.vdd} V (model/txclk_loop.py, schematic): band "
               f"{setup['band']} from its three tuning points, pump and filter decks, DTC line; no DTC INL, "
-              f"sampler offset and trim step not measured")
+              f"sampler offset and trim step not measured; ring lag {ring_lag_s * 1e9:.1f} ns from its ramp")
     return pll_model.Params(
         source=source, vdd_v=corner.vdd, f_ref_hz=F_REF, band_vctrl_v=voltages, band_freq_hz=rows,
         icp_a=pump["icp_a"], pump_curve=pump["pump_curve"], r_ohm=r, c1_f=c1, c2_f=c2,
         dtc_offset_s=setup["dtc"][0], dtc_lsb_s=setup["dtc"][1], dtc_inl_s=None,
         sampler_offset_s=0.0, sampler_noise_s=0.0, trim_lsb_s=0.0,
-        vctrl_low_v=window[0], vctrl_high_v=window[1], vctrl_preset_v=pump["vctrl_preset_v"])
+        vctrl_low_v=window[0], vctrl_high_v=window[1], vctrl_preset_v=pump["vctrl_preset_v"],
+        ring_lag_s=ring_lag_s)
 
 
 def model_params(corner, setup, steps_queued=None):
@@ -1139,7 +1143,9 @@ def model_params(corner, setup, steps_queued=None):
         parts = filter_parts(corner, blocks)
         pump = blocks.measure_pump(corner, supply=False)
         window = [fraction * corner.vdd for fraction in blocks.COMPARATOR_FRACTIONS]
-        return comparison_params(corner, setup, pump, parts, window, pll_model)
+        stair = blocks.measure_stair(corner, ripple=False)
+        _, lags = blocks.measure_sweeps(corner, stair, [setup["band"]])
+        return comparison_params(corner, setup, pump, parts, window, pll_model, blocks.ring_lag_s(lags))
     except Exception as error:
         raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
 
@@ -1159,21 +1165,22 @@ def model_edges(pll_model, params, moduli, codes, shifts, start_error, band, vct
     return np.array(errors)
 
 
-def model_error(params, setup, record, shifts):
+def model_error(params, setup, record, shifts, start_ppm):
     """Share of the transistors' rms error by which the model's per-edge error misses it, edges 1 on.
 
-    The model starts at its own lock voltage, since its ring at the transistors' vctrl would
-    start with the tuning table's error as a frequency step. It is given the charge that the
+    The model's ring starts at the transistors' start frequency, at the model's own voltage for
+    it, since its ring at the transistors' vctrl would start with the tuning table's error as a
+    frequency step. It is given the charge that the
     transistors' pump put into the filter at edge 0 beyond what the model's pump curve gives
     for that edge's error, since the pump's first pulse after the start carries a spike that
     no later pulse has.
     """
     import pll_model
     try:
-        vctrl = pll_model.lock_voltage(params, setup["band"], target_hz(setup["n"]))
+        vctrl = pll_model.lock_voltage(params, setup["band"], target_hz(setup["n"]) * (1 + start_ppm * 1e-6))
         moduli = [setup["n_int"]] + list(record["moduli"])
         edge = record["divider"][0]
-        charge = filter_charge(record["time"], record["signals"], edge - 1e-9, edge + 8e-9)
+        charge = filter_charge(record["time"], record["signals"], edge - 1e-9, edge + 8e-9, params.c1_f, params.c2_f)
         excess = charge - params.pump_charge_c(float(record["errors"][0]))
         predicted = model_edges(pll_model, params, moduli, record["codes"], shifts, float(record["errors"][0]),
                                 setup["band"], vctrl, excess)
@@ -1360,15 +1367,18 @@ def loop_bench(corner):
     if "model" in results:
         runs = []
         if "step" in results:
-            _, step, n_step = results["step"]
-            runs += [("phase", step, [0.0] + [-PHASE_STEP] * STEP_CYCLES),
-                     ("frequency", n_step, [0.0] * (STEP_CYCLES + 1))]
+            placed, step, n_step = results["step"]
+            start_ppm = placed["figures"]["start_frequency_error_ppm"]
+            runs += [("phase", results["model"], step, [0.0] + [-PHASE_STEP] * STEP_CYCLES, start_ppm),
+                     ("frequency", results["model"], n_step, [0.0] * (STEP_CYCLES + 1), start_ppm)]
         if "settling" in results:
+            # the settling run's ring is behavioural and follows vctrl at once
             settled = results["settling"]
-            runs.append(("settling", settled, [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1)))
-        for label, record, shifts in runs:
+            runs.append(("settling", dataclasses.replace(results["model"], ring_lag_s=0.0), settled,
+                         [0.0] + [-PHASE_STEP] * (len(settled["errors"]) - 1), settled["start_frequency_error_ppm"]))
+        for label, params, record, shifts, start_ppm in runs:
             try:
-                print_figures({f"{label}_step_error_pct": model_error(results["model"], lock_setup, record, shifts)})
+                print_figures({f"{label}_step_error_pct": model_error(params, lock_setup, record, shifts, start_ppm)})
             except BenchError as error:
                 failures.append(f"{label}_step_error_pct not measured: {error}")
                 say(failures[-1])
@@ -1405,7 +1415,8 @@ def full_run(corner, setup, placed):
     figures = {f"full_{key}": value for key, value in last_cycles(record, setup["n"]).items()}
     try:
         params = model_params(corner, setup)
-        figures["full_phase_step_error_pct"] = model_error(params, setup, record, [0.0] + [-PHASE_STEP] * cycles)
+        figures["full_phase_step_error_pct"] = model_error(params, setup, record, [0.0] + [-PHASE_STEP] * cycles,
+                                                           placed["figures"]["start_frequency_error_ppm"])
     except BenchError as error:
         say(f"full run not compared: {error}")
     return figures

@@ -239,6 +239,10 @@ def test_filter_charge_counts_both_capacitors():
     charge = loop.filter_charge(time, signals, 0.0, 2e-9)
     assert charge * 1e15 == pytest.approx(250e-12 * 1e-4 * 1e15 + 11e-12 * 1e-3 * 1e15, abs=0.01)
 
+    # the measured capacitors where the model has them: 280 pF and 12 pF give 28 + 12 fC
+    charge = loop.filter_charge(time, signals, 0.0, 2e-9, 280e-12, 12e-12)
+    assert charge * 1e15 == pytest.approx(40.0, abs=0.01)
+
 
 def test_oscillator_table_follows_the_curve():
     voltages, frequencies = loop.oscillator_table([851.47e6, 892.018e6, 931.816e6])
@@ -370,12 +374,31 @@ def test_model_error_feeds_the_model_the_measured_start_charge():
     assert measured[1] < without[1] - 2e-12
     record = start_charge_record(100e-15 + params.pump_charge_c(0.0), measured)
     record.update(moduli=list(moduli[1:]), codes=list(codes))
-    assert loop.model_error(params, setup, record, shifts) == pytest.approx(0.0, abs=0.1)
+    assert loop.model_error(params, setup, record, shifts, 0.0) == pytest.approx(0.0, abs=0.1)
 
     # the same run read as if no charge had gone in misses by far more
     record = start_charge_record(params.pump_charge_c(0.0), measured)
     record.update(moduli=list(moduli[1:]), codes=list(codes))
-    assert loop.model_error(params, setup, record, shifts) > 3
+    assert loop.model_error(params, setup, record, shifts, 0.0) > 3
+
+
+def test_model_error_starts_the_model_at_the_transistors_start_frequency():
+    from model import pll_model
+    from tests.test_pll_model import N, lock_schedule, make_params
+
+    params = make_params()
+    moduli, _, codes = lock_schedule(params, 18, 1 << 14, 11)
+    shifts = [0.0] + [-300e-12] * 10
+    setup = {"band": 8, "n": N, "n_int": 18}
+
+    # transistors whose ring starts 300 ppm fast
+    fast = pll_model.lock_voltage(params, 8, N * 50e6 * (1 + 300e-6))
+    measured = loop.model_edges(pll_model, params, moduli, codes, shifts, 0.0, 8, fast, 0.0)
+    record = start_charge_record(params.pump_charge_c(float(measured[0])), measured)
+    record.update(moduli=list(moduli[1:]), codes=list(codes))
+    assert loop.model_error(params, setup, record, shifts, 300.0) == pytest.approx(0.0, abs=0.1)
+    assert loop.model_error(params, setup, record, shifts, 0.0) > 1
+    assert loop.model_error(params, setup, record, shifts, -300.0) > loop.model_error(params, setup, record, shifts, 0.0)
 
 
 def test_free_frequency_reads_four_edges_and_refuses_three():
@@ -442,6 +465,11 @@ def test_comparison_params_take_the_bench_own_band_and_dtc_line():
     assert params.pump_charge_c(100e-12) == pytest.approx(52e-15, abs=1e-18)
     assert params.pump_charge_c(-100e-12) == pytest.approx(-50e-15, abs=1e-18)
     assert (params.r_ohm, params.c1_f, params.c2_f) == (2.5e3, 250e-12, 11e-12)
+    assert params.ring_lag_s == 0.0
+
+    lagged = loop.comparison_params(ComparisonCorner(), comparison_setup(), PUMP, (2.5e3, 250e-12, 11e-12),
+                                    (0.4464, 1.2492), pll_model, 16e-9)
+    assert lagged.ring_lag_s == pytest.approx(16e-9, abs=1e-15)
 
 
 def test_comparison_params_refuse_a_missing_pump_figure_and_a_turning_curve():
