@@ -193,7 +193,8 @@ corner, most of it in its 1085 ns transient.
 The loop model (`model/pll_model.py`) runs the loop one reference cycle at a time. The DTC delays
 the reference edge, the detector and pump put the measured charge as a pulse into R, C1 and C2,
 whose state is updated exactly, the ring runs its division cycle at the frequency that the band
-table gives at the filter voltage, and the sampler decides with its offset, trim and seeded
+table gives at its own control voltage, which follows the filter voltage through one pole (the
+ring's lag behind vctrl, through the V-to-I and the ring's supply feed), and the sampler decides with its offset, trim and seeded
 noise. The linear sampled (impulse-invariant) loop gives bandwidth, peaking, the noise transfers
 and the ripple jitter. Both LMS loops run on the time-domain model with the logic's own rules,
 and the fractional spur is read from the output phase over whole periods. At 3700 A/(V·s) the
@@ -203,14 +204,20 @@ The model and spur benches fit the model at their own corner from block runs in
 `model/blocks.py`: all 16 bands at 0.85 V, the bands that N = 16, 18.25 and 20 need swept over
 the window, the detector and pump's charge curve and its gain near zero error, the comparators'
 trips, the filter from an `.ac` run, the DTC curve with the code changing every cycle, and the
-sampler's offset and trim step (a ±48 ps coarse sweep, then fine sweeps). The decks share two
+sampler's offset and trim step (a ±48 ps coarse sweep, then fine sweeps). The ring's lag is the
+delay and pole that the fit of each swept band finds (a grid of 2 to 40 ns poles and 0 to 16 ns
+delays), summed and averaged over the swept bands. The pump deck starts from an operating point
+of the bias alone, held while the rest of the deck solves with the detector in reset, because
+under mismatch the whole deck's own operating point can land with the bias off; the pump's
+charge each cycle is integrated by the simulator into a probe capacitor. The decks share two
 ngspice processes, the ring's first. The spur bench leaves out the supply steps and the ripple,
 which only the ripple figures read, and sweeps only the band that N = 18.25 needs. The ring's
 response to the 10 MHz ripple is read 45 ns after the staircase reaches band 8, while the ring
 still settles, so the ripple jitter carries that settling as well and reads high.
 `model/noise.py` estimates each noise source at the corner, reusing the block runs for the
 ring's frequency, κ, the filter and the DTC's ramp: the
-ring's devices from 30 charge kicks (impulse sensitivity) and `.noise` at 24 points of the cycle,
+ring's devices from 30 charge kicks (impulse sensitivity, 100 time steps a period) and one `.noise`
+run at each of 24 points of the cycle,
 the ring's feed current, vreg, the pump, the DTC and the filter resistor. Random jitter and phase
 noise are estimates from simulated sensitivities and device noise, and say so.
 `doc/phase_noise.png`, drawn by `model/plot_phase_noise.py`, shows phase noise by source from
@@ -225,7 +232,10 @@ and the mirror 1 − k/2^m of each. The fractions are chosen by that rule, never
 
 The loop bench starts every deck from one full operating point with `uic`, because under
 signoff's `ngbehavior=hsa` the operating point of some band decks lands on a false solution
-with the bias off. It tunes only the chosen band. The whole core's own operating point does
+with the bias off. It tunes only the chosen band. Its tuning decks load the bias as the core
+does (the pump's reference diodes on icp and icmp, and nothing beside the regulator on ireg),
+because the transistor runs start from their bias levels, and read each point from a
+straight-line fit of every ring edge after 35 ns. The whole core's own operating point does
 not converge (source stepping meets a singular matrix in the pump), so a transistor run starts
 from the operating point of the core without its ring and prescaler, which converges in a few
 seconds, and takes the ring, prescaler, output buffer and serializer flop from the last point of
@@ -233,7 +243,8 @@ a running tuning deck at the chosen band and vctrl. Both states are read from ng
 files, the kit cells' inner nodes included, so the detector's flops start clear. Transistor
 runs use `trtol=7` and a 25 ps step limit, which moved the three-cycle step run's per-edge
 error by under 3 ps (1 % of the step) and halved its time; the settling run keeps `trtol=1`,
-because at 7 its first edge moved by 27 ps. The lock figures come from the specification's
+because at 7 its first edge moved by 27 ps and, over the whole 1.6 µs at tt, its lock figures
+moved by 6.5 ps and 2.6 ppm. The lock figures come from the specification's
 two-run form at every corner. The settling run lasts 1.6 µs with the ring as an XSPICE `d_osc`
 fitted to the corner's tuning curve of the chosen band and the divider and accumulator in
 d_cosim, while every other block is on transistors, and the 300 ps step at edge 1. The power run is two reference cycles at N = 20 with every
@@ -242,8 +253,17 @@ block on transistors, at tt.
 The step run and the N-step run, ten reference cycles each with every block on transistors,
 start in lock from one shared start, apply the 300 ps phase step and then the N step from 18.25
 to 18.3125 at edge 1, check the division counts and the sign of the correction (read on C1, the
-loop's integral), and are compared with the model edge by edge over edges 1 to 10. The model is
-given the charge that the transistors' pump put into the filter at edge 0 beyond its pump curve.
+loop's integral), and are compared with the model edge by edge over edges 1 to 10. When the
+first divider edge after the start comes before 15 ns, the swallow counter is reseated from the
+first hold run just after that edge, so that edge 0 is not taken while the DTC's plates still
+settle from the start's code change. For the comparison the bench runs the pump and filter decks
+and a ramp of the chosen band (for the ring's lag), and takes the band's curve from its own
+tuning points and the DTC's offset and LSB from its own DTC deck, with no INL; the sampler's
+offset and the comparators' trips move no edge in ten cycles. The model's ring starts at the
+transistors' start frequency, and the model is given the charge that the transistors' pump put
+into the filter at edge 0 beyond its pump curve. The settling run's comparison takes no ring
+lag, because its ring is behavioural. The step runs, the settling run and the block decks share
+three ngspice processes.
 A start is accepted within 150 ppm of its target frequency, and the power run's start is
 corrected once from a tuning run at the corrected vctrl. `make loop` runs the bench and then
 the whole 1.6 µs transistor run at tt.
