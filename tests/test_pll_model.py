@@ -322,6 +322,19 @@ def test_step_error_measure_sees_loop_gain(scale):
     assert 0.22 < share < 0.40
 
 
+def frequency_step_edges(params):
+    """Per-edge error of the time-domain and the linear loop for N from 18.25 to 18.3125 at edge 1."""
+    gain = round(model.ideal_gain(params, N))
+    first, residues, first_complements = model.accumulator(18, 1 << 14, 1)
+    later, _, later_complements = model.accumulator(18, 0x5000, 40, phase=int(residues[-1]))
+    moduli = list(first) + list(later)
+    codes = [model.dtc_code(gain, c) for c in list(first_complements) + list(later_complements)]
+    vctrl = model.lock_voltage(params, 8, N * F_REF)
+    errors = model.run_edges(params, moduli, codes, 0.0, 0.0, 8, vctrl)
+    expected = model.linear_edges(params, model.kappa_per_v(params, 8, vctrl), moduli, codes, 0.0, 0.0, N * F_REF)
+    return errors, expected
+
+
 def test_frequency_step_matches_the_linear_loop():
     """N from 18.25 to 18.3125 at edge 1 with G set for 18.25, on a ring linear in vctrl.
 
@@ -331,14 +344,7 @@ def test_frequency_step_matches_the_linear_loop():
     bands = [None] * 16
     bands[8] = [N * F_REF * (1 + KAPPA * (v - 0.85)) for v in GRID]
     params = make_params(band_freq_hz=bands)
-    gain = round(model.ideal_gain(params, N))
-    first, residues, first_complements = model.accumulator(18, 1 << 14, 1)
-    later, _, later_complements = model.accumulator(18, 0x5000, 40, phase=int(residues[-1]))
-    moduli = list(first) + list(later)
-    codes = [model.dtc_code(gain, c) for c in list(first_complements) + list(later_complements)]
-    vctrl = model.lock_voltage(params, 8, N * F_REF)
-    errors = model.run_edges(params, moduli, codes, 0.0, 0.0, 8, vctrl)
-    expected = model.linear_edges(params, model.kappa_per_v(params, 8, vctrl), moduli, codes, 0.0, 0.0, N * F_REF)
+    errors, expected = frequency_step_edges(params)
     print(f"peak {errors.max() * 1e12:.1f} ps, largest difference {np.max(np.abs(errors - expected)) * 1e12:.2f} ps")
     assert errors.max() == pytest.approx(327e-12, abs=3e-12)
     assert np.max(np.abs(errors - expected)) < 3e-12

@@ -8,6 +8,8 @@ import pytest
 from scipy import signal
 
 from model import pll_model as model
+from tests.test_pll_model import frequency_step_edges
+from tests.test_pll_model import make_params as base_params
 
 F_REF = 50e6
 KAPPA = 0.15
@@ -19,23 +21,11 @@ LAG = 16e-9
 
 def make_params(loop_gain=3700.0, linear=False, **changes):
     """One band centred on 912.5 MHz at 0.85 V, of constant κ or straight in vctrl."""
-    centre = N * F_REF
-    bands = [None] * 16
     if linear:
-        bands[8] = [centre * (1 + KAPPA * (v - 0.85)) for v in GRID]
-    else:
-        bands[8] = [centre * math.exp(KAPPA * (v - 0.85)) for v in GRID]
-    values = dict(
-        source="test set: one band, stated values",
-        vdd_v=1.8, f_ref_hz=F_REF, band_vctrl_v=GRID, band_freq_hz=bands,
-        icp_a=loop_gain / (KAPPA * F_REF), pump_curve=None,
-        r_ohm=2.5e3, c1_f=250e-12, c2_f=11e-12,
-        dtc_offset_s=1.285e-9, dtc_lsb_s=2.518e-12, dtc_inl_s=None,
-        sampler_offset_s=0.0, sampler_noise_s=0.0, trim_lsb_s=1.9e-12,
-        vctrl_low_v=0.45, vctrl_high_v=1.25, vctrl_preset_v=0.85,
-    )
-    values.update(changes)
-    return model.Params(**values)
+        bands = [None] * 16
+        bands[8] = [N * F_REF * (1 + KAPPA * (v - 0.85)) for v in GRID]
+        changes.setdefault("band_freq_hz", bands)
+    return base_params(loop_gain, **changes)
 
 
 def area_per_charge(params, t, lag):
@@ -147,14 +137,7 @@ def test_tau_equal_lag_matches_its_neighbours():
 def test_frequency_step_matches_the_lagged_linear_loop(lag):
     """N from 18.25 to 18.3125 at edge 1 on a ring straight in vctrl, both models with the lag."""
     params = make_params(linear=True, ring_lag_s=lag)
-    gain = round(model.ideal_gain(params, N))
-    first, residues, first_complements = model.accumulator(18, 1 << 14, 1)
-    later, _, later_complements = model.accumulator(18, 0x5000, 40, phase=int(residues[-1]))
-    moduli = list(first) + list(later)
-    codes = [model.dtc_code(gain, c) for c in list(first_complements) + list(later_complements)]
-    vctrl = model.lock_voltage(params, 8, N * F_REF)
-    errors = model.run_edges(params, moduli, codes, 0.0, 0.0, 8, vctrl)
-    expected = model.linear_edges(params, model.kappa_per_v(params, 8, vctrl), moduli, codes, 0.0, 0.0, N * F_REF)
+    errors, expected = frequency_step_edges(params)
     print(f"lag {lag * 1e9:.1f} ns: peak {errors.max() * 1e12:.1f} ps, "
           f"largest difference {np.max(np.abs(errors - expected)) * 1e12:.2f} ps")
     assert np.max(np.abs(errors - expected)) < 3e-12
