@@ -1270,7 +1270,8 @@ def report_step(corner, setup, placed, step, n_step):
 def save_start(corner, setup, placed):
     """Keep the locked start, so that the whole transistor run can follow later from it."""
     data = {"setup": {**setup, "vvp": {key: str(path) for key, path in setup["vvp"].items()}},
-            "placed": {key: value for key, value in placed.items() if key != "figures"}}
+            "placed": {key: value for key, value in placed.items() if key != "figures"},
+            "start_frequency_error_ppm": placed["figures"]["start_frequency_error_ppm"]}
     (corner.folder / "start.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -1283,7 +1284,7 @@ def full_bench(corner):
     setup = data["setup"]
     setup["vvp"] = build_logic(corner)
     setup["dtc"] = tuple(setup["dtc"])
-    print_figures(full_run(corner, setup, data["placed"]))
+    print_figures(full_run(corner, setup, data["placed"], data["start_frequency_error_ppm"]))
 
 
 def loop_bench(corner):
@@ -1407,7 +1408,7 @@ def settling_run(corner, setup, steps_queued=None):
     return record
 
 
-def full_run(corner, setup, placed):
+def full_run(corner, setup, placed, start_ppm):
     """The whole 1.6 µs on transistors, for make loop."""
     cycles = int(round(RUN_LENGTH / T_REF)) - 2
     record = closed_run(corner, "lock", setup, placed, cycles, PHASE_STEP)
@@ -1416,7 +1417,7 @@ def full_run(corner, setup, placed):
     try:
         params = model_params(corner, setup)
         figures["full_phase_step_error_pct"] = model_error(params, setup, record, [0.0] + [-PHASE_STEP] * cycles,
-                                                           placed["figures"]["start_frequency_error_ppm"])
+                                                           start_ppm)
     except BenchError as error:
         say(f"full run not compared: {error}")
     return figures
