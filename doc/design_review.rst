@@ -141,8 +141,14 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
        edge 300 ps early, starts the DTC's off plates at the ramp's level (the late first edge),
        and corrects the ring's frequency once before edge 0. Transistor runs start from the
        core's operating point without the ring and a running tuning deck's last point, kit
-       cells' inner nodes included, so the detector's flops start clear; the charge that the
-       first pulse still puts in beyond the pump curve is given to the model.
+       cells' inner nodes included, so the detector's flops start clear. The start charge came
+       from the tuning deck's bias loads, which held icp at 0.294 V against the pump's own
+       0.614 V at tt: that deck now loads the bias with the pump's reference diodes, and the
+       first pulse's excess fell from 89, 343 and 22 fC to −6.3, −6.1 and −9.7 fC at tt, ss and ff
+       (loop bench, schematic, signoff sim on commit 10abe60).
+       The swallow counter is reseated when the first divider edge comes before 15 ns, and the
+       model's ring starts at the transistors' start frequency and follows vctrl through the
+       ring's measured lag.
      - The loop bench prints the built step at edges 0 to 3, the start charge and the start
        frequency error; model_phase_step and model_frequency_step at every corner.
    * - L2

@@ -84,3 +84,24 @@ The transistor runs must start the pump from its own bias: either the tuning dec
 icmp as the pump does, or the core's operating point leaves icp and icmp free. Check the start
 charge (start_charge_fc) after any change to the loop deck's start. It should read close to the
 pump curve's charge at edge 0's error, a few femtocoulombs.
+
+## Fix
+
+The tuning deck now loads icp with the pump's two reference diodes and icmp with its one, and
+leaves ireg to the regulator's own diode (it had an extra 2 µm by 1 µm diode there, which the
+core does not have). The loop bench's comparison takes the ring's lag from a ramp of the chosen
+band, starts the model's ring at the transistors' start frequency, and reads the start charge
+with the measured filter capacitors. In `signoff sim` runs of the loop bench on commit 10abe60
+(schematic), start_charge_fc read −6.3, −6.1 and −9.7 fC at tt, ss and ff, and the comparison
+read:
+
+| Corner | phase_step_error_pct | frequency_step_error_pct |
+|---|---|---|
+| tt | 4.961 | 3.405 |
+| ss | 20.62 | 18.19 |
+| ff | 1.931 | 1.583 |
+
+The ss figures were read from that run's step records with the bench's own comparison. At ss
+the transistors still pull in faster than the model over the last edges, which is not traced.
+The same runs read power_mw 5.048 mW at 0.999955 GHz at tt, against 8.342 mW before, since the
+pump's sources no longer start at the wrong bias for the whole power run.
