@@ -103,5 +103,6 @@ read:
 
 The ss figures were read from that run's step records with the bench's own comparison. At ss
 the transistors still pull in faster than the model over the last edges, which is not traced.
-The same runs read power_mw 5.048 mW at 0.999955 GHz at tt, against 8.342 mW before, since the
-pump's sources no longer start at the wrong bias for the whole power run.
+The same runs read power_mw 5.048 mW at 0.999955 GHz at tt, against 8.342 mW at 1.00236 GHz
+before. The power run lasts two reference cycles, far shorter than the 150 ns in which the pump's
+slow nodes had settled from the wrong bias, but each block's share of the drop was not measured.
