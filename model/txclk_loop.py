@@ -158,7 +158,8 @@ def ngspice(corner, name, deck):
     lowered = result.stdout.lower()
     if result.returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {log}")
-    for marker in ("fatal", "timestep too small", "aborted", "could not find a valid modelname"):
+    for marker in ("fatal", "timestep too small", "aborted", "could not find a valid modelname",
+                   "mismatched xspice/co-simulator"):
         if marker in lowered:
             raise BenchError(f"{name}: ngspice reported '{marker}'; see {log}")
     return result.stdout
@@ -644,7 +645,7 @@ def logic_lines(corner, setup, extra, behavioural):
             ".model ring_model d_osc(cntl_array=[" + " ".join(f"{v:.4f}" for v in voltages) + "] freq_array=["
             + " ".join(f"{f:.6e}" for f in frequencies) + "] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p)",
             "adivider [vco_logic rst_n_logic] [" + " ".join(f"{name}_logic" for name in outputs) + "] divider_model",
-            f'.model divider_model d_cosim simulation="ivlng" delay=300p sim_args=["{setup["vvp"]["divider_cosim"]}" '
+            f'.model divider_model d_cosim simulation="ivlng" delay=300p sim_args=["{cosim_path(corner, setup["vvp"]["divider_cosim"])}" '
             f'{plusargs(setup, extra)}]',
         ]
     else:
@@ -652,7 +653,7 @@ def logic_lines(corner, setup, extra, behavioural):
         lines += [
             "abridge_in [div rst_n] [div_logic rst_n_logic] to_logic",
             "aaccumulator [div_logic rst_n_logic] [" + " ".join(f"{name}_logic" for name in outputs) + "] accumulator_model",
-            f'.model accumulator_model d_cosim simulation="ivlng" delay=300p sim_args=["{setup["vvp"]["accumulator_cosim"]}" '
+            f'.model accumulator_model d_cosim simulation="ivlng" delay=300p sim_args=["{cosim_path(corner, setup["vvp"]["accumulator_cosim"])}" '
             f'{plusargs(setup, extra)}]',
         ]
     lines.append("abridge_out [" + " ".join(f"{name}_logic" for name in outputs) + "] ["
@@ -691,6 +692,21 @@ START_CORE = ("""
 rgnd_filter gnd_filter vss 0.5
 """ + RING_DIODE + """.ends start_core
 """)
+
+
+def cosim_path(corner, vvp):
+    """A compiled module named from a run's folder, one level below the bench's own folder.
+
+    ngspice lowercases the .model line, sim_args included, so an absolute path through a folder
+    with a capital letter (mktemp's, for one) names no file and the module never loads.
+    """
+    vvp = Path(vvp)
+    if vvp.parent.resolve() != Path(corner.folder).resolve():
+        raise BenchError(f"{vvp} is not in the bench's folder {corner.folder}")
+    relative = f"../{vvp.name}"
+    if relative != relative.lower():
+        raise BenchError(f"{vvp.name} has a capital letter, which ngspice would lowercase")
+    return relative
 
 
 def loop_deck(corner, title, setup, reference, stop, saves, start, extra=(), behavioural=False):

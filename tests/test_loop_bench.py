@@ -516,3 +516,15 @@ def test_counter_seat_needs_every_counter_node():
     time, signals = divider_run(1.5e-9)
     with pytest.raises(KeyError):
         loop.counter_seat(time, signals, ["xcore.xswallow_counter.count_y"], 1.71)
+
+
+def test_cosim_path_names_the_module_from_the_run_folder(tmp_path):
+    bench = tmp_path / "Run" / "tt"
+    bench.mkdir(parents=True)
+    corner = ComparisonCorner()
+    corner.folder = bench
+    assert loop.cosim_path(corner, bench / "divider_cosim.vvp") == "../divider_cosim.vvp"
+    with pytest.raises(loop.BenchError, match="not in the bench"):
+        loop.cosim_path(corner, tmp_path / "divider_cosim.vvp")
+    with pytest.raises(loop.BenchError, match="capital"):
+        loop.cosim_path(corner, bench / "Divider.vvp")
