@@ -271,50 +271,53 @@ the whole 1.6 µs transistor run at tt.
 ## Results
 
 `doc/results.md` holds the figures of every locked row at tt, ss and ff from a clean-clone run
-of `.ci/run` on commit a21fdac, written by `doc/results.py`. Rows still open are listed, with
-their reasons and best figures, in `signoff/pending`. In that run the model bench at ff ran out
-of its 27-minute time-out under the run's load, which voided the model rows at ff and in the
-table, so its time-out is now 60 minutes, and the ff figures below come from `signoff sim` of the
-model bench at ff on the same code. The table below collects the figures from the benches' own
-logs of those runs (schematic):
+of `.ci/run`, written by `doc/results.py`. Rows still open are listed, with their reasons and
+best figures, in `signoff/pending`. The table below gives the figures of this revision from
+the benches' own logs (schematic). The model and spur rows come from a clean-clone run of
+`.ci/run` on commit d41310a, which was stopped once its loop bench had failed for the reason
+in `doc/failures/loop-cosim-path-case.md`; the loop rows come from `signoff sim` of the loop
+bench at each corner on commit 10abe60, whose bench code differs from d41310a only in that
+path and in the whole run's start frequency (`make loop`).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| model.jitter_ps (estimate) | ≤ 15 ps | 10.53 | 12.31 | 9.627 |
-| model.ripple_jitter_ps | ≤ 25 ps | 3.808 | 10.43 | 4.87 |
-| model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 1.891 to 2.458 | 1.65 to 2.433 | 2.001 to 2.365 |
-| model.peaking_db, 6 values | ≤ 2 dB | 1.047 to 1.237 | 0.876 to 1.113 | 1.313 to 1.468 |
-| model.lock_time_us, cold start at N = 18.25 | printed | 63.9 | 66.46 | 76.7 |
-| model.lms_time_us | printed | 8.84 | 9.96 | 14.92 |
-| spur.spur_dbc, after trim | ≤ −30 dBc | −49.68 | −50.15 | −42.69 |
-| spur.untrimmed_spur_dbc | printed | −12.68 | −4.137 | −5.12 |
-| spur.g_error_pct | | −0.259 | 0.347 | 0.366 |
-| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 11.46 | 14.97 | 10.06 |
-| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 15.47 | 2.916 | 9.854 |
-| loop.phase_step_error_pct | ≤ 20 % | 25.76 | 197.4 | 12.88 |
-| loop.frequency_step_error_pct | ≤ 20 % | 6.575 | 281.7 | 2.421 |
-| loop.power_mw, N = 20 at 1.00236 GHz | ≤ 22 mW | 8.342 | | |
+| model.jitter_ps (estimate) | ≤ 15 ps | 11.45 | 13.51 | 10.29 |
+| model.ripple_jitter_ps | ≤ 25 ps | 3.444 | 9.333 | 3.104 |
+| model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 2.133 to 2.792 | 1.83 to 2.607 | 2.213 to 2.641 |
+| model.peaking_db, 6 values | ≤ 2 dB | 1.241 to 1.4 | 1.16 to 1.287 | 1.486 to 1.632 |
+| model.lock_time_us, cold start at N = 18.25 | printed | 63.9 | 63.9 | 76.7 |
+| model.lms_time_us | printed | 8.76 | 9.68 | 15.12 |
+| spur.spur_dbc, after trim | ≤ −30 dBc | −50.86 | −48.6 | −41.87 |
+| spur.untrimmed_spur_dbc | printed | −12.58 | −3.96 | −4.813 |
+| spur.g_error_pct | | 0.2111 | 0.3267 | −0.3921 |
+| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 12.59 | 15.25 | 11.24 |
+| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 10.54 | 12.79 | 12.44 |
+| loop.phase_step_error_pct | ≤ 20 % | 4.961 | 20.62 | 1.931 |
+| loop.frequency_step_error_pct | ≤ 20 % | 3.405 | 18.19 | 1.583 |
+| loop.start_charge_fc, beyond the pump curve at edge 0 | printed | −6.318 | −6.137 | −9.655 |
+| loop.power_mw, N = 20 at 0.999955 GHz | ≤ 22 mW | 5.048 | | |
 
-The jitter splits at tt into the ring's devices (4.965 ps), the ring's feed (9.263 ps), the pump
-(0.597 ps), vreg (0.262 ps), the filter resistor (0.149 ps) and the DTC (0.055 ps). Under the five
-mismatch samples at tt the trimmed spur reads −48.35, −46.96, −47.03 and −47.00 dBc; the fourth
-sample's pump run started from a false operating point, and `signoff/pending` gives the details.
-At ss the step runs' edge 0 came 839 ps off the aligned edge (the start was corrected to
-332 ppm, outside the 150 ppm the comparison assumes), so the ss step figures compare a different
-stimulus and say nothing about the model's gain.
+The jitter splits at tt into the ring's feed (10.09 ps), the ring's devices (5.355 ps), the pump
+(0.619 ps), vreg (0.283 ps), the filter resistor (0.158 ps) and the DTC (0.057 ps). It rose from
+10.53 ps, and the bandwidth's top from 2.458 MHz, when the model took the ring's lag behind
+vctrl (15 ns at tt in the loop bench's ramp of band 8) and the ring decks took the core's bias loads. Under the five mismatch
+samples at tt the trimmed spur reads −46.0, −48.44, −46.64, −47.08 and −47.79 dBc. The ss
+figures of the step comparison were read from that run's step records with the bench's own
+comparison, which the bench prints once its settling run ends. The ss phase step is listed in
+`signoff/pending`.
 
 ## Simulation time
 
 signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit a21fdac took
-104 minutes (6208 s) on 8 cores, and its processes used 613 CPU minutes. About a minute went
-to the tests, 84 minutes to the specification rows and 18 minutes to the planted faults, while
-the DTC's configuration ran beside the synthesiser's. The loop bench started 35 minutes in,
-after the model and spur benches, and took 47 to 52 minutes a corner with its step runs and
-the block measurements for its model comparison. The model bench took about 25 minutes a
-corner beside the others, and 10 minutes a corner when the planted filter fault reran it.
-The spur bench took about 16 minutes for each corner and each of its five mismatch samples.
-The run is more than twice the 45 minutes and three times the 200 core-minutes aimed at, which
-`signoff/pending` lists.
+104 minutes (6208 s) on 8 cores, and its processes used 613 CPU minutes. In the stopped run on
+d41310a (same machine, the DTC's configuration beside), the model bench took 1000 to 1107 s a
+corner and the spur bench 618 to 829 s for each corner and mismatch sample, against about 1500
+and 1000 s before. The noise estimate now runs at 100 time steps a period with one `.noise` run a
+bias point (147 to 159 CPU seconds a corner against 236 to 284), and the loop bench's model
+comparison runs only the pump, filter and ring decks it reads. The block decks keep their step
+limits, because every larger limit, shorter dwell or split ramp that was tried moved a figure
+past its bound (`doc/failures/model-bench-step-limits.md`). The run stays far over the 45 minutes
+and 200 core-minutes aimed at, which `signoff/pending` lists.
 
 ## Documents
 
