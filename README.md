@@ -272,12 +272,11 @@ the whole 1.6 µs transistor run at tt.
 
 `doc/results.md` holds the figures of every locked row at tt, ss and ff from a clean-clone run
 of `.ci/run`, written by `doc/results.py`. Rows still open are listed, with their reasons and
-best figures, in `signoff/pending`. The table below gives the figures of this revision from
-the benches' own logs (schematic). The model and spur rows come from a clean-clone run of
-`.ci/run` on commit d41310a, which was stopped once its loop bench had failed for the reason
-in `doc/failures/loop-cosim-path-case.md`; the loop rows come from `signoff sim` of the loop
-bench at each corner on commit 10abe60, whose bench code differs from d41310a only in that
-path and in the whole run's start frequency (`make loop`).
+best figures, in `signoff/pending`. The table below gives the figures of the clean-clone run
+of `.ci/run` on commit cabd1dd from the benches' own logs (schematic). An earlier clean-clone run
+on d41310a, stopped once its loop bench had failed for the reason in
+`doc/failures/loop-cosim-path-case.md`, and `signoff sim` of the loop bench on 10abe60 gave the
+same figures.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -303,14 +302,16 @@ The jitter splits at tt into the ring's feed (10.09 ps), the ring's devices (5.3
 vctrl (15 ns at tt in the loop bench's ramp of band 8) and the ring decks took the core's bias loads. Under the five mismatch
 samples at tt the trimmed spur reads −46.0, −48.44, −46.64, −47.08 and −47.79 dBc. The ss
 figures of the step comparison were read from that run's step records with the bench's own
-comparison, which the bench prints once its settling run ends. The ss phase step is listed in
-`signoff/pending`.
+comparison, which the bench prints once its settling run ends; the run on cabd1dd printed the
+same. The ss phase step is listed in `signoff/pending`.
 
 ## Simulation time
 
-signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit a21fdac took
-104 minutes (6208 s) on 8 cores, and its processes used 613 CPU minutes. In the stopped run on
-d41310a (same machine, the DTC's configuration beside), the model bench took 1000 to 1107 s a
+signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit cabd1dd took
+89 minutes (5311 s) on 8 cores, and its processes used 549 CPU minutes (545.7 user, 3.6
+system): 45 s of tests, 67 minutes of specification rows and 21 minutes of planted faults,
+while the DTC's configuration ran beside. The run on a21fdac had taken 104 minutes and 613 CPU
+minutes. In the stopped run on d41310a (same machine), the model bench took 1000 to 1107 s a
 corner and the spur bench 618 to 829 s for each corner and mismatch sample, against about 1500
 and 1000 s before. The noise estimate now runs at 100 time steps a period with one `.noise` run a
 bias point (147 to 159 CPU seconds a corner against 236 to 284), and the loop bench's model
