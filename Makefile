@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LOOP_RUN = build/signoff/txclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop blocks logic results test signoff clean
+.PHONY: setup loop blocks sampler-offset logic logic-long results test signoff clean
 
 BLOCKS = bias regulator charge_pump pfd bang_bang
 CORNERS = tt ss ff
@@ -31,8 +31,23 @@ blocks: setup
 	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  signoff sim signoff/txclk.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
 
+SAMPLER_RUNS = tt:10 tt:30 ss:30 ff:30
+SAMPLER_OUT = build/sampler_offset
+
+# Sampler offset under mismatch: the sign-off row's own samples, then 30 at each corner
+# Every run is recorded before the first failure is passed on, so failed samples reach the page.
+sampler-offset: setup
+	status=0; for run in $(SAMPLER_RUNS); do corner=$${run%:*}; samples=$${run#*:}; \
+	  signoff sim signoff/txclk.toml sampler_offset --corner $$corner --samples $$samples -j 3 \
+	    --out $(SAMPLER_OUT)/$${corner}_$$samples || status=1; done; \
+	$(PYTHON) doc/sampler_offset.py --build $(SAMPLER_OUT) $(SAMPLER_RUNS) && exit $$status
+
 logic: setup
 	$(PYTHON) tests/logic/run_logic.py
+
+# Logic cases of more than about 200000 reference cycles, outside CI
+logic-long: setup
+	$(PYTHON) tests/logic/run_logic.py --long --jobs 3 --out build/logic_long
 
 results:
 	$(PYTHON) doc/results.py

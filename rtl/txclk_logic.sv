@@ -3,13 +3,15 @@
 `timescale 1ps / 1ps
 
 module txclk_logic #(
-    // fast_start is held 7.68 us, 1.75 times the regulator's 4.4 us settling at ss.
+    // fast_start is held 7.68 us, three times the regulator's 2.5 us settling at ss.
     parameter int STARTUP_CYCLES    = 384,
+    parameter int SETTINGS_CYCLES   = 256,
     parameter int PRESET_CYCLES     = 64,
     parameter int VCTRL_FAIL_CYCLES = 1024,
     parameter int LOSS_VCTRL_CYCLES = 256,
     parameter int LOSS_RUN          = 2048,
     parameter int GEARS             = 4,
+    parameter int MAX_GEARED_SHIFT  = 10,
     parameter int GEAR_WINDOW       = 64,
     parameter int SETTLE_NET        = 24,
     parameter int SETTLE_WINDOWS    = 8,
@@ -53,10 +55,12 @@ module txclk_logic #(
     localparam logic [2:0] LMS       = 3'd5;
     localparam logic [2:0] STATUS    = 3'd6;
 
-    localparam logic [1:0] CAUSE_GAIN_END = 2'd0;
-    localparam logic [1:0] CAUSE_TRIM_END = 2'd1;
-    localparam logic [1:0] CAUSE_BAND     = 2'd2;
-    localparam logic [1:0] CAUSE_NO_LOCK  = 2'd3;
+    localparam logic [2:0] CAUSE_NONE       = 3'd0;
+    localparam logic [2:0] CAUSE_GAIN_END   = 3'd1;
+    localparam logic [2:0] CAUSE_TRIM_END   = 3'd2;
+    localparam logic [2:0] CAUSE_BAND       = 3'd3;
+    localparam logic [2:0] CAUSE_NO_LOCK    = 3'd4;
+    localparam logic [2:0] CAUSE_NO_DIVIDER = 3'd5;
 
     typedef enum logic [3:0] {
         IDLE      = 4'd0,
@@ -103,7 +107,7 @@ module txclk_logic #(
     // Status held by the sequencer
     state_t      state;
     logic        calibrated;
-    logic [1:0]  cause;
+    logic [2:0]  cause;
     logic [11:0] gain_readback;
     logic [5:0]  trim_readback;
 
@@ -177,7 +181,7 @@ module txclk_logic #(
                         end
                         STATUS: begin
                             clear_lock_lost <= reg_write_data[1];
-                            if (reg_write_data[6])
+                            if (reg_write_data[7])
                                 bad_write <= 1'b0;
                         end
                         default: ;
@@ -195,7 +199,7 @@ module txclk_logic #(
             BAND:     reg_read_data = {12'd0, band, 12'd0, override_band};
             DTC_GAIN: reg_read_data = {4'd0, gain_readback, 4'd0, gain_preset};
             LMS:      reg_read_data = {10'd0, trim_readback, 8'd0, offset_shift, step_shift};
-            STATUS:   reg_read_data = {20'd0, state, 1'b0, bad_write, cause, cal_fail, calibrated,
+            STATUS:   reg_read_data = {20'd0, state, bad_write, cause, cal_fail, calibrated,
                                        lock_lost, locked};
             default:  reg_read_data = '0;
         endcase
@@ -352,40 +356,77 @@ module txclk_logic #(
     logic [9:0]  candidate_error;
     logic        neighbour_tried;
     logic        lms_run;
+    logic        gain_hold;
+    logic        calibration_load;
+    logic        end_seen;
+    logic [20:0] ratio_taken;
     logic [22:0] lock_timer;
     logic [10:0] vctrl_outside_cycles;
     logic        off_window;
     logic        integer_ratio;
+    logic        near_integer;
+    logic        ratio_changed;
     logic        lock_ready;
+    logic        lock_held;
     logic        timed_out;
     logic        vctrl_stuck;
     logic        pinned_high;
     logic [3:0]  neighbour;
 
     assign integer_ratio = frac == 16'd0;
+    assign ratio_changed = {n_int, frac} != ratio_taken;
+
+    // Spot a fraction within 64/65536 of an integer
+    // Its spur lies below 49 kHz, far inside the loop, and its filtered regressor leaves the
+    // deadband on so few cycles that G can take longer than any timeout to settle. Lock is
+    // then declared without waiting for G, which goes on settling in lock.
+    logic [15:0] frac_below;
+
+    assign frac_below   = 16'd0 - frac;
+    assign near_integer = frac[15:6] == 10'd0 || frac_below[15:6] == 10'd0;
 
     // Time out after 2^(22 - shift) cycles
     // At gear 0 G moves at most 2^shift / 256 codes a cycle, so this is four times its walk
-    // from end to end and a short DTC reaches gain end first. Near an integer ratio the gain
-    // loop moves on only a few cycles of each spur period, and its gears and settling took up
-    // to 40000 cycles in the model's trimmed spur sweep on the corner fits. Large steps keep a
-    // floor of 16384 cycles.
+    // from end to end and a short DTC reaches gain end first. Large steps keep a floor of
+    // 16384 cycles. A loop whose count and window hold when the time runs out locks with the
+    // LMS loops still running and calibrated clear, so no fraction depends on how fast or
+    // whether G settles.
     assign timed_out = lock_timer[step_shift > 4'd8 ? 5'd14 : 5'd22 - 5'(step_shift)];
 
     assign vctrl_stuck = vctrl_outside_cycles >= 11'(VCTRL_FAIL_CYCLES);
     assign pinned_high = vctrl_high_sync[1];
-    assign neighbour = pinned_high ? (band == 4'd15 ? band : band + 4'd1)
-                                   : (band == 4'd0 ? band : band - 4'd1);
 
-    // Lock needs the LMS loops settled and balanced, except that G is not trimmed at an
-    // integer ratio, and with the LMS loops off only the count and window hold.
-    assign lock_ready = count_near && !count_vctrl_outside
-                        && (!lms_enable || (balanced_sync[1]
-                                            && (gain_settled_sync[1] || integer_ratio)));
+    // Retry the band on the pinned side, or the only neighbour of an end band
+    always_comb begin
+        if (pinned_high)
+            neighbour = band == 4'd15 ? 4'd14 : band + 4'd1;
+        else
+            neighbour = band == 4'd0 ? 4'd1 : band - 4'd1;
+    end
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    // Lock needs the count and window, the LMS loops running and balanced and G settled,
+    // except that G is not trimmed at an integer ratio and is left to settle in lock next to
+    // one. With the LMS loops off, or once the timeout runs out, the count and window alone
+    // make lock.
+    assign lock_held  = count_near && !count_vctrl_outside;
+    assign lock_ready = lock_held && (!lms_enable
+                                      || (lms_run && balanced_sync[1]
+                                          && (gain_settled_sync[1] || integer_ratio
+                                              || near_integer)));
+
+    // The analog controls are flops set from the next state, so no decode of a changing
+    // state register can glitch them.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin : sequencer
+        state_t next;
+        logic   hold;
+
+        next = state;
+        hold = gain_hold;
         if (!ref_rst_n) begin
             state                <= IDLE;
+            bias_enable          <= 1'b0;
+            fast_start           <= 1'b0;
+            preset               <= 1'b0;
             wait_cycles          <= '0;
             windows_seen         <= '0;
             search_bit           <= '0;
@@ -394,6 +435,10 @@ module txclk_logic #(
             neighbour_tried      <= 1'b0;
             band                 <= 4'd8;
             lms_run              <= 1'b0;
+            gain_hold            <= 1'b0;
+            calibration_load     <= 1'b0;
+            end_seen             <= 1'b0;
+            ratio_taken          <= '0;
             lock_timer           <= '0;
             vctrl_outside_cycles <= '0;
             off_window           <= 1'b0;
@@ -401,8 +446,9 @@ module txclk_logic #(
             lock_lost            <= 1'b0;
             calibrated           <= 1'b0;
             cal_fail             <= 1'b0;
-            cause                <= CAUSE_GAIN_END;
+            cause                <= CAUSE_NONE;
         end else begin
+
             if (clear_lock_lost)
                 lock_lost <= 1'b0;
 
@@ -418,16 +464,29 @@ module txclk_logic #(
                 windows_seen <= windows_seen + 2'd1;
 
             if (!enable) begin
-                state    <= IDLE;
-                lms_run  <= 1'b0;
-                locked   <= 1'b0;
+                next       = IDLE;
+                lms_run    <= 1'b0;
+                locked     <= 1'b0;
+                calibrated <= 1'b0;
+                cal_fail   <= 1'b0;
             end else if (start_request) begin
-                state           <= STARTUP;
+                next            = STARTUP;
                 wait_cycles     <= '0;
                 lms_run         <= 1'b0;
+                hold            = 1'b0;
+                end_seen        <= 1'b0;
                 locked          <= 1'b0;
                 calibrated      <= 1'b0;
                 cal_fail        <= 1'b0;
+                cause           <= CAUSE_NONE;
+                neighbour_tried <= 1'b0;
+            end else if (ratio_changed && (state == PRESETTING || state == SEARCH || state == CHOOSE
+                                           || state == CLOSE || state == ACQUIRE)) begin
+                // Start over on a ratio written during calibration
+                // The band and G in hand belong to the old ratio.
+                next            = SETTINGS;
+                wait_cycles     <= '0;
+                lms_run         <= 1'b0;
                 neighbour_tried <= 1'b0;
             end else begin
                 case (state)
@@ -436,15 +495,21 @@ module txclk_logic #(
                     // Hold fast_start while the regulator settles
                     STARTUP: begin
                         wait_cycles <= wait_cycles + 16'd1;
-                        if (wait_cycles == 16'(STARTUP_CYCLES - 1))
-                            state <= SETTINGS;
+                        if (wait_cycles == 16'(STARTUP_CYCLES - 1)) begin
+                            next        = SETTINGS;
+                            wait_cycles <= '0;
+                        end
                     end
 
                     // Wait for the divider domain to take the ratio
+                    // The divider domain leaves reset only on div_clk edges, so a ring or
+                    // prescaler that never starts ends here.
                     SETTINGS: begin
+                        wait_cycles <= wait_cycles + 16'd1;
                         if (settings_current) begin
-                            state       <= PRESETTING;
+                            next        = PRESETTING;
                             wait_cycles <= '0;
+                            ratio_taken <= {n_int, frac};
                             search_bit  <= 4'b1000;
                             candidate   <= 4'd0;
                             if (band_override) begin
@@ -452,6 +517,11 @@ module txclk_logic #(
                             end else begin
                                 band <= 4'b1000;
                             end
+                        end else if (wait_cycles == 16'(SETTINGS_CYCLES - 1)) begin
+                            next     = FAILED;
+                            hold     = 1'b1;
+                            cal_fail <= 1'b1;
+                            cause    <= CAUSE_NO_DIVIDER;
                         end
                     end
 
@@ -461,9 +531,9 @@ module txclk_logic #(
                         if (wait_cycles == 16'(PRESET_CYCLES - 1)) begin
                             windows_seen <= '0;
                             if (band_override || neighbour_tried)
-                                state <= CLOSE;
+                                next = CLOSE;
                             else
-                                state <= SEARCH;
+                                next = SEARCH;
                         end
                     end
 
@@ -477,8 +547,8 @@ module txclk_logic #(
                                 candidate <= band;
                             search_bit <= search_bit >> 1;
                             if (search_bit == 4'b0001) begin
-                                state <= CHOOSE;
-                                band  <= count <= 10'(COUNT_TARGET) ? band : candidate;
+                                next = CHOOSE;
+                                band <= count <= 10'(COUNT_TARGET) ? band : candidate;
                                 candidate_error <= '1;
                             end else begin
                                 band <= (count <= 10'(COUNT_TARGET) ? band : candidate)
@@ -495,59 +565,70 @@ module txclk_logic #(
                                 candidate       <= band;
                                 candidate_error <= count_error;
                                 if (band == 4'd15 || count > 10'(COUNT_TARGET))
-                                    state <= CLOSE;
+                                    next = CLOSE;
                                 else
                                     band <= band + 4'd1;
                             end else begin
                                 if (count_error >= candidate_error)
                                     band <= candidate;
-                                state <= CLOSE;
+                                next = CLOSE;
                             end
                         end
                     end
 
-                    // Close the loop with G at its preset
+                    // Close the loop with G at its preset, or where an end in lock left it
                     CLOSE: begin
                         lock_timer <= '0;
                         lms_run    <= 1'b0;
-                        state      <= ACQUIRE;
+                        next       = ACQUIRE;
                     end
 
                     // Start both LMS loops on the count and window, then wait for lock
                     ACQUIRE: begin
                         lock_timer <= lock_timer + 23'd1;
-                        if (count_done && count_near && !count_vctrl_outside && lms_enable)
+                        if (!lms_enable) begin
+                            if (lms_run)
+                                hold = 1'b1;
+                            lms_run <= 1'b0;
+                        end else if (count_done && count_near && !count_vctrl_outside) begin
                             lms_run <= 1'b1;
+                        end
 
                         if (gain_end_sync[1]) begin
-                            state    <= FAILED;
+                            next     = FAILED;
                             cal_fail <= 1'b1;
                             cause    <= CAUSE_GAIN_END;
                         end else if (trim_end_sync[1]) begin
-                            state    <= FAILED;
+                            next     = FAILED;
                             cal_fail <= 1'b1;
                             cause    <= CAUSE_TRIM_END;
                         end else if (vctrl_stuck && ((pinned_high && band == 4'd15)
                                                      || (!pinned_high && band == 4'd0))) begin
-                            state    <= FAILED;
+                            next     = FAILED;
                             cal_fail <= 1'b1;
                             cause    <= CAUSE_BAND;
+                        end else if (timed_out && !vctrl_stuck && lock_held) begin
+                            // Lock with the loops still settling once the timeout runs out
+                            next       = LOCKED;
+                            locked     <= 1'b1;
+                            calibrated <= 1'b0;
+                            off_window <= 1'b0;
                         end else if (vctrl_stuck || timed_out) begin
                             lms_run <= 1'b0;
                             if (neighbour_tried || band_override) begin
-                                state    <= FAILED;
+                                next     = FAILED;
                                 cal_fail <= 1'b1;
                                 cause    <= CAUSE_NO_LOCK;
                             end else begin
                                 neighbour_tried <= 1'b1;
                                 band            <= neighbour;
-                                state           <= PRESETTING;
+                                next            = PRESETTING;
                                 wait_cycles     <= '0;
                             end
-                        end else if (count_done && lock_ready && (lms_run || !lms_enable)) begin
-                            state      <= LOCKED;
+                        end else if (count_done && lock_ready) begin
+                            next       = LOCKED;
                             locked     <= 1'b1;
-                            calibrated <= lms_enable && !integer_ratio;
+                            calibrated <= lms_enable && !integer_ratio && gain_settled_sync[1];
                             off_window <= 1'b0;
                         end
                     end
@@ -558,12 +639,35 @@ module txclk_logic #(
                     LOCKED: begin
                         if (count_done)
                             off_window <= count_off;
-                        if (gain_end_sync[1] || trim_end_sync[1]) begin
-                            state    <= FAILED;
-                            locked   <= 1'b0;
-                            lms_run  <= 1'b0;
-                            cal_fail <= 1'b1;
-                            cause    <= gain_end_sync[1] ? CAUSE_GAIN_END : CAUSE_TRIM_END;
+                        if (lms_run && !lms_enable) begin
+                            lms_run <= 1'b0;
+                            hold    = 1'b1;
+                        end
+                        if (lms_run && !integer_ratio && gain_settled_sync[1])
+                            calibrated <= 1'b1;
+
+                        if (lms_run && (gain_end_sync[1] || trim_end_sync[1])) begin
+                            // Hold G and trim at an end, and relock once
+                            // An end before G has settled in this lock, or a second end, is
+                            // a DTC that cannot be calibrated.
+                            locked     <= 1'b0;
+                            lms_run    <= 1'b0;
+                            hold       = 1'b1;
+                            calibrated <= 1'b0;
+                            if (end_seen || !(calibrated || integer_ratio)) begin
+                                next     = FAILED;
+                                cal_fail <= 1'b1;
+                                cause    <= gain_end_sync[1] ? CAUSE_GAIN_END : CAUSE_TRIM_END;
+                            end else begin
+                                end_seen        <= 1'b1;
+                                lock_lost       <= 1'b1;
+                                neighbour_tried <= 1'b0;
+                                wait_cycles     <= '0;
+                                if (auto_relock)
+                                    next = SETTINGS;
+                                else
+                                    next = LOST;
+                            end
                         end else if ((count_done && count_off && off_window) || long_run_sync[1]
                                      || vctrl_outside_cycles >= 11'(LOSS_VCTRL_CYCLES)) begin
                             locked          <= 1'b0;
@@ -571,31 +675,40 @@ module txclk_logic #(
                             lms_run         <= 1'b0;
                             calibrated      <= 1'b0;
                             neighbour_tried <= 1'b0;
-                            if (auto_relock) begin
-                                state       <= SETTINGS;
-                            end else begin
-                                state       <= LOST;
-                            end
+                            wait_cycles     <= '0;
+                            if (auto_relock)
+                                next = SETTINGS;
+                            else
+                                next = LOST;
                         end
                     end
 
                     LOST: ;
 
+                    // Keep G and trim readable after a failure
                     FAILED: begin
                         lms_run <= 1'b0;
+                        hold    = 1'b1;
                         locked  <= 1'b0;
                     end
 
-                    default: state <= IDLE;
+                    default: next = IDLE;
                 endcase
             end
+
+            // Load the preset G and mid trim until the loop closes, unless they are held
+            gain_hold        <= hold;
+            calibration_load <= !hold && (next == STARTUP || next == SETTINGS
+                                          || next == PRESETTING || next == SEARCH
+                                          || next == CHOOSE || next == CLOSE);
+
+            state       <= next;
+            bias_enable <= next != IDLE;
+            fast_start  <= next == STARTUP;
+            preset      <= next == STARTUP || next == SETTINGS || next == PRESETTING
+                           || next == SEARCH || next == CHOOSE;
         end
     end
-
-    assign bias_enable = state != IDLE;
-    assign fast_start  = state == STARTUP;
-    assign preset      = state == STARTUP || state == SETTINGS || state == PRESETTING
-                         || state == SEARCH || state == CHOOSE;
 
     // Divider domain
 
@@ -644,8 +757,10 @@ module txclk_logic #(
     logic       early_captured;
     logic [1:0] early_sync;
     logic [1:0] lms_run_sync;
+    logic [1:0] load_sync;
     logic       decision;
     logic       running;
+    logic       loading;
 
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
@@ -658,13 +773,16 @@ module txclk_logic #(
         if (!div_rst_n) begin
             early_sync   <= '0;
             lms_run_sync <= '0;
+            load_sync    <= '0;
         end else begin
             early_sync   <= {early_sync[0], early_captured};
             lms_run_sync <= {lms_run_sync[0], lms_run};
+            load_sync    <= {load_sync[0], calibration_load};
         end
     end
     assign decision = early_sync[1];
     assign running  = lms_run_sync[1];
+    assign loading  = load_sync[1];
 
     // Count divider edges in Gray code
     logic [9:0] div_count;
@@ -752,17 +870,28 @@ module txclk_logic #(
 
     // Trim the DTC gain
     // Sign-sign LMS: G moves up when the decision and the filtered regressor agree. The step
-    // starts 2^GEARS times larger, so that G reaches the whole corner spread from one preset.
+    // starts up to 2^GEARS times larger, so that G reaches the whole corner spread from one
+    // preset.
     logic        gain_up;
     logic        gain_move;
     logic [20:0] gain_stepped;
     logic [19:0] gain_step;
     logic [2:0]  gear;
     logic        gain_stepping;
+    logic [4:0]  geared_shift;
+    logic [4:0]  step_exponent;
 
     assign gain_move     = filtered_sign[EARLY_LATENCY] != 2'b00;
     assign gain_up       = decision == (filtered_sign[EARLY_LATENCY] == 2'b01);
-    assign gain_step     = 20'd1 << (5'(div_step_shift) + 5'(gear));
+    // Cap the geared step at four codes
+    // Next to an integer G moves only in bursts of about 80 cycles at each accumulator wrap,
+    // and a larger geared step overshoots within one burst. A programmed step above the cap
+    // is kept as it is.
+    assign geared_shift  = 5'(div_step_shift) + 5'(gear);
+    assign step_exponent = div_step_shift >= 4'(MAX_GEARED_SHIFT) ? 5'(div_step_shift)
+                           : geared_shift > 5'(MAX_GEARED_SHIFT) ? 5'(MAX_GEARED_SHIFT)
+                           : geared_shift;
+    assign gain_step     = 20'd1 << step_exponent;
     assign gain_stepped  = gain_up ? {1'b0, gain_accumulator} + {1'b0, gain_step}
                                    : {1'b0, gain_accumulator} - {1'b0, gain_step};
     assign gain_stepping = running && gain_move && !gain_end && !gain_stepped[20]
@@ -772,8 +901,10 @@ module txclk_logic #(
         if (!div_rst_n) begin
             gain_accumulator <= {12'd1741, 8'd0};
             gain_end         <= 1'b0;
-        end else if (!running) begin
+        end else if (loading) begin
             gain_accumulator <= {div_gain_preset, 8'd0};
+            gain_end         <= 1'b0;
+        end else if (!running) begin
             gain_end         <= 1'b0;
         end else if (gain_stepping) begin
             gain_accumulator <= gain_stepped[19:0];
@@ -870,8 +1001,9 @@ module txclk_logic #(
             trim_end       <= 1'b0;
         end else if (!running) begin
             offset_balance <= '0;
-            trim_code      <= 6'd32;
             trim_end       <= 1'b0;
+            if (loading)
+                trim_code <= 6'd32;
         end else if (!trim_end) begin
             if (offset_balance + (decision ? 18'sd1 : -18'sd1) >= offset_limit) begin
                 offset_balance <= '0;
@@ -955,9 +1087,12 @@ module txclk_logic #(
                 run_length <= run_length + 12'd1;
             long_run <= running && run_length >= 12'(LOSS_RUN);
 
+            if (!running)
+                balanced <= 1'b0;
+            else if (decision_cycle == 7'd127)
+                balanced <= early_count >= 8'd32 && early_count <= 8'd96 && longest_run <= 12'd16;
+
             if (decision_cycle == 7'd127) begin
-                balanced    <= running && early_count >= 8'd32 && early_count <= 8'd96
-                               && longest_run <= 12'd16;
                 early_count <= 8'(decision);
                 longest_run <= '0;
             end else begin

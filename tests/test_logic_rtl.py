@@ -1,6 +1,7 @@
 # Logic RTL reads and resets cleanly
 
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -50,3 +51,45 @@ def test_reset_case_sees_an_unreset_register(tmp_path):
     result = reset_case(tmp_path, [str(mutant), "rtl/accumulator.sv"])
     assert result["figures"]["reset_unknowns"] > 0
     assert result["failures"]
+
+
+def synthesised(tmp_path, sources):
+    """The logic after Yosys synthesis, as its JSON netlist's top module."""
+    netlist = tmp_path / "synth.json"
+    print(f"synthesising {sources} in Yosys", flush=True)
+    script = (f"read_slang {' '.join(sources)}; synth -top txclk_logic -flatten; "
+              f"write_json {netlist}")
+    subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, check=True)
+    return json.loads(netlist.read_text())["modules"]["txclk_logic"]
+
+
+def pin_drivers(module, port):
+    """Type of the cell that drives each bit of an output port, None where no cell does."""
+    drivers = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"].get(pin) == "output":
+                for bit in bits:
+                    drivers[bit] = cell["type"]
+    return [drivers.get(bit) for bit in module["ports"][port]["bits"]]
+
+
+def is_flop(cell_type):
+    return cell_type is not None and re.fullmatch(r"\$_(S|AL)?DFF(E|SR|SRE|CE)?_\w+_", cell_type) is not None
+
+
+def test_analog_controls_are_flop_outputs(tmp_path):
+    module = synthesised(tmp_path, SOURCES)
+    for port in ("bias_enable", "fast_start", "preset"):
+        drivers = pin_drivers(module, port)
+        print(f"{port} driven by {drivers}", flush=True)
+        assert drivers and all(is_flop(driver) for driver in drivers), (port, drivers)
+
+
+def test_pin_drivers_tell_a_gate_from_a_flop(tmp_path):
+    # Read data is decoded from the address, so its pins must read as gates
+    module = synthesised(tmp_path, SOURCES)
+    assert not any(is_flop(driver) for driver in pin_drivers(module, "reg_read_data"))
+    assert all(is_flop(driver) for driver in pin_drivers(module, "locked"))
+    assert is_flop("$_DFF_PN0_") and is_flop("$_DFFE_PN0P_") and is_flop("$_SDFFE_PP0P_")
+    assert not is_flop("$_NAND_") and not is_flop("$_DLATCH_P_") and not is_flop(None)

@@ -15,15 +15,17 @@ from cocotb.triggers import RisingEdge, Timer
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.pll_model import Loop, Params, ideal_gain  # noqa: E402
+from model.pll_model import Loop, Params, best_gain, ideal_gain  # noqa: E402
 
 REF_PERIOD_PS = 20000
 COUNT_TARGET = 128
 STARTUP_CYCLES = 384
 
-# Register addresses
+# Register addresses and sequencer states
 CONTROL, DIVIDE, FRACTION, BAND, DTC_GAIN, LMS, STATUS = range(7)
-CAUSES = ["gain end", "trim end", "band", "no lock"]
+SETTINGS, PRESETTING, SEARCH, CHOOSE, CLOSE, ACQUIRE, LOCKED, FAILED = 2, 3, 4, 5, 6, 7, 8, 10
+GAIN_TOP = 4094
+CAUSES = ["none", "gain end", "trim end", "band", "no lock", "no divider", "reserved", "reserved"]
 
 
 def load_case():
@@ -69,10 +71,11 @@ class Bench:
         self.alignment_errors = 0
         self.longest_locked_run = 0
         self.hold_watch = None
+        self.chatter_low = False
         self.stop = False
         self.log = dut._log
 
-    async def start(self):
+    async def start(self, divider=True):
         dut = self.dut
         dut.rst_n.value = 1
         dut.reg_address.value = 0
@@ -88,7 +91,8 @@ class Bench:
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
         cocotb.start_soon(Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start())
-        cocotb.start_soon(self.drive_divider())
+        if divider:
+            cocotb.start_soon(self.drive_divider())
         await Timer(100, unit="ns")
         dut.rst_n.value = 1
         await RisingEdge(dut.ref_clk)
@@ -161,7 +165,9 @@ class Bench:
             delay = resolution_ps(edge.phase_error_s)
             await Timer(delay, unit="ps")
             # Write only the inputs that change, since every write costs a simulator call
-            for handle, value in ((dut.early, int(edge.early)), (dut.vctrl_low, int(edge.vctrl_low)),
+            # A chattering low comparator reads low on every other edge once the loop closes
+            low = int(edge.vctrl_low or (self.chatter_low and pump_on and self.edges % 2 == 0))
+            for handle, value in ((dut.early, int(edge.early)), (dut.vctrl_low, low),
                                   (dut.vctrl_high, int(edge.vctrl_high))):
                 if inputs[handle] != value:
                     handle.value = value
@@ -219,10 +225,35 @@ class Bench:
         if gain_preset is not None:
             await self.write(DTC_GAIN, gain_preset)
 
-    async def start_sequence(self, auto_relock=True, lms=True):
-        control = 0b1 | (int(auto_relock) << 2) | (int(lms) << 3)
+    async def start_sequence(self, auto_relock=True, lms=True, band_override=False):
+        control = self.control(auto_relock=auto_relock, lms=lms, band_override=band_override)
         await self.write(CONTROL, control)
         await self.write(CONTROL, control | 0b10)
+
+    @staticmethod
+    def control(enable=True, auto_relock=True, lms=True, band_override=False):
+        return (int(enable) | (int(auto_relock) << 2) | (int(lms) << 3)
+                | (int(band_override) << 4))
+
+    async def set_steps(self, step_shift, offset_shift=4):
+        await self.write(LMS, step_shift | (offset_shift << 4))
+
+    def set_params(self, params):
+        """Change the loop's parameters between two edges, as a drifting circuit does."""
+        self.params = params
+        self.loop.params = params
+
+    async def wait_until(self, condition, limit_cycles, label, every=5000):
+        """Wait up to limit_cycles reference cycles for condition(); return the cycles taken."""
+        for cycle in range(limit_cycles):
+            await RisingEdge(self.dut.ref_clk)
+            if condition():
+                return cycle + 1
+            if cycle % every == every - 1:
+                self.log.info("%s: %d cycles, state %d, band %d, G %d, trim %d", label, cycle + 1,
+                              int(self.dut.state.value), int(self.dut.band.value),
+                              int(self.dut.gain.value), int(self.dut.trim.value))
+        return None
 
     async def status(self):
         value = await self.read(STATUS)
@@ -231,8 +262,8 @@ class Bench:
             "lock_lost": (value >> 1) & 1,
             "calibrated": (value >> 2) & 1,
             "cal_fail": (value >> 3) & 1,
-            "cause": CAUSES[(value >> 4) & 3],
-            "bad_write": (value >> 6) & 1,
+            "cause": CAUSES[(value >> 4) & 7],
+            "bad_write": (value >> 7) & 1,
             "state": (value >> 8) & 15,
         }
 
@@ -313,7 +344,7 @@ class Checks:
         assert not self.failures, "; ".join(self.failures)
 
 
-def judge_lock(checks, bench, case, acquired, hold_records):
+def judge_lock(checks, bench, case, acquired, hold_records, moment="when lock is declared"):
     """Check a lock and the cycles held after it."""
     params = bench.params
     n = case["n"]
@@ -345,12 +376,14 @@ def judge_lock(checks, bench, case, acquired, hold_records):
     # Judge the trimmed gain
     fraction = n - math.floor(n)
     if fraction > 0:
-        target = ideal_gain(params, n)
+        # Judge G against the fit over the codes in use where the case asks for it, since
+        # a measured DTC curve's INL moves that fit off the ideal gain
+        target = best_gain(params, n) if case.get("target") == "best" else ideal_gain(params, n)
         if acquired.get("gain_at_lock") is not None:
             lock_pct = 100.0 * (acquired["gain_at_lock"] - target) / target
             checks.figures["gain_error_at_lock_pct"] = lock_pct
             checks.expect(abs(lock_pct) < 1.0,
-                          f"G within 1 % of {target:.0f} when lock is declared "
+                          f"G within 1 % of {target:.0f} {moment} "
                           f"({acquired['gain_at_lock']}, {lock_pct:+.2f} %)")
         mean_gain = sum(gains) / len(gains)
         error_pct = 100.0 * (mean_gain - target) / target
@@ -599,7 +632,7 @@ async def register_writes(dut):
         checks.expect(after == before, f"write {value} to {address} keeps {before} ({after})")
         if kept is not None:
             checks.expect(after & 0xFFF == kept, f"register {address} still reads {kept}")
-        await bench.write(STATUS, 1 << 6)
+        await bench.write(STATUS, 1 << 7)
         status = await bench.status()
         checks.expect(status["bad_write"] == 0, "bad_write clears on write")
 
@@ -657,4 +690,307 @@ async def reset_unknowns(dut):
     for item in sorted(unknown):
         dut._log.error("unknown: %s", item)
     checks.expect(not unknown, f"no unknown output after reset ({len(unknown)})")
+    checks.finish()
+
+
+@cocotb.test()
+async def near_integer(dut):
+    """A fraction next to an integer locks before G has settled, and G then settles in lock."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.set_steps(case.get("step_shift", 6))
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(case.get("limit_cycles", 20000), case["name"])
+    checks.figures["lock_time_us"] = acquired["lock_time_us"]
+    checks.expect(acquired["locked"] == 1 and acquired["cal_fail"] == 0,
+                  f"locked within {case.get('limit_cycles', 20000)} cycles at N = {case['n']:.6f}")
+    if not acquired["locked"]:
+        checks.finish()
+        return
+
+    # Hold lock only, where G is not required to settle
+    if "calibrate_cycles" not in case:
+        mark = len(bench.records)
+        await bench.wait_cycles(case["hold_cycles"], case["name"], every=4096)
+        held = bench.records[mark:]
+        target = ideal_gain(params, case["n"])
+        checks.figures.update({
+            "held_cycles": len(held),
+            "worst_phase_error_ps": max(abs(r[1]) for r in held) * 1e12,
+            "gain_worst_error_pct": 100 * max(abs(r[4] - target) for r in held) / target,
+            "calibrated": int(dut.calibrated.value)})
+        checks.expect(all(r[6] for r in held), f"lock held over {case['hold_cycles']} cycles")
+        checks.expect(all(params.vctrl_low_v < r[3] < params.vctrl_high_v for r in held),
+                      "vctrl inside the window")
+        status = await bench.status()
+        checks.expect(status["lock_lost"] == 0 and status["cal_fail"] == 0,
+                      "no lock_lost, no cal_fail")
+        checks.finish()
+        return
+
+    # Wait for G to settle in lock
+    start_us = bench.time_us()
+    cycles = await bench.wait_until(lambda: int(dut.calibrated.value) or not int(dut.locked.value),
+                                    case["calibrate_cycles"], case["name"], every=20000)
+    calibrated = cycles is not None and int(dut.calibrated.value) == 1
+    checks.figures["calibrated_after_lock_us"] = bench.time_us() - start_us
+    checks.expect(calibrated and int(dut.locked.value) == 1,
+                  f"calibrated in lock within {case['calibrate_cycles']} cycles")
+    acquired["gain_at_lock"] = int(dut.gain.value) if calibrated else None
+    mark = len(bench.records)
+    await bench.wait_cycles(case.get("hold_cycles", 4096), case["name"])
+    judge_lock(checks, bench, case, acquired, bench.records[mark:], "when calibrated is set")
+    status = await bench.status()
+    checks.expect(status["lock_lost"] == 0 and status["calibrated"] == 1,
+                  "no lock_lost, calibrated still set")
+    checks.finish()
+
+
+@cocotb.test()
+async def near_integer_short_dtc(dut):
+    """A short DTC next to an integer may lock first, but must end in cal_fail, gain end,
+    with locked dropped and never calibrated."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    seen = {"locked": False, "calibrated": False}
+
+    def watch():
+        seen["locked"] = seen["locked"] or bool(int(dut.locked.value))
+        seen["calibrated"] = seen["calibrated"] or bool(int(dut.calibrated.value))
+        return bool(int(dut.cal_fail.value))
+
+    cycles = await bench.wait_until(watch, case["limit_cycles"], case["name"], every=20000)
+    status = await bench.status()
+    checks.figures["fail_time_us"] = bench.time_us()
+    checks.figures["locked_first"] = int(seen["locked"])
+    checks.expect(cycles is not None and status["cal_fail"] == 1,
+                  f"cal_fail raised within {case['limit_cycles']} cycles")
+    checks.expect(status["cause"] == "gain end", f"cause reads gain end ({status['cause']})")
+    checks.expect(status["locked"] == 0, "locked dropped")
+    checks.expect(not seen["calibrated"], "never calibrated")
+    checks.finish()
+
+
+@cocotb.test()
+async def ratio_write(dut):
+    """A ratio written after SETTINGS and before lock restarts the sequencer on the new ratio."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"])
+    await bench.start_sequence()
+    reached = await bench.wait_until(lambda: int(dut.state.value) == case["write_state"], 20000,
+                                     case["name"])
+    checks.expect(reached is not None, f"state {case['write_state']} reached")
+    first_band = int(dut.band.value)
+
+    # Write the new ratio and watch the sequencer go back
+    await bench.configure(case["jump_n"])
+    back = await bench.wait_until(lambda: int(dut.state.value) == SETTINGS, 64, case["name"])
+    checks.expect(back is not None, "sequencer back in SETTINGS after the write")
+    relock = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"] + " relock")
+    relock["fast_start_cycles"] = STARTUP_CYCLES
+    mark = len(bench.records)
+    await bench.wait_cycles(4096, case["name"])
+    judge_lock(checks, bench, dict(case, n=case["jump_n"]), relock, bench.records[mark:])
+    checks.figures["first_band"] = first_band
+    checks.figures["second_band"] = int(dut.band.value)
+    status = await bench.status()
+    checks.expect(status["cal_fail"] == 0, "no cal_fail")
+    checks.finish()
+
+
+@cocotb.test()
+async def div_dead(dut):
+    """A divider that never toggles ends in cal_fail with its own cause."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start(divider=False)
+    await bench.configure(case["n"])
+    await bench.start_sequence()
+    cycles = await bench.wait_until(lambda: int(dut.cal_fail.value), case["limit_cycles"],
+                                    case["name"])
+    status = await bench.status()
+    checks.figures["fail_cycles"] = cycles
+    checks.expect(cycles is not None and status["cal_fail"] == 1,
+                  f"cal_fail within {case['limit_cycles']} reference cycles of start")
+    checks.expect(status["cause"] == "no divider", f"cause reads no divider ({status['cause']})")
+    checks.expect(status["state"] == FAILED, f"state reads failed ({status['state']})")
+    checks.expect(int(dut.preset.value) == 0 and status["locked"] == 0, "preset released, not locked")
+    checks.finish()
+
+
+def drift_lsb(bench, lsb_s):
+    bench.set_params(dataclasses.replace(bench.params, dtc_lsb_s=lsb_s))
+
+
+async def drift(bench, target_lsb_s, cycles, label, steps=64):
+    """Move the DTC's LSB to a new value in equal steps over cycles reference cycles."""
+    start = bench.params.dtc_lsb_s
+    for k in range(1, steps + 1):
+        await Timer((cycles // steps) * REF_PERIOD_PS, unit="ps")
+        drift_lsb(bench, start + (target_lsb_s - start) * k / steps)
+    bench.log.info("%s: DTC LSB now %.3f ps, G %d", label, target_lsb_s * 1e12,
+                   int(bench.dut.gain.value))
+
+
+async def readback(bench):
+    gain = (await bench.read(DTC_GAIN) >> 16) & 0xFFF
+    trim = (await bench.read(LMS) >> 16) & 0x3F
+    return gain, trim
+
+
+@cocotb.test()
+async def gain_end_in_lock(dut):
+    """A DTC gain that drifts out of range in lock: G and trim held, lock_lost, relock, and a
+    second end is cal_fail."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"])
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
+    checks.expect(acquired["locked"] == 1 and int(dut.calibrated.value) == 1,
+                  "locked and calibrated")
+    await bench.wait_cycles(2048, case["name"])
+
+    # Drift past the top end
+    cocotb.start_soon(drift(bench, case["short_lsb_s"], case["drift_cycles"], case["name"]))
+    ended = await bench.wait_until(lambda: int(dut.lock_lost.value) or int(dut.cal_fail.value),
+                                   case["end_cycles"], case["name"])
+    status = await bench.status()
+    end_gain, end_trim = await readback(bench)
+    checks.figures.update({"first_end_gain": end_gain, "first_end_trim": end_trim,
+                           "first_end_us": bench.time_us()})
+    checks.expect(ended is not None and status["lock_lost"] == 1 and status["cal_fail"] == 0,
+                  f"first end sets lock_lost, not cal_fail (lock_lost {status['lock_lost']}, "
+                  f"cal_fail {status['cal_fail']}, cause {status['cause']})")
+    checks.expect(end_gain >= GAIN_TOP - 1, f"G reads its end ({end_gain})")
+
+    # Follow the relock from the held G and trim
+    reached = await bench.wait_until(lambda: int(dut.state.value) == ACQUIRE, 20000, case["name"])
+    held_gain, held_trim = await readback(bench)
+    checks.expect(reached is not None, "relock reaches ACQUIRE under auto_relock")
+    checks.expect(held_gain == end_gain and held_trim == end_trim,
+                  f"G and trim held into the relock ({held_gain}, {held_trim} against "
+                  f"{end_gain}, {end_trim})")
+    drift_lsb(bench, case["recovered_lsb_s"])
+    await bench.write(STATUS, 1 << 1)
+    relock = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"] + " relock")
+    relock["fast_start_cycles"] = STARTUP_CYCLES
+    mark = len(bench.records)
+    await bench.wait_cycles(2048, case["name"])
+    judge_lock(checks, bench, case, relock, bench.records[mark:])
+
+    # Drift past the end again
+    cocotb.start_soon(drift(bench, case["short_lsb_s"], case["drift_cycles"], case["name"]))
+    failed = await bench.wait_until(lambda: int(dut.cal_fail.value) or int(dut.lock_lost.value),
+                                    case["end_cycles"], case["name"])
+    status = await bench.status()
+    second_gain, _ = await readback(bench)
+    checks.figures["second_end_gain"] = second_gain
+    checks.expect(failed is not None and status["cal_fail"] == 1 and status["cause"] == "gain end",
+                  f"second end is cal_fail, gain end (cal_fail {status['cal_fail']}, "
+                  f"cause {status['cause']}, lock_lost {status['lock_lost']})")
+    checks.expect(status["locked"] == 0, "locked dropped")
+    checks.expect(second_gain >= GAIN_TOP - 1, f"G still reads its end ({second_gain})")
+    checks.finish()
+
+
+@cocotb.test()
+async def timeout_end_band(dut):
+    """A lock timeout on band 0 retries band 1, never band 0 again. The low comparator
+    chatters, so vctrl never counts as inside the window nor as stuck outside it."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    bench.chatter_low = True
+    await bench.start()
+    await bench.configure(case["n"])
+    await bench.set_steps(case["step_shift"])
+    await bench.start_sequence(lms=False)
+    reached = await bench.wait_until(lambda: int(dut.state.value) == ACQUIRE, 20000, case["name"])
+    first_band = int(dut.band.value)
+    checks.expect(reached is not None and first_band == case["first_band"],
+                  f"loop closed on band {case['first_band']} ({first_band})")
+    retried = await bench.wait_until(lambda: int(dut.state.value) == PRESETTING
+                                     or int(dut.cal_fail.value), case["limit_cycles"], case["name"])
+    checks.figures["retry_band"] = int(dut.band.value)
+    checks.expect(retried is not None and int(dut.state.value) == PRESETTING,
+                  "timed out into a neighbour retry")
+    checks.expect(int(dut.band.value) != first_band,
+                  f"retry on another band ({int(dut.band.value)})")
+    checks.finish()
+
+
+@cocotb.test()
+async def mode_changes(dut):
+    """lms_enable cleared in ACQUIRE and LOCKED, start and enable against the status bits."""
+    case, params = load_case()
+    checks = Checks(dut._log)
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"])
+    await bench.start_sequence()
+    acquired = await bench.wait_lock(20000, case["name"])
+    checks.expect(acquired["locked"] == 1 and int(dut.calibrated.value) == 1,
+                  "locked and calibrated")
+
+    # Stop the loops in lock
+    await bench.write(CONTROL, bench.control(lms=False))
+    await Timer(16 * REF_PERIOD_PS, unit="ps")
+    frozen = int(dut.gain_accumulator.value), int(dut.trim.value)
+    checks.expect(int(dut.balanced.value) == 0, "balanced cleared once the loops stop")
+    await Timer(2048 * REF_PERIOD_PS, unit="ps")
+    after = int(dut.gain_accumulator.value), int(dut.trim.value)
+    checks.expect(after == frozen, f"G and trim hold with lms_enable cleared in lock "
+                                   f"({frozen} then {after})")
+    checks.expect(after[0] >> 8 != 1741, "G held at its trimmed value, not the preset")
+    checks.expect(int(dut.locked.value) == 1, "lock held with the loops stopped")
+
+    # Disable and look at the flags
+    await bench.write(CONTROL, bench.control(enable=False))
+    status = await bench.status()
+    checks.expect(status["calibrated"] == 0 and status["locked"] == 0,
+                  f"enable = 0 clears calibrated and locked ({status['calibrated']}, "
+                  f"{status['locked']})")
+
+    # Stop the loops in ACQUIRE
+    await bench.start_sequence()
+    running = await bench.wait_until(lambda: int(dut.state.value) == ACQUIRE
+                                     and int(dut.lms_run.value), 20000, case["name"])
+    checks.expect(running is not None, "loops running in ACQUIRE")
+    await bench.write(CONTROL, bench.control(lms=False))
+    await Timer(16 * REF_PERIOD_PS, unit="ps")
+    frozen = int(dut.gain_accumulator.value)
+    await Timer(1024 * REF_PERIOD_PS, unit="ps")
+    checks.expect(int(dut.gain_accumulator.value) == frozen,
+                  "G holds with lms_enable cleared in ACQUIRE")
+
+    # Fail on a far override band, then start again
+    await bench.write(BAND, case["override_band"])
+    await bench.start_sequence(lms=False, band_override=True)
+    failed = await bench.wait_until(lambda: int(dut.cal_fail.value), 20000, case["name"])
+    status = await bench.status()
+    checks.expect(failed is not None and status["cause"] != "none",
+                  f"cal_fail on band {case['override_band']} (cause {status['cause']})")
+    await bench.write(CONTROL, bench.control(lms=False, band_override=True) | 0b10)
+    status = await bench.status()
+    checks.expect(status["cal_fail"] == 0 and status["cause"] == "none",
+                  f"start clears cal_fail and the cause ({status['cal_fail']}, {status['cause']})")
+    failed = await bench.wait_until(lambda: int(dut.cal_fail.value), 20000, case["name"])
+    await bench.write(CONTROL, bench.control(enable=False, lms=False, band_override=True))
+    status = await bench.status()
+    checks.expect(failed is not None and status["cal_fail"] == 0,
+                  f"enable = 0 clears cal_fail ({status['cal_fail']})")
     checks.finish()

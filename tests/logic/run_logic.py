@@ -24,6 +24,13 @@ def fit_path(corner):
     return f"tests/cases/logic_params_fit_{corner}.json"
 
 
+def fit_offset(corner):
+    return json.loads((ROOT / fit_path(corner)).read_text())["sampler_offset_s"]
+
+
+# Sampler offset sigma at trim 32 under mismatch, 30 samples a corner (make sampler-offset)
+SAMPLER_SIGMA = {"tt": 5.602e-12, "ss": 8.445e-12, "ff": 3.782e-12}
+
 CASES = [
     dict(name="cold_start_16_ff", kind="cold_start", params=params_path("ff"), n=16.0),
     dict(name="cold_start_18.25_tt", kind="cold_start", params=params_path("tt"), n=18.25),
@@ -75,8 +82,40 @@ CASES = [
          n=16 + 2560 / 65536),
     *[dict(name=f"band_sweep_{corner}", kind="band_sweep", params=fit_path(corner), n=16.0,
            ratios=[16 + k / 4 for k in range(17)]) for corner in ("tt", "ss", "ff")],
+    *[dict(name=f"near_integer_{frac}_mu6_tt", kind="near_integer", params=params_path("tt"),
+           n=18 + frac / 65536, step_shift=6, calibrate_cycles=150000) for frac in (8, 65528)],
+    *[dict(name=f"near_integer_{frac}_mu11_tt", kind="near_integer", params=params_path("tt"),
+           n=18 + frac / 65536, step_shift=11, hold_cycles=16384) for frac in (8, 65528)],
+    dict(name="near_integer_short_dtc_8_ff", kind="near_integer_short_dtc", params=params_path("ff"),
+         n=16 + 8 / 65536, overrides={"dtc_lsb_s": 0.95e-12}, limit_cycles=150000),
+    dict(name="ratio_write_choose_tt", kind="ratio_write", params=params_path("tt"), n=16.5,
+         jump_n=19.5, write_state=5),
+    dict(name="ratio_write_acquire_tt", kind="ratio_write", params=params_path("tt"), n=16.5,
+         jump_n=19.5, write_state=7),
+    dict(name="div_dead_tt", kind="div_dead", params=params_path("tt"), n=18.25,
+         limit_cycles=1024),
+    dict(name="gain_end_in_lock_tt", kind="gain_end_in_lock", params=params_path("tt"), n=18.25,
+         short_lsb_s=1.0e-12, recovered_lsb_s=1.2e-12, drift_cycles=16384, end_cycles=60000),
+    dict(name="timeout_band_0_ff", kind="timeout_end_band", params=params_path("ff"), n=16.0,
+         step_shift=11, first_band=0, limit_cycles=20000),
+    dict(name="mode_changes_tt", kind="mode_changes", params=params_path("tt"), n=18.25,
+         override_band=0),
+    *[dict(name=f"offset_3sigma_{corner}_{sign}_{n:.5f}", kind="cold_start", params=fit_path(corner),
+           n=n, overrides={"sampler_offset_s": fit_offset(corner) + (1 if sign == "+" else -1) * 3 * sigma},
+           target="best", limit_cycles=80000, hold_cycles=1024)
+      for corner, sigma in SAMPLER_SIGMA.items() for sign in "+-"
+      for n in (16 + 1 / 1024, 18.25, 19 + 1023 / 1024)],
     dict(name="register_writes", kind="register_writes", params=params_path("tt"), n=18.25),
     dict(name="reset_unknowns", kind="reset_unknowns", params=params_path("tt"), n=18.25),
+]
+
+
+# Cases of more than about 200000 reference cycles, run by make logic-long
+LONG_CASES = [
+    *[dict(name=f"near_integer_{frac}_mu6_tt", kind="near_integer", params=params_path("tt"),
+           n=18 + frac / 65536, step_shift=6, calibrate_cycles=1500000) for frac in (1, 65535)],
+    dict(name="near_integer_short_dtc_1_ff", kind="near_integer_short_dtc", params=params_path("ff"),
+         n=16 + 1 / 65536, overrides={"dtc_lsb_s": 0.95e-12}, limit_cycles=1500000),
 ]
 
 
@@ -127,15 +166,15 @@ def read_result(folder):
     return json.loads(path.read_text())
 
 
-def run_all(out):
-    pending = list(CASES)
+def run_all(out, cases, jobs=PARALLEL):
+    pending = list(cases)
     running = []
     outcomes = {}
     broken = []
     started = time.time()
     while pending or running:
         # Start cases up to the parallel limit
-        while pending and len(running) < PARALLEL:
+        while pending and len(running) < jobs:
             case = pending.pop(0)
             folder = out / case["name"]
             process, log = start_child(case, folder)
@@ -190,6 +229,10 @@ def main():
     parser.add_argument("--case", help="run one case given as JSON (used by the bench itself)")
     parser.add_argument("--cold-start", metavar="PARAMS", help="parameter set for a cold start")
     parser.add_argument("--n", type=float, default=18.25)
+    parser.add_argument("--long", action="store_true", help="run the long cases instead")
+    parser.add_argument("--only", help="run only the cases whose names contain this text")
+    parser.add_argument("--sources", nargs="+", help="other RTL files to run the cases on")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="cases run at once")
     parser.add_argument("--out", help="output folder")
     arguments = parser.parse_args()
 
@@ -203,7 +246,22 @@ def main():
         return cold_start(arguments.cold_start, arguments.n, out)
 
     # Run every case
-    outcomes, broken = run_all(out)
+    cases = LONG_CASES if arguments.long else CASES
+    if arguments.only:
+        cases = [case for case in cases if arguments.only in case["name"]]
+        if not cases:
+            print(f"no case matches {arguments.only!r}", flush=True)
+            return 1
+    if arguments.sources:
+        cases = [dict(case, sources=[str(Path(s).resolve()) for s in arguments.sources])
+                 for case in cases]
+    outcomes, broken = run_all(out, cases, arguments.jobs)
+    if arguments.long or arguments.only:
+        failing = [name for name, result in outcomes.items() if result is None or result["failures"]]
+        for name in failing:
+            print(f"failing case: {name}")
+        print(f"failures = {len(failing)}")
+        return 1 if broken else 0
     failing = [name for name, result in outcomes.items() if result is None or result["failures"]]
     reset = outcomes.get("reset_unknowns")
     for name in failing:
