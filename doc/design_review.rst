@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification and
 working concrete cases through it. A second set of cases (S1 to S6) came later from a reading of
-the plan and the specification, with nothing simulated, and a third (L1 to L27) from a review of
-the first transistor loop. Each row gives the failing case, how bad
+the plan and the specification, with nothing simulated, a third (L1 to L27) from a review of
+the first transistor loop, and a fourth (M1 to M12) from a review of the model, logic and corners. Each row gives the failing case, how bad
 it is, what changed, and the test or run that covers it now. "Not built yet" means the covering
 test belongs to a part that does not exist yet, and that part stands in ``signoff/pending``.
 
@@ -309,3 +309,74 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - Degenerated reference diode, feed, fold and bias sink.
      - model.jitter_ps by source at every corner; ``doc/failures/jitter-feed.md`` records
        each attempt.
+   * - M1
+     - A fraction a few codes from an integer never locked with the LMS loops on, because lock
+       waited for G settled and G moves only on a few cycles of each accumulator wrap.
+     - serious
+     - No wait for G within 64/65536 of an integer, calibrated set once G settles in lock; a
+       timeout with the count and window met locks the loop; a geared move is capped at four
+       codes.
+     - Logic bench: ``near_integer_*`` at fractions 8 and 65528, μ = 6 and 11, and a short DTC at
+       fraction 8; ``make logic-long``: fractions 1 and 65535 and a short DTC at fraction 1.
+   * - M2
+     - A ratio written during calibration reached the divider while the band stayed the old
+       ratio's.
+     - serious
+     - A ratio change after the settings step and before lock restarts the sequencer there.
+     - Logic bench: ``ratio_write_choose_tt`` and ``ratio_write_acquire_tt``;
+       ``frequency_jump_tt`` in lock.
+   * - M3
+     - The settings step had no timeout, so a dead divider left the sequencer waiting for good.
+     - serious
+     - cal_fail with cause "no divider" after 256 cycles in that step.
+     - Logic bench: ``div_dead_tt``.
+   * - M4
+     - An end of G or trim in lock reloaded the preset into a running loop without lock_lost.
+     - moderate
+     - G and trim held, lock_lost set, a relock under auto_relock; an end before G has settled
+       in that lock, or a second end, is cal_fail.
+     - Logic bench: ``gain_end_in_lock_tt``.
+   * - M5
+     - bias_enable, fast_start and preset were decoded from the state register and could glitch.
+     - moderate
+     - A flop for each, set from the next state.
+     - ``tests/test_logic_rtl.py`` reads the synthesised netlist.
+   * - M6
+     - lms_enable did not stop the loops after acquire, start kept the cause, enable = 0 kept
+       cal_fail and calibrated, a timeout on band 0 retried band 0, balanced stayed stale.
+     - minor
+     - Each mended as stated; the settling figure in the start-up comment corrected.
+     - Logic bench: ``mode_changes_tt``, ``timeout_band_0_ff``, ``register_writes``.
+   * - M7
+     - The whole CI costs about twice what the machines allow once the layout and flow come.
+     - serious
+     - Each bench to measure only what its figures read.
+     - Not built yet (bench repairs), listed in ``signoff/pending`` as ci_time.
+   * - M8
+     - The all-transistor step runs started before the ring's sense supply had settled, so the ss
+       phase step missed.
+     - serious
+     - A settled start with its drift measured and bounded.
+     - Not built yet (bench repairs), listed in ``signoff/pending`` as model_phase_step.
+   * - M9
+     - The gain loop's margin against the sampler's own offset was unknown.
+     - moderate
+     - The offset measured under fixed-seed mismatch; the gain loop already converges at ±3σ of
+       each corner, so its rules stay.
+     - sampler_offset_sigma (10 samples at tt, in CI); ``make sampler-offset`` (30 samples at tt,
+       ss and ff); logic bench ``offset_3sigma_*``.
+   * - M10
+     - The ring's range ends have thin margins on estimated wire loads.
+     - moderate
+     - State the loads' basis and widen the range to hold at doubled loads.
+     - Not built yet (bench repairs).
+   * - M11
+     - Checked: an independent jitter estimate agreed with the model bench.
+     - information
+     - None needed.
+     - model.jitter_ps; jitter_stretch.
+   * - M12
+     - The DTC's bit weights were no longer binary (DNL up to +0.63 LSB).
+     - moderate
+     - Scale each bit's keeper and switch parasitics with the bit.
+     - Not built yet (bench repairs), then the DTC layout's comparison.

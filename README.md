@@ -32,6 +32,8 @@ listed in `signoff/pending`, which holds every row and part not met or not built
 | `make results` | writes `doc/results.md` from the last sign-off run |
 | `make blocks` | the block benches that no locked row reads, at tt, ss and ff |
 | `make logic` | the logic bench by hand |
+| `make logic-long` | the logic cases too long for CI, recorded in `doc/logic_long.md` |
+| `make sampler-offset` | the sampler's offset under 30 mismatch samples at tt, ss and ff, written to `doc/sampler_offset.md` |
 | `make loop CORNER=tt` | the loop bench, then the whole 1.6 µs transistor run from its locked start |
 
 CI (`.ci/run`) installs the Python packages, runs `make test`, then `signoff run` on both
@@ -70,7 +72,7 @@ code[9:0], trim[5:0], div (the logic's div_clk), early, vctrl_low and vctrl_high
 | 3 | BAND | [3:0] override band; [19:16] chosen band | 8 | R/W, R |
 | 4 | DTC_GAIN | [11:0] preset G, 1 to 4094; [27:16] trimmed G | 1741 | R/W, R |
 | 5 | LMS | [3:0] step shift μ, 0 to 11; [7:4] offset-loop step shift, 2 to 12; [21:16] trim (read only); [31:8] must be 0 on write | 6, 4 | R/W, R |
-| 6 | STATUS | [0] locked, [1] lock_lost (write 1 to clear), [2] calibrated, [3] cal_fail, [5:4] cause (0 gain end, 1 trim end, 2 band, 3 no lock), [6] bad_write (write 1 to clear), [11:8] state | 0 | R, W1C |
+| 6 | STATUS | [0] locked, [1] lock_lost (write 1 to clear), [2] calibrated, [3] cal_fail, [6:4] cause (0 none, 1 gain end, 2 trim end, 3 band, 4 no lock, 5 no divider), [7] bad_write (write 1 to clear), [11:8] state | 0 | R, W1C |
 | 7 | none | any write is refused and sets bad_write; reads 0 | | |
 
 A write out of range is refused, sets STATUS.bad_write and keeps the old value. The state field
@@ -82,17 +84,26 @@ reads 0 idle, 1 start-up, 2 settings, 3 preset, 4 search, 5 choose, 6 close, 7 a
 After `start` the sequencer enables the bias and regulator and holds fast_start for 384
 reference cycles (7.68 µs). The regulator bench shows vreg within 1 % 2.50 µs after a first
 enable and 2.09 µs after a re-enable at ss, and the bias bench shows its outputs settled 2.18 µs
-after enable at ss, so the hold covers both with margin. The sequencer then presets vctrl with
-the pump off and searches the 16 bands, counting div_clk over 128 reference cycles a step. It
-counts the chosen band's neighbour and keeps the nearer band, and it judges an end band by a trial
-lock inside the comparators' window at the supply at hand.
+after enable at ss, so the hold covers both with margin. The sequencer then waits for the
+divider domain to take the ratio. That domain leaves reset only on div_clk edges, so a ring or
+prescaler that never starts ends here: after 256 reference cycles without an answer the
+sequencer stops with cal_fail and cause "no divider", 642 reference cycles after the start
+write in the logic bench (`div_dead_tt`). The sequencer then presets vctrl with the pump off and
+searches the 16 bands, counting div_clk over 128 reference cycles a step. It counts the chosen
+band's neighbour and keeps the nearer band, and it judges an end band by a trial lock inside the
+comparators' window at the supply at hand. A DIVIDE or FRACTION written after the ratio has been
+taken and before lock sends the sequencer back to that wait, so the band and G always belong to
+the ratio in the registers. In lock a new ratio reaches the divider at once and the loop relocks
+through loss of lock.
 
 The sequencer then closes the loop with G at its preset (DTC_GAIN) and trim at 32. Both LMS
 loops start once the divider count is within ±1 of its target with vctrl inside the comparators.
 The gain loop is a filtered-x sign-sign LMS: the regressor passes through a fixed-point model of
 1 − H(z) before its sign is taken, and a zero sign makes no update. It starts in gear 4, where
 each move of G is 16 times the programmed step, so G reaches the whole corner spread (about 1070
-at ss near N = 20 to 3200 at ff near N = 16) from the one preset. The loop counts its own moves in
+at ss near N = 20 to 3200 at ff near N = 16) from the one preset. A geared move is never larger
+than four codes, and a programmed step above that is used as it is, because a larger move
+overshoots within one burst of moves next to an integer. The loop counts its own moves in
 windows of 64. A window whose up and down moves differ by at most 16 drops one gear. From gear 0
 on, once eight windows are in, each window sets "G settled" when the up and down moves of the
 last eight windows (512 moves) differ by at most 24, and clears it otherwise. While either loop
@@ -103,12 +114,47 @@ only the sampler, and the trim read back in LMS stays undithered. While a gear i
 the offset loop waits 2^gear times as many net decisions for each trim step, because the sawtooth
 of a large gain error makes early and late unequal. At an integer ratio G never moves.
 
-Lock needs the count within ±1 over 128 cycles, vctrl inside the window, balanced sampler
-decisions (32 to 96 early of 128, no run over 16) and, except at an integer ratio, G settled.
-Loss of lock has its own criterion: the count off by more than 2 in two windows running, vctrl
-outside the window for 256 cycles, or 2048 equal decisions in a row. The lock timeout is
-2^(22 − μ) reference cycles, at least 16384, which outlasts G's longest walk to an end. A short
-DTC therefore ends in cal_fail with cause "gain end" and never in lock.
+The gain loop converges against the sampler's own offset. Under fixed-seed mismatch the
+sampler's offset at trim 32 has a sigma of 5.60 ps at tt, 8.45 ps at ss and 3.78 ps at ff (30
+samples a corner, `make sampler-offset`, schematic). With the offset at +3σ and −3σ on the
+model bench's fits of each corner, at N = 16 + 1/1024, 18.25 and 19 + 1023/1024, every cold start
+locks with G within 1 % of the best fit over the codes in use (logic bench, `offset_3sigma_*`).
+
+Lock needs the count within ±1 over 128 cycles, vctrl inside the window, both LMS loops running
+with balanced sampler decisions (32 to 96 early of 128, no run over 16) and G settled. G is not
+waited for at an integer ratio, where it never moves, nor within 64/65536 of an integer (a
+fraction below 64 or above 65472). There the spur lies below 49 kHz, far inside the loop, and
+the filtered regressor leaves its deadband on only about 80 cycles of each accumulator wrap, so
+G can take over 600 000 cycles to settle (fraction 1, `make logic-long`). The lock timeout is
+2^(22 − μ) reference cycles, at least 16384. When it runs out with the count and window met,
+the loop is declared locked with both LMS loops still running. Every fraction from 1 to 65535
+therefore locks, next to an integer as soon as the count and decisions hold and elsewhere at
+the timeout at the latest, whatever μ is and whether or not G settles. calibrated is set once
+G has settled in lock, so next to an integer it follows locked (2.2 to 2.6 ms later at
+fractions 8 and 65528 at μ = 6 in the logic bench). When the count or window fails at the
+timeout, the sequencer tries the neighbouring band once (band 1 from band 0, band 14 from band
+15), then stops with cause "no lock". Loss of lock has its own criterion: the count off by more
+than 2 in two windows running, vctrl outside the window for 256 cycles, or 2048 equal decisions
+in a row.
+
+The gain loop is made for the reset step μ = 6. Above μ = 8 its moves are too coarse next to an
+integer: at μ = 11 and fractions 8 and 65528, lock holds but G wanders by up to 30 % and
+calibrated stays clear (logic bench, `near_integer_*_mu11_tt`).
+
+G or trim at an end before lock, before G has settled in the present lock, or a second time
+since `start`, is a calibration failure with cause "gain end" or "trim end". A short DTC next to
+an integer therefore locks first and then ends in cal_fail with locked cleared (logic bench,
+`near_integer_short_dtc_*`). The first end after G has settled in lock is taken as a drift: G and
+trim are held where they are, lock_lost is set, and the loop relocks under auto_relock from the
+held values. DTC_GAIN and LMS read the held values in every case. The timeout is four times
+G's fastest walk from end to end at gear 0. A short DTC at any other fraction therefore reaches
+its end before lock, or, where G moves slowly, after a lock at the timeout and before G has
+settled, and ends in cal_fail either way.
+
+Clearing lms_enable in the acquire or locked state stops both loops with G and trim held, and
+lock then needs only the count and window. enable = 0 clears locked, calibrated and cal_fail,
+and `start` clears cal_fail and the cause. bias_enable, fast_start and preset are flops set from
+the sequencer's next state, so no change of the state register can glitch them.
 
 ## Divider and code timing
 
@@ -159,6 +205,7 @@ the arithmetic and has known-answer tests in `tests/`. The command benches are s
 | model | command, `model/txclk_model.py model` | bandwidth_mhz and peaking_db at N = 16, 18.25, 20 and both window ends, jitter_ps by source, ripple_jitter_ps, cold_start_locked, and lock_time_us and lms_time_us where the cold start locks | yes |
 | spur | command, `model/txclk_model.py spur` | spur_dbc, untrimmed_spur_dbc, g_error_pct | yes, and under 5 mismatch samples |
 | loop | command, `model/txclk_loop.py loop` | band, vctrl, G, the settling run's lock figures, the step and N-step runs with their comparison with the model, power at tt | yes |
+| sampler_offset | deck, the bang_bang bench's harness at trim 32 alone | offset_ps | yes, under 10 mismatch samples |
 | logic | command, `tests/logic/run_logic.py` | failures, reset_unknowns | yes |
 
 signoff runs only the benches that a locked row reads, so the five block benches run by hand
@@ -183,6 +230,13 @@ detector's, the pump's and the sampler's from runs on their final cells (commits
 | pfd: dead zone | 0 | 0 | 0 |
 | bang_bang: offset at trim 32 / trim range | −0.05 / −56.0 to +62.9 ps | −0.05 / −69.9 to +81.9 ps | −0.05 / −45.1 to +49.6 ps |
 | bang_bang: resolution time at 0.5 / 50 ps | 624 / 465 ps | 826 / 639 ps | 476 / 346 ps |
+| sampler_offset: offset at trim 32 under mismatch, mean / sigma of 30 samples | −2.62 / 5.60 ps | −3.89 / 8.45 ps | −1.75 / 3.78 ps |
+
+The sampler_offset figures come from `make sampler-offset` (`doc/sampler_offset.md`), which runs
+the sampler_offset bench under fixed-seed mismatch. Sample N has the same seed at every corner,
+so the three corners move together sample by sample. The sign-off row sampler_offset_sigma
+holds the sigma of the first 10 samples at tt (4.66 ps) to at most 5.6 ps, the sigma that the
+logic bench's offset cases are built on.
 
 The detector's gain near zero error reads higher than at large errors, because the ±5 ps cycles
 give about 1.5 times their input charge at tt. The charge_pump bench takes 8 to 11 minutes a
