@@ -419,9 +419,11 @@ module txclk_logic #(
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin : sequencer
         state_t next;
         logic   hold;
+        logic   relock;
 
-        next = state;
-        hold = gain_hold;
+        next   = state;
+        hold   = gain_hold;
+        relock = 1'b0;
         if (!ref_rst_n) begin
             state                <= IDLE;
             bias_enable          <= 1'b0;
@@ -646,30 +648,29 @@ module txclk_logic #(
                         if (lms_run && !integer_ratio && gain_settled_sync[1])
                             calibrated <= 1'b1;
 
+                        // Hold G and trim at an end, and relock once
+                        // An end before G has settled in this lock, or a second end, is a DTC
+                        // that cannot be calibrated.
+                        relock = 1'b0;
                         if (lms_run && (gain_end_sync[1] || trim_end_sync[1])) begin
-                            // Hold G and trim at an end, and relock once
-                            // An end before G has settled in this lock, or a second end, is
-                            // a DTC that cannot be calibrated.
-                            locked     <= 1'b0;
-                            lms_run    <= 1'b0;
-                            hold       = 1'b1;
-                            calibrated <= 1'b0;
+                            hold = 1'b1;
                             if (end_seen || !(calibrated || integer_ratio)) begin
-                                next     = FAILED;
-                                cal_fail <= 1'b1;
-                                cause    <= gain_end_sync[1] ? CAUSE_GAIN_END : CAUSE_TRIM_END;
+                                next       = FAILED;
+                                locked     <= 1'b0;
+                                lms_run    <= 1'b0;
+                                calibrated <= 1'b0;
+                                cal_fail   <= 1'b1;
+                                cause      <= gain_end_sync[1] ? CAUSE_GAIN_END : CAUSE_TRIM_END;
                             end else begin
-                                end_seen        <= 1'b1;
-                                lock_lost       <= 1'b1;
-                                neighbour_tried <= 1'b0;
-                                wait_cycles     <= '0;
-                                if (auto_relock)
-                                    next = SETTINGS;
-                                else
-                                    next = LOST;
+                                end_seen <= 1'b1;
+                                relock   = 1'b1;
                             end
                         end else if ((count_done && count_off && off_window) || long_run_sync[1]
                                      || vctrl_outside_cycles >= 11'(LOSS_VCTRL_CYCLES)) begin
+                            relock = 1'b1;
+                        end
+
+                        if (relock) begin
                             locked          <= 1'b0;
                             lock_lost       <= 1'b1;
                             lms_run         <= 1'b0;

@@ -321,6 +321,15 @@ class Bench:
         }
 
 
+async def started(dut, case, params):
+    """A bench out of reset, set to the case's ratio and preset, with start written."""
+    bench = Bench(dut, params, seed=case.get("seed", 1))
+    await bench.start()
+    await bench.configure(case["n"], case.get("gain_preset"))
+    await bench.start_sequence()
+    return bench
+
+
 class Checks:
     """Collects the failed checks of one case."""
 
@@ -398,10 +407,7 @@ def judge_lock(checks, bench, case, acquired, hold_records, moment="when lock is
 
 
 async def cold_start_and_hold(dut, case, params, checks):
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     dut._log.info("%s: locked %d, cal_fail %d after %.1f us", case["name"], acquired["locked"],
                   acquired["cal_fail"], acquired["lock_time_us"])
@@ -440,10 +446,7 @@ async def integer_hold(dut):
     """An integer ratio with sampler noise and offset: G must hold within one code."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1, "locked")
     bench.keep_records = False
@@ -471,10 +474,7 @@ async def long_noise(dut):
     """Sampler noise over a long locked run must never raise lock_lost."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1, "locked")
     bench.keep_records = False
@@ -491,10 +491,7 @@ async def frequency_jump(dut):
     """Lock, jump the ratio, and relock on the new target."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1, f"first lock at N = {case['n']}")
     first_band = int(dut.band.value)
@@ -526,10 +523,7 @@ async def pinned(dut):
     """A ring that cannot reach the target must never be declared locked."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     ever_locked = False
     counts = []
     for cycle in range(case.get("limit_cycles", 20000)):
@@ -552,10 +546,7 @@ async def short_dtc(dut):
     """A DTC short of one output period must end in cal_fail, gain end, and never lock."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     ever_locked = False
     for cycle in range(case.get("limit_cycles", 80000)):
         await RisingEdge(dut.ref_clk)
@@ -755,10 +746,7 @@ async def near_integer_short_dtc(dut):
     with locked dropped and never calibrated."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     seen = {"locked": False, "calibrated": False}
 
     def watch():
@@ -783,10 +771,7 @@ async def ratio_write(dut):
     """A ratio written after SETTINGS and before lock restarts the sequencer on the new ratio."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"])
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     reached = await bench.wait_until(lambda: int(dut.state.value) == case["write_state"], 20000,
                                      case["name"])
     checks.expect(reached is not None, f"state {case['write_state']} reached")
@@ -855,10 +840,7 @@ async def gain_end_in_lock(dut):
     second end is cal_fail."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"])
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1 and int(dut.calibrated.value) == 1,
                   "locked and calibrated")
@@ -938,10 +920,7 @@ async def mode_changes(dut):
     """lms_enable cleared in ACQUIRE and LOCKED, start and enable against the status bits."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"])
-    await bench.start_sequence()
+    bench = await started(dut, case, params)
     acquired = await bench.wait_lock(20000, case["name"])
     checks.expect(acquired["locked"] == 1 and int(dut.calibrated.value) == 1,
                   "locked and calibrated")

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 SOURCES = [ROOT / "rtl" / "txclk_logic.sv", ROOT / "rtl" / "accumulator.sv"]
-PARALLEL = 2
+PARALLEL = 3
 
 
 def params_path(corner):
