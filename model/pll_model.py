@@ -792,6 +792,7 @@ NOMINAL_LOOP_GAIN = 3700.0
 NOMINAL_FILTER = {"r_ohm": 2.5e3, "c1_f": 250e-12, "c2_f": 11e-12}
 FILTER_BITS = 14
 GAIN_FRACTION_BITS = 8
+MAX_GEARED_SHIFT = 10
 FILTER_WARM_UP = 1024
 REGRESSOR_HALF = 1 << (RESIDUE_BITS - 1)
 
@@ -875,6 +876,13 @@ def best_gain(params, n):
     return gain
 
 
+def geared_shift(step_shift, gear):
+    """The gain step's shift at a gear, capped as the logic caps it."""
+    if step_shift >= MAX_GEARED_SHIFT:
+        return step_shift
+    return min(step_shift + gear, MAX_GEARED_SHIFT)
+
+
 class Calibration:
     """Both calibration loops on the behavioural loop, started in lock at the preset gain.
 
@@ -885,9 +893,10 @@ class Calibration:
     and report it. The defaults are the logic's reset values. error_filter chooses the
     sampled loop's exact 1 − H in fixed point ("exact") or the logic's own ("logic").
 
-    With gears above 0 the gain loop starts with a step 2^gears times larger and counts its own
-    moves in windows of gear_window. A window whose net move (up less down) is at most a quarter
-    of the window drops one gear. While a gear is left, the offset loop waits 2^gear times
+    With gears above 0 the gain loop starts with a step up to 2^gears times larger, never above
+    2^MAX_GEARED_SHIFT unless step_shift itself is, and counts its own moves in windows of
+    gear_window. A window whose net move (up less down) is at most a quarter of the window drops
+    one gear. While a gear is left, the offset loop waits 2^gear times
     longer for each trim step, except at an integer ratio, where G never moves. From gear 0 on,
     each window sets settled when the net move of the last settle_windows windows at gear 0 is at
     most settle_net, and clears it otherwise.
@@ -904,7 +913,7 @@ class Calibration:
         self.n = n_int + frac / (1 << RESIDUE_BITS)
         self.band, vctrl, self.kappa_per_v = operating_point(params, self.n) if operating is None else operating
         self.gain_loop, self.offset_loop = gain_loop, offset_loop
-        self.step = 1 << step_shift
+        self.step_shift = step_shift
         if not 0 <= gears <= 7 or gear_window < 2 or settle_net < 0 or not 1 <= settle_windows <= 16:
             raise ModelError(f"gears {gears}, gear_window {gear_window}, settle_net {settle_net}, "
                              f"settle_windows {settle_windows} out of range")
@@ -965,7 +974,7 @@ class Calibration:
             gear = self.gear
             if self.gain_loop and not self.gain_end and abs(filtered) > self.deadband:
                 up = edge.early == (filtered > 0)
-                step = self.step << self.gear
+                step = 1 << geared_shift(self.step_shift, self.gear)
                 stepped = self.gain_accumulator + (step if up else -step)
                 if not 0 < stepped >> GAIN_FRACTION_BITS < GAIN_MAX:
                     self.gain_end = True

@@ -631,6 +631,17 @@ def test_gears_drop_on_a_balanced_window():
     assert run.gear == 2
 
 
+def test_geared_step_is_capped_at_four_codes():
+    """The gear lifts the step to at most 2^10 (four codes); a larger programmed step stays."""
+    assert [model.geared_shift(6, gear) for gear in (4, 3, 0)] == [10, 9, 6]
+    assert [model.geared_shift(8, gear) for gear in (4, 2, 1, 0)] == [10, 10, 9, 8]
+    assert [model.geared_shift(11, gear) for gear in (4, 0)] == [11, 11]
+    run = geared(banded_params(), 18, 1 << 14, 1741, step_shift=8)
+    run.run(400)
+    moves = np.abs(np.diff(run.gains))
+    assert moves.max() == pytest.approx(4.0, abs=1e-9)
+
+
 def test_one_window_rule_needs_a_small_net():
     """With one window, a net of 8 in 64 moves sets settled and a net of 10 clears it."""
     run = geared(banded_params(), 18, 1 << 14, 1741, gears=0, settle_net=8, settle_windows=1)
