@@ -123,19 +123,19 @@ locks with G within 1 % of the best fit over the codes in use (logic bench, `off
 Lock needs the count within ±1 over 128 cycles, vctrl inside the window, both LMS loops running
 with balanced sampler decisions (32 to 96 early of 128, no run over 16) and G settled. G is not
 waited for at an integer ratio, where it never moves, nor within 64/65536 of an integer (a
-fraction below 64 or above 65472). There the spur lies below 49 kHz, far inside the loop, and
-the filtered regressor leaves its deadband on only about 80 cycles of each accumulator wrap, so
-G can take over 600 000 cycles to settle (fraction 1, `make logic-long`). The lock timeout is
-2^(22 − μ) reference cycles, at least 16384. When it runs out with the count and window met,
-the loop is declared locked with both LMS loops still running. Every fraction from 1 to 65535
-therefore locks, next to an integer as soon as the count and decisions hold and elsewhere at
-the timeout at the latest, whatever μ is and whether or not G settles. calibrated is set once
-G has settled in lock, so next to an integer it follows locked (2.2 to 2.6 ms later at
-fractions 8 and 65528 at μ = 6 in the logic bench). When the count or window fails at the
-timeout, the sequencer tries the neighbouring band once (band 1 from band 0, band 14 from band
-15), then stops with cause "no lock". Loss of lock has its own criterion: the count off by more
-than 2 in two windows running, vctrl outside the window for 256 cycles, or 2048 equal decisions
-in a row.
+fraction below 64 or above 65472). There the spur lies below 49 kHz, far inside the loop, and the
+filtered regressor leaves its deadband on only about 80 cycles of each accumulator wrap, so G can
+take over a million cycles to settle (23.5 ms at a fraction of 1, `make logic-long`). The lock
+timeout is 2^(22 − μ) reference cycles, at least 16384. When it runs out with the count and window
+met, the loop is declared locked with both LMS loops still running. Every fraction from 1 to 65535
+therefore locks once the band holds the count and window: next to an integer as soon as the
+decisions balance, and elsewhere at the timeout at the latest, whatever μ is and whether or not G
+settles. calibrated is set once G has settled in lock, so next to an integer it follows locked
+(2.2 to 2.6 ms later at fractions 8 and 65528 at μ = 6 in the logic bench). When the count or
+window fails at the timeout, the sequencer tries the neighbouring band once (band 1 from band 0,
+band 14 from band 15), then stops with cause "no lock". Loss of lock has its own criterion: the
+count off by more than 2 in two windows running, vctrl outside the window for 256 cycles, or 2048
+equal decisions in a row.
 
 The gain loop is made for the reset step μ = 6. Above μ = 8 its moves are too coarse next to an
 integer: at μ = 11 and fractions 8 and 65528, lock holds but G wanders by up to 30 % and
@@ -330,7 +330,8 @@ best figures, in `signoff/pending`. The table below gives the figures of the cle
 of `.ci/run` on commit cabd1dd from the benches' own logs (schematic). An earlier clean-clone run
 on d41310a, stopped once its loop bench had failed for the reason in
 `doc/failures/loop-cosim-path-case.md`, and `signoff sim` of the loop bench on 10abe60 gave the
-same figures.
+same figures, and so did the clean-clone run on 5c056b6, after the logic's changes (its table is
+`doc/results.md`).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -373,6 +374,27 @@ comparison runs only the pump, filter and ring decks it reads. The block decks k
 limits, because every larger limit, shorter dwell or split ramp that was tried moved a figure
 past its bound (`doc/failures/model-bench-step-limits.md`). The run stays far over the 45 minutes
 and 200 core-minutes aimed at, which `signoff/pending` lists.
+
+The clean-clone run of `.ci/run` on commit 5c056b6 took 649 s (10.8 minutes) on this session's
+8-core machine and used 73 CPU minutes (71.7 user, 1.5 system), with 41 s of tests, 474 s of
+specification rows and 133 s of planted faults. Earlier sessions' machines took 50 to 97 minutes
+for nearly the same benches, so only runs made side by side on one machine can be compared.
+
+| Logic bench | Wall time | CPU time | Cases at once |
+|---|---|---|---|
+| d1964e9, alone on this machine | 132 s | 4.3 min | 2 |
+| 5c056b6, `signoff sim` alone on this machine | 199 s | 9.2 min | 3 |
+| 5c056b6, clean-clone run, beside the other benches | 232 s | | 3 |
+| 5c056b6, rerun under the logic_sign fault in that run | 122 s | | 3 |
+| d1964e9, the review's clean-clone run on another machine | 16 min | | 2 |
+
+The new cases add about 5 CPU minutes: the two near-integer cases at μ = 6, which wait 2.2 to
+2.6 ms for G to settle in lock (81 s), the 18 offset cases (95 s), and about 2 s of start-up a
+case. The lock-rule change left the cold start at N = 18.25 as it was. In the model bench it
+gave lock_time_us of 63.9, 63.9 and 76.7 µs and lms_time_us of 8.76, 9.68 and 15.12 µs at tt,
+ss and ff both in the clean-clone run on cabd1dd and in the one on 5c056b6. On the committed
+fits (`tests/cases/logic_params_fit_*.json`) the logic of d1964e9 and of 5c056b6 both gave
+61.3, 63.9 and 69.0 µs to lock and 0, 9.76 and 12.44 µs for the LMS.
 
 ## Documents
 
