@@ -35,11 +35,13 @@ SAMPLER_RUNS = tt:10 tt:30 ss:30 ff:30
 SAMPLER_OUT = build/sampler_offset
 
 # Sampler offset under mismatch: the sign-off row's own samples, then 30 at each corner
-# Every run is recorded before the first failure is passed on, so failed samples reach the page.
+# Every run is recorded before a failure is passed on, so failed samples reach the page. signoff
+# sim holds every run to the row's tt limit, so only the row's own run (tt, 10 samples) passes its
+# verdict on, and the page's script fails on any run or sample that printed no figure.
 sampler-offset: setup
 	status=0; for run in $(SAMPLER_RUNS); do corner=$${run%:*}; samples=$${run#*:}; \
 	  signoff sim signoff/txclk.toml sampler_offset --corner $$corner --samples $$samples -j 3 \
-	    --out $(SAMPLER_OUT)/$${corner}_$$samples || status=1; done; \
+	    --out $(SAMPLER_OUT)/$${corner}_$$samples || [ "$$run" != tt:10 ] || status=1; done; \
 	$(PYTHON) doc/sampler_offset.py --build $(SAMPLER_OUT) $(SAMPLER_RUNS) && exit $$status
 
 logic: setup

@@ -224,6 +224,13 @@ def main(arguments):
     commit, changed = git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain"))
     Path(options.output).write_text(render(commit, changed, runs))
     print(f"sampler offset: wrote {options.output} from commit {commit}")
+
+    # Fail on any sample that printed no figure, once the page lists it
+    missing = [f"{run.corner} sample {sample.number}" for run in runs for sample in run.samples
+               if sample.offset is None]
+    if missing:
+        print(f"sampler offset: no figure from {', '.join(missing)}", flush=True)
+        return 1
     return 0
 
 

@@ -75,3 +75,13 @@ def test_refuses_missing_samples_or_results(tmp_path):
         sampler_offset.read_run(tmp_path, "tt", 2)
     with pytest.raises(sampler_offset.RecordError):
         sampler_offset.parse_run("tt-30")
+
+
+def test_a_sample_without_a_figure_fails_the_record(tmp_path):
+    print("writing the page for a run with one failed sample")
+    make_run(tmp_path, "ff", ["offset_ps = 1.0", None])
+    output = tmp_path / "page.md"
+    assert sampler_offset.main(["--build", str(tmp_path), "--output", str(output), "ff:2"]) == 1
+    assert "## Failed samples" in output.read_text()
+    make_run(tmp_path / "good", "ff", ["offset_ps = 1.0", "offset_ps = 2.0"])
+    assert sampler_offset.main(["--build", str(tmp_path / "good"), "--output", str(output), "ff:2"]) == 0

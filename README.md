@@ -375,18 +375,20 @@ limits, because every larger limit, shorter dwell or split ramp that was tried m
 past its bound (`doc/failures/model-bench-step-limits.md`). The run stays far over the 45 minutes
 and 200 core-minutes aimed at, which `signoff/pending` lists.
 
-The clean-clone run of `.ci/run` on commit 5c056b6 took 649 s (10.8 minutes) on this session's
-8-core machine and used 73 CPU minutes (71.7 user, 1.5 system), with 41 s of tests, 474 s of
-specification rows and 133 s of planted faults. Earlier sessions' machines took 50 to 97 minutes
-for nearly the same benches, so only runs made side by side on one machine can be compared.
+On this session's 8-core machine the clean-clone run of `.ci/run` on commit 5c056b6 took 649 s
+(10.8 minutes) and used 73.1 CPU minutes (71.7 user, 1.5 system), with 41 s of tests, 474 s of
+specification rows and 133 s of planted faults; its first two minutes ran beside
+`make logic-long`. The clean-clone run of d1964e9 on the same machine, after it, took 502 s and
+55.8 CPU minutes, with 351 s of specification rows and 126 s of faults. Earlier sessions'
+machines took 50 to 97 minutes for nearly the same benches, so only runs made side by side on one
+machine can be compared.
 
-| Logic bench | Wall time | CPU time | Cases at once |
-|---|---|---|---|
-| d1964e9, alone on this machine | 132 s | 4.3 min | 2 |
-| 5c056b6, `signoff sim` alone on this machine | 199 s | 9.2 min | 3 |
-| 5c056b6, clean-clone run, beside the other benches | 232 s | | 3 |
-| 5c056b6, rerun under the logic_sign fault in that run | 122 s | | 3 |
-| d1964e9, the review's clean-clone run on another machine | 16 min | | 2 |
+| Logic bench | d1964e9 | 5c056b6 |
+|---|---|---|
+| alone on this machine (wall, CPU, cases at once) | 132 s, 4.3 min, 2 | 199 s, 9.2 min, 3 (`signoff sim`) |
+| in the clean-clone run, beside the other benches | 144 s | 232 s |
+| rerun under the logic_sign fault in that run | 100 s | 122 s |
+| the review's clean-clone run of d1964e9 on another machine | 16 min | |
 
 The new cases add about 5 CPU minutes: the two near-integer cases at μ = 6, which wait 2.2 to
 2.6 ms for G to settle in lock (81 s), the 18 offset cases (95 s), and about 2 s of start-up a

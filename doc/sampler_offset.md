@@ -17,7 +17,7 @@ three simulations running at once, and then `doc/sampler_offset.py`, which wrote
 Sample N runs with the same seed in every run.
 The 10-sample run at tt therefore repeats the first 10 samples of the 30-sample run.
 
-These runs were made on commit d1964e9 (the working tree had uncommitted changes).
+These runs were made on commit 95dd34a.
 Every figure comes from the schematic netlist.
 
 ## Results
@@ -28,10 +28,10 @@ once, and is given as the median with the longest in parentheses.
 
 | Corner | Samples | Printed | Mean (ps) | Sigma (ps) | Least (ps) | Greatest (ps) | Time (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 10 | -2.759 | 4.661 | -9.848 | 5.486 | 4.7 (5.5) |
-| tt | 30 | 30 | -2.616 | 5.602 | -15.208 | 5.486 | 5.4 (6.8) |
-| ss | 30 | 30 | -3.892 | 8.445 | -22.235 | 7.994 | 6.8 (8.2) |
-| ff | 30 | 30 | -1.745 | 3.782 | -10.460 | 3.938 | 8.2 (9.8) |
+| tt | 10 | 10 | -2.759 | 4.661 | -9.848 | 5.486 | 4.0 (4.1) |
+| tt | 30 | 30 | -2.616 | 5.602 | -15.208 | 5.486 | 4.0 (4.3) |
+| ss | 30 | 30 | -3.892 | 8.445 | -22.235 | 7.994 | 4.1 (4.8) |
+| ff | 30 | 30 | -1.745 | 3.782 | -10.460 | 3.938 | 5.2 (7.4) |
 
 ## Samples
 
