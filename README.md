@@ -330,7 +330,7 @@ best figures, in `signoff/pending`. The table below gives the figures of the cle
 of `.ci/run` on commit cabd1dd from the benches' own logs (schematic). An earlier clean-clone run
 on d41310a, stopped once its loop bench had failed for the reason in
 `doc/failures/loop-cosim-path-case.md`, and `signoff sim` of the loop bench on 10abe60 gave the
-same figures, and so did the clean-clone run on 5c056b6, after the logic's changes (its table is
+same figures, and so did the clean-clone run on 1ca3cbf, after the logic's changes (its table is
 `doc/results.md`).
 
 | Figure | Limit | tt | ss | ff |
@@ -375,26 +375,26 @@ limits, because every larger limit, shorter dwell or split ramp that was tried m
 past its bound (`doc/failures/model-bench-step-limits.md`). The run stays far over the 45 minutes
 and 200 core-minutes aimed at, which `signoff/pending` lists.
 
-On this session's 8-core machine the clean-clone run of `.ci/run` on commit 5c056b6 took 649 s
-(10.8 minutes) and used 73.1 CPU minutes (71.7 user, 1.5 system), with 41 s of tests, 474 s of
-specification rows and 133 s of planted faults; its first two minutes ran beside
-`make logic-long`. The clean-clone run of d1964e9 on the same machine, after it, took 502 s and
-55.8 CPU minutes, with 351 s of specification rows and 126 s of faults. Earlier sessions'
-machines took 50 to 97 minutes for nearly the same benches, so only runs made side by side on one
-machine can be compared.
+On this session's 8-core machine the clean-clone run of `.ci/run` on commit 1ca3cbf took 503 s
+(8.4 minutes) and used 58.1 CPU minutes (57.1 user, 1.1 system), with 25 s of tests, 355 s of
+specification rows and 123 s of planted faults. The clean-clone run of d1964e9 on the same
+machine took 502 s and 55.8 CPU minutes, with 351 s of specification rows and 126 s of faults.
+An earlier run of 5c056b6, beside `make logic-long` for its first two minutes, took 649 s and
+73.1 CPU minutes. Earlier sessions' machines took 50 to 97 minutes for nearly the same benches,
+so only runs made side by side on one machine can be compared.
 
-| Logic bench | d1964e9 | 5c056b6 |
+| Logic bench | d1964e9 | 1ca3cbf |
 |---|---|---|
-| alone on this machine (wall, CPU, cases at once) | 132 s, 4.3 min, 2 | 199 s, 9.2 min, 3 (`signoff sim`) |
-| in the clean-clone run, beside the other benches | 144 s | 232 s |
-| rerun under the logic_sign fault in that run | 100 s | 122 s |
+| alone on this machine (wall, CPU, cases at once) | 132 s, 4.3 min, 2 | 199 s, 9.2 min, 3 (`signoff sim` on 5c056b6, the same logic) |
+| in the clean-clone run, beside the other benches | 144 s | 182 s |
+| rerun under the logic_sign fault in that run | 100 s | 114 s |
 | the review's clean-clone run of d1964e9 on another machine | 16 min | |
 
 The new cases add about 5 CPU minutes: the two near-integer cases at μ = 6, which wait 2.2 to
 2.6 ms for G to settle in lock (81 s), the 18 offset cases (95 s), and about 2 s of start-up a
 case. The lock-rule change left the cold start at N = 18.25 as it was. In the model bench it
 gave lock_time_us of 63.9, 63.9 and 76.7 µs and lms_time_us of 8.76, 9.68 and 15.12 µs at tt,
-ss and ff both in the clean-clone run on cabd1dd and in the one on 5c056b6. On the committed
+ss and ff both in the clean-clone run on cabd1dd and in the one on 1ca3cbf. On the committed
 fits (`tests/cases/logic_params_fit_*.json`) the logic of d1964e9 and of 5c056b6 both gave
 61.3, 63.9 and 69.0 µs to lock and 0, 9.76 and 12.44 µs for the LMS.
 

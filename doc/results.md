@@ -1,7 +1,7 @@
 # Results
 
 Written by `doc/results.py` from `spec/values.csv` of `signoff run signoff/NAME.toml`
-on commit 5c056b6, for each configuration below. Where a row prints several values at
+on commit 1ca3cbf, for each configuration below. Where a row prints several values at
 one corner (bandwidth and peaking at three divide ratios and both window ends), the range
 is given. "no value" means the run recorded no figure for the row (a bench that failed
 at any corner records none), and "n/a" a corner that the row does not hold at. The last
@@ -9,7 +9,7 @@ column says which netlist the figures come from.
 
 ## txclk
 
-| Row | Figure | Limit | Unit | tt | ss | ff | tt sample 1 | tt, sigma of 10 samples | tt sample 2 | tt sample 3 | tt sample 5 | tt sample 4 | Netlist |
+| Row | Figure | Limit | Unit | tt | ss | ff | tt sample 3 | tt sample 5 | tt sample 4 | tt sample 2 | tt, sigma of 10 samples | tt sample 1 | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tuning_low | vco.lowest_ghz | ≤ 0.8 | GHz | 0.5796 | 0.4316 | 0.7789 | no value | no value | no value | no value | no value | no value | schematic |
 | tuning_high | vco.highest_ghz | ≥ 1 | GHz | 1.316 | 1.014 | 1.683 | no value | no value | no value | no value | no value | no value | schematic |
@@ -22,7 +22,7 @@ column says which netlist the figures come from.
 | bandwidth | model.bandwidth_mhz | ≥ 1.5 and ≤ 3 | MHz | 2.133 to 2.792 | 1.83 to 2.607 | 2.213 to 2.641 | no value | no value | no value | no value | no value | no value | schematic |
 | peaking | model.peaking_db | ≤ 2 | dB | 1.241 to 1.4 | 1.16 to 1.287 | 1.486 to 1.632 | no value | no value | no value | no value | no value | no value | schematic |
 | spur | spur.spur_dbc | ≤ -30 | dBc | -50.86 | -48.6 | -41.87 | no value | no value | no value | no value | no value | no value | schematic |
-| spur_mismatch | spur.spur_dbc | ≤ -30 | dBc | no value | no value | no value | -46 | no value | -48.44 | -46.64 | -47.79 | -47.08 | schematic |
+| spur_mismatch | spur.spur_dbc | ≤ -30 | dBc | no value | no value | no value | -46.64 | -47.79 | -47.08 | -48.44 | no value | -46 | schematic |
 | spur_stretch | spur.spur_dbc | ≤ -35 (stretch) | dBc | -50.86 | -48.6 | -41.87 | no value | no value | no value | no value | no value | no value | schematic |
 | spur_untrimmed | spur.untrimmed_spur_dbc | printed (stretch) | dBc | -12.58 | -3.96 | -4.813 | no value | no value | no value | no value | no value | no value | schematic |
 | lock_time | model.lock_time_us | printed (stretch) | us | 63.9 | 63.9 | 76.7 | no value | no value | no value | no value | no value | no value | schematic |
