@@ -450,7 +450,6 @@ module txclk_logic #(
             cal_fail             <= 1'b0;
             cause                <= CAUSE_NONE;
         end else begin
-
             if (clear_lock_lost)
                 lock_lost <= 1'b0;
 
@@ -651,7 +650,6 @@ module txclk_logic #(
                         // Hold G and trim at an end, and relock once
                         // An end before G has settled in this lock, or a second end, is a DTC
                         // that cannot be calibrated.
-                        relock = 1'b0;
                         if (lms_run && (gain_end_sync[1] || trim_end_sync[1])) begin
                             hold = 1'b1;
                             if (end_seen || !(calibrated || integer_ratio)) begin

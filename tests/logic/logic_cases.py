@@ -321,11 +321,13 @@ class Bench:
         }
 
 
-async def started(dut, case, params):
-    """A bench out of reset, set to the case's ratio and preset, with start written."""
+async def started(dut, case, params, step_shift=None):
+    """A bench out of reset, set to the case's ratio, preset and step, with start written."""
     bench = Bench(dut, params, seed=case.get("seed", 1))
     await bench.start()
     await bench.configure(case["n"], case.get("gain_preset"))
+    if step_shift is not None:
+        await bench.set_steps(step_shift)
     await bench.start_sequence()
     return bench
 
@@ -689,11 +691,7 @@ async def near_integer(dut):
     """A fraction next to an integer locks before G has settled, and G then settles in lock."""
     case, params = load_case()
     checks = Checks(dut._log)
-    bench = Bench(dut, params, seed=case.get("seed", 1))
-    await bench.start()
-    await bench.configure(case["n"], case.get("gain_preset"))
-    await bench.set_steps(case.get("step_shift", 6))
-    await bench.start_sequence()
+    bench = await started(dut, case, params, case.get("step_shift", 6))
     acquired = await bench.wait_lock(case.get("limit_cycles", 20000), case["name"])
     checks.figures["lock_time_us"] = acquired["lock_time_us"]
     checks.expect(acquired["locked"] == 1 and acquired["cal_fail"] == 0,

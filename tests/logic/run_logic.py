@@ -256,17 +256,17 @@ def main():
         cases = [dict(case, sources=[str(Path(s).resolve()) for s in arguments.sources])
                  for case in cases]
     outcomes, broken = run_all(out, cases, arguments.jobs)
-    if arguments.long or arguments.only:
-        failing = [name for name, result in outcomes.items() if result is None or result["failures"]]
-        for name in failing:
-            print(f"failing case: {name}")
-        print(f"failures = {len(failing)}")
-        return 1 if broken else 0
     failing = [name for name, result in outcomes.items() if result is None or result["failures"]]
-    reset = outcomes.get("reset_unknowns")
     for name in failing:
         print(f"failing case: {name}")
     print(f"failures = {len(failing)}")
+
+    # Report the reset case, which only a run of the whole bench holds
+    if arguments.long or arguments.only:
+        if broken:
+            print(f"cases that could not run: {', '.join(broken)}", flush=True)
+        return 1 if broken else 0
+    reset = outcomes.get("reset_unknowns")
     if reset is not None:
         print(f"reset_unknowns = {reset['figures'].get('reset_unknowns', 0)}")
     if broken or reset is None or "reset_unknowns" not in reset["figures"]:
