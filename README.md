@@ -156,6 +156,10 @@ lock then needs only the count and window. enable = 0 clears locked, calibrated 
 and `start` clears cal_fail and the cause. bias_enable, fast_start and preset are flops set from
 the sequencer's next state, so no change of the state register can glitch them.
 
+The logic bench's figures in this section come from the RTL with its loops closed around the
+model, on the committed parameter sets, in the bench runs made on commit 5c056b6; later commits
+leave the logic's behaviour as it is.
+
 ## Divider and code timing
 
 The s register written at div's rising edge j sets division cycle j + 2, because the swallow

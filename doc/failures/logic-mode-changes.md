@@ -3,7 +3,8 @@
 The logic bench had no case for a fraction next to an integer with the LMS loops on, for a ratio
 written during calibration, for a divider that never starts, for an end of G reached in lock, or
 for the minor mode changes. Each case below was added to the logic bench first and run on the
-logic of commit d1964e9, where it failed as listed, and the RTL was then mended. The bench
+logic of commit d1964e9, where it failed as listed, and the RTL was then mended. The bench runs
+the RTL with its loops closed around the model, so every figure here is a model figure. The bench
 decodes STATUS with the new cause field, so the cause that it names on d1964e9 is the old
 code read in the new table (old code 0, gain end, reads "none").
 
