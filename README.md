@@ -379,9 +379,11 @@ limits, because every larger limit, shorter dwell or split ramp that was tried m
 past its bound (`doc/failures/model-bench-step-limits.md`). The run stays far over the 45 minutes
 and 200 core-minutes aimed at, which `signoff/pending` lists.
 
-On this session's 8-core machine the clean-clone run of `.ci/run` on commit 1ca3cbf took 503 s
-(8.4 minutes) and used 58.1 CPU minutes (57.1 user, 1.1 system), with 25 s of tests, 355 s of
-specification rows and 123 s of planted faults. The clean-clone run of d1964e9 on the same
+On this session's 8-core machine the last clean-clone run of `.ci/run`, on commit f6aa19f, took
+556 s (9.3 minutes) and used 63.4 CPU minutes (62.2 user, 1.2 system), with 26 s of tests, 394 s
+of specification rows and 135 s of planted faults; its logic bench took 217 s and 124 s under the
+logic_sign fault. The run on 1ca3cbf, whose benches are the same, took 503 s and 58.1 CPU
+minutes, with 355 s of specification rows and 123 s of faults. The clean-clone run of d1964e9 on the same
 machine took 502 s and 55.8 CPU minutes, with 351 s of specification rows and 126 s of faults.
 An earlier run of 5c056b6, beside `make logic-long` for its first two minutes, took 649 s and
 73.1 CPU minutes. Earlier sessions' machines took 50 to 97 minutes for nearly the same benches,
