@@ -14,10 +14,12 @@ CONFIGS = ("txclk", "dtc")
 
 
 def limits(name):
-    """Limit text and unit of each row, from the locked limits file."""
-    data = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
+    """Limit text, unit and corners of each row, from the locked limits file and then the configuration's own rows."""
+    specs = []
+    for path in (ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"):
+        specs += tomllib.loads(path.read_text()).get("spec", [])
     rows = {}
-    for spec in data.get("spec", []):
+    for spec in specs:
         bounds = []
         if "min" in spec:
             bounds.append(f"≥ {spec['min']:g}")
@@ -26,7 +28,7 @@ def limits(name):
         text = " and ".join(bounds) or "printed"
         if spec.get("stretch"):
             text += " (stretch)"
-        rows[spec["name"]] = (spec["figure"], text, spec.get("unit", ""), spec.get("corners"))
+        rows[spec["name"]] = (spec["figure"], text, spec.get("unit", ""), spec.get("corners"), spec.get("about", ""))
     return rows
 
 
@@ -80,7 +82,7 @@ def render(commit, build):
         lines += [f"## {name}", "",
                   "| Row | Figure | Limit | Unit | " + " | ".join(places) + " | Netlist |",
                   "|---|---|---|---|" + "---|" * len(places) + "---|"]
-        for row, (figure, bound, unit, corners) in limits(name).items():
+        for row, (figure, bound, unit, corners, _) in limits(name).items():
             values = table.get(row, {})
             where = " | ".join(cell(values.get(place, []), corners is None or place in corners) for place in places)
             source = ", ".join(sorted(netlists.get(row, []))) or "none"
@@ -89,10 +91,79 @@ def render(commit, build):
     return "\n".join(lines)
 
 
+SOURCES = {"model": "model", "spur": "model", "logic": "RTL", "flow": "flow"}
+README_START = "<!-- results table: written by doc/results.py, do not edit by hand -->"
+README_END = "<!-- end of results table -->"
+
+
+def source(figure, netlists):
+    """What a row's figure comes from: the model fitted to the blocks, the RTL, the flow or a netlist."""
+    kind = SOURCES.get(figure.split(".")[0])
+    netlist = " and ".join(sorted(netlists - {"configured", "none"})) or "none"
+    if kind == "model":
+        return f"model ({netlist} blocks)"
+    return kind or netlist
+
+
+def summary_cell(values, corner, corners):
+    """One corner's figure; samples and their statistics go under the corner they ran at."""
+    if corners is not None and corner not in corners:
+        return ""
+    plain = values.get(corner, [])
+    drawn = sorted((where, found) for where, found in values.items() if where.startswith(f"{corner} sample"))
+    statistic = [(where, found) for where, found in values.items() if where.startswith(f"{corner}, ")]
+    if plain:
+        return cell(plain)
+    if statistic:
+        where, found = statistic[0]
+        return f"{cell(found)} ({where.split(', ', 1)[1]})"
+    if drawn:
+        worst = [value for _, found in drawn for value in found]
+        return f"{cell(worst)} ({len(drawn)} samples)"
+    sampled = any(" sample" in where or ", " in where for where in values)
+    return "" if sampled else "no value"
+
+
+def render_summary(commit, build):
+    lines = [
+        README_START,
+        f"From the clean-clone run of `.ci/run` on commit {commit}. A row whose figure is a mismatch",
+        "statistic gives it under the corner its samples ran at, and a row held at fewer corners",
+        "leaves the others empty. Open rows and their reasons are listed in `signoff/pending`.",
+        "",
+        "| Row | What it holds | Limit | tt | ss | ff | From |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name in CONFIGS:
+        table, netlists = read_values(build / name / "spec" / "values.csv")
+        for row, (figure, bound, unit, corners, about) in limits(name).items():
+            label = row if name == CONFIGS[0] else f"{row} ({name} configuration)"
+            values = table.get(row, {})
+            where = " | ".join(summary_cell(values, corner, corners) for corner in ("tt", "ss", "ff"))
+            stretch = bound.endswith(" (stretch)")
+            bound = bound.removesuffix(" (stretch)")
+            limit = ", ".join(part for part in (f"{bound} {unit}" if unit and bound != "printed" else bound,
+                                               unit if bound == "printed" else "", "stretch" * stretch) if part)
+            lines.append(f"| {label} | {about} | {limit} | {where} | {source(figure, netlists.get(row, set()))} |")
+    lines.append(README_END)
+    return "\n".join(lines)
+
+
+def write_readme(path, summary):
+    """Replace the README's results table between its markers."""
+    text = path.read_text()
+    if text.count(README_START) != 1 or text.count(README_END) != 1:
+        raise SystemExit(f"results: {path} must hold each results marker once")
+    head, rest = text.split(README_START)
+    _, tail = rest.split(README_END)
+    path.write_text(head + summary + tail)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff"), help="signoff's output folder")
     parser.add_argument("--output", default=str(ROOT / "doc" / "results.md"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
     arguments = parser.parse_args()
     # name the commit of the checkout that made the run, which holds the build folder
     build = Path(arguments.build).resolve()
@@ -101,6 +172,8 @@ def main():
     text = render(commit, build)
     Path(arguments.output).write_text(text)
     print(f"results: wrote {arguments.output} from commit {commit}")
+    write_readme(Path(arguments.readme), render_summary(commit, build))
+    print(f"results: wrote the results table of {arguments.readme} from commit {commit}")
     return 0
 
 

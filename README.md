@@ -18,6 +18,14 @@ and the sampler's offset with it.
     lock, registers)     bias (filtered) ─► regulator ─► vreg    ring ─► output_buffer ─► serializer flop
 ```
 
+## Results
+
+Every row of the specification and of the project's own configuration, with its figure at tt, ss
+and ff:
+
+<!-- results table: written by doc/results.py, do not edit by hand -->
+<!-- end of results table -->
+
 ## Getting started
 
 You need the tools of this machine image (ngspice 45 with its d_cosim library, Icarus Verilog,
@@ -326,7 +334,7 @@ A start is accepted within 150 ppm of its target frequency, and the power run's 
 corrected once from a tuning run at the corrected vctrl. `make loop` runs the bench and then
 the whole 1.6 µs transistor run at tt.
 
-## Results
+## Results in detail
 
 `doc/results.md` holds the figures of every locked row at tt, ss and ff from a clean-clone run
 of `.ci/run`, written by `doc/results.py`. Rows still open are listed, with their reasons and
