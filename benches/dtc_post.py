@@ -96,6 +96,30 @@ def curve_figures(codes, delays):
     return {"range": last - first, "lsb": lsb, "inl": inl, "largest_step": largest, "d0": first}
 
 
+def step_dnl(codes, delays, lsb):
+    """Worst |step / LSB - 1| over the measured pairs of adjacent codes, and each pair's lower code.
+
+    In the bench's sweep the pairs are the major carries from 2^k - 1 to 2^k (k = 0 to 9), the
+    carries into bits 3 to 8 with every bit above set (1015 to 1016, 1007 to 1008, 991 to 992,
+    959 to 960, 895 to 896, 767 to 768), and every step from 1 to 4 and from 1019 to 1023. A
+    code that is measured twice gives a step for each of its measurements.
+    """
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if not lsb > 0:
+        raise ValueError("the LSB must be positive")
+    worst = 0.0
+    lower = set()
+    for index, code in enumerate(codes):
+        neighbours = delays[codes == code + 1]
+        if neighbours.size:
+            worst = max(worst, np.max(np.abs((neighbours - delays[index]) / lsb - 1)))
+            lower.add(int(code))
+    if not lower:
+        raise ValueError("no two adjacent codes were measured")
+    return worst, sorted(lower)
+
+
 def history_shift(long_off, one_cycle, lsb):
     """Delay after a long off-time against after one cycle, in LSB (unsigned)."""
     if lsb <= 0:
@@ -135,6 +159,7 @@ def main():
     # Curve over the sweep
     sweep = slice(SWEEP_START - 1, None)
     figures = curve_figures(codes[sweep], delays[sweep])
+    dnl, lower = step_dnl(codes[sweep], delays[sweep], figures["lsb"])
 
     # History of the MSB plate
     long_off = delays[LONG_OFF - 1]
@@ -150,10 +175,18 @@ def main():
     div_fall = edges[:, 2]
     print(f"div falls {div_fall.min() * 1e9:.2f} to {div_fall.max() * 1e9:.2f} ns after ref_dly rises")
 
+    # Steps at the measured transitions
+    for code in lower:
+        before = delays[sweep][codes[sweep] == code]
+        after = delays[sweep][codes[sweep] == code + 1]
+        steps = ", ".join(f"{(late - early) * 1e12:.3f}" for early in before for late in after)
+        print(f"step {code} to {code + 1}: {steps} ps")
+
     print(f"range_ns = {figures['range'] * 1e9:.4f}")
     print(f"inl_ps = {figures['inl'] * 1e12:.3f}")
     print(f"largest_step_ps = {figures['largest_step'] * 1e12:.3f}")
     print(f"lsb_ps = {figures['lsb'] * 1e12:.4f}")
+    print(f"dnl_lsb = {dnl:.3f}")
     print(f"d0_ns = {figures['d0'] * 1e9:.4f}")
     print(f"history_shift_lsb = {shift:.3f}")
     print(f"power_mw = {power_mw(current, vdd):.4f}")

@@ -51,16 +51,18 @@ x1 top bottom dtc_cap256
 .ends dtc_cap512
 
 * Bit driver, switch and plate keeper
-* Every bit gets 0.75 um of switch per unit capacitor, so the switch R*C is the same
-* for all bits and the bank stays binary when on and when off. Only the two switches wider
-* than 100 um take nf, in fingers of 96 um, because the kit evaluates a multi-finger device's
-* bin at its finger width and narrow fingers fail at ff and -40 C.
-.subckt dtc_bit vdd vss code plate ramp switch_width=0.75 fingers=1 driver_width=0.42 switch_nf=1 keeper_width=0.42
-xn_input code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate load for the logic
-xp_input code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ balanced with the NMOS
-xn_driver gate code_b vss vss sky130_fd_pr__nfet_01v8 w={driver_width} l=0.15 ad={0.29*driver_width} as={0.29*driver_width} pd={2*driver_width+0.58} ps={2*driver_width+0.58} $ switch gate settles in about 1 ns at ss
+* Every device on a plate is sized per unit capacitor and multiplied by the bit's units, with
+* its junction areas and perimeters, so an off bit's plate load is exactly its share of the
+* bank and the bit weights stay binary. Bit k is then 2^k copies of one unit cell: a 2 um
+* capacitor, a 0.75 um switch and a keeper of two 0.42 um devices. Only devices wider than
+* 100 um take nf, in as few fingers as keep each under 100 um, because the kit evaluates a
+* multi-finger device's bin at its finger width and narrow fingers fail at ff and -40 C.
+.subckt dtc_bit vdd vss code plate ramp units=1 switch_nf=1 keeper_nf=1 driver_width=0.42 input_width=0.42
+xn_input code_b code vss vss sky130_fd_pr__nfet_01v8 w={input_width} l=0.15 ad={0.29*input_width} as={0.29*input_width} pd={2*input_width+0.58} ps={2*input_width+0.58} $ drives the driver and the NMOS keepers
+xp_input code_b code vdd vdd sky130_fd_pr__pfet_01v8 w={2*input_width} l=0.15 ad={0.58*input_width} as={0.58*input_width} pd={4*input_width+0.58} ps={4*input_width+0.58} $ twice the NMOS
+xn_driver gate code_b vss vss sky130_fd_pr__nfet_01v8 w={driver_width} l=0.15 ad={0.29*driver_width} as={0.29*driver_width} pd={2*driver_width+0.58} ps={2*driver_width+0.58} $ switch gate within 1 % of its rail 0.6 ns after the code at ss
 xp_driver gate code_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*driver_width} l=0.15 ad={0.58*driver_width} as={0.58*driver_width} pd={4*driver_width+0.58} ps={4*driver_width+0.58} $ twice the NMOS
-xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 nf={switch_nf} ad={0.29*switch_width} as={0.29*switch_width} pd={switch_width+0.58*fingers+0.58} ps={switch_width+0.58*fingers+0.58} $ R*C 16 ps at ss
+xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={0.75*units} l=0.15 nf={switch_nf} ad={0.2175*units} as={0.2175*units} pd={2.08*units} ps={2.08*units} $ R*C 16 ps at ss
 
 * Off plate keeper
 * An off plate would otherwise float and drift with leakage over its whole off-time. The
@@ -68,8 +70,8 @@ xn_switch plate gate vss vss sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 nf=
 * bit's capacitor holds no charge of its own and the plate carries only its own small
 * capacitance along with the ramp. An NMOS keeper alone lets go near the top of the
 * recharge, at a point that follows the code-dependent level the ramp rested at.
-xn_keeper plate code_b ramp vss sky130_fd_pr__nfet_01v8 w={keeper_width} l=0.15 ad={0.29*keeper_width} as={0.29*keeper_width} pd={2*keeper_width+0.58} ps={2*keeper_width+0.58} $ evens the plate within the rest after a switch opens
-xp_keeper plate gate ramp vdd sky130_fd_pr__pfet_01v8 w={keeper_width} l=0.15 ad={0.29*keeper_width} as={0.29*keeper_width} pd={2*keeper_width+0.58} ps={2*keeper_width+0.58} $ same width, conducts near the top
+xn_keeper plate code_b ramp vss sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.15 nf={keeper_nf} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units} $ kit minimum per unit
+xp_keeper plate gate ramp vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=0.15 nf={keeper_nf} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units} $ same width, conducts near the top
 .ends dtc_bit
 
 .subckt dtc vdd vss ref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ref_dly
@@ -86,7 +88,7 @@ xp_buffer2 drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.
 * whole bank well within the reference's low half at ss. The discharge device is lvt
 * because its larger overdrive makes its current follow vdd less, which is most of what the
 * ramp's rise from a higher start gives back.
-xn_delay ramp fall vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sets the slope, range 1.5 ns at ff
+xn_delay ramp fall vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.6 ps=13.6 $ sets the slope, range 1.56 ns at ff
 xp_delay ramp drive vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145 $ ramp starts within 1 uV of vdd at ss
 
 * Quiet supply for the sharpener
@@ -126,16 +128,20 @@ xn_fall fall stop_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xp_fall fall stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ starts the discharge
 
 * Switched bank
-xbit0 vdd vss code0 plate0 ramp dtc_bit switch_width=0.75
-xbit1 vdd vss code1 plate1 ramp dtc_bit switch_width=1.5
-xbit2 vdd vss code2 plate2 ramp dtc_bit switch_width=3
-xbit3 vdd vss code3 plate3 ramp dtc_bit switch_width=6 fingers=2
-xbit4 vdd vss code4 plate4 ramp dtc_bit switch_width=12 fingers=4
-xbit5 vdd vss code5 plate5 ramp dtc_bit switch_width=24 fingers=8 keeper_width=1.3
-xbit6 vdd vss code6 plate6 ramp dtc_bit switch_width=48 fingers=16 driver_width=0.5 keeper_width=2.5
-xbit7 vdd vss code7 plate7 ramp dtc_bit switch_width=96 fingers=32 driver_width=1 keeper_width=5
-xbit8 vdd vss code8 plate8 ramp dtc_bit switch_width=192 fingers=64 driver_width=2 switch_nf=2 keeper_width=10
-xbit9 vdd vss code9 plate9 ramp dtc_bit switch_width=384 fingers=128 driver_width=4 switch_nf=4 keeper_width=20
+* The falling ramp drags the switch and keeper gates through the devices' own capacitance, and
+* a gate that follows a little makes its bit heavier. Each driver and input inverter from bit
+* 3 up therefore drives 12 to 15 um of gate per um of NMOS, so the drag is the same small
+* share in every bit. Those of bits 0 to 2 are at the kit's minimum and stiffer still.
+xbit0 vdd vss code0 plate0 ramp dtc_bit units=1
+xbit1 vdd vss code1 plate1 ramp dtc_bit units=2
+xbit2 vdd vss code2 plate2 ramp dtc_bit units=4
+xbit3 vdd vss code3 plate3 ramp dtc_bit units=8 driver_width=0.75
+xbit4 vdd vss code4 plate4 ramp dtc_bit units=16 driver_width=1.5 input_width=0.75
+xbit5 vdd vss code5 plate5 ramp dtc_bit units=32 driver_width=3 input_width=1.5
+xbit6 vdd vss code6 plate6 ramp dtc_bit units=64 driver_width=6 input_width=3
+xbit7 vdd vss code7 plate7 ramp dtc_bit units=128 driver_width=12 input_width=6
+xbit8 vdd vss code8 plate8 ramp dtc_bit units=256 switch_nf=2 keeper_nf=2 driver_width=24 input_width=12
+xbit9 vdd vss code9 plate9 ramp dtc_bit units=512 switch_nf=4 keeper_nf=4 driver_width=48 input_width=24
 
 xcap0 ramp plate0 dtc_cap1
 xcap1 ramp plate1 dtc_cap2
@@ -149,9 +155,10 @@ xcap8 ramp plate8 dtc_cap256
 xcap9 ramp plate9 dtc_cap512
 
 * Fixed load
-* These 256 units slow the fastest ramp, at code 0, into the range where the sharpener's
-* delay grows linearly with the load. Without them the INL at ss is about 15 ps.
-xcap_base ramp vss dtc_cap256
+* These 64 units, with the keepers' own load, slow the fastest ramp, at code 0, into the
+* range where the sharpener's delay grows linearly with the load. More units bend the curve
+* less but delay the last code at ss towards the code change.
+xcap_base ramp vss dtc_cap64
 
 * Wire loads (estimates)
 cwire_ramp ramp vss 40f

@@ -203,6 +203,32 @@ def test_curve_with_a_bow_and_a_mid_step():
     assert figures["largest_step"] == pytest.approx(6.5e-12, abs=1e-16)
 
 
+def test_dnl_of_a_long_major_step():
+    codes = np.array([0, 1, 511, 512, 1022, 1023])
+    delays = 1.3e-9 + codes * 2.5e-12
+    dnl, lower = dtc_post.step_dnl(codes, delays, 2.5e-12)
+    assert dnl == pytest.approx(0.0, abs=1e-9)
+    assert lower == [0, 511, 1022]
+    # 512 late by half an LSB: the step from 511 reads 1.5 LSB
+    delays[3] += 1.25e-12
+    assert dtc_post.step_dnl(codes, delays, 2.5e-12)[0] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_dnl_takes_the_worst_repeat():
+    codes = np.array([0, 1, 0, 1])
+    delays = 1.3e-9 + codes * 2.5e-12
+    # the second code 1 sits 0.4 LSB early, so its step from either code 0 reads 0.6 LSB
+    delays[3] -= 1.0e-12
+    assert dtc_post.step_dnl(codes, delays, 2.5e-12)[0] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_dnl_needs_adjacent_codes():
+    with pytest.raises(ValueError):
+        dtc_post.step_dnl([0, 511, 1023], [1e-9, 2e-9, 3e-9], 1e-12)
+    with pytest.raises(ValueError):
+        dtc_post.step_dnl([0, 1], [1e-9, 2e-9], 0.0)
+
+
 def test_curve_takes_the_last_end_points():
     codes = np.array([0, 1023, 0, 1023])
     delays = np.array([1.0e-9, 3.0e-9, 1.1e-9, 3.2e-9])

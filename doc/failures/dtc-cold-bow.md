@@ -13,3 +13,7 @@ Run the dtc bench at this crossing whenever you touch the sharpener or the fixed
 
 The sharpener's first stage has since changed (a regular-threshold 10 µm NMOS on a
 filtered supply), and this crossing has not been run again with it.
+
+At this crossing (dtc bench at ss with `--at temp=-40`, schematic) the INL reads 29.425 ps on
+commit eecaf7e and 29.811 ps once the bits were made binary, a smooth bow with its peak near
+code 448 in both runs. This is far over the 10 ps target and is not fixed.

@@ -22,3 +22,7 @@ binary keepers.
 The model fits a weight for every bit, so the loop sees these steps as they are. If you
 want the old figure back, try keepers whose junction per unit capacitor is equal for every
 bit, and check the history shift at the same time.
+
+The note on bit weights confirms the cause and gives the fix: plate devices per unit
+capacitor and stiffer bit drivers. The largest step is now 2.700, 4.480 and 1.810 ps at tt,
+ss and ff, against LSBs of 2.4106, 3.8740 and 1.5214 ps.

@@ -9,8 +9,8 @@ loop a bit can stay off for more than a millisecond at small fractional offsets,
 than any bench ran.
 
 Each bit now has a keeper from its plate to the ramp, gated by the inverted code. It began
-as a minimum NMOS and is now a transmission gate scaled with the bit (20 µm each side for
-the MSB), because the ramp no longer rests at ground (see the note on the ramp's rest
+as a minimum NMOS and is now a transmission gate scaled with the bit (0.42 µm each side for
+every unit capacitor, 215 µm for the MSB), because the ramp no longer rests at ground (see the note on the ramp's rest
 level). While the bit is off, the keeper holds the plate at the ramp's level over the whole
 swing, so the capacitor holds no charge of its own and leakage cannot build up. The plate
 then carries only its own small capacitance along with the ramp.

@@ -28,3 +28,8 @@ The history that this brought in is described in the note on the ramp's rest lev
 The design draws 0.9942, 1.0041 and 0.9601 mW at tt, ss and ff (dtc bench, schematic).
 The budget is set at tt, where the margin is small (6 µW). Measure the power at mid code again whenever you add a
 device that switches every cycle or load the quiet supply.
+
+Since the bits were made binary (see the note on bit weights), the full-size keepers slow
+the ramp at code 0 by themselves, so the fixed load is 64 units again, with the delay NMOS
+at 6.5 µm. The DTC then draws 0.9013, 0.9009 and 0.8838 mW at tt, ss and ff (dtc bench,
+schematic).

@@ -20,6 +20,6 @@ swing and its level at the top no longer depends on the start. The quiet node's 
 16 µA, and a 40 µm follower keeps the node near 0.25 V below vdd at that current. The dtc
 bench gives 0.031 LSB at tt with both changes.
 
-The keepers are scaled with the bit (20 µm for the MSB) so that a plate opened at the rest
+The keepers are scaled with the bit (215 µm each side for the MSB) so that a plate opened at the rest
 level evens out with the ramp well before the recharge. Keep them scaled if you move the
 code change later in the cycle.

@@ -20,3 +20,7 @@ the sharpener, check the INL at ss and at ss with -40 °C, where the bow is larg
 The first stage has since moved to a filtered supply near 0.25 V below vdd, with a
 regular-threshold NMOS of 10 µm, to cut the DTC's supply sensitivity (see the note on
 ripple jitter). The dtc bench gives an INL of 5.236 ps at tt with it.
+
+The fixed load is now 64 units, because the keepers, sized per unit capacitor since the bits
+were made binary, load the ramp at code 0 as well. The dtc bench gives an INL of 4.522 ps at
+tt, 3.007 ps at ss and 3.939 ps at ff.
