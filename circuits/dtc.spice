@@ -53,7 +53,7 @@ x1 top bottom dtc_cap256
 * Bit driver, switch and plate keeper
 * Every device on a plate is sized per unit capacitor and multiplied by the bit's units, with
 * its junction areas and perimeters, so an off bit's plate load is exactly its share of the
-* bank and the bit weights stay binary. Bit k is then 2^k copies of one unit cell: a 2 um
+* bank and the bit weights stay binary. Bit k is then 2^k copies of one unit cell: a 2x2 um
 * capacitor, a 0.75 um switch and a keeper of two 0.42 um devices. Only devices wider than
 * 100 um take nf, in as few fingers as keep each under 100 um, because the kit evaluates a
 * multi-finger device's bin at its finger width and narrow fingers fail at ff and -40 C.

@@ -1,9 +1,9 @@
 # DTC bit weights not binary
 
-The DTC's ten bits switch binary groups of one unit capacitor (2 µm MIM). An off bit's plate
-is held at the ramp by a transmission-gate keeper, so the off bit still loads the ramp with
-its plate's own capacitance: the switch's junction and overlap, the keeper's junctions and
-channel, and the wire. A bit's weight is its capacitor less that off-state load, so the
+The DTC's ten bits switch binary groups of one unit capacitor (a 2 by 2 µm MIM). An off
+bit's plate is held at the ramp by a transmission-gate keeper, so the off bit still loads
+the ramp with its plate's own capacitance: the switch's junction and overlap, the keeper's
+junctions and channel, and the wire. A bit's weight is its capacitor less that off-state load, so the
 weights stay binary only while every plate's load is the same share of its capacitor.
 
 ## Failure
@@ -67,6 +67,18 @@ model to the schematic's block decks at each corner.
 | g_error_pct | 0.2111 | -0.2175 | 0.3267 | 0.2536 | -0.3921 | -0.2841 |
 | bench CPU (s, user + system) | 86.1 | 85.7 | 85.1 | 80.5 | 103.8 | 98.2 |
 
+The model bench (`signoff sim signoff/txclk.toml model --corner C --samples 0 -j 1`) keeps
+its bandwidth, peaking and total jitter to the printed digits at every corner. These figures
+moved:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| jitter_dtc_ps | 0.05729 | 0.06585 | 0.08061 | 0.09085 | 0.04929 | 0.05765 |
+| ripple_jitter_ps | 3.444 | 3.498 | 9.333 | 9.376 | 3.104 | 3.15 |
+| lock_time_us | 63.9 | 69.02 | 63.9 | 63.9 | 76.7 | 71.58 |
+| lms_time_us | 8.76 | 7.84 | 9.68 | 10.08 | 15.12 | 14.08 |
+| bench CPU (s, user + system) | 118.8 | 106.9 | 105.6 | 104.9 | 131.4 | 133.6 |
+
 The dtc bench's DNL covers the major carries from 2^k − 1 to 2^k, the carries into bits 3
 to 8 with every higher bit set, and the steps next to both ends. The model bench's DTC deck
 fits bit weights and a cubic bow to about 30 codes, which gives a curve for all 1024 codes.
@@ -78,10 +90,16 @@ Its worst DNL over every step (from the spur bench's deck, end-point LSB) is:
 | ss | 0.523 (559 to 560) | 0.176 (511 to 512) | 0.48 ps |
 | ff | 0.910 (511 to 512) | 0.362 (511 to 512) | 0.47 ps |
 
-The fit reads higher than the dtc bench. Its misfit is 0.2 to 0.3 LSB, and the deck's own
-single-code steps scatter by as much (1021 to 1022 reads −0.375 LSB at ff, where the dtc
-bench reads 1.50 ps against a 1.52 ps LSB). The direct step from 511 to 512 in the same deck
-reads 0.133, 0.169 and 0.323 LSB at tt, ss and ff.
+The fit reads higher than the dtc bench. Its misfit is 0.12 to 0.31 LSB, and the deck's own
+steps between adjacent codes scatter by as much (the step from 1021 to 1022 gives a DNL of
+−0.375 LSB at ff, where the dtc bench reads 1.50 ps against a 1.52 ps LSB). The step from
+511 to 512 measured in the same deck gives a DNL of 0.133, 0.169 and 0.323 LSB at tt, ss
+and ff.
+
+Under the five mismatch samples at tt (`--corner tt --samples 5`) the trimmed spur reads
+−45.55, −46.91, −46.49, −48.69 and −47.68 dBc after the change, against −30 dBc. At ss with
+1.71 V and −40 °C (`--at temp=-40`) the dtc bench gives a DNL of 0.464 LSB before and 0.094
+LSB after, and an INL of 29.425 and 29.811 ps (see the note on the cold bow).
 
 At ss the code now changes 8.31 ns after the reference edge at code 1023 (7.82 ns before),
 1.69 ns before the reference falls. With the gates written out from the dtc bench at ss,
