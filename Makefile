@@ -45,11 +45,11 @@ sampler-offset: setup
 	$(PYTHON) doc/sampler_offset.py --build $(SAMPLER_OUT) $(SAMPLER_RUNS) && exit $$status
 
 logic: setup
-	$(PYTHON) tests/logic/run_logic.py
+	$(PYTHON) tests/logic/run_logic.py --simulator verilator
 
 # Logic cases of more than about 200000 reference cycles, outside CI
 logic-long: setup
-	$(PYTHON) tests/logic/run_logic.py --long --jobs 3 --out build/logic_long
+	$(PYTHON) tests/logic/run_logic.py --long --simulator verilator --out build/logic_long
 
 results:
 	$(PYTHON) doc/results.py

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.handle import Immediate
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -27,9 +28,12 @@ SETTINGS, PRESETTING, SEARCH, CHOOSE, CLOSE, ACQUIRE, LOCKED, FAILED = 2, 3, 4, 
 GAIN_TOP = 4094
 CAUSES = ["none", "gain end", "trim end", "band", "no lock", "no divider", "reserved", "reserved"]
 
+# Inputs of txclk_logic, which the testbench top passes on
+INPUTS = {"ref_clk", "div_clk", "rst_n", "reg_address", "reg_write_data", "reg_write", "early",
+          "vctrl_low", "vctrl_high"}
 
-def load_case():
-    case = json.loads(os.environ["LOGIC_CASE"])
+
+def load_params(case):
     params = Params.from_json(ROOT / case["params"])
     overrides = case.get("overrides", {})
     if overrides:
@@ -41,7 +45,29 @@ def load_case():
         table = [None if row is None else [min(f, ceiling) for f in row]
                  for row in params.band_freq_hz]
         params = dataclasses.replace(params, band_freq_hz=table)
-    return case, params
+    return params
+
+
+class Pins:
+    """txclk_logic as the cases see it: its inputs on the testbench top, the rest inside.
+
+    Times read through now_ps() count from the case's own start, which lies on a reference
+    period, so a case runs the same wherever it falls in a simulation of many cases.
+    """
+
+    def __init__(self, top, origin_ps):
+        self.top = top
+        self.core = top.txclk
+        self.origin_ps = origin_ps
+        self._log = top._log
+
+    def __getattr__(self, name):
+        handle = getattr(self.top if name in INPUTS else self.core, name)
+        setattr(self, name, handle)
+        return handle
+
+    def now_ps(self):
+        return round(cocotb.utils.get_sim_time("ps")) - self.origin_ps
 
 
 def ratio_fields(n):
@@ -67,7 +93,6 @@ class Bench:
         self.edges = 0
         self.records = []
         self.keep_records = True
-        self.div_rise_ps = []
         self.alignment_errors = 0
         self.longest_locked_run = 0
         self.hold_watch = None
@@ -90,10 +115,12 @@ class Bench:
         # Make a real reset edge
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
-        cocotb.start_soon(Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start())
+        Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps", impl="gpi").start()
         if divider:
             cocotb.start_soon(self.drive_divider())
-        await Timer(100, unit="ns")
+        # Release the reset 1 ps ahead of a rising edge of ref_clk, so that their order
+        # never rests on the simulator's scheduling
+        await Timer(99999, unit="ps")
         dut.rst_n.value = 1
         await RisingEdge(dut.ref_clk)
 
@@ -114,88 +141,86 @@ class Bench:
 
     async def drive_divider(self):
         dut = self.dut
-        now = cocotb.utils.get_sim_time("ps")
+        command, watched_handle = dut.top.command, dut.top.watched
+        loop = self.loop
+        now = dut.now_ps()
         first_ref_ps = (now // REF_PERIOD_PS + 1) * REF_PERIOD_PS
         moduli = deque([16 + int(dut.s.value)] * 2)
+        watched = int(watched_handle.value)
         rise_ps = None
         pumped = False
-        inputs = {dut.early: 0, dut.vctrl_low: 0, dut.vctrl_high: 0}
+        toggle = 0
+        dut.top.driving.set(Immediate(1))
         while not self.stop:
             # Follow the band and the preset switch
-            band = int(dut.band.value)
+            band = watched & 15
             if band != self.band:
-                self.loop.set_band(band)
+                loop.set_band(band)
                 self.band = band
-            pump_on = not int(dut.preset.value)
+            pump_on = not ((watched >> 4) & 1)
             if not pump_on:
-                self.loop.preset(self.params.vctrl_preset_v)
+                loop.preset(self.params.vctrl_preset_v)
 
             # Run one reference cycle of the model
-            code = int(dut.code.value)
-            trim = int(dut.trim.value)
+            code = (watched >> 5) & 1023
+            trim = (watched >> 15) & 63
             modulus = moduli.popleft()
             if pump_on and not pumped:
                 self.restart_detector(modulus, code)
             pumped = pump_on
-            edge = self.loop.edge(modulus, code, trim=trim, pump_on=pump_on)
+            edge = loop.edge(modulus, code, trim=trim, pump_on=pump_on)
+            error = edge.phase_error_s
 
             # Place the divider edge
             # After the first edge the divider follows its own periods, and the reference
             # grid implied by the model's error must stay on ref_clk.
+            delayed = (self.params.dtc_delay_s(code) + error) * 1e12
             if rise_ps is None:
-                next_rise = first_ref_ps + (self.params.dtc_delay_s(code)
-                                            + edge.phase_error_s) * 1e12
+                next_rise = first_ref_ps + delayed
             else:
                 next_rise = rise_ps + edge.div_period_s * 1e12
-            reference = next_rise - (self.params.dtc_delay_s(code) + edge.phase_error_s) * 1e12
-            grid_error = reference - round(reference / REF_PERIOD_PS) * REF_PERIOD_PS
-            if abs(grid_error) > 2.0:
+            reference = next_rise - delayed
+            if abs(reference - round(reference / REF_PERIOD_PS) * REF_PERIOD_PS) > 2.0:
                 self.alignment_errors += 1
-            now = cocotb.utils.get_sim_time("ps")
             wait = int(round(next_rise)) - now
             if wait < 1:
                 self.alignment_errors += 1
                 wait = 1
-            await Timer(wait, unit="ps")
             rise_ps = next_rise
-            dut.div_clk.value = 1
             self.edges += 1
 
-            # Resolve the sampler and the comparators
-            delay = resolution_ps(edge.phase_error_s)
-            await Timer(delay, unit="ps")
-            # Write only the inputs that change, since every write costs a simulator call
+            # Resolve the sampler and the comparators, then hold div high for two vco periods
             # A chattering low comparator reads low on every other edge once the loop closes
+            delay = resolution_ps(error)
             low = int(edge.vctrl_low or (self.chatter_low and pump_on and self.edges % 2 == 0))
-            for handle, value in ((dut.early, int(edge.early)), (dut.vctrl_low, low),
-                                  (dut.vctrl_high, int(edge.vctrl_high))):
-                if inputs[handle] != value:
-                    handle.value = value
-                    inputs[handle] = value
-            moduli.append(16 + int(dut.s.value))
+            decisions = (int(edge.early) << 2) | (low << 1) | int(edge.vctrl_high)
+            high = int(round(max(2.0e12 / edge.vco_hz - delay, 1.0)))
 
-            # Hold div high for two vco periods
-            high_ps = max(2.0e12 / edge.vco_hz - delay, 1.0)
-            await Timer(int(round(high_ps)), unit="ps")
-            dut.div_clk.value = 0
-            await Timer(1, unit="ps")
-            locked = int(dut.locked.value)
+            # Hand the edge to the testbench top and wake 1 ps after its fall
+            # One command and one read a divider cycle keep the calls into the simulator few,
+            # since they set the bench's run time.
+            toggle ^= 1
+            command.set(Immediate((toggle << 99) | (decisions << 96) | (high << 64)
+                                  | (delay << 32) | wait))
+            await Timer(wait + delay + high + 1, unit="ps")
+            now += wait + delay + high + 1
+            watched = int(watched_handle.value)
+            moduli.append(16 + ((watched >> 46) & 7))
+            gain = (watched >> 34) & 4095
+            locked = (watched >> 21) & 1
             if locked:
-                self.longest_locked_run = max(self.longest_locked_run, int(dut.run_length.value))
+                self.longest_locked_run = max(self.longest_locked_run, (watched >> 22) & 4095)
 
             # Follow G and lock over a watched hold
-            # Watching here, once a divider cycle, saves the hold its own wake-up on every edge.
             if self.hold_watch is not None:
-                gain = int(dut.gain.value)
                 watch = self.hold_watch
                 watch["low"], watch["high"] = min(watch["low"], gain), max(watch["high"], gain)
                 watch["lost"] = watch["lost"] or not locked
                 watch["edges"] += 1
 
             if self.keep_records:
-                self.records.append((rise_ps, edge.phase_error_s, int(edge.early), edge.vctrl_v,
-                                     int(dut.gain.value), trim, int(dut.locked.value),
-                                     modulus, code))
+                self.records.append((rise_ps, error, int(edge.early), edge.vctrl_v, gain, trim,
+                                     locked, modulus, code))
 
     async def write(self, address, data):
         dut = self.dut
@@ -268,7 +293,7 @@ class Bench:
         }
 
     def time_us(self):
-        return cocotb.utils.get_sim_time("ps") * 1e-6
+        return self.dut.now_ps() * 1e-6
 
     async def wait_cycles(self, cycles, label, every=10000):
         for done in range(0, cycles, every):
@@ -335,10 +360,11 @@ async def started(dut, case, params, step_shift=None):
 class Checks:
     """Collects the failed checks of one case."""
 
-    def __init__(self, log):
+    def __init__(self, log, case):
         self.failures = []
         self.figures = {}
         self.log = log
+        self.path = case.get("result")
 
     def expect(self, condition, text):
         if condition:
@@ -348,11 +374,19 @@ class Checks:
             self.failures.append(text)
 
     def finish(self):
-        path = os.environ.get("LOGIC_RESULT")
-        if path:
-            Path(path).write_text(json.dumps({"failures": self.failures,
-                                              "figures": self.figures}, indent=1))
+        if self.path:
+            Path(self.path).write_text(json.dumps({"failures": self.failures,
+                                                   "figures": self.figures}, indent=1))
         assert not self.failures, "; ".join(self.failures)
+
+
+# Case kinds by name
+KINDS = {}
+
+
+def case_kind(function):
+    KINDS[function.__name__] = function
+    return function
 
 
 def judge_lock(checks, bench, case, acquired, hold_records, moment="when lock is declared"):
@@ -418,11 +452,11 @@ async def cold_start_and_hold(dut, case, params, checks):
     return bench, acquired, bench.records[mark:]
 
 
-@cocotb.test()
-async def cold_start(dut):
+@case_kind
+async def cold_start(dut, case):
     """Cold start to lock, then hold with G trimmed."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench, acquired, held = await cold_start_and_hold(dut, case, params, checks)
     judge_lock(checks, bench, case, acquired, held)
     status = await bench.status()
@@ -443,11 +477,11 @@ async def cold_start(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def integer_hold(dut):
+@case_kind
+async def integer_hold(dut, case):
     """An integer ratio with sampler noise and offset: G must hold within one code."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1, "locked")
@@ -471,11 +505,11 @@ async def integer_hold(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def long_noise(dut):
+@case_kind
+async def long_noise(dut, case):
     """Sampler noise over a long locked run must never raise lock_lost."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1, "locked")
@@ -488,11 +522,11 @@ async def long_noise(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def frequency_jump(dut):
+@case_kind
+async def frequency_jump(dut, case):
     """Lock, jump the ratio, and relock on the new target."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1, f"first lock at N = {case['n']}")
@@ -520,11 +554,11 @@ async def frequency_jump(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def pinned(dut):
+@case_kind
+async def pinned(dut, case):
     """A ring that cannot reach the target must never be declared locked."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     ever_locked = False
     counts = []
@@ -543,11 +577,11 @@ async def pinned(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def short_dtc(dut):
+@case_kind
+async def short_dtc(dut, case):
     """A DTC short of one output period must end in cal_fail, gain end, and never lock."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     ever_locked = False
     for cycle in range(case.get("limit_cycles", 80000)):
@@ -566,13 +600,13 @@ async def short_dtc(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def band_sweep(dut):
+@case_kind
+async def band_sweep(dut, case):
     """N from 16 to 20 on a corner's band table: each ratio locks on the band the search
     keeps, with vctrl inside the comparators' window. The LMS loops stay off, because only the
     band choice is judged."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = Bench(dut, params, seed=case.get("seed", 1))
     await bench.start()
     bands = {}
@@ -598,11 +632,11 @@ async def band_sweep(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def register_writes(dut):
+@case_kind
+async def register_writes(dut, case):
     """Out-of-range writes are refused, set bad_write and keep the old value."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = Bench(dut, params)
     await bench.start()
 
@@ -640,11 +674,11 @@ async def register_writes(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def reset_unknowns(dut):
+@case_kind
+async def reset_unknowns(dut, case):
     """Every output is known after reset, before and after the clocks run."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     dut.ref_clk.value = 0
     dut.div_clk.value = 0
     dut.reg_address.value = 0
@@ -686,11 +720,11 @@ async def reset_unknowns(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def near_integer(dut):
+@case_kind
+async def near_integer(dut, case):
     """A fraction next to an integer locks before G has settled, and G then settles in lock."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params, case.get("step_shift", 6))
     acquired = await bench.wait_lock(case.get("limit_cycles", 20000), case["name"])
     checks.figures["lock_time_us"] = acquired["lock_time_us"]
@@ -738,12 +772,12 @@ async def near_integer(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def near_integer_short_dtc(dut):
+@case_kind
+async def near_integer_short_dtc(dut, case):
     """A short DTC next to an integer may lock first, but must end in cal_fail, gain end,
     with locked dropped and never calibrated."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     seen = {"locked": False, "calibrated": False}
 
@@ -764,11 +798,11 @@ async def near_integer_short_dtc(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def ratio_write(dut):
+@case_kind
+async def ratio_write(dut, case):
     """A ratio written after SETTINGS and before lock restarts the sequencer on the new ratio."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     reached = await bench.wait_until(lambda: int(dut.state.value) == case["write_state"], 20000,
                                      case["name"])
@@ -791,11 +825,11 @@ async def ratio_write(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def div_dead(dut):
+@case_kind
+async def div_dead(dut, case):
     """A divider that never toggles ends in cal_fail with its own cause."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = Bench(dut, params, seed=case.get("seed", 1))
     await bench.start(divider=False)
     await bench.configure(case["n"])
@@ -832,12 +866,12 @@ async def readback(bench):
     return gain, trim
 
 
-@cocotb.test()
-async def gain_end_in_lock(dut):
+@case_kind
+async def gain_end_in_lock(dut, case):
     """A DTC gain that drifts out of range in lock: G and trim held, lock_lost, relock, and a
     second end is cal_fail."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     acquired = await bench.wait_lock(case.get("limit_cycles", 60000), case["name"])
     checks.expect(acquired["locked"] == 1 and int(dut.calibrated.value) == 1,
@@ -887,12 +921,12 @@ async def gain_end_in_lock(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def timeout_end_band(dut):
+@case_kind
+async def timeout_end_band(dut, case):
     """A lock timeout on band 0 retries band 1, never band 0 again. The low comparator
     chatters, so vctrl never counts as inside the window nor as stuck outside it."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = Bench(dut, params, seed=case.get("seed", 1))
     bench.chatter_low = True
     await bench.start()
@@ -913,11 +947,11 @@ async def timeout_end_band(dut):
     checks.finish()
 
 
-@cocotb.test()
-async def mode_changes(dut):
+@case_kind
+async def mode_changes(dut, case):
     """lms_enable cleared in ACQUIRE and LOCKED, start and enable against the status bits."""
-    case, params = load_case()
-    checks = Checks(dut._log)
+    params = load_params(case)
+    checks = Checks(dut._log, case)
     bench = await started(dut, case, params)
     acquired = await bench.wait_lock(20000, case["name"])
     checks.expect(acquired["locked"] == 1 and int(dut.calibrated.value) == 1,
@@ -971,3 +1005,46 @@ async def mode_changes(dut):
     checks.expect(failed is not None and status["cal_fail"] == 0,
                   f"enable = 0 clears cal_fail ({status['cal_fail']})")
     checks.finish()
+
+
+async def prime_resets(top):
+    """Clock both domains out of reset once at the start of a two-state simulation.
+
+    Verilator starts every register at 0, so the synchronised resets start low and the first
+    case's reset makes no falling edge on them. The logic would then hold its zero state until
+    a clock edge, where Icarus resets it at once. Once released, the resets fall with the
+    case's reset, as in Icarus.
+    """
+    if cocotb.utils.get_sim_time("ps") > 0:
+        return
+    top.rst_n.value = 1
+    for level in (0, 1, 0, 1, 0, 1, 0):
+        top.ref_clk.value = level
+        top.div_clk.value = level
+        await Timer(1000, unit="ps")
+
+
+# Register the cases given to this simulator as tests, in their order
+def case_test(case):
+    async def run(top):
+        # Start on a reference period, after the last case's divider edge
+        # A case that ends mid-edge leaves the testbench top to finish that edge, which would
+        # swallow the first command of the next case.
+        if top.busy.value == 1:
+            await FallingEdge(top.busy)
+        top.driving.set(Immediate(0))
+        top.command.set(Immediate(0))
+        if cocotb.SIM_NAME.lower().startswith("verilator"):
+            await prime_resets(top)
+        now = round(cocotb.utils.get_sim_time("ps"))
+        origin = 0 if now == 0 else (now // REF_PERIOD_PS + 2) * REF_PERIOD_PS
+        if origin > now:
+            await Timer(origin - now, unit="ps")
+        await KINDS[case["kind"]](Pins(top, origin), case)
+
+    run.__name__ = run.__qualname__ = case["kind"]
+    return cocotb.test(name=case["name"])(run)
+
+
+for index, listed in enumerate(json.loads(os.environ.get("LOGIC_CASES", "[]"))):
+    globals()[f"case_{index}"] = case_test(listed)

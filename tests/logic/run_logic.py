@@ -12,7 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 SOURCES = [ROOT / "rtl" / "txclk_logic.sv", ROOT / "rtl" / "accumulator.sv"]
-PARALLEL = 3
+TESTBENCH = HERE / "logic_testbench.sv"
+PARALLEL = 2
+BUILD_ARGUMENTS = {"icarus": ["-g2012"], "verilator": ["--timing"]}
 
 
 def params_path(corner):
@@ -119,86 +121,160 @@ LONG_CASES = [
 ]
 
 
-def run_case(case, folder):
-    """Build the logic and run one case in its own folder; write result.json there."""
-    from cocotb_tools.runner import get_runner
+def sources_of(cases):
+    return [Path(source) for source in cases[0].get("sources", [])] or SOURCES
 
+
+def build(folder, sources, simulator, always=True):
+    """Compile the logic and its testbench top; the simulators of a run share one build."""
+    import cocotb_tools.runner
+
+    # Hold Verilator's C++ compile to the bench's own share of the cores
+    cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = PARALLEL
+    runner = cocotb_tools.runner.get_runner(simulator)
+    runner.build(sources=[*sources, TESTBENCH], hdl_toplevel="logic_testbench",
+                 build_dir=folder, build_args=BUILD_ARGUMENTS[simulator], always=always)
+    return runner
+
+
+def run_group(cases, build_dir, folder, simulator="icarus"):
+    """Run cases one after another in one simulator; each writes the result file it names.
+
+    Each case resets the logic and starts its own clocks, so it runs as it would alone. The
+    reset case checks the outputs before anything has driven them, so it must come first.
+    The logic is compiled here only where the build folder holds no current build.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "result.json"
-    if result.exists():
-        result.unlink()
-    sources = [ROOT / source for source in case.get("sources", [])] or SOURCES
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="txclk_logic", build_dir=folder / "build",
-                 build_args=["-g2012"], always=True)
+    for case in cases:
+        Path(case["result"]).unlink(missing_ok=True)
     environment = {
-        "LOGIC_CASE": json.dumps(case),
-        "LOGIC_RESULT": str(result),
+        "LOGIC_CASES": json.dumps(cases),
         "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")]),
     }
-    # Run the case
-    # Under pytest the runner raises on a failed test; the failure is then in result.json,
-    # and only a missing result means that the case could not run.
+    runner = build(build_dir, sources_of(cases), simulator, always=False)
+
+    # Under pytest the runner raises on a failed test; the failure is then in the result
+    # file, and only a missing result means that a case could not run.
     try:
-        runner.test(test_module="logic_cases", hdl_toplevel="txclk_logic",
-                    testcase=case["kind"], build_dir=folder / "build", test_dir=folder,
-                    extra_env=environment, results_xml=str(folder / "results.xml"))
+        runner.test(test_module="logic_cases", hdl_toplevel="logic_testbench",
+                    build_dir=build_dir, test_dir=folder, extra_env=environment,
+                    results_xml=str(folder / "results.xml"))
     except (Exception, SystemExit) as error:
-        if not result.exists():
-            raise SystemExit(f"{case['name']}: the test wrote no result ({error})")
-    if not result.exists():
-        raise SystemExit(f"{case['name']}: the test wrote no result")
+        print(f"the simulator stopped: {error}", flush=True)
+    missing = [case["name"] for case in cases if not Path(case["result"]).exists()]
+    if missing:
+        raise SystemExit(f"no result from {', '.join(missing)}")
 
 
-def start_child(case, folder):
+def run_case(case, folder):
+    """Build the logic and run one case in its own folder; write result.json there."""
+    folder = folder.resolve()
+    build(folder / "build", sources_of([case]), "icarus")
+    run_group([dict(case, result=str(folder / "result.json"))], folder / "build", folder)
+
+
+def ordered(cases):
+    # Put the reset case first, ahead of anything that drives the outputs
+    return sorted(cases, key=lambda case: case["kind"] != "reset_unknowns")
+
+
+def start_group(cases, build_dir, folder, simulator):
     folder.mkdir(parents=True, exist_ok=True)
+    listing = folder / "cases.json"
+    listing.write_text(json.dumps(cases, indent=1))
     log = open(folder / "log.txt", "w")
-    process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--case",
-                                json.dumps(case), "--out", str(folder)],
+    process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--group",
+                                str(listing), "--build", str(build_dir), "--simulator", simulator,
+                                "--out", str(folder)],
                                stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
     return process, log
 
 
-def read_result(folder):
-    path = folder / "result.json"
+def read_result(path):
+    path = Path(path)
     if not path.exists():
         return None
     return json.loads(path.read_text())
 
 
-def run_all(out, cases, jobs=PARALLEL):
-    pending = list(cases)
+def expected_cycles(case):
+    """A rough length of a case in reference cycles, only to balance the simulators."""
+    search = 2500 * len(case.get("ratios", [])) or case.get("limit_cycles", 20000) // 2
+    return case.get("hold_cycles", 4096) + case.get("calibrate_cycles", 0) + search
+
+
+def deal(cases, jobs, simulator):
+    """Split the cases into simulator runs of about equal length, as (simulator, cases) pairs.
+
+    Verilator holds no unknown values, so the reset case always runs in Icarus.
+    """
+    groups = []
+    if simulator != "icarus":
+        four_state = [case for case in cases if case["kind"] == "reset_unknowns"]
+        cases = [case for case in cases if case["kind"] != "reset_unknowns"]
+        if four_state:
+            groups.append(("icarus", four_state))
+    shares = [[] for _ in range(max(1, min(jobs, len(cases))))]
+    loads = [0] * len(shares)
+    for case in sorted(cases, key=expected_cycles, reverse=True):
+        index = loads.index(min(loads))
+        shares[index].append(case)
+        loads[index] += expected_cycles(case)
+    return groups + [(simulator, ordered(share)) for share in shares if share]
+
+
+def run_all(out, cases, jobs=PARALLEL, simulator="icarus"):
+    """Run the cases in at most jobs simulators, compiled once, and collect the results."""
+    started = time.time()
+    cases = [dict(case, result=str(out / case["name"] / "result.json")) for case in cases]
+    for case in cases:
+        (out / case["name"]).mkdir(parents=True, exist_ok=True)
+        Path(case["result"]).unlink(missing_ok=True)
+    groups = deal(cases, jobs, simulator)
+    for name in sorted({name for name, _ in groups}):
+        print(f"logic: compiling for {name}", flush=True)
+        build(out / f"build_{name}", sources_of(cases), name)
+
+    pending = list(enumerate(groups))
     running = []
     outcomes = {}
     broken = []
-    started = time.time()
     while pending or running:
-        # Start cases up to the parallel limit
+        # Start simulators up to the parallel limit
         while pending and len(running) < jobs:
-            case = pending.pop(0)
-            folder = out / case["name"]
-            process, log = start_child(case, folder)
-            running.append((case, folder, process, log))
-            print(f"logic: started {case['name']}", flush=True)
+            index, (name, group) = pending.pop(0)
+            folder = out / f"simulator_{index}"
+            process, log = start_group(group, out / f"build_{name}", folder, name)
+            running.append((group, process, log, folder))
+            print(f"logic: {name} simulator {index} runs {len(group)} cases", flush=True)
 
-        # Collect finished cases
+        # Report each case as its result appears
         time.sleep(1.0)
         for entry in list(running):
-            case, folder, process, log = entry
-            if process.poll() is None:
-                continue
-            running.remove(entry)
-            log.close()
-            result = read_result(folder)
-            if process.returncode != 0 or result is None:
-                broken.append(case["name"])
-                outcomes[case["name"]] = None
-                print(f"logic: {case['name']} could not run (exit {process.returncode}); "
-                      f"see {folder / 'log.txt'}", flush=True)
-                continue
-            outcomes[case["name"]] = result
-            verdict = "pass" if not result["failures"] else "FAIL: " + "; ".join(result["failures"])
-            print(f"logic: {case['name']} {verdict} ({time.time() - started:.0f} s)", flush=True)
+            group, process, log, folder = entry
+            done = process.poll() is not None
+            for case in group:
+                if case["name"] in outcomes:
+                    continue
+                result = read_result(case["result"])
+                if result is None and not done:
+                    continue
+                outcomes[case["name"]] = result
+                if result is None:
+                    broken.append(case["name"])
+                    print(f"logic: {case['name']} could not run; see {folder / 'log.txt'}",
+                          flush=True)
+                    continue
+                verdict = ("pass" if not result["failures"]
+                           else "FAIL: " + "; ".join(result["failures"]))
+                print(f"logic: {case['name']} {verdict} ({time.time() - started:.0f} s)",
+                      flush=True)
+            if done:
+                running.remove(entry)
+                log.close()
+                if process.returncode != 0 and not any(case["name"] in broken for case in group):
+                    print(f"logic: simulator in {folder} ended with exit {process.returncode}",
+                          flush=True)
     return outcomes, broken
 
 
@@ -206,10 +282,12 @@ def cold_start(params, n, out):
     """Cold start and LMS at one parameter set, for the model bench."""
     case = dict(name=f"cold_start_{n}", kind="cold_start", params=str(Path(params).resolve()),
                 n=n)
-    process, log = start_child(case, out)
-    process.wait()
-    log.close()
-    result = read_result(out)
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / "log.txt", "w") as log:
+        process = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--case",
+                                  json.dumps(case), "--out", str(out)],
+                                 stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+    result = read_result(out / "result.json")
     if process.returncode != 0 or result is None:
         print(f"cold start could not run; see {out / 'log.txt'}", flush=True)
         return 1
@@ -226,13 +304,18 @@ def cold_start(params, n, out):
 
 def main():
     parser = argparse.ArgumentParser(description="txclk_logic testbench closed around the loop model")
-    parser.add_argument("--case", help="run one case given as JSON (used by the bench itself)")
+    parser.add_argument("--case", help="run one case given as JSON")
+    parser.add_argument("--group", help="run the cases listed in this JSON file in one simulator "
+                        "(used by the bench itself)")
+    parser.add_argument("--build", help="compiled logic for --group")
+    parser.add_argument("--simulator", choices=sorted(BUILD_ARGUMENTS), default="icarus",
+                        help="the simulator that runs the cases")
     parser.add_argument("--cold-start", metavar="PARAMS", help="parameter set for a cold start")
     parser.add_argument("--n", type=float, default=18.25)
     parser.add_argument("--long", action="store_true", help="run the long cases instead")
     parser.add_argument("--only", help="run only the cases whose names contain this text")
     parser.add_argument("--sources", nargs="+", help="other RTL files to run the cases on")
-    parser.add_argument("--jobs", type=int, default=PARALLEL, help="cases run at once")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="simulators run at once")
     parser.add_argument("--out", help="output folder")
     arguments = parser.parse_args()
 
@@ -241,6 +324,10 @@ def main():
 
     if arguments.case:
         run_case(json.loads(arguments.case), out)
+        return 0
+    if arguments.group:
+        run_group(json.loads(Path(arguments.group).read_text()), Path(arguments.build), out,
+                  arguments.simulator)
         return 0
     if arguments.cold_start:
         return cold_start(arguments.cold_start, arguments.n, out)
@@ -255,7 +342,7 @@ def main():
     if arguments.sources:
         cases = [dict(case, sources=[str(Path(s).resolve()) for s in arguments.sources])
                  for case in cases]
-    outcomes, broken = run_all(out, cases, arguments.jobs)
+    outcomes, broken = run_all(out, cases, arguments.jobs, arguments.simulator)
     failing = [name for name, result in outcomes.items() if result is None or result["failures"]]
     for name in failing:
         print(f"failing case: {name}")
