@@ -4,7 +4,8 @@
 vsupply vdd 0 {vdd}
 
 * Reference and divider edges through kit buffers
-* Each deck's control block moves the divider's delay, and its period, between runs.
+* Each deck's control block moves the divider's delay, and its period, between runs, and may
+* start both pulses earlier.
 vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3n 10n)
 vdiv div_source 0 pulse(0 {vdd} 2n 50p 50p 3n 10n)
 xref_driver ref_source 0 0 vdd vdd ref_dly sky130_fd_sc_hd__buf_2
