@@ -13,7 +13,7 @@ xbias vdd_bias 0 enable fast_start icp iring ireg icmp vref_reg bias
 xregulator vdd_regulator 0 enable vref_reg ireg vreg regulator
 
 * Control voltage, held through the loop filter
-.param control={0.248*vdd + 0.02} code=0
+.param control={0.248*vdd + 0.02} code=0 ring_wire_scale=1
 vcontrol control_source 0 {control}
 rcontrol control_source vctrl 10
 xfilter vctrl gnd_filter loop_filter
@@ -34,7 +34,7 @@ xdriver2 band_source2 0 0 vdd_bias vdd_bias band2 sky130_fd_sc_hd__buf_1
 xdriver3 band_source3 0 0 vdd_bias vdd_bias band3 sky130_fd_sc_hd__buf_1
 
 * Ring
-xring vreg vdd_ring 0 gnd_filter vctrl band0 band1 band2 band3 iring vco ring_vco
+xring vreg vdd_ring 0 gnd_filter vctrl band0 band1 band2 band3 iring vco ring_vco wire_scale={ring_wire_scale}
 
 * Prescaler, dividing by 4
 xprescaler vdd_bias 0 vco 0 pout prescaler
@@ -81,6 +81,15 @@ let code = 0
 let upper = 0
 let voltage = 0
 let level = 0
+
+* Print the ring's wire loads as the netlist holds them
+let wire_ring1 = @c.xring.cwire_ring1[capacitance]
+let wire_ring2 = @c.xring.cwire_ring2[capacitance]
+let wire_ring3 = @c.xring.cwire_ring3[capacitance]
+let wire_supply = @c.xring.cwire_supply[capacitance]
+let wire_iring = @c.xring.cwire_iring[capacitance]
+let wire_vco = @c.xring.cwire_vco[capacitance]
+echo "ring wire loads in F: ring1 $&wire_ring1, ring2 $&wire_ring2, ring3 $&wire_ring3, ring_supply $&wire_supply, iring $&wire_iring, vco $&wire_vco"
 
 * Time the slowest and the fastest point first
 * These two runs allow 0.40 to 1.75 GHz and set the run lengths of the others. The first

@@ -1,6 +1,6 @@
 * Ring oscillator
 
-.subckt ring_vco vreg vdd vss gnd_filter vctrl band0 band1 band2 band3 iring vco
+.subckt ring_vco vreg vdd vss gnd_filter vctrl band0 band1 band2 band3 iring vco wire_scale=1
 
 * V-to-I
 * A native device keeps the resistor's top about 0.1 V below vctrl, so the gain holds at
@@ -144,11 +144,11 @@ xdummy2_p dummy2 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xdummy2_n dummy2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads (estimates)
-cwire_ring1 ring1 vss 2f
-cwire_ring2 ring2 vss 2f
-cwire_ring3 ring3 vss 2f
-cwire_supply ring_supply vss 10f
-cwire_iring iring vss 5f
-cwire_vco vco vss 3f
+cwire_ring1 ring1 vss {2f*wire_scale}
+cwire_ring2 ring2 vss {2f*wire_scale}
+cwire_ring3 ring3 vss {2f*wire_scale}
+cwire_supply ring_supply vss {10f*wire_scale}
+cwire_iring iring vss {5f*wire_scale}
+cwire_vco vco vss {3f*wire_scale}
 
 .ends ring_vco

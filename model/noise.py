@@ -104,11 +104,18 @@ def subcircuit(text, name):
     return match.group(0)
 
 
+def with_ports(header, ports):
+    """A subcircuit header with more ports, placed ahead of its parameters."""
+    fields = header.split()
+    first = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+    return " ".join(fields[:first] + ports.split() + fields[first:])
+
+
 def ring_probe(cells):
     """ring_vco with ring_supply and the three ring nodes brought out as ports."""
     text = subcircuit(cells, "ring_vco")
     header, rest = text.split("\n", 1)
-    header = header.replace(".subckt ring_vco ", ".subckt ring_vco_probe ", 1) + f" {PROBE_PORTS}"
+    header = with_ports(header.replace(".subckt ring_vco ", ".subckt ring_vco_probe ", 1), PROBE_PORTS)
     return header + "\n" + re.sub(r"^\.ends.*$", ".ends ring_vco_probe", rest, flags=re.MULTILINE)
 
 
@@ -116,7 +123,7 @@ def ring_feed(cells):
     """ring_vco with the stages' supply split from the feed, so the feed's current can be held."""
     text = subcircuit(cells, "ring_vco")
     header, rest = text.split("\n", 1)
-    header = header.replace(".subckt ring_vco ", ".subckt ring_vco_feed ", 1) + " ring_supply ring_load"
+    header = with_ports(header.replace(".subckt ring_vco ", ".subckt ring_vco_feed ", 1), "ring_supply ring_load")
     rest, count = re.subn(r"^(xstage\d_p\s+\S+\s+\S+\s+)ring_supply\b", r"\1ring_load", rest,
                           flags=re.MULTILINE | re.IGNORECASE)
     if count != 3:

@@ -364,6 +364,12 @@ def test_probe_variant_brings_out_nodes():
     assert ".subckt ring_vco_probe" in text
 
 
+def test_variants_keep_parameters_after_the_ports():
+    ring = RING.replace("iring vco\n", "iring vco wire_scale=1\n", 1)
+    assert noise.ring_probe(ring).splitlines()[0].endswith("vco ring_supply ring1 ring2 ring3 wire_scale=1")
+    assert noise.ring_feed(ring).splitlines()[0].endswith("vco ring_supply ring_load wire_scale=1")
+
+
 def test_ramp_time_from_the_last_edge():
     time = np.linspace(0, 40e-9, 40001)
     drive = np.where((time % 20e-9) > 1e-9, 1.8, 0.0) * ((time % 20e-9) < 11e-9)
