@@ -55,42 +55,42 @@ xreference iring iring reference_source vreg sky130_fd_pr__pfet_01v8_lvt w=200 l
 xr_reference vreg reference_source vss sky130_fd_pr__res_high_po w=1 l=4.67
 
 * Ring feed
-* The base carries 15.7 units and the band bits add 1, 2, 4 and 8, so the current part of
-* the band step is largest at the low codes, where the plate part is smallest. The bits'
-* share and the one-plate fixed loads below make the range wide enough that band 15 still
-* reaches 1.00 GHz at ss and band 0 0.80 GHz at ff with every wire load doubled. The
-* switches drop under 10 mV. Each source resistor scales inversely with its device's
-* width. The lengths allow for the kit's contact resistance, about 380 Ohm at 1 um width,
-* which would otherwise leave the short base and bit 3 resistors high and widen the band step.
-xfeed ring_supply iring feed_source vreg sky130_fd_pr__pfet_01v8_lvt w=229.7 l=1 nf=3 ad=44.41 as=44.41 pd=307.43 ps=307.43
-xr_feed vreg feed_source vss sky130_fd_pr__res_high_po w=1 l=3.92
-xfeed_unit0 feed_drain0 iring unit_source0 vreg sky130_fd_pr__pfet_01v8_lvt w=14.6 l=1 ad=4.234 as=4.234 pd=29.78 ps=29.78
-xr_unit0 vreg unit_source0 vss sky130_fd_pr__res_high_po w=1 l=78.85
-xfeed_switch0 ring_supply band0_b feed_drain0 vreg sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xfeed_unit1 feed_drain1 iring unit_source1 vreg sky130_fd_pr__pfet_01v8_lvt w=29.2 l=1 ad=8.468 as=8.468 pd=58.98 ps=58.98
-xr_unit1 vreg unit_source1 vss sky130_fd_pr__res_high_po w=1 l=38.84
-xfeed_switch1 ring_supply band1_b feed_drain1 vreg sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xfeed_unit2 feed_drain2 iring unit_source2 vreg sky130_fd_pr__pfet_01v8_lvt w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
-xr_unit2 vreg unit_source2 vss sky130_fd_pr__res_high_po w=1 l=18.84
-xfeed_switch2 ring_supply band2_b feed_drain2 vreg sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.35 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xfeed_unit3 feed_drain3 iring unit_source3 vreg sky130_fd_pr__pfet_01v8_lvt w=116.8 l=1 nf=2 ad=16.936 as=33.872 pd=117.38 ps=234.76
-xr_unit3 vreg unit_source3 vss sky130_fd_pr__res_high_po w=1 l=8.83
-xfeed_switch3 ring_supply band3_b feed_drain3 vreg sky130_fd_pr__pfet_01v8_lvt w=20.8 l=0.35 ad=6.032 as=6.032 pd=42.18 ps=42.18
+* The base carries 23.8 units and the band bits add 1, 2, 4 and 8, so the current part of
+* the band step is largest at the low codes, where the plate part is smallest. The switches
+* drop under 10 mV. Each source resistor scales inversely with its device's width. The lengths
+* allow for the kit's contact resistance, about 380 Ohm at 1 um width, which would otherwise
+* leave the short base and diode resistors high and widen the band step.
+xfeed ring_supply iring feed_source vreg sky130_fd_pr__pfet_01v8_lvt w=266.8 l=1 nf=3 ad=51.58 as=51.58 pd=356.89 ps=356.89 $ 23.8 units put band 0 below 0.776 GHz at ff
+xr_feed vreg feed_source vss sky130_fd_pr__res_high_po w=1 l=3.21
+xfeed_unit0 feed_drain0 iring unit_source0 vreg sky130_fd_pr__pfet_01v8_lvt w=11.23 l=1 ad=3.2567 as=3.2567 pd=23.04 ps=23.04
+xr_unit0 vreg unit_source0 vss sky130_fd_pr__res_high_po w=1 l=102.85
+xfeed_switch0 ring_supply band0_b feed_drain0 vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed_unit1 feed_drain1 iring unit_source1 vreg sky130_fd_pr__pfet_01v8_lvt w=22.46 l=1 ad=6.5134 as=6.5134 pd=45.5 ps=45.5
+xr_unit1 vreg unit_source1 vss sky130_fd_pr__res_high_po w=1 l=50.84
+xfeed_switch1 ring_supply band1_b feed_drain1 vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed_unit2 feed_drain2 iring unit_source2 vreg sky130_fd_pr__pfet_01v8_lvt w=44.92 l=1 ad=13.0268 as=13.0268 pd=90.42 ps=90.42
+xr_unit2 vreg unit_source2 vss sky130_fd_pr__res_high_po w=1 l=24.83
+xfeed_switch2 ring_supply band2_b feed_drain2 vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed_unit3 feed_drain3 iring unit_source3 vreg sky130_fd_pr__pfet_01v8_lvt w=89.84 l=1 ad=26.0536 as=26.0536 pd=180.26 ps=180.26
+xr_unit3 vreg unit_source3 vss sky130_fd_pr__res_high_po w=1 l=11.83
+xfeed_switch3 ring_supply band3_b feed_drain3 vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Stage 1
-* Minimum lengths for speed. These widths hold the supply node near 1.05 V at 1 GHz,
-* and each 1 um plate (2.6 fF) is one band's share of capacitance. The fixed plate is one
-* such plate, because a larger one slows band 15 more than band 0 and narrows the range.
+* Minimum lengths for speed. These widths hold the supply node near 1.05 V at 1 GHz.
+* Each 1.16 um plate (3.4 fF) is one band's share of capacitance, and the fixed plate is
+* kept at 1 um (2.6 fF). Together with the base current they make every band step about
+* 6 % at ss, which is just wide enough for band 15 to reach 1.00 GHz at ss and band 0
+* 0.80 GHz at ff with every wire load doubled.
 xstage1_p ring1 ring3 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage1_n ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate1_0_0 ring1 plate1_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ small, so band 15 gains more than band 0
+xplate1_0_0 ring1 plate1_0 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch1_0 plate1_0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplate1_2_0 ring1 plate1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate1_2_1 ring1 plate1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate1_2_0 ring1 plate1_2 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xplate1_2_1 ring1 plate1_2 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch1_2 plate1_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xplate1_3_0 ring1 plate1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate1_3_1 ring1 plate1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate1_3_0 ring1 plate1_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xplate1_3_1 ring1 plate1_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch1_3 plate1_3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtap1_p tap1 ring1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtap1_n tap1 ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,14 +98,14 @@ xtap1_n tap1 ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * Stage 2
 xstage2_p ring2 ring1 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage2_n ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xfixed2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate2_1_0 ring2 plate2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xfixed2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ small, so band 15 gains more than band 0
+xplate2_1_0 ring2 plate2_1 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch2_1 plate2_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplate2_2_0 ring2 plate2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate2_2_0 ring2 plate2_2 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch2_2 plate2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplate2_3_0 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate2_3_1 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate2_3_2 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate2_3_0 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xplate2_3_1 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xplate2_3_2 ring2 plate2_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch2_3 plate2_3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xtap2_p tap2 ring2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtap2_n tap2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,14 +113,14 @@ xtap2_n tap2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * Stage 3
 xstage3_p ring3 ring2 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage3_n ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xfixed3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate3_1_0 ring3 plate3_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xfixed3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ small, so band 15 gains more than band 0
+xplate3_1_0 ring3 plate3_1 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch3_1 plate3_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplate3_2_0 ring3 plate3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate3_2_0 ring3 plate3_2 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch3_2 plate3_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplate3_3_0 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate3_3_1 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xplate3_3_2 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xplate3_3_0 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xplate3_3_1 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xplate3_3_2 ring3 plate3_3 sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xplate_switch3_3 plate3_3 band3_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xtap3_p tap3 ring3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtap3_n tap3 ring3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
