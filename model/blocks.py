@@ -323,6 +323,13 @@ def cycle_frequencies(edges):
     return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
 
 
+def cycles_between(edges, start, stop):
+    """Midpoints and frequencies of the ring cycles that begin after start and end before stop."""
+    edges = np.asarray(edges, dtype=float)
+    whole = (edges[:-1] > start) & (edges[1:] < stop)
+    return 0.5 * (edges[:-1] + edges[1:])[whole], 1.0 / np.diff(edges)[whole]
+
+
 def window_frequency(edges, start, stop):
     inside = edges[(edges >= start) & (edges <= stop)]
     if inside.size < 3:
@@ -412,13 +419,14 @@ def measure_sweeps(corner, stair, bands, name="ring_ramp"):
     block_run(corner, name, deck)
     t, signals = read_columns(block_folder(corner, name), "ramp.txt", ["v(vco)", "v(vctrl)"])
     edges = measure.crossings(t, signals["v(vco)"], corner.vdd / 2)
-    middle, frequency = cycle_frequencies(edges)
     curves, lags = {}, {}
     for index, band in enumerate(bands):
         end = switches[index + 1] if index + 1 < len(bands) else stop
         skip = RAMP_HOLD if index == 0 else RAMP_SKIP
-        inside = (middle > switches[index] + skip) & (middle < end)
-        fit, tau, delay, misfit = lag_fit(middle[inside], frequency[inside], t, signals["v(vctrl)"])
+
+        # Take whole cycles only, because a cycle across the next band's switch reads both bands
+        middle, frequency = cycles_between(edges, switches[index] + skip, end)
+        fit, tau, delay, misfit = lag_fit(middle, frequency, t, signals["v(vctrl)"])
         curve = np.polyval(fit, GRID_V)
         if np.any(np.diff(curve) <= 0):
             raise BenchError(f"band {band} does not tune monotonically across the window")

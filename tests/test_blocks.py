@@ -93,6 +93,15 @@ def test_a_sweep_that_is_no_lagged_cubic_fails():
         blocks.lag_fit(samples, frequencies, time, vctrl)
 
 
+def test_cycles_across_a_band_switch_are_left_out():
+    edges = np.array([10.0, 11.0, 12.0, 13.0, 14.5, 16.0]) * 1e-9
+    middle, frequency = blocks.cycles_between(edges, 10.5e-9, 14e-9)
+    assert middle * 1e9 == pytest.approx([11.5, 12.5], abs=1e-6)
+    assert frequency / 1e9 == pytest.approx([1.0, 1.0], abs=1e-9)
+    middle, _ = blocks.cycles_between(edges, 10.5e-9, 13.8e-9)
+    assert middle * 1e9 == pytest.approx([11.5, 12.5], abs=1e-6)
+
+
 def test_a_short_sweep_fails():
     with pytest.raises(BenchError, match="ring cycles"):
         blocks.lag_fit(np.arange(5) * 1e-9, np.ones(5) * 1e9, np.array([0.0, 1e-8]), np.array([0.3, 1.4]))
