@@ -33,7 +33,7 @@ xdriver1 band_source1 0 0 vdd_bias vdd_bias band1 sky130_fd_sc_hd__buf_1
 xdriver2 band_source2 0 0 vdd_bias vdd_bias band2 sky130_fd_sc_hd__buf_1
 xdriver3 band_source3 0 0 vdd_bias vdd_bias band3 sky130_fd_sc_hd__buf_1
 
-* Ring
+* Ring, with its wire loads scaled by ring_wire_scale
 xring vreg vdd_ring 0 gnd_filter vctrl band0 band1 band2 band3 iring vco ring_vco wire_scale={ring_wire_scale}
 
 * Prescaler, dividing by 4

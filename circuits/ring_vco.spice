@@ -78,9 +78,9 @@ xfeed_switch3 ring_supply band3_b feed_drain3 vreg sky130_fd_pr__pfet_01v8_lvt w
 * Stage 1
 * Minimum lengths for speed. These widths hold the supply node near 1.05 V at 1 GHz.
 * Each 1.16 um plate (3.4 fF) is one band's share of capacitance, and the fixed plate is
-* kept at 1 um (2.6 fF). Together with the base current they make every band step about
-* 6 % at ss, which is just wide enough for band 15 to reach 1.00 GHz at ss and band 0
-* 0.80 GHz at ff with every wire load doubled.
+* 1 um (2.6 fF). With the base current they keep every band step at most 6 % at ss, and the
+* range is still wide enough for band 15 to reach 1.00 GHz at ss and band 0 0.80 GHz at ff
+* with every wire load doubled.
 xstage1_p ring1 ring3 ring_supply vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage1_n ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ small, so band 15 gains more than band 0
