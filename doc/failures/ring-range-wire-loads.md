@@ -93,6 +93,9 @@ bc0e5c5 and after on db33b59, both with the sweep fix of db33b59
 | peaking_db | ≤ 2 | 1.244 to 1.398 | 1.246 to 1.406 | 1.16 to 1.281 | 1.181 to 1.297 | 1.485 to 1.632 | 1.488 to 1.64 |
 | lock_time_us | | 63.9 | 63.9 | 63.9 | 63.9 | 76.7 | 71.58 |
 
+The spur bench (model, the same runs' rings and sweep fix) gives a trimmed spur of −50.45 and
+−47.28 dBc at tt, −48.6 and −50.59 dBc at ss, and −41.87 and −42.23 dBc at ff, against −30 dBc.
+
 The ripple jitter at tt rose from 3.444 to 6.505 ps. The bench reads the ring's response to the
 ripple while the ring still settles from the staircase's band change, so this figure carries
 settling as well (an open item of the project), and it stays far inside 25 ps.
