@@ -33,12 +33,12 @@ signoff sim signoff/txclk.toml vco --corner ss --at ring_wire_scale=2
 
 Doubling the loads lowers band 15 by about 6 % at ss, so the span from band 0 at ff to band 15
 at ss had to grow by at least 5 %. It grows by 7.4 %, and the design review's rule of band steps
-of at most 6 % (R5) still holds, because the steps were made even. The base feed grows from 22 to 23.8 units of the
-bit-0 current (247 to 266.8 µm, its resistor 3.56 to 3.21 µm), every band plate grows from 1 to
-1.16 µm (2.6 to 3.4 fF), and the fixed plate on each ring node shrinks from 1.2 to 1 µm (3.6 to
-2.6 fF). The larger plates raise the plate part of the steps at the high codes, the stronger base
-lowers the current part at the low codes, and the smaller fixed plate raises band 15 more than
-band 0. The bit units and switches are as before.
+of at most 6 % (R5) still holds, because the steps were made even. The base feed grows from 22
+to 23.8 units of the bit-0 current (247 to 266.8 µm, its resistor 3.56 to 3.21 µm), every band
+plate grows from 1 to 1.16 µm (2.6 to 3.4 fF), and the fixed plate on each ring node shrinks
+from 1.2 to 1 µm (3.6 to 2.6 fF). The larger plates raise the plate part of the steps at the
+high codes, the stronger base lowers the current part at the low codes, and the smaller fixed
+plate raises band 15 more than band 0. The bit units and switches are as before.
 
 Stronger bits alone widened the range but not evenly. Variants run on the vco bench (bc0e5c5
 with the ring changed, schematic; bits as a multiple of their old current):
