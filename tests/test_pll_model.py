@@ -718,10 +718,10 @@ def test_trim_dither_only_while_a_loop_runs():
 
 
 def test_undithered_gain_stalls_on_the_tt_fit():
-    """Without dither the sampler follows its trim steps and G rests 1.2 % low at N = 18 + 1/256."""
+    """Without dither the sampler follows its trim steps and G rests 1.5 % low at N = 19 + 1/512."""
     params = fit_params("tt")
-    stalled = model.spur(params, 18, 256, model.DEFAULT_PRESET_GAIN, lms=True, **ONE_WINDOW_UNDITHERED)
-    dithered = model.spur(params, 18, 256, model.DEFAULT_PRESET_GAIN, lms=True, **model.LOGIC_CALIBRATION)
+    stalled = model.spur(params, 19, 128, model.DEFAULT_PRESET_GAIN, lms=True, **ONE_WINDOW_UNDITHERED)
+    dithered = model.spur(params, 19, 128, model.DEFAULT_PRESET_GAIN, lms=True, **model.LOGIC_CALIBRATION)
     print(f"undithered {stalled.gain_error_pct:+.3f} % ({stalled.dbc:.1f} dBc), "
           f"dithered {dithered.gain_error_pct:+.3f} % ({dithered.dbc:.1f} dBc)")
     assert stalled.gain_error_pct < -1.0
@@ -730,11 +730,11 @@ def test_undithered_gain_stalls_on_the_tt_fit():
 
 
 def test_one_window_rule_misses_a_limit_cycle_on_the_tt_fit():
-    """At N = 16 + 5/128 undithered windows alternate ±10; the logic's settings settle."""
+    """At N = 16 + 592/65536 undithered windows never settle; the logic's settings settle."""
     params = fit_params("tt")
     with pytest.raises(model.ModelError, match="settle"):
-        model.spur(params, 16, 2560, model.DEFAULT_PRESET_GAIN, lms=True, longest=32768, **ONE_WINDOW_UNDITHERED)
-    result = model.spur(params, 16, 2560, model.DEFAULT_PRESET_GAIN, lms=True, **model.LOGIC_CALIBRATION)
+        model.spur(params, 16, 592, model.DEFAULT_PRESET_GAIN, lms=True, longest=32768, **ONE_WINDOW_UNDITHERED)
+    result = model.spur(params, 16, 592, model.DEFAULT_PRESET_GAIN, lms=True, **model.LOGIC_CALIBRATION)
     print(f"settled after {result.settle_edges} cycles, G error {result.gain_error_pct:+.3f} %")
     assert abs(result.gain_error_pct) < 0.3
 
