@@ -152,17 +152,27 @@ def ngspice(corner, name, deck):
     path.write_text(deck)
     with SIMULATIONS:
         say(f"running {name}")
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    lowered = result.stdout.lower()
-    if result.returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {log}")
+        output, returncode, seconds = run_counted(["ngspice", "-b", path.name], corner.folder)
+    say(f"{name}: {seconds:.1f} s CPU")
+    log.write_text(output)
+    lowered = output.lower()
+    if returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
+        raise BenchError(f"{name}: ngspice exited with {returncode}; see {log}")
     for marker in ("fatal", "timestep too small", "aborted", "could not find a valid modelname",
                    "mismatched xspice/co-simulator"):
         if marker in lowered:
             raise BenchError(f"{name}: ngspice reported '{marker}'; see {log}")
-    return result.stdout
+    return output
+
+
+def run_counted(command, folder):
+    """Run a command to its end; its output, exit code and CPU seconds (user and system)."""
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with process.stdout:
+        output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def bits(value, width):
@@ -291,7 +301,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None, record=False, label="tune"):
+def tuning_deck(corner, points, kick, start=None, record=False, label="tune", length=60e-9):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -319,10 +329,10 @@ def tuning_deck(corner, points, kick, start=None, record=False, label="tune"):
     lines.append(kick)
     if start is None:
         lines.append(SUPPLY_GUESS)
-        transient = "tran 10p 60n 0 40p"
+        transient = f"tran 10p {length:.4g} 0 40p"
     else:
-        lines += initial_lines(start, skip=KICKED)
-        transient = "tran 10p 60n 0 40p uic"
+        lines += initial_lines(start, skip=KICKED if kick else ())
+        transient = f"tran 10p {length:.4g} 0 40p uic"
     lines += [".options method=trap", ".control", "set num_threads=1"]
     for index, (band, vctrl) in enumerate(points):
         for bit_index, bit in enumerate(bits(band, 4)):
@@ -392,28 +402,165 @@ def running_node(node):
     return held and not RING_STAGE.match(node)
 
 
-def running_state(corner, name, band, vctrl, start):
-    """Bias, regulator and ring feed nodes averaged over whole ring periods at the end of a tuning run.
+SENSE_NODES = ("xring_vco.sense_supply", "xring_vco.vtoi_drain", "xring_vco.vtoi_source", "xring_vco.copy_drain",
+               "xring_vco.cascode_gate", "xring_vco.cascode_mid")
+PLATE_NODE = re.compile(r"^xring_vco\.plate(\d)_(\d)$")
+PLATE_BOTTOM = -0.11
+PRESCALER_MODULUS = 4
+KICK_LENGTH = 200e-9
+KICK_SETTLED = 20e-9
+SETTLE_LENGTH = 110e-9
+DRIFT_WINDOW = 50e-9
+START_DRIFT_PPM = 50
 
-    The ring's supply node sits about 0.3 V higher with the ring held still than running, and
-    the feed lets it down over tens of nanoseconds. A loop deck started from its own operating
-    point therefore runs fast and slows for 30 ns. Start it from the running levels instead.
-    The run's last point also gives every node of the running ring, prescaler and output
-    buffer, from which the transistor decks start.
+
+def cycle_averages(time, values, edges, start):
+    """A node's average over each prescaler cycle of the ring from a given time, at each cycle's middle."""
+    marks = edges[edges >= start][::PRESCALER_MODULUS]
+    if marks.size < 4:
+        raise BenchError(f"only {marks.size} prescaler cycles after {start * 1e9:.0f} ns")
+    middles = (marks[1:] + marks[:-1]) / 2
+    averages = np.array([measure.time_average(time, values, a, b) for a, b in zip(marks[:-1], marks[1:])])
+    return middles, averages
+
+
+def settled_level(middles, averages):
+    """Final level and time constant of a first-order settling, fitted to cycle averages.
+
+    The time constant is searched on a grid, the level and step solved for at each.
     """
-    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name))
+    best = None
+    for tau in np.geomspace(5e-9, 2e-6, 400):
+        basis = np.column_stack([np.ones_like(middles), np.exp(-(middles - middles[0]) / tau)])
+        solution, residual, _, _ = np.linalg.lstsq(basis, averages, rcond=None)
+        misfit = float(np.sum((basis @ solution - averages) ** 2))
+        if best is None or misfit < best[0]:
+            best = (misfit, float(solution[0]), float(tau))
+    return best[1], best[2]
+
+
+def level_plates(state, time, data, column, band, edges):
+    """Move each off band plate so that its lowest swing sits at PLATE_BOTTOM.
+
+    An off plate follows its ring node through its capacitor, and its switch pumps it up a
+    little on each low swing. From the operating point's 0 V that takes microseconds, and the
+    ring speeds up as the plates rise (about 120 ppm per 100 ns at ss, 500 ns on). The lowest
+    swing is read over the run's last two prescaler cycles, and a plate already above the
+    bottom stays where it is.
+    """
+    late = (time >= edges[-1 - 2 * PRESCALER_MODULUS]) & (time <= edges[-1])
+    leveled = dict(state)
+    moved = {}
+    for node in state:
+        match = PLATE_NODE.match(node)
+        if not match or not (band >> int(match.group(2))) & 1:
+            continue
+        bottom = float(np.min(data[late, column[f"v({node})"]]))
+        if bottom < PLATE_BOTTOM:
+            leveled[node] = state[node] + PLATE_BOTTOM - bottom
+            moved[node] = PLATE_BOTTOM - bottom
+    return leveled, moved
+
+
+def window_frequency(edges, start, stop):
+    """The ring's frequency from a straight-line fit of its edges inside a window, and the window's middle.
+
+    The tuning decks' fixed 40 ps step moves single edges by up to 2 ps in a pattern that
+    repeats with the beat of the ring's period against the step, so every edge goes into the fit.
+    """
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 16:
+        raise BenchError(f"only {inside.size} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return measure.frequency(inside), float(np.mean(inside))
+
+
+def start_drift(edges, stop, window=DRIFT_WINDOW):
+    """The free-running ring's drift over two windows that end at stop, in ppm per 100 ns, and its late frequency."""
+    early, early_middle = window_frequency(edges, stop - 2 * window, stop - window)
+    late, late_middle = window_frequency(edges, stop - window, stop)
+    return (late / early - 1) * 1e6 / ((late_middle - early_middle) / 100e-9), late
+
+
+def running_run(corner, name, deck):
+    """Run a running ring's deck; its raw vectors, time, ring edges and vector columns."""
+    text = run_in(corner, name, deck)
     parse_tuning(text, 1, corner.folder / name, corner.vdd)
     names, data = read_raw(corner.folder / name / "running.raw")
     column = {vector: index for index, vector in enumerate(names)}
     time = data[:, column["time"]]
     edges = measure.crossings(time, data[:, column["v(vco)"]], corner.vdd / 2)
-    edges = edges[edges > 35e-9]
-    if edges.size < 6:
-        raise BenchError(f"{name}: only {edges.size} ring edges after 35 ns")
-    state = {node: measure.time_average(time, data[:, column[f"v({node})"]], edges[0], edges[-1])
+    return names, data, column, time, edges
+
+
+def settled_start(corner, name, band, vctrl, start, kick=True):
+    """A running ring's state with its slow nodes moved to where they settle.
+
+    The ring starts from the tuning decks' operating point, kicked, or runs on from a running
+    ring's state, for KICK_LENGTH. That gives the ring, feed and vreg their running levels; the
+    ring's supply node sits about 0.3 V higher with the ring held still, and vreg takes about
+    150 ns to answer a change of the ring's current. The sense supply (1 kOhm and 77 pF, 94 ns
+    at ss) is then moved with its mirror to the level that a first-order fit of its run gives,
+    and the off band plates to their settled swing.
+    """
+    names, data, column, time, edges = running_run(
+        corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick("") if kick else "", start, record=True,
+                                  label=name, length=KICK_LENGTH))
+    state = raw_state(names, data[-1])
+    missing = [node for node in SENSE_NODES if node not in state]
+    if missing:
+        raise BenchError(f"{name}: the ring has no {', '.join(missing)}")
+    sense = data[:, column["v(xring_vco.sense_supply)"]]
+    middles, averages = cycle_averages(time, sense, edges, KICK_SETTLED)
+    level, tau = settled_level(middles, averages)
+    shift = level - averages[-1]
+    for node in SENSE_NODES:
+        state[node] += shift
+    state, moved = level_plates(state, time, data, column, band, edges)
+    say(f"{name}: sense supply moved {shift * 1e3:+.3f} mV (settling {tau * 1e9:.0f} ns), off plates raised "
+        + ", ".join(f"{node.split('.')[-1]} {value * 1e3:.0f} mV" for node, value in moved.items()))
+    return state
+
+
+def running_state(corner, name, band, vctrl, start, running=None, settle=True):
+    """Bias, regulator and ring at the loop's loads, running, for a loop deck to start from.
+
+    A settled state runs on from a running ring's state whose slow nodes were moved to where
+    they settle, made at this band and vctrl from the tuning decks' operating point or from
+    another running ring's state. Its free-running ring must drift no more than
+    START_DRIFT_PPM per 100 ns over its last two windows: that moves an edge by at most 10 ps
+    over the 200 ns of a step run, a thirtieth of the phase step, and the frequency by at most
+    100 ppm, a thirtieth of the N step.
+
+    An unsettled state is the last point of 60 ns from the operating point, enough for the
+    power run, whose figure the ring's drift moves by far less than 0.1 %.
+
+    The last point gives every node of the running ring, prescaler and output buffer, from
+    which the transistor decks start, and the last window the levels that their operating
+    point holds.
+    """
+    if settle:
+        running = settled_start(corner, f"{name}_kick", band, vctrl, start if running is None else running,
+                                kick=running is None)
+        deck = tuning_deck(corner, [(band, vctrl)], "", running, record=True, label=name, length=SETTLE_LENGTH)
+    else:
+        deck = tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name)
+    names, data, column, time, edges = running_run(corner, name, deck)
+    drift = None
+    if settle:
+        drift, frequency = start_drift(edges, float(time[-1]))
+        say(f"{name}: ring at {frequency / 1e9:.6f} GHz, drifting {drift:+.1f} ppm per 100 ns")
+        if abs(drift) > START_DRIFT_PPM:
+            raise BenchError(f"{name}: the free-running ring drifts {drift:+.1f} ppm per 100 ns, more than "
+                             f"{START_DRIFT_PPM}")
+        late = edges[edges >= time[-1] - DRIFT_WINDOW]
+    else:
+        late = edges[edges > TUNING_SETTLED]
+        if late.size < 6:
+            raise BenchError(f"{name}: only {late.size} ring edges after {TUNING_SETTLED * 1e9:.0f} ns")
+    state = {node: measure.time_average(time, data[:, column[f"v({node})"]], late[0], late[-1])
              for node in start if running_node(node)}
     snapshot = raw_state(names, data[-1])
-    return {"average": check_supply(state), "snapshot": check_supply(snapshot)}
+    return {"average": check_supply(state), "snapshot": check_supply(snapshot), "drift_ppm_per_100ns": drift}
 
 
 def guess_band(f_low, f_high, target):
@@ -980,16 +1127,22 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
             break
 
         # The ring's feed follows vctrl over tens of nanoseconds, so a corrected start takes the
-        # ring, its feed and the supply from a tuning run at the new vctrl as well.
+        # ring, its feed and the supply from a run at the new vctrl as well, on from the settled
+        # ring of the first start.
         # The swallow counter keeps the state that started clean, since another operating point
         # can leave it one prescaler cycle from its edge (ss).
         start_vctrl = float(state["xcore.vctrl"])
         vctrl = start_vctrl - (frequency / target - 1) / curve_kappa(setup["curve"], start_vctrl)
-        supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"])
+        settle = setup["supply"]["drift_ppm_per_100ns"] is not None
+        supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"],
+                               setup["supply"]["snapshot"] if settle else None, settle)
         setup = {**setup, "vctrl": vctrl, "supply": supply}
         counter = {node: value for node, value in state.items() if node.startswith(COUNTER_NODES)}
         state = {**core_start(corner, f"{name}_corrected_op", setup), **counter}
         figures["start_vctrl_v"] = vctrl
+
+    if not behavioural and setup["supply"]["drift_ppm_per_100ns"] is not None:
+        figures["start_drift_ppm_per_100ns"] = setup["supply"]["drift_ppm_per_100ns"]
 
     # After an opening edge, edge 0's own reference edge must come after the opening has risen
     # and fallen, or the opening's ref_dly is read as edge 0 (ss, 1.9 ns off).
@@ -1159,8 +1312,8 @@ def model_params(corner, setup, steps_queued=None):
         parts = filter_parts(corner, blocks)
         pump = blocks.measure_pump(corner, supply=False)
         window = [fraction * corner.vdd for fraction in blocks.COMPARATOR_FRACTIONS]
-        stair = blocks.measure_stair(corner, ripple=False)
-        _, lags = blocks.measure_sweeps(corner, stair, [setup["band"]])
+        # the sweep needs only an operating point of the same deck, which the tuning decks have
+        _, lags = blocks.measure_sweeps(corner, {"start": setup["tuning_start"]}, [setup["band"]])
         return comparison_params(corner, setup, pump, parts, window, pll_model, blocks.ring_lag_s(lags))
     except Exception as error:
         raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
@@ -1315,7 +1468,8 @@ def loop_bench(corner):
         chosen = {key: future.result() for key, future in chosen.items()}
 
         # running supply, feed and ring at each loop's own band and preset
-        supplies = {key: pool.submit(running_state, corner, f"running_{key}", choice["band"], choice["vctrl"], start)
+        supplies = {key: pool.submit(running_state, corner, f"running_{key}", choice["band"], choice["vctrl"], start,
+                                     None, key == "lock")
                     for key, choice in chosen.items()}
         supplies = {key: future.result() for key, future in supplies.items()}
         offset, slope = curve.result()
