@@ -29,7 +29,7 @@ T_REF = 1 / F_REF
 PHASE_STEP = 300e-12
 RUN_LENGTH = 1.6e-6
 STEP_CYCLES = 10
-POWER_CYCLES = 2
+POWER_CYCLES = 1
 N_LOCK = 18.25
 FRAC_LOCK = 1 << 14
 N_STEP = 18.3125
@@ -410,7 +410,7 @@ PRESCALER_MODULUS = 4
 KICK_LENGTH = 200e-9
 KICK_SETTLED = 20e-9
 SETTLE_LENGTH = 110e-9
-DRIFT_WINDOW = 50e-9
+DRIFT_SPAN = 100e-9
 START_DRIFT_PPM = 50
 
 
@@ -427,16 +427,17 @@ def cycle_averages(time, values, edges, start):
 def settled_level(middles, averages):
     """Final level and time constant of a first-order settling, fitted to cycle averages.
 
-    The time constant is searched on a grid, the level and step solved for at each.
+    The time constant is searched on a coarse grid and then a fine one around the best, the
+    level and step solved for at each.
     """
-    best = None
-    for tau in np.geomspace(5e-9, 2e-6, 400):
+    def fit(tau):
         basis = np.column_stack([np.ones_like(middles), np.exp(-(middles - middles[0]) / tau)])
-        solution, residual, _, _ = np.linalg.lstsq(basis, averages, rcond=None)
-        misfit = float(np.sum((basis @ solution - averages) ** 2))
-        if best is None or misfit < best[0]:
-            best = (misfit, float(solution[0]), float(tau))
-    return best[1], best[2]
+        solution, _, _, _ = np.linalg.lstsq(basis, averages, rcond=None)
+        return float(np.sum((basis @ solution - averages) ** 2)), float(solution[0]), float(tau)
+
+    coarse = min(fit(tau) for tau in np.geomspace(5e-9, 2e-6, 400))
+    fine = min(fit(tau) for tau in coarse[2] * np.linspace(0.98, 1.02, 201))
+    return fine[1], fine[2]
 
 
 def level_plates(state, time, data, column, band, edges):
@@ -462,23 +463,26 @@ def level_plates(state, time, data, column, band, edges):
     return leveled, moved
 
 
-def window_frequency(edges, start, stop):
-    """The ring's frequency from a straight-line fit of its edges inside a window, and the window's middle.
+def start_drift(edges, stop, span=DRIFT_SPAN):
+    """The free-running ring's frequency drift over a span that ends at stop, in ppm per 100 ns, and its frequency.
 
-    The tuning decks' fixed 40 ps step moves single edges by up to 2 ps in a pattern that
-    repeats with the beat of the ring's period against the step, so every edge goes into the fit.
+    The tuning decks' 40 ps step moves single edges by up to 3 ps in a pattern that repeats
+    every 12 to 28 periods, and a window's straight-line fit reads part of a pattern cycle at
+    each end: two 50 ns windows read a drift of -50 ppm per 100 ns at ff on a ring whose
+    pattern repeated exactly. The edges are therefore fitted with a quadratic in edge count,
+    weighted by a Hann window that lets the pattern's ends fall away, and the drift is the
+    change of the period that the quadratic gives.
     """
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 16:
-        raise BenchError(f"only {inside.size} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return measure.frequency(inside), float(np.mean(inside))
-
-
-def start_drift(edges, stop, window=DRIFT_WINDOW):
-    """The free-running ring's drift over two windows that end at stop, in ppm per 100 ns, and its late frequency."""
-    early, early_middle = window_frequency(edges, stop - 2 * window, stop - window)
-    late, late_middle = window_frequency(edges, stop - window, stop)
-    return (late / early - 1) * 1e6 / ((late_middle - early_middle) / 100e-9), late
+    inside = edges[(edges >= stop - span) & (edges <= stop)]
+    if inside.size < 32:
+        raise BenchError(f"only {inside.size} ring edges in the last {span * 1e9:.0f} ns")
+    count = np.arange(inside.size, dtype=float)
+    root_weight = np.sin(np.pi * (count + 0.5) / inside.size)
+    basis = np.column_stack([np.ones_like(count), count - count.mean(), (count - count.mean()) ** 2])
+    solution, _, _, _ = np.linalg.lstsq(basis * root_weight[:, None], inside * root_weight, rcond=None)
+    period = solution[1]
+    drift = -2 * solution[2] / period * (100e-9 / period) * 1e6
+    return float(drift), float(1 / period)
 
 
 def running_run(corner, name, deck):
@@ -527,9 +531,9 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     A settled state runs on from a running ring's state whose slow nodes were moved to where
     they settle, made at this band and vctrl from the tuning decks' operating point or from
     another running ring's state. Its free-running ring must drift no more than
-    START_DRIFT_PPM per 100 ns over its last two windows: that moves an edge by at most 10 ps
-    over the 200 ns of a step run, a thirtieth of the phase step, and the frequency by at most
-    100 ppm, a thirtieth of the N step.
+    START_DRIFT_PPM per 100 ns over its last 100 ns. That drift moves an edge by at most 10 ps
+    over the 200 ns of a step run, a thirtieth of the 300 ps phase step, and the frequency by
+    at most 100 ppm, a thirty-fourth of the N step's 3425 ppm.
 
     An unsettled state is the last point of 60 ns from the operating point, enough for the
     power run, whose figure the ring's drift moves by far less than 0.1 %.
@@ -552,7 +556,7 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
         if abs(drift) > START_DRIFT_PPM:
             raise BenchError(f"{name}: the free-running ring drifts {drift:+.1f} ppm per 100 ns, more than "
                              f"{START_DRIFT_PPM}")
-        late = edges[edges >= time[-1] - DRIFT_WINDOW]
+        late = edges[edges >= time[-1] - DRIFT_SPAN / 2]
     else:
         late = edges[edges > TUNING_SETTLED]
         if late.size < 6:
@@ -1133,9 +1137,8 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         # can leave it one prescaler cycle from its edge (ss).
         start_vctrl = float(state["xcore.vctrl"])
         vctrl = start_vctrl - (frequency / target - 1) / curve_kappa(setup["curve"], start_vctrl)
-        settle = setup["supply"]["drift_ppm_per_100ns"] is not None
         supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"],
-                               setup["supply"]["snapshot"] if settle else None, settle)
+                               setup["supply"]["snapshot"])
         setup = {**setup, "vctrl": vctrl, "supply": supply}
         counter = {node: value for node, value in state.items() if node.startswith(COUNTER_NODES)}
         state = {**core_start(corner, f"{name}_corrected_op", setup), **counter}
@@ -1361,19 +1364,24 @@ def model_error(params, setup, record, shifts, start_ppm):
 
 
 def power_run(corner, setup):
-    """Whole reference cycles in lock at N = 20, power from the core's supply."""
-    placed = start_in_lock(corner, "power_start", setup)
+    """Whole reference cycles in lock at N = 20, power from the core's supply.
+
+    The start keeps the preset's frequency error, some hundreds of ppm, which moves the
+    power by far less than 0.1 %.
+    """
+    placed = start_in_lock(corner, "power_start", setup, correct=False)
     record = closed_run(corner, "power", setup, placed, POWER_CYCLES + 1, 0.0, more_saves=["i(vdd)"])
     vco = record["vco"]
     stop = float(record["reference"][-1])
     start = stop - POWER_CYCLES * T_REF
     current = record["signals"]["i(vdd)"]
 
-    # report each cycle's power, to show the average is settled
-    for index in range(POWER_CYCLES):
-        begin = start + index * T_REF
-        cycle = measure.average_power(record["time"], current, corner.vdd, begin, begin + T_REF)
-        say(f"power: cycle {index + 1} of {POWER_CYCLES} at {cycle * 1e3:.3f} mW")
+    # report each cycle's power, the one after edge 0 as well, to show the average is settled
+    references = record["reference"]
+    for index in range(len(references) - 1):
+        cycle = measure.average_power(record["time"], current, corner.vdd, references[index], references[index + 1])
+        say(f"power: cycle {index + 1} of {len(references) - 1} at {cycle * 1e3:.3f} mW"
+            + (", after edge 0" if index == 0 else ""))
     return {
         "power_preset_frequency_error_ppm": placed["figures"]["preset_frequency_error_ppm"],
         "power_start_frequency_error_ppm": placed["figures"]["start_frequency_error_ppm"],

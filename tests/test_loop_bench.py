@@ -528,3 +528,70 @@ def test_cosim_path_names_the_module_from_the_run_folder(tmp_path):
         loop.cosim_path(corner, tmp_path / "divider_cosim.vvp")
     with pytest.raises(loop.BenchError, match="capital"):
         loop.cosim_path(corner, bench / "Divider.vvp")
+
+
+def drifting_edges(frequency, ppm_per_100ns, stop=110e-9):
+    """Ring edges whose frequency rises linearly in time by the given ppm per 100 ns."""
+    rate = frequency * ppm_per_100ns * 1e-6 / 100e-9
+    time = np.linspace(0.0, stop, 200001)
+    phase = frequency * time + rate * time ** 2 / 2
+    return np.interp(np.arange(np.ceil(phase[-1])), phase, time)
+
+
+def test_start_drift_reads_a_linear_drift_in_ppm_per_100ns():
+    edges = drifting_edges(912.5e6, 30.0)
+    drift, middle = loop.start_drift(edges, 110e-9)
+    assert drift == pytest.approx(30.0, abs=0.5)
+    assert middle == pytest.approx(912.5e6 * (1 + 30e-6 * 0.6), abs=2e3)
+
+
+def test_start_drift_of_a_steady_ring_is_zero():
+    drift, middle = loop.start_drift(drifting_edges(1e9, 0.0), 110e-9)
+    assert drift == pytest.approx(0.0, abs=0.5)
+    assert middle == pytest.approx(1e9, abs=1e2)
+
+
+def test_start_drift_leaves_out_a_step_pattern_of_twelve_periods():
+    edges = drifting_edges(912.5e6, 0.0)
+    pattern = 2e-12 * np.sin(2 * np.pi * np.arange(edges.size) / 12 + 0.7)
+    drift, _ = loop.start_drift(edges + pattern, 110e-9)
+    assert drift == pytest.approx(0.0, abs=5.0)
+
+
+def test_start_drift_needs_thirty_two_edges():
+    with pytest.raises(loop.BenchError, match="only 20 ring edges"):
+        loop.start_drift(drifting_edges(1e9, 0.0, stop=20e-9), 20e-9, span=20e-9)
+
+
+def test_settled_level_finds_the_final_level_of_a_first_order_settling():
+    middles = np.arange(20e-9, 200e-9, 4.4e-9)
+    averages = 1.6884 - 2.4e-3 * np.exp(-(middles - 60e-9) / 94e-9)
+    level, tau = loop.settled_level(middles, averages)
+    assert level == pytest.approx(1.6884, abs=5e-6)
+    assert tau == pytest.approx(94e-9, abs=2e-9)
+
+
+def test_cycle_averages_take_whole_prescaler_cycles():
+    time = np.linspace(0.0, 40e-9, 40001)
+    values = 1.0 + 0.1 * np.sin(2 * np.pi * time / 1e-9) + 1e6 * time
+    edges = np.arange(0.0, 40e-9, 1e-9)
+    middles, averages = loop.cycle_averages(time, values, edges, 10e-9)
+    assert middles[0] == pytest.approx(12e-9, abs=1e-15)
+    assert averages[0] == pytest.approx(1.0 + 1e6 * 12e-9, abs=1e-6)
+    assert averages.size == 7
+
+
+def test_level_plates_moves_only_the_off_plates_that_swing_too_low():
+    time = np.linspace(0.0, 20e-9, 2001)
+    edges = np.arange(1e-9, 20e-9, 1e-9)
+    swing = np.sin(2 * np.pi * time / 1e-9)
+    names = ["time", "v(xring_vco.plate1_2)", "v(xring_vco.plate2_1)", "v(xring_vco.plate1_0)"]
+    data = np.column_stack([time, 0.2 + 0.45 * swing, 0.4 + 0.45 * swing, 0.0 * swing])
+    column = {name: index for index, name in enumerate(names)}
+    state = {"xring_vco.plate1_2": 0.3, "xring_vco.plate2_1": 0.5, "xring_vco.plate1_0": 0.0}
+    leveled, moved = loop.level_plates(state, time, data, column, 0b0110, edges)
+    assert set(moved) == {"xring_vco.plate1_2"}
+    assert moved["xring_vco.plate1_2"] == pytest.approx(loop.PLATE_BOTTOM + 0.25, abs=1e-4)
+    assert leveled["xring_vco.plate1_2"] == pytest.approx(0.3 + loop.PLATE_BOTTOM + 0.25, abs=1e-4)
+    assert leveled["xring_vco.plate2_1"] == 0.5
+    assert leveled["xring_vco.plate1_0"] == 0.0
