@@ -536,7 +536,8 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     at most 100 ppm, a thirty-fourth of the N step's 3425 ppm.
 
     An unsettled state is the last point of 60 ns from the operating point, enough for the
-    power run, whose figure the ring's drift moves by far less than 0.1 %.
+    power run: a drift of 600 ppm per 100 ns moves the ring's share of the power by well under
+    0.1 %.
 
     The last point gives every node of the running ring, prescaler and output buffer, from
     which the transistor decks start, and the last window the levels that their operating
@@ -1137,8 +1138,9 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
         # can leave it one prescaler cycle from its edge (ss).
         start_vctrl = float(state["xcore.vctrl"])
         vctrl = start_vctrl - (frequency / target - 1) / curve_kappa(setup["curve"], start_vctrl)
+        settle = setup["supply"]["drift_ppm_per_100ns"] is not None
         supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"],
-                               setup["supply"]["snapshot"])
+                               setup["supply"]["snapshot"] if settle else None, settle)
         setup = {**setup, "vctrl": vctrl, "supply": supply}
         counter = {node: value for node, value in state.items() if node.startswith(COUNTER_NODES)}
         state = {**core_start(corner, f"{name}_corrected_op", setup), **counter}
@@ -1364,12 +1366,8 @@ def model_error(params, setup, record, shifts, start_ppm):
 
 
 def power_run(corner, setup):
-    """Whole reference cycles in lock at N = 20, power from the core's supply.
-
-    The start keeps the preset's frequency error, some hundreds of ppm, which moves the
-    power by far less than 0.1 %.
-    """
-    placed = start_in_lock(corner, "power_start", setup, correct=False)
+    """Whole reference cycles in lock at N = 20, power from the core's supply."""
+    placed = start_in_lock(corner, "power_start", setup)
     record = closed_run(corner, "power", setup, placed, POWER_CYCLES + 1, 0.0, more_saves=["i(vdd)"])
     vco = record["vco"]
     stop = float(record["reference"][-1])
