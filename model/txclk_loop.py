@@ -411,6 +411,7 @@ PRESCALER_MODULUS = 4
 KICK_LENGTH = 200e-9
 KICK_SETTLED = 20e-9
 SETTLE_LENGTH = 110e-9
+VCTRL_SETTLE = 80e-9
 DRIFT_SPAN = 100e-9
 START_DRIFT_PPM = 50
 
@@ -497,19 +498,19 @@ def running_run(corner, name, deck):
     return names, data, column, time, edges
 
 
-def settled_start(corner, name, band, vctrl, start, kick=True):
+def settled_start(corner, name, band, vctrl, start):
     """A running ring's state with its slow nodes moved to where they settle.
 
-    The ring starts from the tuning decks' operating point, kicked, or runs on from a running
-    ring's state, for KICK_LENGTH. That gives the ring, feed and vreg their running levels; the
-    ring's supply node sits about 0.3 V higher with the ring held still, and vreg takes about
-    150 ns to answer a change of the ring's current. The sense supply (1 kOhm and 77 pF, 94 ns
-    at ss) is then moved with its mirror to the level that a first-order fit of its run gives,
-    and the off band plates to their settled swing.
+    The ring starts from the tuning decks' operating point, kicked, and runs for KICK_LENGTH.
+    That gives the ring, feed and vreg their running levels: the ring's supply node sits about
+    0.3 V higher with the ring held still, and vreg takes about 170 ns to answer the ring's
+    current. The sense supply (1 kOhm and 77 pF, 91 ns at ss) is then moved with its mirror to
+    the level that a first-order fit of its run gives, and the off band plates to their
+    settled swing.
     """
     names, data, column, time, edges = running_run(
-        corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick("") if kick else "", start, record=True,
-                                  label=name, length=KICK_LENGTH))
+        corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name,
+                                  length=KICK_LENGTH))
     state = raw_state(names, data[-1])
     missing = [node for node in SENSE_NODES if node not in state]
     if missing:
@@ -530,8 +531,10 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     """Bias, regulator and ring at the loop's loads, running, for a loop deck to start from.
 
     A settled state runs on from a running ring's state whose slow nodes were moved to where
-    they settle, made at this band and vctrl from the tuning decks' operating point or from
-    another running ring's state. Its free-running ring must drift no more than
+    they settle at this band and vctrl. Given a settled state at another vctrl, the run starts
+    from it and lasts VCTRL_SETTLE longer: the ring follows a vctrl change of 22 mV in about
+    60 ns (ss), and vreg, the plates and the sense supply then move by less than 0.5 mV, which
+    moves the ring by less than 10 ppm. Its free-running ring must drift no more than
     START_DRIFT_PPM per 100 ns over its last 100 ns. That drift moves an edge by at most 10 ps
     over the 200 ns of a step run, a thirtieth of the 300 ps phase step, and the frequency by
     at most 100 ppm, a thirty-fourth of the N step's 3425 ppm.
@@ -545,9 +548,12 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     point holds.
     """
     if settle:
-        running = settled_start(corner, f"{name}_kick", band, vctrl, start if running is None else running,
-                                kick=running is None)
-        deck = tuning_deck(corner, [(band, vctrl)], "", running, record=True, label=name, length=SETTLE_LENGTH)
+        length = SETTLE_LENGTH
+        if running is None:
+            running = settled_start(corner, f"{name}_kick", band, vctrl, start)
+        else:
+            length += VCTRL_SETTLE
+        deck = tuning_deck(corner, [(band, vctrl)], "", running, record=True, label=name, length=length)
     else:
         deck = tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name)
     names, data, column, time, edges = running_run(corner, name, deck)
