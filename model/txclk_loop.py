@@ -608,24 +608,23 @@ def curve_kappa(curve, vctrl):
     return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
 
 
+def near_bands(known, target):
+    """The band guessed for a target from the two end bands, and its neighbours."""
+    guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
+    return (guess - 1, guess, guess + 1)
+
+
 def choose_band(corner, target, known, start):
     """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it.
 
-    known holds the points measured so far ((band, vctrl) to Hz), and gains the new ones.
+    known holds the points measured so far ((band, vctrl) to Hz), the near bands at mid-window
+    among them, and gains the rest of the chosen band's curve.
     """
-    label = f"{target / 1e6:.0f}"
-    guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
-
-    # measure the guess and its neighbours at mid-window
-    near = [(band, MIDDLE_V) for band in (guess - 1, guess, guess + 1) if (band, MIDDLE_V) not in known]
-    if near:
-        known.update(measure_points(corner, f"tune_near_{label}", near, start))
-    band = min((guess - 1, guess, guess + 1), key=lambda b: abs(known[(b, MIDDLE_V)] - target))
-
-    # the rest of the chosen band's curve
+    near = near_bands(known, target)
+    band = min(near, key=lambda b: abs(known[(b, MIDDLE_V)] - target))
     rest = [(band, v) for v in CURVE_V if (band, v) not in known]
     if rest:
-        known.update(measure_points(corner, f"tune_curve_{label}", rest, start))
+        known.update(measure_points(corner, f"tune_curve_{target / 1e6:.0f}", rest, start))
     frequencies = [known[(band, v)] for v in CURVE_V]
     vctrl, kappa = preset_on_curve(CURVE_V, frequencies, target, band)
     return {"band": band, "vctrl": vctrl, "kappa": kappa, "curve": frequencies}
@@ -1477,6 +1476,12 @@ def loop_bench(corner):
         targets = {"lock": target_hz(N_LOCK)}
         if corner.name == "tt":
             targets["power"] = target_hz(N_POWER)
+
+        # every target's guess and neighbours at mid-window in one deck, so that a band near both is run once
+        near = sorted({(band, MIDDLE_V) for target in targets.values() for band in near_bands(known, target)}
+                      - set(known))
+        if near:
+            known.update(measure_points(corner, "tune_near", near, start))
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
 
