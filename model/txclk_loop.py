@@ -522,8 +522,9 @@ def settled_start(corner, name, band, vctrl, start):
     for node in SENSE_NODES:
         state[node] += shift
     state, moved = level_plates(state, time, data, column, band, edges)
+    raised = ", ".join(f"{node.split('.')[-1]} {value * 1e3:.0f} mV" for node, value in moved.items())
     say(f"{name}: sense supply moved {shift * 1e3:+.3f} mV (settling {tau * 1e9:.0f} ns), off plates raised "
-        + ", ".join(f"{node.split('.')[-1]} {value * 1e3:.0f} mV" for node, value in moved.items()))
+        + (raised or "none"))
     return state
 
 
@@ -534,7 +535,7 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     they settle at this band and vctrl. Given a settled state at another vctrl, the run starts
     from it and lasts VCTRL_SETTLE longer: the ring follows a vctrl change of 22 mV in about
     60 ns (ss), and vreg, the plates and the sense supply then move by less than 0.5 mV, which
-    moves the ring by less than 10 ppm. Its free-running ring must drift no more than
+    moves the ring by less than 10 ppm. The run's free-running ring must drift no more than
     START_DRIFT_PPM per 100 ns over its last 100 ns. That drift moves an edge by at most 10 ps
     over the 200 ns of a step run, a thirtieth of the 300 ps phase step, and the frequency by
     at most 100 ppm, a thirty-fourth of the N step's 3425 ppm.
