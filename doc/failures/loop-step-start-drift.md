@@ -50,6 +50,10 @@ Before is d1964e9, whose loop bench eecaf7e keeps unchanged. After is 312abb3.
 | start_drift_ppm_per_100ns | not measured | 3.6 | not measured | 6.1 | not measured | -1.7 |
 | preset_frequency_error_ppm | 446 | 1686 | 173 | 2774 | 386 | 869 |
 
+The N-step run shows the same in the whole core. Over its division cycles 0 to 2, before the
+step has moved vctrl, the ring at ss ran at 912.534, 912.679 and 912.786 MHz before the fix and
+at 912.397, 912.377 and 912.362 MHz after it.
+
 The settled ring runs faster than the tuning points say, because those points are still
 measured 35 to 60 ns after the kick with vreg and the plates low. The preset's error at the
 start therefore rose, and the vctrl correction takes it out as before.
