@@ -609,20 +609,29 @@ def curve_kappa(curve, vctrl):
     return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
 
 
-def near_bands(known, target):
-    """The band guessed for a target from the two end bands, and its neighbours."""
+def near_points(known, target):
+    """The mid-window point that the band choice for a target still needs, if any.
+
+    Frequency rises with band, so of the guess's two neighbours only the one on the target's
+    side can lie nearer the target than the guess. The guess is measured first, then that
+    neighbour.
+    """
     guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
-    return (guess - 1, guess, guess + 1)
+    if (guess, MIDDLE_V) not in known:
+        return [(guess, MIDDLE_V)]
+    side = guess + 1 if known[(guess, MIDDLE_V)] < target else guess - 1
+    return [] if (side, MIDDLE_V) in known else [(side, MIDDLE_V)]
 
 
 def choose_band(corner, target, known, start):
     """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it.
 
-    known holds the points measured so far ((band, vctrl) to Hz), the near bands at mid-window
-    among them, and gains the rest of the chosen band's curve.
+    known holds the points measured so far ((band, vctrl) to Hz), the guess and its neighbour
+    on the target's side at mid-window among them, and gains the rest of the chosen band's curve.
     """
-    near = near_bands(known, target)
-    band = min(near, key=lambda b: abs(known[(b, MIDDLE_V)] - target))
+    guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
+    side = guess + 1 if known[(guess, MIDDLE_V)] < target else guess - 1
+    band = min((guess, side), key=lambda b: abs(known[(b, MIDDLE_V)] - target))
     rest = [(band, v) for v in CURVE_V if (band, v) not in known]
     if rest:
         known.update(measure_points(corner, f"tune_curve_{target / 1e6:.0f}", rest, start))
@@ -1478,11 +1487,11 @@ def loop_bench(corner):
         if corner.name == "tt":
             targets["power"] = target_hz(N_POWER)
 
-        # every target's guess and neighbours at mid-window in one deck, so that a band near both is run once
-        near = sorted({(band, MIDDLE_V) for target in targets.values() for band in near_bands(known, target)}
-                      - set(known))
-        if near:
-            known.update(measure_points(corner, "tune_near", near, start))
+        # every target's guess, then its neighbour on the target's side, each round in one deck
+        for label in ("tune_guess", "tune_side"):
+            points = sorted({point for target in targets.values() for point in near_points(known, target)})
+            if points:
+                known.update(measure_points(corner, label, points, start))
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
 

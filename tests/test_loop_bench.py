@@ -595,3 +595,15 @@ def test_level_plates_moves_only_the_off_plates_that_swing_too_low():
     assert leveled["xring_vco.plate1_2"] == pytest.approx(0.3 + loop.PLATE_BOTTOM + 0.25, abs=1e-4)
     assert leveled["xring_vco.plate2_1"] == 0.5
     assert leveled["xring_vco.plate1_0"] == 0.0
+
+
+def test_near_points_measure_the_guess_then_its_neighbour_toward_the_target():
+    known = {(0, loop.MIDDLE_V): 700e6, (15, loop.MIDDLE_V): 1100e6}
+    guess = loop.guess_band(700e6, 1100e6, 912.5e6)
+    assert loop.near_points(known, 912.5e6) == [(guess, loop.MIDDLE_V)]
+    known[(guess, loop.MIDDLE_V)] = 905e6
+    assert loop.near_points(known, 912.5e6) == [(guess + 1, loop.MIDDLE_V)]
+    known[(guess, loop.MIDDLE_V)] = 920e6
+    assert loop.near_points(known, 912.5e6) == [(guess - 1, loop.MIDDLE_V)]
+    known[(guess - 1, loop.MIDDLE_V)] = 890e6
+    assert loop.near_points(known, 912.5e6) == []
