@@ -576,13 +576,16 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     return {"average": check_supply(state), "snapshot": check_supply(snapshot), "drift_ppm_per_100ns": drift}
 
 
-def guess_band(f_low, f_high, target):
-    """Band nearest the target, from the two end bands, since frequency steps nearly geometrically."""
+def band_position(f_low, f_high, target):
+    """Where the target lies on the band scale, from the two end bands, since frequency steps nearly geometrically."""
     if not 0 < f_low < f_high:
         raise BenchError(f"end bands read {f_low:.4g} and {f_high:.4g} Hz")
-    ratio = (f_high / f_low) ** (1 / 15)
-    guess = int(round(np.log(target / f_low) / np.log(ratio)))
-    return min(max(guess, 1), 14)
+    return float(np.log(target / f_low) / np.log(f_high / f_low) * 15)
+
+
+def guess_band(f_low, f_high, target):
+    """Band nearest the target, from the two end bands."""
+    return min(max(int(round(band_position(f_low, f_high, target))), 1), 14)
 
 
 def preset_on_curve(voltages, frequencies, target, band):
@@ -610,17 +613,20 @@ def curve_kappa(curve, vctrl):
 
 
 def near_points(known, target):
-    """The mid-window point that the band choice for a target still needs, if any.
+    """The mid-window points that the band choice for a target still needs.
 
     Frequency rises with band, so of the guess's two neighbours only the one on the target's
-    side can lie nearer the target than the guess. The guess is measured first, then that
-    neighbour.
+    side can lie nearer the target than the guess. That side is taken from the end bands until
+    the guess is measured, and from the guess after.
     """
-    guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
-    if (guess, MIDDLE_V) not in known:
-        return [(guess, MIDDLE_V)]
-    side = guess + 1 if known[(guess, MIDDLE_V)] < target else guess - 1
-    return [] if (side, MIDDLE_V) in known else [(side, MIDDLE_V)]
+    f_low, f_high = known[(0, MIDDLE_V)], known[(15, MIDDLE_V)]
+    guess = guess_band(f_low, f_high, target)
+    if (guess, MIDDLE_V) in known:
+        above = known[(guess, MIDDLE_V)] < target
+    else:
+        above = band_position(f_low, f_high, target) > guess
+    side = guess + 1 if above else guess - 1
+    return [point for point in ((guess, MIDDLE_V), (side, MIDDLE_V)) if point not in known]
 
 
 def choose_band(corner, target, known, start):
@@ -1487,8 +1493,9 @@ def loop_bench(corner):
         if corner.name == "tt":
             targets["power"] = target_hz(N_POWER)
 
-        # every target's guess, then its neighbour on the target's side, each round in one deck
-        for label in ("tune_guess", "tune_side"):
+        # every target's guess and its neighbour on the target's side in one deck, then any
+        # neighbour that the measured guess puts on the other side
+        for label in ("tune_near", "tune_other_side"):
             points = sorted({point for target in targets.values() for point in near_points(known, target)})
             if points:
                 known.update(measure_points(corner, label, points, start))

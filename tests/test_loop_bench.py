@@ -597,13 +597,18 @@ def test_level_plates_moves_only_the_off_plates_that_swing_too_low():
     assert leveled["xring_vco.plate1_0"] == 0.0
 
 
-def test_near_points_measure_the_guess_then_its_neighbour_toward_the_target():
+def test_near_points_take_the_guess_and_its_neighbour_toward_the_target():
     known = {(0, loop.MIDDLE_V): 700e6, (15, loop.MIDDLE_V): 1100e6}
+    position = loop.band_position(700e6, 1100e6, 912.5e6)
     guess = loop.guess_band(700e6, 1100e6, 912.5e6)
-    assert loop.near_points(known, 912.5e6) == [(guess, loop.MIDDLE_V)]
-    known[(guess, loop.MIDDLE_V)] = 905e6
-    assert loop.near_points(known, 912.5e6) == [(guess + 1, loop.MIDDLE_V)]
-    known[(guess, loop.MIDDLE_V)] = 920e6
-    assert loop.near_points(known, 912.5e6) == [(guess - 1, loop.MIDDLE_V)]
-    known[(guess - 1, loop.MIDDLE_V)] = 890e6
+    assert position == pytest.approx(15 * np.log(912.5 / 700) / np.log(1100 / 700), abs=1e-9)
+    predicted = guess + 1 if position > guess else guess - 1
+    assert loop.near_points(known, 912.5e6) == [(guess, loop.MIDDLE_V), (predicted, loop.MIDDLE_V)]
+
+    # a measured guess on the other side of the target asks for the other neighbour
+    known[(guess, loop.MIDDLE_V)] = 905e6 if predicted < guess else 920e6
+    known[(predicted, loop.MIDDLE_V)] = 890e6 if predicted < guess else 940e6
+    other = 2 * guess - predicted
+    assert loop.near_points(known, 912.5e6) == [(other, loop.MIDDLE_V)]
+    known[(other, loop.MIDDLE_V)] = 915e6
     assert loop.near_points(known, 912.5e6) == []
