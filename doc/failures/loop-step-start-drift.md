@@ -41,7 +41,8 @@ The model is unchanged. It describes a settled loop.
 ## Figures
 
 Loop bench, schematic, `signoff sim signoff/txclk.toml loop --corner C --samples 0 -j 1`.
-Before is d1964e9, whose loop bench eecaf7e keeps unchanged. After is 312abb3.
+Before is d1964e9, whose loop bench eecaf7e keeps unchanged. After is 2ce900b, and 312abb3
+gave the same figures.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
