@@ -28,8 +28,9 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 PHASE_STEP = 300e-12
 RUN_LENGTH = 1.6e-6
+SETTLING_LENGTH = 1.2e-6
 STEP_CYCLES = 10
-POWER_CYCLES = 2
+POWER_CYCLES = 1
 N_LOCK = 18.25
 FRAC_LOCK = 1 << 14
 N_STEP = 18.3125
@@ -152,17 +153,27 @@ def ngspice(corner, name, deck):
     path.write_text(deck)
     with SIMULATIONS:
         say(f"running {name}")
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    lowered = result.stdout.lower()
-    if result.returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {log}")
+        output, returncode, seconds = run_counted(["ngspice", "-b", path.name], corner.folder)
+    say(f"{name}: {seconds:.1f} s CPU")
+    log.write_text(output)
+    lowered = output.lower()
+    if returncode != 0 or "error" in lowered and "simulation interrupted" in lowered:
+        raise BenchError(f"{name}: ngspice exited with {returncode}; see {log}")
     for marker in ("fatal", "timestep too small", "aborted", "could not find a valid modelname",
                    "mismatched xspice/co-simulator"):
         if marker in lowered:
             raise BenchError(f"{name}: ngspice reported '{marker}'; see {log}")
-    return result.stdout
+    return output
+
+
+def run_counted(command, folder):
+    """Run a command to its end; its output, exit code and CPU seconds (user and system)."""
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with process.stdout:
+        output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def bits(value, width):
@@ -291,7 +302,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None, record=False, label="tune"):
+def tuning_deck(corner, points, kick, start=None, record=False, label="tune", length=60e-9):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -319,10 +330,10 @@ def tuning_deck(corner, points, kick, start=None, record=False, label="tune"):
     lines.append(kick)
     if start is None:
         lines.append(SUPPLY_GUESS)
-        transient = "tran 10p 60n 0 40p"
+        transient = f"tran 10p {length:.4g} 0 40p"
     else:
-        lines += initial_lines(start, skip=KICKED)
-        transient = "tran 10p 60n 0 40p uic"
+        lines += initial_lines(start, skip=KICKED if kick else ())
+        transient = f"tran 10p {length:.4g} 0 40p uic"
     lines += [".options method=trap", ".control", "set num_threads=1"]
     for index, (band, vctrl) in enumerate(points):
         for bit_index, bit in enumerate(bits(band, 4)):
@@ -392,37 +403,189 @@ def running_node(node):
     return held and not RING_STAGE.match(node)
 
 
-def running_state(corner, name, band, vctrl, start):
-    """Bias, regulator and ring feed nodes averaged over whole ring periods at the end of a tuning run.
+SENSE_NODES = ("xring_vco.sense_supply", "xring_vco.vtoi_drain", "xring_vco.vtoi_source", "xring_vco.copy_drain",
+               "xring_vco.cascode_gate", "xring_vco.cascode_mid")
+PLATE_NODE = re.compile(r"^xring_vco\.plate(\d)_(\d)$")
+PLATE_BOTTOM = -0.11
+PRESCALER_MODULUS = 4
+KICK_LENGTH = 200e-9
+KICK_SETTLED = 20e-9
+SETTLE_LENGTH = 110e-9
+VCTRL_SETTLE = 80e-9
+DRIFT_SPAN = 100e-9
+START_DRIFT_PPM = 50
 
-    The ring's supply node sits about 0.3 V higher with the ring held still than running, and
-    the feed lets it down over tens of nanoseconds. A loop deck started from its own operating
-    point therefore runs fast and slows for 30 ns. Start it from the running levels instead.
-    The run's last point also gives every node of the running ring, prescaler and output
-    buffer, from which the transistor decks start.
+
+def cycle_averages(time, values, edges, start):
+    """A node's average over each prescaler cycle of the ring from a given time, at each cycle's middle."""
+    marks = edges[edges >= start][::PRESCALER_MODULUS]
+    if marks.size < 4:
+        raise BenchError(f"only {marks.size} prescaler cycles after {start * 1e9:.0f} ns")
+    middles = (marks[1:] + marks[:-1]) / 2
+    averages = np.array([measure.time_average(time, values, a, b) for a, b in zip(marks[:-1], marks[1:])])
+    return middles, averages
+
+
+def settled_level(middles, averages):
+    """Final level and time constant of a first-order settling, fitted to cycle averages.
+
+    The time constant is searched on a coarse grid and then a fine one around the best, the
+    level and step solved for at each.
     """
-    text = run_in(corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name))
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(middles), np.exp(-(middles - middles[0]) / tau)])
+        solution, _, _, _ = np.linalg.lstsq(basis, averages, rcond=None)
+        return float(np.sum((basis @ solution - averages) ** 2)), float(solution[0]), float(tau)
+
+    coarse = min(fit(tau) for tau in np.geomspace(5e-9, 2e-6, 400))
+    fine = min(fit(tau) for tau in coarse[2] * np.linspace(0.98, 1.02, 201))
+    return fine[1], fine[2]
+
+
+def level_plates(state, time, data, column, band, edges):
+    """Move each off band plate so that its lowest swing sits at PLATE_BOTTOM.
+
+    An off plate follows its ring node through its capacitor, and its switch pumps it up a
+    little on each low swing. From the operating point's 0 V that takes microseconds, and the
+    ring speeds up as the plates rise (about 120 ppm per 100 ns at ss, 500 ns on). The lowest
+    swing is read over the run's last two prescaler cycles, and a plate already above the
+    bottom stays where it is.
+    """
+    late = (time >= edges[-1 - 2 * PRESCALER_MODULUS]) & (time <= edges[-1])
+    leveled = dict(state)
+    moved = {}
+    for node in state:
+        match = PLATE_NODE.match(node)
+        if not match or not (band >> int(match.group(2))) & 1:
+            continue
+        bottom = float(np.min(data[late, column[f"v({node})"]]))
+        if bottom < PLATE_BOTTOM:
+            leveled[node] = state[node] + PLATE_BOTTOM - bottom
+            moved[node] = PLATE_BOTTOM - bottom
+    return leveled, moved
+
+
+def start_drift(edges, stop, span=DRIFT_SPAN):
+    """The free-running ring's frequency drift over a span that ends at stop, in ppm per 100 ns, and its frequency.
+
+    The tuning decks' 40 ps step moves single edges by up to 3 ps in a pattern that repeats
+    every 12 to 28 periods, and a window's straight-line fit reads part of a pattern cycle at
+    each end: two 50 ns windows read a drift of -50 ppm per 100 ns at ff on a ring whose
+    pattern repeated exactly. The edges are therefore fitted with a quadratic in edge count,
+    weighted by a Hann window that lets the pattern's ends fall away, and the drift is the
+    change of the period that the quadratic gives.
+    """
+    inside = edges[(edges >= stop - span) & (edges <= stop)]
+    if inside.size < 32:
+        raise BenchError(f"only {inside.size} ring edges in the last {span * 1e9:.0f} ns")
+    count = np.arange(inside.size, dtype=float)
+    root_weight = np.sin(np.pi * (count + 0.5) / inside.size)
+    basis = np.column_stack([np.ones_like(count), count - count.mean(), (count - count.mean()) ** 2])
+    solution, _, _, _ = np.linalg.lstsq(basis * root_weight[:, None], inside * root_weight, rcond=None)
+    period = solution[1]
+    drift = -2 * solution[2] / period * (100e-9 / period) * 1e6
+    return float(drift), float(1 / period)
+
+
+def running_run(corner, name, deck):
+    """Run a running ring's deck; its raw vectors, time, ring edges and vector columns."""
+    text = run_in(corner, name, deck)
     parse_tuning(text, 1, corner.folder / name, corner.vdd)
     names, data = read_raw(corner.folder / name / "running.raw")
     column = {vector: index for index, vector in enumerate(names)}
     time = data[:, column["time"]]
     edges = measure.crossings(time, data[:, column["v(vco)"]], corner.vdd / 2)
-    edges = edges[edges > 35e-9]
-    if edges.size < 6:
-        raise BenchError(f"{name}: only {edges.size} ring edges after 35 ns")
-    state = {node: measure.time_average(time, data[:, column[f"v({node})"]], edges[0], edges[-1])
+    return names, data, column, time, edges
+
+
+def settled_start(corner, name, band, vctrl, start):
+    """A running ring's state with its slow nodes moved to where they settle.
+
+    The ring starts from the tuning decks' operating point, kicked, and runs for KICK_LENGTH.
+    That gives the ring, feed and vreg their running levels: the ring's supply node sits about
+    0.3 V higher with the ring held still, and vreg takes about 170 ns to answer the ring's
+    current. The sense supply (1 kOhm and 77 pF, 91 ns at ss) is then moved with its mirror to
+    the level that a first-order fit of its run gives, and the off band plates to their
+    settled swing.
+    """
+    names, data, column, time, edges = running_run(
+        corner, name, tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name,
+                                  length=KICK_LENGTH))
+    state = raw_state(names, data[-1])
+    missing = [node for node in SENSE_NODES if node not in state]
+    if missing:
+        raise BenchError(f"{name}: the ring has no {', '.join(missing)}")
+    sense = data[:, column["v(xring_vco.sense_supply)"]]
+    middles, averages = cycle_averages(time, sense, edges, KICK_SETTLED)
+    level, tau = settled_level(middles, averages)
+    shift = level - averages[-1]
+    for node in SENSE_NODES:
+        state[node] += shift
+    state, moved = level_plates(state, time, data, column, band, edges)
+    raised = ", ".join(f"{node.split('.')[-1]} {value * 1e3:.0f} mV" for node, value in moved.items())
+    say(f"{name}: sense supply moved {shift * 1e3:+.3f} mV (settling {tau * 1e9:.0f} ns), off plates raised "
+        + (raised or "none"))
+    return state
+
+
+def running_state(corner, name, band, vctrl, start, running=None, settle=True):
+    """Bias, regulator and ring at the loop's loads, running, for a loop deck to start from.
+
+    A settled state runs on from a running ring's state whose slow nodes were moved to where
+    they settle at this band and vctrl. Given a settled state at another vctrl, the run starts
+    from it and lasts VCTRL_SETTLE longer: the ring follows a vctrl change of 22 mV in about
+    60 ns (ss), and vreg, the plates and the sense supply then move by less than 0.5 mV, which
+    moves the ring by less than 10 ppm. The run's free-running ring must drift no more than
+    START_DRIFT_PPM per 100 ns over its last 100 ns. That drift moves an edge by at most 10 ps
+    over the 200 ns of a step run, a thirtieth of the 300 ps phase step, and the frequency by
+    at most 100 ppm, a thirty-fourth of the N step's 3425 ppm.
+
+    An unsettled state is the last point of 60 ns from the operating point, enough for the
+    power run: a drift of 600 ppm per 100 ns moves the ring's share of the power by well under
+    0.1 %.
+
+    The last point gives every node of the running ring, prescaler and output buffer, from
+    which the transistor decks start, and the last window the levels that their operating
+    point holds.
+    """
+    if settle:
+        length = SETTLE_LENGTH
+        if running is None:
+            running = settled_start(corner, f"{name}_kick", band, vctrl, start)
+        else:
+            length += VCTRL_SETTLE
+        deck = tuning_deck(corner, [(band, vctrl)], "", running, record=True, label=name, length=length)
+    else:
+        deck = tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name)
+    names, data, column, time, edges = running_run(corner, name, deck)
+    drift = None
+    if settle:
+        drift, frequency = start_drift(edges, float(time[-1]))
+        say(f"{name}: ring at {frequency / 1e9:.6f} GHz, drifting {drift:+.1f} ppm per 100 ns")
+        if abs(drift) > START_DRIFT_PPM:
+            raise BenchError(f"{name}: the free-running ring drifts {drift:+.1f} ppm per 100 ns, more than "
+                             f"{START_DRIFT_PPM}")
+        late = edges[edges >= time[-1] - DRIFT_SPAN / 2]
+    else:
+        late = edges[edges > TUNING_SETTLED]
+        if late.size < 6:
+            raise BenchError(f"{name}: only {late.size} ring edges after {TUNING_SETTLED * 1e9:.0f} ns")
+    state = {node: measure.time_average(time, data[:, column[f"v({node})"]], late[0], late[-1])
              for node in start if running_node(node)}
     snapshot = raw_state(names, data[-1])
-    return {"average": check_supply(state), "snapshot": check_supply(snapshot)}
+    return {"average": check_supply(state), "snapshot": check_supply(snapshot), "drift_ppm_per_100ns": drift}
+
+
+def band_position(f_low, f_high, target):
+    """Where the target lies on the band scale, from the two end bands, since frequency steps nearly geometrically."""
+    if not 0 < f_low < f_high:
+        raise BenchError(f"end bands read {f_low:.4g} and {f_high:.4g} Hz")
+    return float(np.log(target / f_low) / np.log(f_high / f_low) * 15)
 
 
 def guess_band(f_low, f_high, target):
-    """Band nearest the target, from the two end bands, since frequency steps nearly geometrically."""
-    if not 0 < f_low < f_high:
-        raise BenchError(f"end bands read {f_low:.4g} and {f_high:.4g} Hz")
-    ratio = (f_high / f_low) ** (1 / 15)
-    guess = int(round(np.log(target / f_low) / np.log(ratio)))
-    return min(max(guess, 1), 14)
+    """Band nearest the target, from the two end bands."""
+    return min(max(int(round(band_position(f_low, f_high, target))), 1), 14)
 
 
 def preset_on_curve(voltages, frequencies, target, band):
@@ -449,24 +612,35 @@ def curve_kappa(curve, vctrl):
     return float(np.polyval(np.polyder(fit), vctrl) / np.polyval(fit, vctrl))
 
 
+def near_points(known, target):
+    """The mid-window points that the band choice for a target still needs.
+
+    Frequency rises with band, so of the guess's two neighbours only the one on the target's
+    side can lie nearer the target than the guess. That side is taken from the end bands until
+    the guess is measured, and from the guess after.
+    """
+    f_low, f_high = known[(0, MIDDLE_V)], known[(15, MIDDLE_V)]
+    guess = guess_band(f_low, f_high, target)
+    if (guess, MIDDLE_V) in known:
+        above = known[(guess, MIDDLE_V)] < target
+    else:
+        above = band_position(f_low, f_high, target) > guess
+    side = guess + 1 if above else guess - 1
+    return [point for point in ((guess, MIDDLE_V), (side, MIDDLE_V)) if point not in known]
+
+
 def choose_band(corner, target, known, start):
     """Band whose mid-window frequency lies nearest the target, then vctrl for the target on it.
 
-    known holds the points measured so far ((band, vctrl) to Hz), and gains the new ones.
+    known holds the points measured so far ((band, vctrl) to Hz), the guess and its neighbour
+    on the target's side at mid-window among them, and gains the rest of the chosen band's curve.
     """
-    label = f"{target / 1e6:.0f}"
     guess = guess_band(known[(0, MIDDLE_V)], known[(15, MIDDLE_V)], target)
-
-    # measure the guess and its neighbours at mid-window
-    near = [(band, MIDDLE_V) for band in (guess - 1, guess, guess + 1) if (band, MIDDLE_V) not in known]
-    if near:
-        known.update(measure_points(corner, f"tune_near_{label}", near, start))
-    band = min((guess - 1, guess, guess + 1), key=lambda b: abs(known[(b, MIDDLE_V)] - target))
-
-    # the rest of the chosen band's curve
+    side = guess + 1 if known[(guess, MIDDLE_V)] < target else guess - 1
+    band = min((guess, side), key=lambda b: abs(known[(b, MIDDLE_V)] - target))
     rest = [(band, v) for v in CURVE_V if (band, v) not in known]
     if rest:
-        known.update(measure_points(corner, f"tune_curve_{label}", rest, start))
+        known.update(measure_points(corner, f"tune_curve_{target / 1e6:.0f}", rest, start))
     frequencies = [known[(band, v)] for v in CURVE_V]
     vctrl, kappa = preset_on_curve(CURVE_V, frequencies, target, band)
     return {"band": band, "vctrl": vctrl, "kappa": kappa, "curve": frequencies}
@@ -980,16 +1154,22 @@ def start_in_lock(corner, name, setup, behavioural=False, correct=True):
             break
 
         # The ring's feed follows vctrl over tens of nanoseconds, so a corrected start takes the
-        # ring, its feed and the supply from a tuning run at the new vctrl as well.
+        # ring, its feed and the supply from a run at the new vctrl as well, on from the settled
+        # ring of the first start.
         # The swallow counter keeps the state that started clean, since another operating point
         # can leave it one prescaler cycle from its edge (ss).
         start_vctrl = float(state["xcore.vctrl"])
         vctrl = start_vctrl - (frequency / target - 1) / curve_kappa(setup["curve"], start_vctrl)
-        supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"])
+        settle = setup["supply"]["drift_ppm_per_100ns"] is not None
+        supply = running_state(corner, f"{name}_running", setup["band"], vctrl, setup["tuning_start"],
+                               setup["supply"]["snapshot"] if settle else None, settle)
         setup = {**setup, "vctrl": vctrl, "supply": supply}
         counter = {node: value for node, value in state.items() if node.startswith(COUNTER_NODES)}
         state = {**core_start(corner, f"{name}_corrected_op", setup), **counter}
         figures["start_vctrl_v"] = vctrl
+
+    if not behavioural and setup["supply"]["drift_ppm_per_100ns"] is not None:
+        figures["start_drift_ppm_per_100ns"] = setup["supply"]["drift_ppm_per_100ns"]
 
     # After an opening edge, edge 0's own reference edge must come after the opening has risen
     # and fallen, or the opening's ref_dly is read as edge 0 (ss, 1.9 ns off).
@@ -1159,8 +1339,8 @@ def model_params(corner, setup, steps_queued=None):
         parts = filter_parts(corner, blocks)
         pump = blocks.measure_pump(corner, supply=False)
         window = [fraction * corner.vdd for fraction in blocks.COMPARATOR_FRACTIONS]
-        stair = blocks.measure_stair(corner, ripple=False)
-        _, lags = blocks.measure_sweeps(corner, stair, [setup["band"]])
+        # the sweep needs only an operating point of the same deck, which the tuning decks have
+        _, lags = blocks.measure_sweeps(corner, {"start": setup["tuning_start"]}, [setup["band"]])
         return comparison_params(corner, setup, pump, parts, window, pll_model, blocks.ring_lag_s(lags))
     except Exception as error:
         raise BenchError(f"no block measurements to feed the model: {type(error).__name__}: {error}") from None
@@ -1216,11 +1396,12 @@ def power_run(corner, setup):
     start = stop - POWER_CYCLES * T_REF
     current = record["signals"]["i(vdd)"]
 
-    # report each cycle's power, to show the average is settled
-    for index in range(POWER_CYCLES):
-        begin = start + index * T_REF
-        cycle = measure.average_power(record["time"], current, corner.vdd, begin, begin + T_REF)
-        say(f"power: cycle {index + 1} of {POWER_CYCLES} at {cycle * 1e3:.3f} mW")
+    # report each cycle's power, the one after edge 0 as well, to show the average is settled
+    references = record["reference"]
+    for index in range(len(references) - 1):
+        cycle = measure.average_power(record["time"], current, corner.vdd, references[index], references[index + 1])
+        say(f"power: cycle {index + 1} of {len(references) - 1} at {cycle * 1e3:.3f} mW"
+            + (", after edge 0" if index == 0 else ""))
     return {
         "power_preset_frequency_error_ppm": placed["figures"]["preset_frequency_error_ppm"],
         "power_start_frequency_error_ppm": placed["figures"]["start_frequency_error_ppm"],
@@ -1311,11 +1492,19 @@ def loop_bench(corner):
         targets = {"lock": target_hz(N_LOCK)}
         if corner.name == "tt":
             targets["power"] = target_hz(N_POWER)
+
+        # every target's guess and its neighbour on the target's side in one deck, then any
+        # neighbour that the measured guess puts on the other side
+        for label in ("tune_near", "tune_other_side"):
+            points = sorted({point for target in targets.values() for point in near_points(known, target)})
+            if points:
+                known.update(measure_points(corner, label, points, start))
         chosen = {key: pool.submit(choose_band, corner, target, known, start) for key, target in targets.items()}
         chosen = {key: future.result() for key, future in chosen.items()}
 
         # running supply, feed and ring at each loop's own band and preset
-        supplies = {key: pool.submit(running_state, corner, f"running_{key}", choice["band"], choice["vctrl"], start)
+        supplies = {key: pool.submit(running_state, corner, f"running_{key}", choice["band"], choice["vctrl"], start,
+                                     None, key == "lock")
                     for key, choice in chosen.items()}
         supplies = {key: future.result() for key, future in supplies.items()}
         offset, slope = curve.result()
@@ -1410,7 +1599,11 @@ def loop_bench(corner):
 
 
 def settling_run(corner, setup, steps_queued=None):
-    """1.6 µs with the ring and dividers behavioural, the 300 ps step at edge 1.
+    """1.2 µs with the ring and dividers behavioural, the 300 ps step at edge 1.
+
+    The step has settled to within 35 ps by cycle 20 at tt, ss and ff. What follows is the
+    tail of the filter's zero (R C1, about 0.6 µs) toward the static offset of about 10 ps,
+    which the last 20 of 60 cycles read somewhat earlier than the last 20 of 80 did.
 
     The long run waits until both step runs have asked for a simulator, so that they run side
     by side rather than one after the other.
@@ -1418,7 +1611,7 @@ def settling_run(corner, setup, steps_queued=None):
     placed = start_in_lock(corner, "settling_start", setup, behavioural=True)
     if steps_queued is not None:
         steps_queued.wait()
-    cycles = int(round(RUN_LENGTH / T_REF)) - 2
+    cycles = int(round(SETTLING_LENGTH / T_REF)) - 2
     record = closed_run(corner, "settling", setup, placed, cycles, PHASE_STEP, behavioural=True)
     record["start_frequency_error_ppm"] = placed["figures"]["start_frequency_error_ppm"]
     return record
