@@ -1602,8 +1602,10 @@ def settling_run(corner, setup, steps_queued=None):
     """1.2 µs with the ring and dividers behavioural, the 300 ps step at edge 1.
 
     The step has settled to within 35 ps by cycle 20 at tt, ss and ff. What follows is the
-    tail of the filter's zero (R C1, about 0.6 µs) toward the static offset of about 10 ps,
-    which the last 20 of 60 cycles read somewhat earlier than the last 20 of 80 did.
+    tail of the filter's zero (R C1, 625 ns) toward the static offset of about 10 ps, which
+    the last 20 cycles of 60 read a little earlier than those of 80: the 1.6 µs run gave 12.6,
+    15.3 and 11.2 ps and 10.5, 12.8 and 12.4 ppm at tt, ss and ff, and its cycles 40 to 59
+    6.2, 13.5 and 6.9 ps and 24.3, 11.3 and 24.0 ppm.
 
     The long run waits until both step runs have asked for a simulator, so that they run side
     by side rather than one after the other.
