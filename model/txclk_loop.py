@@ -28,7 +28,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 PHASE_STEP = 300e-12
 RUN_LENGTH = 1.6e-6
-SETTLING_LENGTH = 1.2e-6
 STEP_CYCLES = 10
 POWER_CYCLES = 1
 N_LOCK = 18.25
@@ -1599,13 +1598,7 @@ def loop_bench(corner):
 
 
 def settling_run(corner, setup, steps_queued=None):
-    """1.2 µs with the ring and dividers behavioural, the 300 ps step at edge 1.
-
-    The step has settled to within 35 ps by cycle 20 at tt, ss and ff. What follows is the
-    tail of the filter's zero (R C1, 625 ns) toward the static offset of about 10 ps, which
-    the last 20 cycles of 60 read a little earlier than those of 80: the 1.6 µs run gave 12.6,
-    15.3 and 11.2 ps and 10.5, 12.8 and 12.4 ppm at tt, ss and ff, and its cycles 40 to 59
-    6.2, 13.5 and 6.9 ps and 24.3, 11.3 and 24.0 ppm.
+    """1.6 µs with the ring and dividers behavioural, the 300 ps step at edge 1.
 
     The long run waits until both step runs have asked for a simulator, so that they run side
     by side rather than one after the other.
@@ -1613,7 +1606,7 @@ def settling_run(corner, setup, steps_queued=None):
     placed = start_in_lock(corner, "settling_start", setup, behavioural=True)
     if steps_queued is not None:
         steps_queued.wait()
-    cycles = int(round(SETTLING_LENGTH / T_REF)) - 2
+    cycles = int(round(RUN_LENGTH / T_REF)) - 2
     record = closed_run(corner, "settling", setup, placed, cycles, PHASE_STEP, behavioural=True)
     record["start_frequency_error_ppm"] = placed["figures"]["start_frequency_error_ppm"]
     return record
