@@ -351,13 +351,16 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - The whole CI costs about twice what the machines allow once the layout and flow come.
      - serious
      - Each bench to measure only what its figures read.
-     - Not built yet (bench repairs), listed in ``signoff/pending`` as ci_time.
+     - The clean-clone ``.ci/run`` beside d1964e9's on one machine, and ``signoff sim`` of each
+       bench at tt, ss and ff before and after, in the README's time table; ci_time in
+       ``signoff/pending`` keeps what is not met.
    * - M8
-     - The all-transistor step runs started before the ring's sense supply had settled, so the ss
-       phase step missed.
+     - The all-transistor step runs started before the ring had settled (vreg and the off band
+       plates, more than the sense supply), so the ss phase step missed.
      - serious
-     - A settled start with its drift measured and bounded.
-     - Not built yet (bench repairs), listed in ``signoff/pending`` as model_phase_step.
+     - A settled start with its drift measured and bounded (50 ppm per 100 ns).
+     - Loop bench: ``loop.start_drift_ppm_per_100ns`` at every start, model_phase_step and
+       model_frequency_step at tt, ss and ff.
    * - M9
      - The gain loop's margin against the sampler's own offset was unknown.
      - moderate
@@ -369,7 +372,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - The ring's range ends have thin margins on estimated wire loads.
      - moderate
      - State the loads' basis and widen the range to hold at doubled loads.
-     - Not built yet (bench repairs).
+     - vco bench at ``--at ring_wire_scale=2`` at ss and ff, recorded in
+       ``doc/failures/ring-range-wire-loads.md``; tuning_low, tuning_high and band_overlap.
    * - M11
      - Checked: an independent jitter estimate agreed with the model bench.
      - information
@@ -379,4 +383,5 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - The DTC's bit weights were no longer binary (DNL up to +0.63 LSB).
      - moderate
      - Scale each bit's keeper and switch parasitics with the bit.
-     - Not built yet (bench repairs), then the DTC layout's comparison.
+     - dtc bench's ``dnl_lsb`` and ``largest_step_ps``; the project's row dtc_dnl in both
+       configurations; the DTC layout's comparison once it is drawn.
