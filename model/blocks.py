@@ -877,9 +877,11 @@ def ramp_to_threshold(time, drive, ramp, vdd, threshold, start, stop):
 def measure_dtc(corner, supply=True):
     """The DTC's line, INL and ramp, and with supply its delay's answer to a supply step.
 
-    Every bench takes the whole curve. The model bench's own figures read only the line and
-    the ramp, but its cold start reads the INL: at tt the LMS time read 8.84 us with it and
-    8.32 us without it (logic cold start at N = 18.25 on the model bench's parameters).
+    Every bench takes the whole curve. Of the model bench's figures, the jitter reads only the
+    ramp, the ripple only the supply step, and the bandwidth and peaking no DTC figure, but the
+    cold start reads the INL. Without it the LMS time read 8.36, 9.08 and 13.76 us at tt, ss
+    and ff against 8.76, 9.68 and 15.12 us, and the lock time 74.1 us against 76.7 us at ff
+    (logic cold start at N = 18.25 on the model bench's parameters of d1964e9's schematic).
     """
     deck, references, codes = dtc_deck(corner, supply)
     block_run(corner, "dtc", deck)

@@ -246,6 +246,7 @@ class Loop:
         self.params = params
         self.random = np.random.default_rng(seed)
         self.pump = params.pump_table()
+        self.pump_slopes = None if self.pump is None else _slopes(*self.pump)
         self.c1, self.c2, self.c_total, self.tau = params.c1_f, params.c2_f, params.c_total_f, params.tau_s
         self.lag = params.ring_lag_s
         self.set_band(band)
@@ -310,41 +311,57 @@ class Loop:
 
     # Filter and ring over one segment
 
-    def _segment(self, current, duration):
-        """Charge, voltage across R, the ring's control voltage and the area under it (V·s)
-        after a constant current."""
-        tau = self.tau
+    def _phase(self, current, duration):
+        """Cycles the ring runs over a segment of constant current, with the charge, the voltage
+        across R and the ring's control voltage at its end.
+
+        The spur sweep and the logic bench spend most of their time here, so the table lookup
+        is written out in place and the attributes are read once.
+        """
+        tau, c1, c_total, lag = self.tau, self.c1, self.c_total, self.lag
+        charge0, across0, ring0 = self.charge, self.across, self.ring_v
         decay = math.exp(-duration / tau)
         steady = current * tau / self.c2
-        across = steady + (self.across - steady) * decay
-        charge = self.charge + current * duration
-        area = (self.charge * duration + 0.5 * current * duration ** 2
-                + self.c1 * (steady * duration + (self.across - steady) * tau * (1 - decay))) / self.c_total
-        if not self.lag:
-            return charge, across, (charge + self.c1 * across) / self.c_total, area
-
-        # Pass vctrl = a + b·t + c·exp(-t/tau) through the lag
-        lag = self.lag
-        a = (self.charge + self.c1 * steady) / self.c_total
-        b = current / self.c_total
-        c = self.c1 * (self.across - steady) / self.c_total
-        lag_decay = math.exp(-duration / lag)
-        rate = 1 / lag - 1 / tau
-        # The exponential term's response, written to stay exact as the lag nears tau
-        if rate > 0:
-            kernel = -decay * math.expm1(-duration * rate) / (rate * lag)
-        elif rate < 0:
-            kernel = lag_decay * math.expm1(duration * rate) / (rate * lag)
+        across = steady + (across0 - steady) * decay
+        charge = charge0 + current * duration
+        area = (charge0 * duration + 0.5 * current * duration ** 2
+                + c1 * (steady * duration + (across0 - steady) * tau * (1 - decay))) / c_total
+        if not lag:
+            ring = (charge + c1 * across) / c_total
         else:
-            kernel = decay * duration / lag
-        ring = a + b * (duration - lag) + (self.ring_v - a + b * lag) * lag_decay + c * kernel
-        return charge, across, ring, area - lag * (ring - self.ring_v)
+            # Pass vctrl = a + b·t + c·exp(-t/tau) through the lag
+            a = (charge0 + c1 * steady) / c_total
+            b = current / c_total
+            c = c1 * (across0 - steady) / c_total
+            lag_decay = math.exp(-duration / lag)
+            rate = 1 / lag - 1 / tau
+            # The exponential term's response, written to stay exact as the lag nears tau
+            if rate > 0:
+                kernel = -decay * math.expm1(-duration * rate) / (rate * lag)
+            elif rate < 0:
+                kernel = lag_decay * math.expm1(duration * rate) / (rate * lag)
+            else:
+                kernel = decay * duration / lag
+            ring = a + b * (duration - lag) + (ring0 - a + b * lag) * lag_decay + c * kernel
+            area = area - lag * (ring - ring0)
+        middle = area / duration if duration > 0 else ring0
+        low, high, base_v, base_hz, slope = self.piece
+        if low <= middle < high:
+            frequency = base_hz + slope * (middle - base_v)
+        else:
+            frequency, slope = self._tuning(middle)
+        lowest = self.lowest
+        floor = lowest if lowest > frequency else frequency
+        return floor * duration + slope * (area - middle * duration), charge, across, ring
 
-    def _phase(self, current, duration):
-        charge, across, ring, area = self._segment(current, duration)
-        middle = area / duration if duration > 0 else self.ring_v
-        frequency, slope = self._tuning(middle)
-        return max(frequency, self.lowest) * duration + slope * (area - middle * duration), charge, across, ring
+    def _frequency_at(self, ring_v):
+        """frequency_hz(ring_v), with the table's last piece looked up in place."""
+        low, high, base_v, base_hz, slope = self.piece
+        if low <= ring_v < high:
+            frequency = base_hz + slope * (ring_v - base_v)
+        else:
+            frequency = self._tuning(ring_v)[0]
+        return max(frequency, self.lowest)
 
     def _time_for(self, cycles, current, guess=None):
         """Time for the ring to run the given cycles under a constant pump current.
@@ -354,10 +371,11 @@ class Loop:
         """
         if cycles <= 0:
             return 0.0
-        duration = cycles / self.frequency_hz() if guess is None or guess <= 0 else guess
+        duration = cycles / self._frequency_at(self.ring_v) if guess is None or guess <= 0 else guess
+        phase_of, frequency_at = self._phase, self._frequency_at
         for _ in range(8):
-            phase, _, _, ring = self._phase(current, duration)
-            step = (phase - cycles) / self.frequency_hz(ring)
+            phase, _, _, ring = phase_of(current, duration)
+            step = (phase - cycles) / frequency_at(ring)
             duration = max(duration - step, 0.1 * duration)
             # The ring's frequency moves by under 1e16 Hz/s even during a pulse, so the step
             # after one below 0.1 ps would be under 1e-19 s.
@@ -383,12 +401,24 @@ class Loop:
         """Signed mean pump current over a pulse as long as the error."""
         if abs(error) < 1e-18:
             return self.params.icp_a
-        return self.params.pump_charge_c(error, self.pump) / abs(error)
+        if self.pump is None:
+            return self.params.icp_a * error / abs(error)
+        return _tuning(*self.pump, error, self.pump_slopes)[0] / abs(error)
 
     # One reference cycle
 
     def edge(self, modulus: int, code: int, trim: int = 32, pump_on: bool = True,
              ref_shift_s: float = 0.0) -> Edge:
+        error, early, period = self.cycle(modulus, code, trim, pump_on, ref_shift_s)
+        p = self.params
+        vctrl = self.vctrl_v
+        return Edge(phase_error_s=error, early=early, vctrl_v=vctrl,
+                    vctrl_low=vctrl < p.vctrl_low_v, vctrl_high=vctrl > p.vctrl_high_v,
+                    div_period_s=period, vco_hz=self.frequency_hz())
+
+    def cycle(self, modulus: int, code: int, trim: int = 32, pump_on: bool = True, ref_shift_s: float = 0.0):
+        """One reference cycle, as edge, giving only the phase error, the decision and the
+        division period."""
         p = self.params
         if not MODULUS_RANGE[0] <= modulus <= MODULUS_RANGE[1]:
             raise ModelError(f"modulus {modulus} outside 16 to 20")
@@ -431,12 +461,9 @@ class Loop:
         offset = p.sampler_offset_s - (trim - TRIM_MID) * p.trim_lsb_s
         noise = p.sampler_noise_s * self.random.standard_normal() if p.sampler_noise_s else 0.0
         early = error + offset + noise > 0
-        vctrl = self.vctrl_v
         period = divider - self.last_div
         self.last_div = divider
-        return Edge(phase_error_s=error, early=bool(early), vctrl_v=vctrl,
-                    vctrl_low=vctrl < p.vctrl_low_v, vctrl_high=vctrl > p.vctrl_high_v,
-                    div_period_s=period, vco_hz=self.frequency_hz())
+        return error, bool(early), period
 
 
 def run_edges(params: Params, moduli, codes, ref_shift_s, start_error_s: float,
@@ -958,22 +985,23 @@ class Calibration:
         moduli, residues, complements = (part.tolist() for part in accumulator(self.n_int, self.frac, edges, self.phase))
         self.phase = residues[-1]
         period = 1 / (self.n * self.params.f_ref_hz)
+        cycle, filter_step = self.loop.cycle, self.error_filter.step
         for k in range(edges):
             gain = self.gain_accumulator >> GAIN_FRACTION_BITS
-            edge = self.loop.edge(int(moduli[k]), dtc_code(gain, complements[k]), self._dithered_trim())
-            self.errors_s.append(edge.phase_error_s)
-            self.early.append(edge.early)
+            error, early, div_period = cycle(int(moduli[k]), dtc_code(gain, complements[k]), self._dithered_trim())
+            self.errors_s.append(error)
+            self.early.append(early)
             self.gains.append(self.gain)
             self.trims.append(self.trim)
             if len(self.errors_s) > 1:
-                self.output += edge.div_period_s - moduli[k] * period
+                self.output += div_period - moduli[k] * period
             self.output_s.append(self.output)
-            filtered = self.error_filter.step(REGRESSOR_HALF - int(residues[k]))
+            filtered = filter_step(REGRESSOR_HALF - int(residues[k]))
 
             # Step the gain
             gear = self.gear
             if self.gain_loop and not self.gain_end and abs(filtered) > self.deadband:
-                up = edge.early == (filtered > 0)
+                up = early == (filtered > 0)
                 step = 1 << geared_shift(self.step_shift, self.gear)
                 stepped = self.gain_accumulator + (step if up else -step)
                 if not 0 < stepped >> GAIN_FRACTION_BITS < GAIN_MAX:
@@ -984,7 +1012,7 @@ class Calibration:
 
             # Step the trim
             if self.offset_loop and not self.trim_end:
-                self.balance += 1 if edge.early else -1
+                self.balance += 1 if early else -1
                 if abs(self.balance) >= self.limit << (gear if self.frac else 0):
                     moved = self.trim + (1 if self.balance > 0 else -1)
                     self.balance = 0

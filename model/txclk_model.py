@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import subprocess
 import sys
 import time
@@ -269,18 +270,18 @@ def spur_job(params, mode, n_int, frac):
         return str(error)
 
 
-def spur_sweep(params, fractions, n_ints=SPUR_N_INTS):
+def spur_sweep(params, fractions, n_ints=SPUR_N_INTS, modes=("trimmed", "untrimmed")):
     """Worst spur with G trimmed by the LMS from the preset and with G held at the preset.
 
     Returns the worst result and the largest gain error of each mode, and the ratios whose
     calibration failed.
     """
-    jobs = [(mode, n_int, frac) for mode in ("trimmed", "untrimmed") for n_int in n_ints for frac in fractions]
+    jobs = [(mode, n_int, frac) for mode in modes for n_int in n_ints for frac in fractions]
     with ProcessPoolExecutor(max_workers=2) as pool:
         futures = {job: pool.submit(spur_job, params, *job) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
     summary = {}
-    for mode in ("trimmed", "untrimmed"):
+    for mode in modes:
         runs = [result for (kind, *_), result in results.items() if kind == mode]
         failed = [result for result in runs if isinstance(result, str)]
         good = [result for result in runs if not isinstance(result, str)]
@@ -304,7 +305,16 @@ def spur_bench(corner):
     fractions = pll_model.spur_fractions(f_ref_hz=params.f_ref_hz)
     say(f"{len(fractions)} fractions at N_int {SPUR_N_INTS[0]} to {SPUR_N_INTS[-1]}, "
         f"G preset and untrimmed code {pll_model.DEFAULT_PRESET_GAIN}")
-    summary = spur_sweep(params, fractions)
+
+    # Only the spur_mismatch row reads a mismatch sample, and it reads the trimmed spur, so a
+    # sample leaves out the untrimmed sweep, a fifth of the bench's time. Its block decks all
+    # stay, because the trimmed spur reads every one of them and a sample may take nothing
+    # from the corner's own run.
+    sample = mismatch_sample()
+    modes = ("trimmed",) if sample else ("trimmed", "untrimmed")
+    if sample:
+        say(f"mismatch sample {sample}: trimmed spur only")
+    summary = spur_sweep(params, fractions, modes=modes)
     for mode, result in summary.items():
         for failure in result["failed"]:
             say(f"{mode}: {failure}")
@@ -315,10 +325,11 @@ def spur_bench(corner):
 
     # print a mode's figures only where every ratio ran
     missing = []
-    if summary["untrimmed"]["failed"]:
-        missing.append("untrimmed_spur_dbc")
-    else:
-        figure("untrimmed_spur_dbc", summary["untrimmed"]["worst"].dbc)
+    if "untrimmed" in summary:
+        if summary["untrimmed"]["failed"]:
+            missing.append("untrimmed_spur_dbc")
+        else:
+            figure("untrimmed_spur_dbc", summary["untrimmed"]["worst"].dbc)
     if summary["trimmed"]["failed"]:
         missing += ["spur_dbc", "g_error_pct"]
     else:
@@ -326,8 +337,19 @@ def spur_bench(corner):
         figure("g_error_pct", summary["trimmed"]["gain_error_pct"])
     say(f"spur bench took {time.monotonic() - started:.0f} s")
     if missing:
-        raise BenchError(f"no {', '.join(missing)}: calibration failed at "
-                         f"{len(summary['trimmed']['failed']) + len(summary['untrimmed']['failed'])} ratios")
+        failed = sum(len(result["failed"]) for result in summary.values())
+        raise BenchError(f"no {', '.join(missing)}: calibration failed at {failed} ratios")
+
+
+def mismatch_sample():
+    """The mismatch sample that signoff runs, or 0 at the corner itself."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not text:
+        return 0
+    try:
+        return int(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEED is no whole number: {text!r}") from None
 
 
 def main():

@@ -269,6 +269,24 @@ def test_edge_refuses_bad_inputs():
         loop.edge(18, 0, trim=64)
 
 
+def test_cycle_gives_what_edge_gives():
+    """The calibration's short cycle and the full edge run the same loop, pump curve, lag and
+    sampler noise included, to the last bit."""
+    curve = [[-100e-12, -5.6e-14], [-10e-12, -5.2e-15], [0.0, 1e-17], [10e-12, 5.9e-15], [100e-12, 5.1e-14]]
+    params = make_params(pump_curve=curve, ring_lag_s=18e-9, sampler_noise_s=0.5e-12)
+    moduli, _, codes = lock_schedule(params, 18, 1 << 14, 200)
+    vctrl = model.lock_voltage(params, 8, N * F_REF)
+    loops = [model.Loop(params, 8, vctrl, seed=3) for _ in range(2)]
+    for loop in loops:
+        loop.align(40e-12, moduli[0], codes[0])
+    for k, (modulus, code) in enumerate(zip(moduli, codes)):
+        shift = 80e-12 if k == 5 else 0.0
+        edge = loops[0].edge(int(modulus), code, trim=30 + k % 5, ref_shift_s=shift)
+        assert loops[1].cycle(int(modulus), code, trim=30 + k % 5, ref_shift_s=shift) == (
+            edge.phase_error_s, edge.early, edge.div_period_s)
+    assert loops[0].vctrl_v == loops[1].vctrl_v
+
+
 def test_start_charge_moves_vctrl_and_the_next_edges():
     """100 fC on C2 at the start raises vctrl by 100 fC / 11 pF and makes the divider early."""
     params = make_params()

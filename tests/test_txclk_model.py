@@ -125,6 +125,30 @@ def test_spur_sweep_keeps_the_worst_and_lists_failures(monkeypatch, fractions):
     assert untrimmed["gain_error_pct"] == pytest.approx(-8.0, abs=1e-9)
 
 
+def test_a_sample_sweeps_the_trimmed_spur_alone(monkeypatch):
+    monkeypatch.setattr(txclk_model.pll_model, "spur", fake_spur)
+    summary = txclk_model.spur_sweep(straight_params(), [128, 256], n_ints=(16, 18), modes=("trimmed",))
+    assert list(summary) == ["trimmed"]
+    # the untrimmed runs would have read 10 dB higher
+    assert summary["trimmed"]["worst"].dbc == pytest.approx(-56.128, abs=1e-9)
+    assert summary["trimmed"]["failed"] == []
+
+
+@pytest.mark.parametrize("text, sample", [(None, 0), ("", 0), ("3", 3)])
+def test_the_mismatch_sample_is_read_from_the_seed(monkeypatch, text, sample):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", text)
+    assert txclk_model.mismatch_sample() == sample
+
+
+def test_a_garbled_seed_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "two")
+    with pytest.raises(BenchError, match="no whole number"):
+        txclk_model.mismatch_sample()
+
+
 class StubParams:
     def to_json(self, path):
         path.write_text("{}\n")
