@@ -198,6 +198,15 @@ def read_columns(folder, name, saves):
     return measure.read_wrdata(Path(folder) / name, saves)
 
 
+def recorded(name, vectors, analysis):
+    """Control lines that keep only the vectors written, run the analysis and write them.
+
+    ngspice otherwise keeps every node at every time point, which costs about 8 % of a ring or
+    DTC deck's time. The time points and the written values stay the same to the last digit.
+    """
+    return [f"save {vectors}", analysis, f"wrdata {name} {vectors}"]
+
+
 def control_end(text):
     """Cut a deck at its control block, to append this bench's own analysis."""
     if ".control" not in text:
@@ -240,8 +249,9 @@ def band_stair_deck(corner, ripple=True):
         values = [corner.vdd * ((band >> bit) & 1) for band in levels]
         text = replace_line(text, rf"vband{bit} band{bit} 0 \S+", f"vband{bit} band{bit} 0 {pwl(steps(values, moments))}")
     text = replace_line(text, r"vctrl vctrl 0 \S+", f"vctrl vctrl 0 {STAIR_V}")
-    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 {RING_STEP:.3g}",
-                       "wrdata stair.txt v(vco) v(clk_out)", ".endc", ".end"]) + "\n"
+    text += "\n".join([".control", "set num_threads=1", *recorded("stair.txt", "v(vco) v(clk_out)",
+                                                                 f"tran 10p {stop:.6e} 0 {RING_STEP:.3g}"),
+                       ".endc", ".end"]) + "\n"
     return text, times, ripple_on, stop
 
 
@@ -273,8 +283,9 @@ def ramp_deck(corner, bands, start):
     for bit in range(4):
         values = [corner.vdd * ((band >> bit) & 1) for band in bands]
         text = replace_line(text, rf"vband{bit} band{bit} 0 \S+", f"vband{bit} band{bit} 0 {pwl(steps(values, switches))}")
-    text += "\n".join([".control", "set num_threads=1", f"tran 10p {stop:.6e} 0 {RING_STEP:.3g} uic",
-                       "wrdata ramp.txt v(vco) v(vctrl)", ".endc", ".end"]) + "\n"
+    text += "\n".join([".control", "set num_threads=1", *recorded("ramp.txt", "v(vco) v(vctrl)",
+                                                                 f"tran 10p {stop:.6e} 0 {RING_STEP:.3g} uic"),
+                       ".endc", ".end"]) + "\n"
     return text, switches, stop
 
 
@@ -528,8 +539,7 @@ def pump_deck(corner, supply=True, start=None):
         # the charge a cycle holds its gain near zero to 1 % only with a small step limit (at ss,
         # 30 ps with trtol=1 read 3.7 % high), and at tt a 20 ps limit stalled with "timestep too
         # small" in the bias where 15 ps ran
-        f"tran 2p {stop:.6e} 0 15p",
-        "wrdata pump.txt v(charge) v(vctrl) v(up) v(dn)",
+        *recorded("pump.txt", "v(charge) v(vctrl) v(up) v(dn)", f"tran 2p {stop:.6e} 0 15p"),
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n", references, errors
@@ -565,8 +575,7 @@ def comparator_deck(corner):
         "rsweep sweep vctrl 100",
         ".options method=trap",
         ".control", "set num_threads=1",
-        f"tran 50p {stop:.6e} 0 200p",
-        "wrdata comparators.txt v(vctrl) v(vctrl_low) v(vctrl_high)",
+        *recorded("comparators.txt", "v(vctrl) v(vctrl_low) v(vctrl_high)", f"tran 50p {stop:.6e} 0 200p"),
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -799,7 +808,8 @@ def dtc_deck(corner, supply=True):
         lines.append(f"vcode{bit} code{bit} 0 {pwl(steps(levels, changes))}")
     # the default tolerance leaves about 3 ps of noise on the slow ramp's crossing
     lines += [".options method=trap reltol=1e-4", ".control", "set num_threads=1",
-              f"tran 5p {stop:.6e} 0 20p", "wrdata dtc.txt v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", ".endc", ".end"]
+              *recorded("dtc.txt", "v(ref) v(ref_dly) v(xdtc.ramp) v(xdtc.drive)", f"tran 5p {stop:.6e} 0 20p"),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", references, codes
 
 
@@ -952,7 +962,7 @@ def sampler_deck(corner, coarse_flip=None):
         levels = [corner.vdd * ((trim >> bit) & 1) for trim in trims]
         lines.append(f"vtrim{bit} trim{bit} 0 {pwl(steps(levels, changes))}")
     lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 2p {stop:.6e} 0 {SAMPLER_STEP:.3g}", "wrdata sampler.txt v(early)", ".endc", ".end"]
+              *recorded("sampler.txt", "v(early)", f"tran 2p {stop:.6e} 0 {SAMPLER_STEP:.3g}"), ".endc", ".end"]
     return "\n".join(lines) + "\n", references, differences, trims
 
 

@@ -175,6 +175,7 @@ cserializer clk_out 0 40f
 set num_threads=1
 option noinit
 option gminsteps=0
+save v(ring1) v(ring2) v(ring3) v(ring_supply) v(vreg)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
