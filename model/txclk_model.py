@@ -307,9 +307,10 @@ def spur_bench(corner):
         f"G preset and untrimmed code {pll_model.DEFAULT_PRESET_GAIN}")
 
     # Only the spur_mismatch row reads a mismatch sample, and it reads the trimmed spur, so a
-    # sample leaves out the untrimmed sweep, a fifth of the bench's time. Its block decks all
-    # stay, because the trimmed spur reads every one of them and a sample may take nothing
-    # from the corner's own run.
+    # sample leaves out the untrimmed sweep. Every block deck stays, because mismatch moves the
+    # spur through the loop as well as through the DTC and sampler: with the corner's ring,
+    # pump, filter and window around each sample's own DTC and sampler, the trimmed spurs of
+    # the five samples at tt moved by -2.24 to +1.62 dB (d1964e9's schematic).
     sample = mismatch_sample()
     modes = ("trimmed",) if sample else ("trimmed", "untrimmed")
     if sample:
