@@ -386,16 +386,16 @@ class Loop:
     def _advance(self, current, duration):
         if duration <= 0:
             return
-        phase, self.charge, self.across, self.ring_v = self._phase(current, duration)
+        phase, charge, self.across, self.ring_v = self._phase(current, duration)
         self.cycles += phase
         self.time += duration
-        self._clip()
 
-    def _clip(self):
         # The pump cannot drive vctrl past its rails, so charge beyond them is dropped.
-        vctrl = self.vctrl_v
-        if not 0.0 <= vctrl <= self.params.vdd_v:
-            self.charge -= (vctrl - min(max(vctrl, 0.0), self.params.vdd_v)) * self.c_total
+        vctrl = (charge + self.c1 * self.across) / self.c_total
+        vdd = self.params.vdd_v
+        if not 0.0 <= vctrl <= vdd:
+            charge -= (vctrl - min(max(vctrl, 0.0), vdd)) * self.c_total
+        self.charge = charge
 
     def _pulse_current(self, error):
         """Signed mean pump current over a pulse as long as the error."""
@@ -1027,7 +1027,7 @@ class Calibration:
         self.lfsr = dither_step(self.lfsr)
         if not self.trim_dither or not (self.gain_loop or self.offset_loop):
             return self.trim
-        bits = sum((self.lfsr >> tap) & 1 for tap in DITHER_TAPS)
+        bits = ((self.lfsr >> DITHER_TAPS[0]) & 1) + ((self.lfsr >> DITHER_TAPS[1]) & 1)
         return min(max(self.trim + bits - 1, 0), 63)
 
     def _count_move(self, up, cycle):
