@@ -293,6 +293,8 @@ def ring_kick(instance):
 
 KICKED = tuple(f"xring_vco.ring{index}" for index in (1, 2, 3))
 
+TUNING_STEP = 40e-12
+
 # steer the bias and regulator to their working branch in the first operating point
 SUPPLY_GUESS = "\n".join([
     ".nodeset v(xbias.na)=0.72 v(xbias.nb)=0.72 v(xbias.tail)=1.39",
@@ -301,7 +303,7 @@ SUPPLY_GUESS = "\n".join([
 ])
 
 
-def tuning_deck(corner, points, kick, start=None, record=False, label="tune", length=60e-9):
+def tuning_deck(corner, points, kick, start=None, record=False, label="tune", length=60e-9, step=TUNING_STEP):
     """Bias, regulator and ring with the loop's loads; one transient per (band, vctrl) point.
 
     Without a start state the deck solves its own operating point. With one, every point
@@ -329,10 +331,10 @@ def tuning_deck(corner, points, kick, start=None, record=False, label="tune", le
     lines.append(kick)
     if start is None:
         lines.append(SUPPLY_GUESS)
-        transient = f"tran 10p {length:.4g} 0 40p"
+        transient = f"tran 10p {length:.4g} 0 {step * 1e12:.4g}p"
     else:
         lines += initial_lines(start, skip=KICKED if kick else ())
-        transient = f"tran 10p {length:.4g} 0 40p uic"
+        transient = f"tran 10p {length:.4g} 0 {step * 1e12:.4g}p uic"
     lines += [".options method=trap", ".control", "set num_threads=1"]
     for index, (band, vctrl) in enumerate(points):
         for bit_index, bit in enumerate(bits(band, 4)):
@@ -537,7 +539,10 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
     moves the ring by less than 10 ppm. The run's free-running ring must drift no more than
     START_DRIFT_PPM per 100 ns over its last 100 ns. That drift moves an edge by at most 10 ps
     over the 200 ns of a step run, a thirtieth of the 300 ps phase step, and the frequency by
-    at most 100 ppm, a thirty-fourth of the N step's 3425 ppm.
+    at most 100 ppm, a thirty-fourth of the N step's 3425 ppm. The run takes the transistor
+    decks' CORE_STEP. At the tuning decks' 40 ps step the ring's frequency wanders by about
+    100 ppm between 50 ns windows at ff, and the fit read -113 to +157 ppm per 100 ns on a ring
+    that drifts by -3 at a 10 ps step.
 
     An unsettled state is the last point of 60 ns from the operating point, enough for the
     power run: a drift of 600 ppm per 100 ns moves the ring's share of the power by well under
@@ -553,7 +558,8 @@ def running_state(corner, name, band, vctrl, start, running=None, settle=True):
             running = settled_start(corner, f"{name}_kick", band, vctrl, start)
         else:
             length += VCTRL_SETTLE
-        deck = tuning_deck(corner, [(band, vctrl)], "", running, record=True, label=name, length=length)
+        deck = tuning_deck(corner, [(band, vctrl)], "", running, record=True, label=name, length=length,
+                           step=CORE_STEP)
     else:
         deck = tuning_deck(corner, [(band, vctrl)], ring_kick(""), start, record=True, label=name)
     names, data, column, time, edges = running_run(corner, name, deck)

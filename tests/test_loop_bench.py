@@ -563,6 +563,48 @@ def test_start_drift_needs_thirty_two_edges():
         loop.start_drift(drifting_edges(1e9, 0.0, stop=20e-9), 20e-9, span=20e-9)
 
 
+class TuningCorner:
+    vdd = 1.89
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def settled_run(monkeypatch, ppm_per_100ns):
+    """running_state on a running ring given as settled, with the deck it wrote and a ring that drifts as asked."""
+    decks = []
+    edges = drifting_edges(912.5e6, ppm_per_100ns)
+    time = np.linspace(0.0, 110e-9, 1101)
+
+    def fake_run(corner, name, deck):
+        decks.append(deck)
+        names = ["time", "v(vco)", "v(vreg)"]
+        data = np.column_stack([time, np.zeros_like(time), np.full_like(time, 1.4)])
+        return names, data, {name: index for index, name in enumerate(names)}, time, edges
+
+    monkeypatch.setattr(loop, "running_run", fake_run)
+    supply = loop.running_state(TuningCorner(), "running_lock", 2, 0.897, {"vreg": 1.4}, {"vreg": 1.4})
+    return decks, supply
+
+
+def test_settled_run_takes_the_transistor_decks_step(monkeypatch):
+    decks, supply = settled_run(monkeypatch, 3.0)
+    assert len(decks) == 1
+    assert f"tran 10p 1.9e-07 0 {loop.CORE_STEP * 1e12:.4g}p uic" in decks[0]
+    assert "40p" not in decks[0]
+    assert supply["drift_ppm_per_100ns"] == pytest.approx(3.0, abs=0.5)
+
+
+def test_settled_run_refuses_a_ring_drifting_over_the_bound(monkeypatch):
+    with pytest.raises(loop.BenchError, match=r"drifts \+60\.\d ppm per 100 ns, more than 50"):
+        settled_run(monkeypatch, 60.0)
+
+
+def test_tuning_decks_keep_their_own_step():
+    deck = loop.tuning_deck(TuningCorner(), [(2, 0.85)], loop.ring_kick(""), {"vreg": 1.4})
+    assert "tran 10p 6e-08 0 40p uic" in deck
+
+
 def test_settled_level_finds_the_final_level_of_a_first_order_settling():
     middles = np.arange(20e-9, 200e-9, 4.4e-9)
     averages = 1.6884 - 2.4e-3 * np.exp(-(middles - 60e-9) / 94e-9)
