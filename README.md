@@ -29,7 +29,7 @@ and ff:
 ## Getting started
 
 You need the tools of this machine image (ngspice 45 with its d_cosim library, Icarus Verilog,
-the SKY130 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose
+Verilator with a C++ compiler, the SKY130 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which holds every row and part not met or not built yet.
 
@@ -133,20 +133,20 @@ with balanced sampler decisions (32 to 96 early of 128, no run over 16) and G se
 waited for at an integer ratio, where it never moves, nor within 64/65536 of an integer (a
 fraction below 64 or above 65472). There the spur lies below 49 kHz, far inside the loop, and the
 filtered regressor leaves its deadband on only about 80 cycles of each accumulator wrap, so G can
-take over a million cycles to settle (23.5 ms at a fraction of 1, `make logic-long`). The lock
+take over a million cycles to settle (19.6 ms at a fraction of 1, `make logic-long`). The lock
 timeout is 2^(22 − μ) reference cycles, at least 16384. When it runs out with the count and window
 met, the loop is declared locked with both LMS loops still running. Every fraction from 1 to 65535
 therefore locks once the band holds the count and window: next to an integer as soon as the
 decisions balance, and elsewhere at the timeout at the latest, whatever μ is and whether or not G
 settles. calibrated is set once G has settled in lock, so next to an integer it follows locked
-(2.2 to 2.6 ms later at fractions 8 and 65528 at μ = 6 in the logic bench). When the count or
+(2.2 to 2.4 ms later at fractions 8 and 65528 at μ = 6 in the logic bench). When the count or
 window fails at the timeout, the sequencer tries the neighbouring band once (band 1 from band 0,
 band 14 from band 15), then stops with cause "no lock". Loss of lock has its own criterion: the
 count off by more than 2 in two windows running, vctrl outside the window for 256 cycles, or 2048
 equal decisions in a row.
 
 The gain loop is made for the reset step μ = 6. Above μ = 8 its moves are too coarse next to an
-integer: at μ = 11 and fractions 8 and 65528, lock holds but G wanders by up to 30 % and
+integer: at μ = 11 and fractions 8 and 65528, lock holds but G wanders by up to 25 % and
 calibrated stays clear (logic bench, `near_integer_*_mu11_tt`).
 
 G or trim at an end before lock, before G has settled in the present lock, or a second time
@@ -165,8 +165,8 @@ and `start` clears cal_fail and the cause. bias_enable, fast_start and preset ar
 the sequencer's next state, so no change of the state register can glitch them.
 
 The logic bench's figures in this section come from the RTL with its loops closed around the
-model, on the committed parameter sets, in the bench runs made on commit 5c056b6; later commits
-leave the logic's behaviour as it is.
+model, on the parameter sets regenerated from the benches of commit b15346f, in the logic bench
+run on commit 53d9353 and `make logic-long` on 0b936ac; the RTL is that of commit eecaf7e.
 
 ## Divider and code timing
 
@@ -208,7 +208,8 @@ the arithmetic and has known-answer tests in `tests/`. The command benches are s
 |---|---|---|---|
 | vco | deck, bias + regulator + ring with prescaler, buffer and serializer flop | lowest_ghz, highest_ghz, overlap_pct, band_step_pct, κ at the window ends | yes |
 | pushing | deck, the same | pushing_pct, the worse of both window ends, and the raw figure | yes |
-| dtc | deck, DTC with sampler and detector loads, code changed every cycle | range_ns, inl_ps, largest_step_ps, lsb_ps, history_shift_lsb, power_mw | yes |
+| dtc | deck, DTC with sampler and detector loads, code changed every cycle | range_ns, dnl_lsb, inl_ps, largest_step_ps, lsb_ps, history_shift_lsb, power_mw | yes |
+| bias_noise | deck, the bias enabled with iring held at 0.72 V, `.noise` | iring_noise_1mhz_pa | yes |
 | bias | deck | settling from a supply ramp and from enable, output currents | no (`make blocks`) |
 | regulator | deck, real bias and a ring load | start-up, re-enable after 200 ns, load step, psrr_10mhz_db, noise | no (`make blocks`) |
 | charge_pump | deck, with the real pfd and filter | currents and match, trips, charge against error from ±2 ps to ±10 ns, gain near zero, noise | no (`make blocks`) |
@@ -216,9 +217,30 @@ the arithmetic and has known-answer tests in `tests/`. The command benches are s
 | bang_bang | deck | offset against trim, resolution time against input difference | no (`make blocks`) |
 | model | command, `model/txclk_model.py model` | bandwidth_mhz and peaking_db at N = 16, 18.25, 20 and both window ends, jitter_ps by source, ripple_jitter_ps, cold_start_locked, and lock_time_us and lms_time_us where the cold start locks | yes |
 | spur | command, `model/txclk_model.py spur` | spur_dbc, untrimmed_spur_dbc, g_error_pct | yes, and under 5 mismatch samples |
-| loop | command, `model/txclk_loop.py loop` | band, vctrl, G, the settling run's lock figures, the step and N-step runs with their comparison with the model, power at tt | yes |
+| loop | command, `model/txclk_loop.py loop` | band, vctrl, G, each start's drift, the settling run's lock figures, the step and N-step runs with their comparison with the model, power at tt | yes |
 | sampler_offset | deck, the bang_bang bench's harness at trim 32 alone | offset_ps | yes, under 10 mismatch samples |
-| logic | command, `tests/logic/run_logic.py` | failures, reset_unknowns | yes |
+| logic | command, `tests/logic/run_logic.py --simulator verilator` | failures, reset_unknowns | yes |
+
+The logic bench compiles the RTL once in Verilator and runs its cases in two simulators, one
+cocotb test a case with a reset between cases, so that each case runs as it would alone.
+Verilator has no unknown values, so the reset case, which looks for unknown outputs after reset,
+runs first and in Icarus. `--simulator icarus` runs every case in Icarus.
+
+The bias_noise bench holds the project's row bias_ring_noise: the noise current that the bias
+sends into the ring's reference at 1 MHz, at most 3.2 pA/√Hz. That limit keeps the jitter within
+15 ps at ss with the other sources as the model bench gave them on d1964e9's schematic, and its
+derivation stands beside the row in `signoff/txclk.toml`. The planted fault filter_short, which
+shorts the ring current filter in the bias, is caught there (7.04, 5.23 and 9.33 pA/√Hz at tt,
+ss and ff against 2.05, 2.06 and 2.10 on the design, `signoff sim` of a patched copy on commit
+591efc9), so the fault no longer reruns the model bench at every corner.
+
+The dtc bench's dnl_lsb is the worst step against the end-point LSB (range / 1023) over the
+steps that the bench takes: every major carry 2^k − 1 → 2^k, the carries into bits 3 to 8 with
+every higher bit set, and every step from 1 to 4 and from 1019 to 1023. The project's row dtc_dnl
+holds it to at most 0.25 LSB in both configurations, so the extracted layout will be held to it
+too. Against the model bench's whole 1024-code curve the worst step reads higher (0.263, 0.176
+and 0.362 LSB at tt, ss and ff on commit fbfa238), because that deck's adjacent-code steps
+scatter by up to 0.375 LSB at ff; its 511 → 512 step alone reads 0.133, 0.169 and 0.323 LSB.
 
 signoff runs only the benches that a locked row reads, so the five block benches run by hand
 (`make blocks`). Their figures below come from `signoff sim` of each bench at each corner on the
