@@ -473,7 +473,8 @@ echo "register timed for $&first s at code 0 and $&estimate s a code"
 reset
 
 * Run the sequence
-tran 10p 1352n 0 20p
+* The run ends with the last reference cycle, so a slow DTC's last div fall is still inside it.
+tran 10p 1361n 0 20p
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 

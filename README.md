@@ -352,6 +352,17 @@ transistors' start frequency, and the model is given the charge that the transis
 into the filter at edge 0 beyond its pump curve. The settling run's comparison takes no ring
 lag, because its ring is behavioural. The step runs, the settling run and the block decks share
 three ngspice processes.
+Every transistor run starts from a settled ring. The running deck runs 200 ns from the ring's
+kick, so that vreg has answered the ring's current. Each off band plate is then raised until its
+lowest swing sits at −0.11 V, where the plates that settle first sit, and the sense supply is
+set to the final level of a fit to its own settling. The deck then runs 110 ns more at the
+transistor decks' 25 ps step, and the bench fits the free-running ring's drift over the last
+100 ns (a Hann-weighted quadratic in edge count) and prints it as `start_drift_ppm_per_100ns`.
+A start that drifts more than 50 ppm per 100 ns is refused. Over the ten cycles of a step run
+that bound moves an edge by at most 10 ps, a thirtieth of the phase step, and the frequency by
+at most 100 ppm, a thirty-fourth of the N step. Before this, the ss step runs started while
+vreg and the off plates still moved and the ring sped up by about 650 ppm through the run, so
+the ss phase step missed (`doc/failures/loop-step-start-drift.md`).
 A start is accepted within 150 ppm of its target frequency, and the power run's start is
 corrected once from a tuning run at the corrected vctrl. `make loop` runs the bench and then
 the whole 1.6 µs transistor run at tt.
