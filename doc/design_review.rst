@@ -352,8 +352,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - serious
      - Each bench to measure only what its figures read.
      - The clean-clone ``.ci/run`` beside d1964e9's on one machine, and ``signoff sim`` of each
-       bench at tt, ss and ff before and after, in the README's time table; ci_time in
-       ``signoff/pending`` keeps what is not met.
+       bench at tt, ss and ff before and after, in the README's time table; ci_cpu_half in
+       ``signoff/pending`` keeps the halving, which is not met (0.81).
    * - M8
      - The all-transistor step runs started before the ring had settled (vreg and the off band
        plates, more than the sense supply), so the ss phase step missed.

@@ -24,6 +24,46 @@ Every row of the specification and of the project's own configuration, with its 
 and ff:
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
+From the clean-clone run of `.ci/run` on commit 7d9e2c5. A row whose figure is a mismatch
+statistic gives it under the corner its samples ran at, and a row held at fewer corners
+leaves the others empty. Open rows and their reasons are listed in `signoff/pending`.
+
+| Row | What it holds | Limit | tt | ss | ff | From |
+|---|---|---|---|---|---|---|
+| tuning_low | Lowest band reaches 0.80 GHz inside the control window | ≤ 0.8 GHz | 0.5716 | 0.4247 | 0.7718 | schematic |
+| tuning_high | Highest band reaches 1.00 GHz inside the control window | ≥ 1 GHz | 1.401 | 1.082 | 1.785 | schematic |
+| band_overlap | Overlap of adjacent bands, share of the narrower band's span | ≥ 10 % | 47.71 | 33.09 | 57.79 | schematic |
+| pushing | Ring frequency pushing, peak-to-peak, 20 mVpp 10 MHz ripple on vdd | ≤ 0.1 % | 0.0143 | 0.0232 | 0.0114 | schematic |
+| dtc_range | DTC range, at least one output period at 0.80 GHz | ≥ 1.25 ns | 2.466 | 3.963 | 1.556 | schematic |
+| jitter | Integrated random jitter, 10 kHz to 25 MHz, 912.5 MHz (model estimate) | ≤ 15 ps | 11.56 | 13.41 | 10.25 | model (schematic blocks) |
+| jitter_stretch | Integrated random jitter, stretch (model estimate) | ≤ 12 ps, stretch | 11.56 | 13.41 | 10.25 | model (schematic blocks) |
+| ripple_jitter | Deterministic jitter from 20 mVpp 10 MHz ripple, peak-to-peak (model) | ≤ 25 ps | 6.558 | 10.13 | 3.693 | model (schematic blocks) |
+| bandwidth | Closed-loop bandwidth at 16, 18.25 and 20 (model) | ≥ 1.5 and ≤ 3 MHz | 2.118 to 2.766 | 1.826 to 2.688 | 2.194 to 2.635 | model (schematic blocks) |
+| peaking | Closed-loop peaking at 16, 18.25 and 20 (model) | ≤ 2 dB | 1.246 to 1.406 | 1.181 to 1.297 | 1.488 to 1.64 | model (schematic blocks) |
+| spur | Worst in-band fractional spur after LMS trim (model) | ≤ -30 dBc | -44.28 | -46.39 | -45.61 | model (schematic blocks) |
+| spur_mismatch | Worst in-band fractional spur after LMS trim, with mismatch (model) | ≤ -30 dBc | -49.29 to -44.58 (5 samples) |  |  | model (schematic blocks) |
+| spur_stretch | Worst in-band fractional spur after LMS trim, stretch (model) | ≤ -35 dBc, stretch | -44.28 | -46.39 | -45.61 | model (schematic blocks) |
+| spur_untrimmed | Worst in-band fractional spur with the DTC gain at its untrimmed code (model) | printed, dBc, stretch | -14.91 | -2.088 | -5.116 | model (schematic blocks) |
+| lock_time | Cold-start lock time, reset to lock, band search included (model) | printed, us, stretch | 58.78 | 63.9 | 69.02 | model (schematic blocks) |
+| lms_time | LMS convergence time of the DTC gain, from lock (model) | printed, us, stretch | 0.4 | 10.44 | 13.68 | model (schematic blocks) |
+| lock_typical_phase | Locked: largest phase error over the last 20 reference cycles, typical | ≤ 100 ps | 10.04 |  |  | schematic |
+| lock_typical_frequency | Locked: output frequency error over the last 20 reference cycles, typical | ≤ 200 ppm | 11.82 |  |  | schematic |
+| lock_phase | Locked: largest phase error over the last 20 reference cycles | ≤ 100 ps | 10.04 | 14.7 | 10.99 | schematic |
+| lock_frequency | Locked: output frequency error over the last 20 reference cycles | ≤ 200 ppm | 11.82 | 8.535 | 13.18 | schematic |
+| power | Analog power at 1.00 GHz, transistors | ≤ 22 mW | 4.974 |  |  | schematic |
+| model_phase_step | Model against transistors, phase-step response | ≤ 20 % | 1.431 | 3.354 | 3.323 | schematic |
+| model_frequency_step | Model against transistors, frequency-step response | ≤ 20 % | 1.117 | 2.512 | 2.527 | schematic |
+| logic_bench | Logic bench failures, loops closed around the model | ≤ 0 | 0 |  |  | RTL |
+| logic_reset | Outputs unknown after reset | ≤ 0 | 0 |  |  | RTL |
+| logic_routing | Routing violations | ≤ 0 | no value |  |  | flow |
+| logic_setup | Worst setup slack, slow and fast libraries, 5 % derate | ≥ 0 ns | no value |  |  | flow |
+| logic_hold | Worst hold slack, slow and fast libraries, 5 % derate | ≥ 0 ns | no value |  |  | flow |
+| logic_power | Logic power at 1.00 GHz, from the flow | printed, mW, stretch | no value |  |  | flow |
+| sampler_offset_sigma | Sampler offset at trim code 32, sigma over fixed-seed mismatch samples, at most the 30-sample tt sigma that the logic bench's offset_3sigma cases cover | ≤ 5.6 ps | 4.662 (sigma of 10 samples) |  |  | schematic |
+| dtc_dnl | Worst DTC DNL at the major carries and the steps next to both ends, in end-point LSB | ≤ 0.25 LSB | 0.12 | 0.156 | 0.19 | schematic |
+| bias_ring_noise | Bias output noise current into the ring's reference at 1 MHz, sized from the 15 ps jitter limit at ss | ≤ 3.2 pA/rtHz | 2.05 | 2.063 | 2.1 | schematic |
+| dtc_range (dtc configuration) | DTC range on the extracted layout, at least one output period at 0.80 GHz | ≥ 1.25 ns | 2.466 | 3.963 | 1.556 | schematic |
+| dtc_dnl (dtc configuration) | Worst DTC DNL at the major carries and the steps next to both ends, in end-point LSB, on the extracted layout | ≤ 0.25 LSB | 0.124 | 0.154 | 0.196 | schematic |
 <!-- end of results table -->
 
 ## Getting started
@@ -37,7 +77,7 @@ listed in `signoff/pending`, which holds every row and part not met or not built
 |---|---|
 | `make test` | the test suite that CI runs (pytest, about a minute) |
 | `make signoff` | `signoff run` on `signoff/txclk.toml` and `signoff/dtc.toml` |
-| `make results` | writes `doc/results.md` from the last sign-off run |
+| `make results` | writes `doc/results.md` and the results table above from the last sign-off run |
 | `make blocks` | the block benches that no locked row reads, at tt, ss and ff |
 | `make logic` | the logic bench by hand |
 | `make logic-long` | the logic cases too long for CI, recorded in `doc/logic_long.md` |
@@ -299,7 +339,11 @@ of the bias alone, held while the rest of the deck solves with the detector in r
 under mismatch the whole deck's own operating point can land with the bias off; the pump's
 charge each cycle is integrated by the simulator into a probe capacitor. The decks share two
 ngspice processes, the ring's first. The spur bench leaves out the supply steps and the ripple,
-which only the ripple figures read, and sweeps only the band that N = 18.25 needs. The ring's
+which only the ripple figures read, and sweeps only the band that N = 18.25 needs.
+A mismatch sample (signoff's SIGNOFF_SEED of 1 or more) sweeps only the trimmed spur, the one
+figure its row reads, but still measures every block itself, because mismatch moves the spur
+through the loop as well: with the corner's own ring, pump, filter and window around each
+sample's DTC and sampler, the five samples' spurs moved by −2.24 to +1.62 dB. The ring's
 response to the 10 MHz ripple is read 45 ns after the staircase reaches band 8, while the ring
 still settles, so the ripple jitter carries that settling as well and reads high.
 `model/noise.py` estimates each noise source at the corner, reusing the block runs for the
@@ -369,81 +413,138 @@ the whole 1.6 µs transistor run at tt.
 
 ## Results in detail
 
-`doc/results.md` holds the figures of every locked row at tt, ss and ff from a clean-clone run
-of `.ci/run`, written by `doc/results.py`. Rows still open are listed, with their reasons and
-best figures, in `signoff/pending`. The table below gives the figures of the clean-clone run
-of `.ci/run` on commit cabd1dd from the benches' own logs (schematic). An earlier clean-clone run
-on d41310a, stopped once its loop bench had failed for the reason in
-`doc/failures/loop-cosim-path-case.md`, and `signoff sim` of the loop bench on 10abe60 gave the
-same figures, and so did the clean-clone run on 1ca3cbf, after the logic's changes (its table is
-`doc/results.md`).
+`doc/results.md` holds every row at tt, ss and ff from a clean-clone run of `.ci/run`, written by
+`doc/results.py` together with the table at the top of this page. Rows still open are listed,
+with their reasons and best figures, in `signoff/pending`. The table below gives more of the
+benches' own figures from the clean-clone run of `.ci/run` on commit 7d9e2c5 (schematic, and the
+model fitted to the schematic's blocks).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| model.jitter_ps (estimate) | ≤ 15 ps | 11.45 | 13.51 | 10.29 |
-| model.ripple_jitter_ps | ≤ 25 ps | 3.444 | 9.333 | 3.104 |
-| model.bandwidth_mhz, 6 values | 1.5 to 3 MHz | 2.133 to 2.792 | 1.83 to 2.607 | 2.213 to 2.641 |
-| model.peaking_db, 6 values | ≤ 2 dB | 1.241 to 1.4 | 1.16 to 1.287 | 1.486 to 1.632 |
-| model.lock_time_us, cold start at N = 18.25 | printed | 63.9 | 63.9 | 76.7 |
-| model.lms_time_us | printed | 8.76 | 9.68 | 15.12 |
-| spur.spur_dbc, after trim | ≤ −30 dBc | −50.86 | −48.6 | −41.87 |
-| spur.untrimmed_spur_dbc | printed | −12.58 | −3.96 | −4.813 |
-| spur.g_error_pct | | 0.2111 | 0.3267 | −0.3921 |
-| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 12.59 | 15.25 | 11.24 |
-| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 10.54 | 12.79 | 12.44 |
-| loop.phase_step_error_pct | ≤ 20 % | 4.961 | 20.62 | 1.931 |
-| loop.frequency_step_error_pct | ≤ 20 % | 3.405 | 18.19 | 1.583 |
-| loop.start_charge_fc, beyond the pump curve at edge 0 | printed | −6.318 | −6.137 | −9.655 |
-| loop.power_mw, N = 20 at 0.999955 GHz | ≤ 22 mW | 5.048 | | |
+| model.jitter_ps (estimate) | ≤ 15 ps | 11.56 | 13.41 | 10.25 |
+| model.jitter_feed_ps / jitter_ring_ps | | 10.22 / 5.372 | 11.83 / 6.243 | 8.876 / 5.080 |
+| model.ripple_jitter_ps | ≤ 25 ps | 6.558 | 10.13 | 3.693 |
+| model.lock_time_us / lms_time_us, cold start at N = 18.25 | printed | 58.78 / 0.4 | 63.9 / 10.44 | 69.02 / 13.68 |
+| spur.spur_dbc, after trim | ≤ −30 dBc | −44.28 | −46.39 | −45.61 |
+| spur.untrimmed_spur_dbc | printed | −14.91 | −2.088 | −5.116 |
+| spur.g_error_pct | | −0.5106 | 0.3794 | 0.303 |
+| dtc.range_ns / lsb_ps | ≥ 1.25 ns | 2.466 / 2.411 | 3.963 / 3.874 | 1.556 / 1.521 |
+| dtc.dnl_lsb / inl_ps / largest_step_ps | ≤ 0.25 LSB | 0.120 / 4.522 / 2.70 | 0.156 / 3.007 / 4.48 | 0.190 / 3.939 / 1.81 |
+| pushing.pushing_pct, after drift removal / raw | ≤ 0.1 % | 0.0143 / 0.0369 | 0.0232 / 0.1053 | 0.0114 / 0.0160 |
+| loop: band, κ, G | | 8, 0.1378 /V, 1823 | 13, 0.1157 /V, 1133 | 2, 0.1503 /V, 2892 |
+| loop.start_drift_ppm_per_100ns, step runs' start | ≤ 50 | −2.32 | −4.58 | −2.97 |
+| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 10.04 | 14.70 | 10.99 |
+| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 11.83 | 8.535 | 13.18 |
+| loop.phase_step_error_pct | ≤ 20 % | 1.431 | 3.354 | 3.323 |
+| loop.frequency_step_error_pct | ≤ 20 % | 1.117 | 2.512 | 2.527 |
+| loop.start_charge_fc, beyond the pump curve at edge 0 | printed | −4.540 | −5.608 | −14.77 |
+| loop.power_mw, N = 20 at 1.00 GHz | ≤ 22 mW | 4.974 | | |
 
-The jitter splits at tt into the ring's feed (10.09 ps), the ring's devices (5.355 ps), the pump
-(0.619 ps), vreg (0.283 ps), the filter resistor (0.158 ps) and the DTC (0.057 ps). It rose from
-10.53 ps, and the bandwidth's top from 2.458 MHz, when the model took the ring's lag behind
-vctrl (15 ns at tt in the loop bench's ramp of band 8) and the ring decks took the core's bias loads. Under the five mismatch
-samples at tt the trimmed spur reads −46.0, −48.44, −46.64, −47.08 and −47.79 dBc. The ss
-figures of the step comparison were read from that run's step records with the bench's own
-comparison, which the bench prints once its settling run ends; the run on cabd1dd printed the
-same. The ss phase step is listed in `signoff/pending`.
+Under the five mismatch samples at tt the trimmed spur reads −45.83, −46.73, −44.58, −49.29 and
+−47.57 dBc. The jitter is mostly the ring's feed, as before. The lms_time_us of 0.4 µs at tt means
+that the preset G lies within the gain loop's first moves of its settled value at N = 18.25.
+
+### Before and after the bench repairs
+
+The four repairs of this revision each moved figures. The "before" figures come from the
+clean-clone run of commit eecaf7e, the DTC's DNL from this revision's dtc post script on that
+commit's dtc runs. Each "alone" figure comes from `signoff sim` of the repair's own commit with
+the other blocks as on eecaf7e, and "now" from the clean-clone run on 7d9e2c5.
+
+| Figure | Corner | Before | The repair alone | Now |
+|---|---|---|---|---|
+| loop.phase_step_error_pct (settled start) | tt / ss / ff | 4.961 / 20.62 / 1.931 | 1.606 / 3.854 / 1.780 (2ce900b) | 1.431 / 3.354 / 3.323 |
+| loop.frequency_step_error_pct | tt / ss / ff | 3.405 / 18.19 / 1.583 | 1.502 / 3.054 / 1.467 (2ce900b) | 1.117 / 2.512 / 2.527 |
+| dtc.dnl_lsb (binary bits) | tt / ss / ff | 0.666 / 0.476 / 0.892 | 0.120 / 0.156 / 0.190 (fbfa238) | 0.120 / 0.156 / 0.190 |
+| dtc.inl_ps, end-point | tt / ss / ff | 5.236 / 2.189 / 6.357 | 4.522 / 3.007 / 3.939 (fbfa238) | 4.522 / 3.007 / 3.939 |
+| dtc.largest_step_ps | tt / ss / ff | 3.78 / 5.27 / 2.78 | 2.70 / 4.48 / 1.81 (fbfa238) | 2.70 / 4.48 / 1.81 |
+| dtc.range_ns | tt / ss / ff | 2.321 / 3.653 / 1.503 | 2.466 / 3.963 / 1.556 (fbfa238) | 2.466 / 3.963 / 1.556 |
+| spur.spur_dbc | tt / ss / ff | −50.86 / −48.6 / −41.87 | −49.03 / −49.0 / −45.58 (fbfa238) | −44.28 / −46.39 / −45.61 |
+| spur.untrimmed_spur_dbc | tt / ss / ff | −12.58 / −3.96 / −4.813 | −14.93 / −2.043 / −5.119 (fbfa238) | −14.91 / −2.088 / −5.116 |
+| spur_mismatch, worst of 5 at tt | tt | −46.0 | −45.55 (fbfa238) | −44.58 |
+| vco.highest_ghz (wider range) | tt / ss / ff | 1.316 / 1.014 / 1.683 | 1.401 / 1.082 / 1.785 (05c2aa0) | 1.401 / 1.082 / 1.785 |
+| vco.lowest_ghz | tt / ss / ff | 0.5796 / 0.4316 / 0.7789 | 0.5716 / 0.4247 / 0.7718 (05c2aa0) | 0.5716 / 0.4247 / 0.7718 |
+| vco.overlap_pct | tt / ss / ff | 54.73 / 45.94 / 59.70 | 47.71 / 33.09 / 57.79 (05c2aa0) | 47.71 / 33.09 / 57.79 |
+| model.jitter_ps | tt / ss / ff | 11.45 / 13.51 / 10.29 | 11.56 / 13.41 / 10.25 (db33b59) | 11.56 / 13.41 / 10.25 |
+| model.ripple_jitter_ps | tt / ss / ff | 3.444 / 9.333 / 3.104 | 6.505 / 10.09 / 3.647 (db33b59) | 6.558 / 10.13 / 3.693 |
+| pushing.pushing_pct | tt / ss / ff | 0.0181 / 0.0278 / 0.0101 | 0.0143 / 0.0232 / 0.0114 (05c2aa0) | 0.0143 / 0.0232 / 0.0114 |
+| loop.phase_error_ps | tt / ss / ff | 12.59 / 15.25 / 11.24 | 11.17 / 15.29 / 10.76 (settled start on eecaf7e's circuits) | 10.04 / 14.70 / 10.99 |
+| loop.frequency_error_ppm | tt / ss / ff | 10.54 / 12.79 / 12.44 | 13.82 / 4.72 / 9.90 (settled start on eecaf7e's circuits) | 11.83 / 8.535 / 13.18 |
+| loop.power_mw | tt | 5.048 | | 4.974 |
+
+The spur at tt moved most. With the binary DTC alone it read −49.03 dBc and with the wider ring
+alone −47.28 dBc (db33b59); together they read −44.28 dBc, still 14 dB inside the row and 9 dB
+inside the stretch row. The ripple jitter at tt nearly doubled with the new ring; it also carries
+the ring's settling after a band change, which `signoff/pending` lists as ripple_pushing_fit.
+
+### The ring's range at doubled wire loads
+
+Each of the ring's six wire loads is an estimate of a metal1 route: the kit's Magic extraction
+rules give 25.78 aF/µm² of area and 40.57 aF/µm of fringe on each edge, so 85 aF/µm at 0.14 µm
+and 107 aF/µm at 1 µm, over 24 µm for each ring node, 94 µm for ring_supply at 1 µm wide, 59 µm
+for iring and 35 µm for vco. The vco bench doubles all six with `--at ring_wire_scale=2`. Before
+the range was widened, the ring read 0.9532 GHz highest at ss (missed) at doubled loads. The
+figures below are from `signoff sim` of the vco bench on 05c2aa0 (`doc/failures/ring-range-wire-loads.md`).
+
+| Loads | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| nominal | lowest_ghz / highest_ghz | 0.5716 / 1.4006 | 0.4247 / 1.0818 | 0.7718 / 1.7847 |
+| nominal | overlap_pct / band_step_pct | 47.71 / 5.800 | 33.09 / 5.980 | 57.79 / 5.517 |
+| doubled | lowest_ghz / highest_ghz | 0.5457 / 1.3065 | 0.4079 / 1.0145 | 0.7321 / 1.6588 |
+| doubled | overlap_pct / band_step_pct | 50.23 / 5.669 | 36.30 / 5.869 | 58.78 / 5.405 |
+
+At nominal loads the ends now hold with 8.2 % margin at the ss top and 3.5 % at the ff bottom,
+and at doubled loads with 1.45 % and 8.5 %. A drawn ring still has to be checked on this bench
+from its own extracted netlist, because an extracted ring commonly runs at 0.45 to 0.8 of its
+bare schematic.
 
 ## Simulation time
 
-signoff runs the benches side by side. The clean-clone run of `.ci/run` on commit cabd1dd took
-89 minutes (5311 s) on 8 cores, and its processes used 549 CPU minutes (545.7 user, 3.6
-system): 45 s of tests, 67 minutes of specification rows and 21 minutes of planted faults,
-while the DTC's configuration ran beside. The run on a21fdac had taken 104 minutes and 613 CPU
-minutes. In the stopped run on d41310a (same machine), the model bench took 1000 to 1107 s a
-corner and the spur bench 618 to 829 s for each corner and mismatch sample, against about 1500
-and 1000 s before. The noise estimate now runs at 100 time steps a period with one `.noise` run a
-bias point (147 to 159 CPU seconds a corner against 236 to 284), and the loop bench's model
-comparison runs only the pump, filter and ring decks it reads. The block decks keep their step
-limits, because every larger limit, shorter dwell or split ramp that was tried moved a figure
-past its bound (`doc/failures/model-bench-step-limits.md`). The run stays far over the 45 minutes
-and 200 core-minutes aimed at, which `signoff/pending` lists.
+signoff runs the benches side by side. Alone on this session's 8-core machine, the clean-clone
+run of `.ci/run` on commit 7d9e2c5 took 424 s (7.1 minutes) and 43.3 CPU minutes (42.6 user, 0.7
+system): 28 s of tests, 322 s of specification rows and 73 s of planted faults, with the DTC's
+configuration beside them. That is inside the 45 minutes and 200 core-minutes that CI aims at,
+and on a 2-core machine the same CPU would take about 22 minutes.
 
-On this session's 8-core machine the last clean-clone run of `.ci/run`, on commit f6aa19f, took
-556 s (9.3 minutes) and used 63.4 CPU minutes (62.2 user, 1.2 system), with 26 s of tests, 394 s
-of specification rows and 135 s of planted faults; its logic bench took 217 s and 124 s under the
-logic_sign fault. The run on 1ca3cbf, whose benches are the same, took 503 s and 58.1 CPU
-minutes, with 355 s of specification rows and 123 s of faults. The clean-clone run of d1964e9 on the same
-machine took 502 s and 55.8 CPU minutes, with 351 s of specification rows and 126 s of faults.
-An earlier run of 5c056b6, beside `make logic-long` for its first two minutes, took 649 s and
-73.1 CPU minutes. Earlier sessions' machines took 50 to 97 minutes for nearly the same benches,
-so only runs made side by side on one machine can be compared.
+This machine is a virtual one whose speed drifts by up to a quarter within an hour (the same
+dtc bench took 35 and 43 CPU s at tt an hour apart), so before and after were measured side by
+side. Started together, the clean-clone runs of d1964e9 and 7d9e2c5 spent 67.9 and 55.3
+CPU minutes (0.81 of it), each slower than alone because the two shared the machine. The table gives each bench's CPU seconds (user and system) from
+`signoff sim signoff/txclk.toml BENCH --corner C -j 1`, each bench run on both trees at the same
+time, two such pairs at once, with LOOP_SIMULATIONS=2.
 
-| Logic bench | d1964e9 | 1ca3cbf |
-|---|---|---|
-| alone on this machine (wall, CPU, cases at once) | 132 s, 4.3 min, 2 | 199 s, 9.2 min, 3 (`signoff sim` on 5c056b6, the same logic) |
-| in the clean-clone run, beside the other benches | 144 s | 182 s |
-| rerun under the logic_sign fault in that run | 100 s | 114 s |
-| the review's clean-clone run of d1964e9 on another machine | 16 min | |
+| Bench | Runs in CI | d1964e9, tt / ss / ff | 7d9e2c5, tt / ss / ff |
+|---|---|---|---|
+| loop | 3 | 312 / 247 / 260 | 313 / 243 / 265 |
+| model | 3, and 3 more under filter_short before | 113 / 103 / 121 | 107 / 99 / 117 |
+| spur | 3 | 84 / 80 / 96 | 75 / 72 / 89 |
+| spur at tt with its five mismatch samples, in one run | 1 | 543 | 477 |
+| vco | 3 | 33 / 35 / 36 | 32 / 34 / 36 |
+| pushing | 3 | 45 / 45 / 55 | 45 / 42 / 52 |
+| dtc | 9: both configurations and dtc_msb_open | 39 / 39 / 39 | 37 / 38 / 42 |
+| logic | 2: the rows and logic_sign | 178 | 98 |
+| bias_noise | 6: the row and filter_short | not built | 1.2 / 1.5 / 1.4 |
+| sampler_offset, ten mismatch samples at tt | 1 | not built | 35 |
 
-The new cases add about 5 CPU minutes: the two near-integer cases at μ = 6, which wait 2.2 to
-2.6 ms for G to settle in lock (81 s), the 18 offset cases (95 s), and about 2 s of start-up a
-case. The lock-rule change left the cold start at N = 18.25 as it was. In the model bench it
-gave lock_time_us of 63.9, 63.9 and 76.7 µs and lms_time_us of 8.76, 9.68 and 15.12 µs at tt,
-ss and ff both in the clean-clone run on cabd1dd and in the one on 1ca3cbf. On the committed
-fits (`tests/cases/logic_params_fit_*.json`) the logic of d1964e9 and of 5c056b6 both gave
-61.3, 63.9 and 69.0 µs to lock and 0, 9.76 and 12.44 µs for the LMS.
+The cuts moved no figure of the model, spur, loop or logic benches (each compared to the last
+digit before and after the cut on the same circuits). Two of the sampler_offset bench's ten
+samples moved by one step of its bisection, so sampler_offset_sigma went from 4.661 to 4.662 ps.
+The logic bench's short_dtc_ff case now reports its own result, which a case-name clash had
+overwritten (`doc/failures/logic-bench-case-filter.md`). The figures that moved in this revision
+moved with the design changes above, not with the cuts.
+
+The CPU did not fall to half. The loop bench's transistor runs, which the specification sets,
+and the block decks that the model, spur and loop benches and each spur sample must run again
+for themselves set a floor above it. `doc/failures/ci-cpu-halving.md` records the three attempts,
+and `signoff/pending` keeps the halving as ci_cpu_half.
+
+Two budgets are set aside for what follows: the DTC layout's checks and the extracted DTC in
+every bench may add at most 20 CPU minutes, and the logic's OpenROAD flow at most 20, so the
+whole run stays near 83 CPU minutes, about 42 minutes of wall time on a 2-core machine.
+
+Earlier sessions' machines took 50 to 97 minutes of wall time for nearly the same benches (549
+CPU minutes for commit cabd1dd on one of them), so only runs made side by side on one machine
+can be compared.
 
 ## Documents
 
