@@ -6,15 +6,17 @@ import csv
 import subprocess
 import sys
 import tomllib
-from collections import defaultdict
+from collections import defaultdict, namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("txclk", "dtc")
+Row = namedtuple("Row", "figure bound unit corners about stretch")
 
 
 def limits(name):
-    """Limit text, unit and corners of each row, from the locked limits file and then the configuration's own rows."""
+    """Each row's figure, limit text, unit, corners and description, from the locked limits file and then the
+    configuration's own rows."""
     specs = []
     for path in (ROOT / "signoff" / f"{name}.limits.toml", ROOT / "signoff" / f"{name}.toml"):
         specs += tomllib.loads(path.read_text()).get("spec", [])
@@ -25,10 +27,8 @@ def limits(name):
             bounds.append(f"≥ {spec['min']:g}")
         if "max" in spec:
             bounds.append(f"≤ {spec['max']:g}")
-        text = " and ".join(bounds) or "printed"
-        if spec.get("stretch"):
-            text += " (stretch)"
-        rows[spec["name"]] = (spec["figure"], text, spec.get("unit", ""), spec.get("corners"), spec.get("about", ""))
+        rows[spec["name"]] = Row(spec["figure"], " and ".join(bounds) or "printed", spec.get("unit", ""),
+                                 spec.get("corners"), spec.get("about", ""), bool(spec.get("stretch")))
     return rows
 
 
@@ -63,7 +63,7 @@ def cell(values, held=True):
     return f"{min(values):.4g} to {max(values):.4g}"
 
 
-def render(commit, build):
+def render(commit, runs):
     lines = [
         "# Results",
         "",
@@ -75,18 +75,19 @@ def render(commit, build):
         "column says which netlist the figures come from.",
         "",
     ]
-    for name in CONFIGS:
-        table, netlists = read_values(build / name / "spec" / "values.csv")
+    for name, (rows, table, netlists) in runs.items():
         places = sorted({where for row in table.values() for where in row},
                         key=lambda where: (["tt", "ss", "ff"] + [where]).index(where))
         lines += [f"## {name}", "",
                   "| Row | Figure | Limit | Unit | " + " | ".join(places) + " | Netlist |",
                   "|---|---|---|---|" + "---|" * len(places) + "---|"]
-        for row, (figure, bound, unit, corners, _) in limits(name).items():
+        for row, spec in rows.items():
             values = table.get(row, {})
-            where = " | ".join(cell(values.get(place, []), corners is None or place in corners) for place in places)
+            where = " | ".join(cell(values.get(place, []), spec.corners is None or place in spec.corners)
+                               for place in places)
             source = ", ".join(sorted(netlists.get(row, []))) or "none"
-            lines.append(f"| {row} | {figure} | {bound} | {unit} | {where} | {source} |")
+            bound = spec.bound + " (stretch)" * spec.stretch
+            lines.append(f"| {row} | {spec.figure} | {bound} | {spec.unit} | {where} | {source} |")
         lines.append("")
     return "\n".join(lines)
 
@@ -124,7 +125,7 @@ def summary_cell(values, corner, corners):
     return "" if sampled else "no value"
 
 
-def render_summary(commit, build):
+def render_summary(commit, runs):
     lines = [
         README_START,
         f"From the clean-clone run of `.ci/run` on commit {commit}. A row whose figure is a mismatch",
@@ -134,17 +135,15 @@ def render_summary(commit, build):
         "| Row | What it holds | Limit | tt | ss | ff | From |",
         "|---|---|---|---|---|---|---|",
     ]
-    for name in CONFIGS:
-        table, netlists = read_values(build / name / "spec" / "values.csv")
-        for row, (figure, bound, unit, corners, about) in limits(name).items():
+    for name, (rows, table, netlists) in runs.items():
+        for row, spec in rows.items():
             label = row if name == CONFIGS[0] else f"{row} ({name} configuration)"
-            values = table.get(row, {})
-            where = " | ".join(summary_cell(values, corner, corners) for corner in ("tt", "ss", "ff"))
-            stretch = bound.endswith(" (stretch)")
-            bound = bound.removesuffix(" (stretch)")
-            limit = ", ".join(part for part in (f"{bound} {unit}" if unit and bound != "printed" else bound,
-                                               unit if bound == "printed" else "", "stretch" * stretch) if part)
-            lines.append(f"| {label} | {about} | {limit} | {where} | {source(figure, netlists.get(row, set()))} |")
+            where = " | ".join(summary_cell(table.get(row, {}), corner, spec.corners) for corner in ("tt", "ss", "ff"))
+            printed = spec.bound == "printed"
+            limit = spec.bound if printed or not spec.unit else f"{spec.bound} {spec.unit}"
+            limit = ", ".join([limit] + [spec.unit] * (printed and bool(spec.unit)) + ["stretch"] * spec.stretch)
+            origin = source(spec.figure, netlists.get(row, set()))
+            lines.append(f"| {label} | {spec.about} | {limit} | {where} | {origin} |")
     lines.append(README_END)
     return "\n".join(lines)
 
@@ -169,10 +168,10 @@ def main():
     build = Path(arguments.build).resolve()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=build.parent.parent, capture_output=True,
                             text=True, check=True).stdout.strip()
-    text = render(commit, build)
-    Path(arguments.output).write_text(text)
+    runs = {name: (limits(name), *read_values(build / name / "spec" / "values.csv")) for name in CONFIGS}
+    Path(arguments.output).write_text(render(commit, runs))
     print(f"results: wrote {arguments.output} from commit {commit}")
-    write_readme(Path(arguments.readme), render_summary(commit, build))
+    write_readme(Path(arguments.readme), render_summary(commit, runs))
     print(f"results: wrote the results table of {arguments.readme} from commit {commit}")
     return 0
 
