@@ -77,7 +77,7 @@ def render(commit, runs):
     ]
     for name, (rows, table, netlists) in runs.items():
         places = sorted({where for row in table.values() for where in row},
-                        key=lambda where: (["tt", "ss", "ff"] + [where]).index(where))
+                        key=lambda where: ((["tt", "ss", "ff"] + [where]).index(where), where))
         lines += [f"## {name}", "",
                   "| Row | Figure | Limit | Unit | " + " | ".join(places) + " | Netlist |",
                   "|---|---|---|---|" + "---|" * len(places) + "---|"]

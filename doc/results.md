@@ -9,7 +9,7 @@ column says which netlist the figures come from.
 
 ## txclk
 
-| Row | Figure | Limit | Unit | tt | ss | ff | tt sample 3 | tt sample 5 | tt sample 1 | tt, sigma of 10 samples | tt sample 4 | tt sample 2 | Netlist |
+| Row | Figure | Limit | Unit | tt | ss | ff | tt sample 1 | tt sample 2 | tt sample 3 | tt sample 4 | tt sample 5 | tt, sigma of 10 samples | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tuning_low | vco.lowest_ghz | ≤ 0.8 | GHz | 0.5716 | 0.4247 | 0.7718 | no value | no value | no value | no value | no value | no value | schematic |
 | tuning_high | vco.highest_ghz | ≥ 1 | GHz | 1.401 | 1.082 | 1.785 | no value | no value | no value | no value | no value | no value | schematic |
@@ -22,7 +22,7 @@ column says which netlist the figures come from.
 | bandwidth | model.bandwidth_mhz | ≥ 1.5 and ≤ 3 | MHz | 2.118 to 2.766 | 1.826 to 2.688 | 2.194 to 2.635 | no value | no value | no value | no value | no value | no value | schematic |
 | peaking | model.peaking_db | ≤ 2 | dB | 1.246 to 1.406 | 1.181 to 1.297 | 1.488 to 1.64 | no value | no value | no value | no value | no value | no value | schematic |
 | spur | spur.spur_dbc | ≤ -30 | dBc | -44.28 | -46.39 | -45.61 | no value | no value | no value | no value | no value | no value | schematic |
-| spur_mismatch | spur.spur_dbc | ≤ -30 | dBc | no value | no value | no value | -44.58 | -47.57 | -45.83 | no value | -49.29 | -46.73 | schematic |
+| spur_mismatch | spur.spur_dbc | ≤ -30 | dBc | no value | no value | no value | -45.83 | -46.73 | -44.58 | -49.29 | -47.57 | no value | schematic |
 | spur_stretch | spur.spur_dbc | ≤ -35 (stretch) | dBc | -44.28 | -46.39 | -45.61 | no value | no value | no value | no value | no value | no value | schematic |
 | spur_untrimmed | spur.untrimmed_spur_dbc | printed (stretch) | dBc | -14.91 | -2.088 | -5.116 | no value | no value | no value | no value | no value | no value | schematic |
 | lock_time | model.lock_time_us | printed (stretch) | us | 58.78 | 63.9 | 69.02 | no value | no value | no value | no value | no value | no value | schematic |
