@@ -336,9 +336,10 @@ def cycle_frequencies(edges):
 
 def cycles_between(edges, start, stop):
     """Midpoints and frequencies of the ring cycles that begin after start and end before stop."""
+    middle, frequency = cycle_frequencies(edges)
     edges = np.asarray(edges, dtype=float)
     whole = (edges[:-1] > start) & (edges[1:] < stop)
-    return 0.5 * (edges[:-1] + edges[1:])[whole], 1.0 / np.diff(edges)[whole]
+    return middle[whole], frequency[whole]
 
 
 def window_frequency(edges, start, stop):
