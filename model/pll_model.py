@@ -286,8 +286,18 @@ class Loop:
         return (self.charge + self.c1 * self.across) / self.c_total
 
     def frequency_hz(self, ring_v=None):
-        """The ring's frequency now, or at a given control voltage after its lag."""
-        return self._floor(self._tuning(self.ring_v if ring_v is None else ring_v)[0])
+        """The ring's frequency now, or at a given control voltage after its lag.
+
+        The cycle search calls this on every step, so the table's last piece is tried in place.
+        """
+        if ring_v is None:
+            ring_v = self.ring_v
+        low, high, base_v, base_hz, slope = self.piece
+        if low <= ring_v < high:
+            frequency = base_hz + slope * (ring_v - base_v)
+        else:
+            frequency = self._tuning(ring_v)[0]
+        return self._floor(frequency)
 
     def _tuning(self, vctrl_v):
         # Keep the last piece of the table, since the next lookup nearly always falls in it
@@ -354,15 +364,6 @@ class Loop:
         floor = lowest if lowest > frequency else frequency
         return floor * duration + slope * (area - middle * duration), charge, across, ring
 
-    def _frequency_at(self, ring_v):
-        """frequency_hz(ring_v), with the table's last piece looked up in place."""
-        low, high, base_v, base_hz, slope = self.piece
-        if low <= ring_v < high:
-            frequency = base_hz + slope * (ring_v - base_v)
-        else:
-            frequency = self._tuning(ring_v)[0]
-        return max(frequency, self.lowest)
-
     def _time_for(self, cycles, current, guess=None):
         """Time for the ring to run the given cycles under a constant pump current.
 
@@ -371,8 +372,8 @@ class Loop:
         """
         if cycles <= 0:
             return 0.0
-        duration = cycles / self._frequency_at(self.ring_v) if guess is None or guess <= 0 else guess
-        phase_of, frequency_at = self._phase, self._frequency_at
+        duration = cycles / self.frequency_hz() if guess is None or guess <= 0 else guess
+        phase_of, frequency_at = self._phase, self.frequency_hz
         for _ in range(8):
             phase, _, _, ring = phase_of(current, duration)
             step = (phase - cycles) / frequency_at(ring)
