@@ -4,13 +4,25 @@ PYTHON ?= python3
 CORNER ?= tt
 LOOP_RUN = build/signoff/txclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup loop blocks sampler-offset logic logic-long results test signoff clean
+.PHONY: setup layout layout-picture loop blocks sampler-offset logic logic-long results test signoff clean
 
 BLOCKS = bias regulator charge_pump pfd bang_bang
 CORNERS = tt ss ff
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The DTC's layout, written by its script, and a GDS of it for the picture
+layout:
+	$(MAGIC) layout/dtc.tcl
+	mkdir -p build/layout
+	echo 'load layout/dtc.mag; gds write build/layout/dtc.gds; quit -noprompt' > build/layout/gds.tcl
+	$(MAGIC) build/layout/gds.tcl
+
+layout-picture: layout
+	$(PYTHON_EXE) doc/dtc_layout.py build/layout/dtc.gds doc/dtc_layout.png
 
 LOOP_VDD_tt = 1.8
 LOOP_VDD_ss = 1.71
@@ -54,7 +66,7 @@ logic-long: setup
 results:
 	$(PYTHON) doc/results.py
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup

@@ -2,7 +2,7 @@
 
 * Unit capacitor groups
 .subckt dtc_cap1 top bottom
-xc0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM the kit draws, about 9 fF
+xc0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM the kit draws, about 9.5 fF
 .ends dtc_cap1
 
 .subckt dtc_cap2 top bottom
@@ -54,9 +54,11 @@ x1 top bottom dtc_cap256
 * Every device on a plate is sized per unit capacitor and multiplied by the bit's units, with
 * its junction areas and perimeters, so an off bit's plate load is exactly its share of the
 * bank and the bit weights stay binary. Bit k is then 2^k copies of one unit cell: a 2x2 um
-* capacitor, a 0.75 um switch and a keeper of two 0.42 um devices. Only devices wider than
-* 100 um take nf, in as few fingers as keep each under 100 um, because the kit evaluates a
-* multi-finger device's bin at its finger width and narrow fingers fail at ff and -40 C.
+* capacitor, a 0.75 um switch and a keeper of two 0.42 um devices. Bits 5 to 9 fill whole
+* columns of 32 units in the layout, with one finger of each plate device under every column,
+* so their nf is their number of columns (24 um switch and 13.44 um keeper fingers). Keep
+* fingers wide: a 6 um switch with nf=2 once stopped ngspice at ff and -40 C, because the kit
+* evaluates a multi-finger device's bin at its finger width.
 .subckt dtc_bit vdd vss code plate ramp units=1 switch_nf=1 keeper_nf=1 driver_width=0.42 input_width=0.42
 xn_input code_b code vss vss sky130_fd_pr__nfet_01v8 w={input_width} l=0.15 ad={0.29*input_width} as={0.29*input_width} pd={2*input_width+0.58} ps={2*input_width+0.58} $ drives the driver and the NMOS keepers
 xp_input code_b code vdd vdd sky130_fd_pr__pfet_01v8 w={2*input_width} l=0.15 ad={0.58*input_width} as={0.58*input_width} pd={4*input_width+0.58} ps={4*input_width+0.58} $ twice the NMOS
@@ -138,40 +140,26 @@ xbit2 vdd vss code2 plate2 ramp dtc_bit units=4
 xbit3 vdd vss code3 plate3 ramp dtc_bit units=8 driver_width=0.75
 xbit4 vdd vss code4 plate4 ramp dtc_bit units=16 driver_width=1.5 input_width=0.75
 xbit5 vdd vss code5 plate5 ramp dtc_bit units=32 driver_width=3 input_width=1.5
-xbit6 vdd vss code6 plate6 ramp dtc_bit units=64 driver_width=6 input_width=3
-xbit7 vdd vss code7 plate7 ramp dtc_bit units=128 driver_width=12 input_width=6
-xbit8 vdd vss code8 plate8 ramp dtc_bit units=256 switch_nf=2 keeper_nf=2 driver_width=24 input_width=12
-xbit9 vdd vss code9 plate9 ramp dtc_bit units=512 switch_nf=4 keeper_nf=4 driver_width=48 input_width=24
+xbit6 vdd vss code6 plate6 ramp dtc_bit units=64 switch_nf=2 keeper_nf=2 driver_width=6 input_width=3
+xbit7 vdd vss code7 plate7 ramp dtc_bit units=128 switch_nf=4 keeper_nf=4 driver_width=12 input_width=6
+xbit8 vdd vss code8 plate8 ramp dtc_bit units=256 switch_nf=8 keeper_nf=8 driver_width=24 input_width=12
+xbit9 vdd vss code9 plate9 ramp dtc_bit units=512 switch_nf=16 keeper_nf=16 driver_width=48 input_width=24
 
-xcap0 ramp plate0 dtc_cap1
-xcap1 ramp plate1 dtc_cap2
-xcap2 ramp plate2 dtc_cap4
-xcap3 ramp plate3 dtc_cap8
-xcap4 ramp plate4 dtc_cap16
-xcap5 ramp plate5 dtc_cap32
-xcap6 ramp plate6 dtc_cap64
-xcap7 ramp plate7 dtc_cap128
-xcap8 ramp plate8 dtc_cap256
-xcap9 ramp plate9 dtc_cap512
+xcap0 plate0 ramp dtc_cap1
+xcap1 plate1 ramp dtc_cap2
+xcap2 plate2 ramp dtc_cap4
+xcap3 plate3 ramp dtc_cap8
+xcap4 plate4 ramp dtc_cap16
+xcap5 plate5 ramp dtc_cap32
+xcap6 plate6 ramp dtc_cap64
+xcap7 plate7 ramp dtc_cap128
+xcap8 plate8 ramp dtc_cap256
+xcap9 plate9 ramp dtc_cap512
 
 * Fixed load
 * These 64 units, with the keepers' own load, slow the fastest ramp, at code 0, into the
 * range where the sharpener's delay grows linearly with the load. More units bend the curve
 * less but delay the last code at ss towards the code change.
-xcap_base ramp vss dtc_cap64
-
-* Wire loads (estimates)
-cwire_ramp ramp vss 40f
-cwire_ref_dly ref_dly vss 2f
-cwire_plate0 plate0 vss 0.2f
-cwire_plate1 plate1 vss 0.4f
-cwire_plate2 plate2 vss 0.8f
-cwire_plate3 plate3 vss 1.6f
-cwire_plate4 plate4 vss 3.2f
-cwire_plate5 plate5 vss 6.4f
-cwire_plate6 plate6 vss 12.8f
-cwire_plate7 plate7 vss 25.6f
-cwire_plate8 plate8 vss 51.2f
-cwire_plate9 plate9 vss 102.4f
+xcap_base vss ramp dtc_cap64
 
 .ends dtc

@@ -45,10 +45,10 @@ set pitch_y 3.6
 set rows 32
 set columns 39
 set centre 20
-set column_bits [dict create 0 5 1 4 -1 3 2 2 -2 1 3 0 -3 dummy 4 fixed -4 fixed 5 6 -5 6]
-foreach c {6 7} {dict set column_bits $c 7; dict set column_bits -$c 7}
-foreach c {8 9 10 11} {dict set column_bits $c 8; dict set column_bits -$c 8}
-foreach c {12 13 14 15 16 17 18 19} {dict set column_bits $c 9; dict set column_bits -$c 9}
+set column_bits [dict create 0 5 1 4 -1 3 2 2 -2 1 3 0 -3 dummy 4 6 -4 6 19 fixed -19 fixed]
+foreach c {5 6} {dict set column_bits $c 7; dict set column_bits -$c 7}
+foreach c {7 8 9 10} {dict set column_bits $c 8; dict set column_bits -$c 8}
+foreach c {11 12 13 14 15 16 17 18} {dict set column_bits $c 9; dict set column_bits -$c 9}
 
 proc column_x {index} {return [expr {$index * $::pitch_x}]}
 proc row_y {row} {return [expr {$::array_y + $row * $::pitch_y}]}
@@ -90,6 +90,11 @@ for {set index 0} {$index <= $columns + 1} {incr index} {
     if {$units > 0} {
         rect m4 [expr {$x + 1.05}] [expr {[row_y 0] - 2.0}] [expr {$x + 1.35}] [expr {[row_y $units] + 1.2}]
     }
+    if {$units > 0 && $bit ne "fixed"} {
+        box [format %.3fum [expr {$x + 1.05}]] [format %.3fum [row_y 1]] [format %.3fum [expr {$x + 1.35}]] [format %.3fum [expr {[row_y 1] + 0.3}]]
+        label plate$bit c m4
+    }
+    puts "column $c bit $bit units $units"
     dict set ::column_units $index $units
     dict set ::column_bit $index $bit
 }
@@ -130,6 +135,7 @@ proc contact {type cx cy} {
 # per unit like the schematic's, with their tops in one line so that the plate's own wiring
 # is the same short bar in every column and the drains grow with the piece.
 set strip_top -4.5
+set trim_height 3.36
 set vss_rail_y [expr {$strip_top - 0.44 - 24.0 - 1.9}]
 set track_top [expr {$vss_rail_y - 0.6}]
 set track_pitch 0.52
@@ -153,6 +159,15 @@ proc bank_slice {index} {
     contact via2 [expr {$x + 1.2}] [expr {$top + 0.65}]
     rect m4 [expr {$x + 1.05}] [expr {$top + 0.45}] [expr {$x + 1.35}] [expr {$top + 4.0}]
     rect m2 [expr {$x + 1.05}] [expr {$top - 0.26}] [expr {$x + 1.35}] [expr {$top + 0.85}]
+
+    # Plate-to-vss plate under the plate line
+    # Every column's own wiring outside the array couples about 0.4 fF more to the ramp than to
+    # static nets, which made the small bits, one column each, heavier per unit than the large
+    # ones. This plate evens the two out in every column.
+    rect m3 [expr {$x + 0.55}] [expr {$top + 1.25}] [expr {$x + 1.85}] [expr {$top + $::trim_height}]
+    contact via2 [expr {$x + 0.75}] [expr {$top + 1.45}]
+    rect m2 [expr {$x + 0.61}] [expr {$top + 0.45}] [expr {$x + 0.89}] [expr {$top + 1.6}]
+    contact via1 [expr {$x + 0.75}] [expr {$top + 0.55}]
 
     if {$bit eq "fixed"} {
         rect m2 [expr {$x + 1.0}] [expr {$::vss_rail_y - 0.4}] [expr {$x + 1.4}] [expr {$top + 0.85}]
@@ -245,3 +260,13 @@ for {set x [expr {$bank_left + 0.5}]} {$x < $bank_right - 0.4} {set x [expr {$x 
 }
 rect m1 $bank_left [expr {$top + 1.35}] $bank_right [expr {$top + 1.75}]
 rect m1 $bank_left [expr {$top + 0.39}] $bank_right [expr {$top + 0.71}]
+
+# Flatten into the block's own cell and save it
+select top cell
+flatten dtc
+load dtc
+cellname delete dtc_build
+property generator "layout/dtc.tcl"
+save layout/dtc.mag
+puts "layout/dtc.mag written"
+quit -noprompt
