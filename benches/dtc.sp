@@ -501,7 +501,7 @@ while i < count
   end
   let times[i] = edge_time
   let before = edge_time - 0.3n
-  meas tran plate find v(xdtc.plate9) at=$&before
+  meas tran plate find v(xdtc.plate9_0) at=$&before
   meas tran ramp find v(xdtc.ramp) at=$&before
   meas tran bit0 find v(code0) at=$&edge_time
   meas tran bit1 find v(code1) at=$&edge_time

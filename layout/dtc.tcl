@@ -67,6 +67,7 @@ proc dummy {index row} {
 }
 
 set top_row [expr {$rows + 1}]
+set bit_columns [dict create]
 for {set index 0} {$index <= $columns + 1} {incr index} {
     set c [expr {$index - $centre}]
     set bit [expr {[dict exists $column_bits $c] ? [dict get $column_bits $c] : "dummy"}]
@@ -91,8 +92,9 @@ for {set index 0} {$index <= $columns + 1} {incr index} {
         rect m4 [expr {$x + 1.05}] [expr {[row_y 0] - 2.0}] [expr {$x + 1.35}] [expr {[row_y $units] + 1.2}]
     }
     if {$units > 0 && $bit ne "fixed"} {
+        dict incr ::bit_columns $bit
         box [format %.3fum [expr {$x + 1.05}]] [format %.3fum [row_y 1]] [format %.3fum [expr {$x + 1.35}]] [format %.3fum [expr {[row_y 1] + 0.3}]]
-        label plate$bit c m4
+        label plate${bit}_[expr {[dict get $::bit_columns $bit] - 1}] c m4
     }
     puts "column $c bit $bit units $units"
     dict set ::column_units $index $units
@@ -169,6 +171,13 @@ proc bank_slice {index} {
     rect m2 [expr {$x + 0.61}] [expr {$top + 0.45}] [expr {$x + 0.89}] [expr {$top + 1.6}]
     contact via1 [expr {$x + 0.75}] [expr {$top + 0.55}]
 
+    # Ramp strip down to the ramp bar
+    rect m3 [expr {$x + 0.1}] [expr {$top - 0.26}] [expr {$x + 3.84}] [expr {$top + 0.06}]
+    contact via3 [expr {$x + 3.665}] [expr {$top - 0.1}]
+    rect m4 [expr {$x + 3.36}] [expr {$top - 0.3}] [expr {$x + 3.84}] [row_y 1]
+
+    # A fixed column has no devices, but its ramp bar and strip stay, so that the next
+    # column's plate sees the same neighbour as every other
     if {$bit eq "fixed"} {
         rect m2 [expr {$x + 1.0}] [expr {$::vss_rail_y - 0.4}] [expr {$x + 1.4}] [expr {$top + 0.85}]
         return
@@ -197,9 +206,6 @@ proc bank_slice {index} {
         contact via1 $source [expr {$top - 0.1}]
         contact via2 $source [expr {$top - 0.1}]
     }
-    rect m3 [expr {$x + 0.1}] [expr {$top - 0.26}] [expr {$x + 3.84}] [expr {$top + 0.06}]
-    contact via3 [expr {$x + 3.665}] [expr {$top - 0.1}]
-    rect m4 [expr {$x + 3.36}] [expr {$top - 0.3}] [expr {$x + 3.84}] [row_y 1]
 
     # Switch source down to the vss rail, or up to the tap rail where the finger is too short
     set source [expr {$x + 2.085}]

@@ -406,6 +406,8 @@ def running_node(node):
 
 SENSE_NODES = ("xring_vco.sense_supply", "xring_vco.vtoi_drain", "xring_vco.vtoi_source", "xring_vco.copy_drain",
                "xring_vco.cascode_gate", "xring_vco.cascode_mid")
+# Columns of 32 units that each DTC bit's plate is split into, one plate node each
+DTC_COLUMNS = [1, 1, 1, 1, 1, 1, 2, 4, 8, 16]
 PLATE_NODE = re.compile(r"^xring_vco\.plate(\d)_(\d)$")
 PLATE_BOTTOM = -0.11
 PRESCALER_MODULUS = 4
@@ -990,7 +992,8 @@ def core_start(corner, name, setup, behavioural=False):
     ramp = state["xcore.xdtc.ramp"]
     for bit in range(10):
         if not (code >> bit) & 1:
-            state[f"xcore.xdtc.plate{bit}"] = ramp
+            for column in range(DTC_COLUMNS[bit]):
+                state[f"xcore.xdtc.plate{bit}_{column}"] = ramp
     return state
 
 
