@@ -179,7 +179,7 @@ proc bank_slice {index} {
     # A fixed column has no devices, but its ramp bar and strip stay, so that the next
     # column's plate sees the same neighbour as every other
     if {$bit eq "fixed"} {
-        rect m2 [expr {$x + 1.0}] [expr {$::vss_rail_y - 0.4}] [expr {$x + 1.4}] [expr {$top + 0.85}]
+        rect m2 [expr {$x + 0.61}] [expr {$::vss_rail_y - 0.4}] [expr {$x + 1.4}] [expr {$top + 0.85}]
         return
     }
     set switch_width [format %.2f [expr {0.75 * $units}]]
