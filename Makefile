@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LOOP_RUN = build/signoff/txclk.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup layout layout-picture loop blocks sampler-offset logic logic-long results test signoff clean
+.PHONY: setup layout layout-picture plate-caps loop blocks sampler-offset logic logic-long results test signoff clean
 
 BLOCKS = bias regulator charge_pump pfd bang_bang
 CORNERS = tt ss ff
@@ -20,6 +20,11 @@ layout:
 	mkdir -p build/layout
 	echo 'load layout/dtc.mag; gds write build/layout/dtc.gds; quit -noprompt' > build/layout/gds.tcl
 	$(MAGIC) build/layout/gds.tcl
+
+# Plate capacitances of the extracted layout and the bit weights' errors they give
+plate-caps: layout
+	signoff extract signoff/dtc.toml dtc
+	$(PYTHON) layout/plate_caps.py build/extracted/dtc.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) doc/dtc_layout.py build/layout/dtc.gds doc/dtc_layout.png

@@ -72,7 +72,7 @@ xp_buffer2 drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.
 * whole bank well within the reference's low half at ss. The discharge device is lvt
 * because its larger overdrive makes its current follow vdd less, which is most of what the
 * ramp's rise from a higher start gives back.
-xn_delay ramp fall vss vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.6 ps=13.6 $ sets the slope, range 1.56 ns at ff
+xn_delay ramp fall vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the slope, so that at ss the code changes before the reference falls
 xp_delay ramp drive vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145 $ ramp starts within 1 uV of vdd at ss
 
 * Quiet supply for the sharpener
@@ -84,7 +84,7 @@ xr_quiet vdd quiet_gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=317 $ 1 MOhm
 xc_quiet quiet_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 xn_follower vdd quiet_gate quiet vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ native, so quiet sits near 0.25 V below vdd
 xc_decouple quiet vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds quiet through the trip
-xr_sink quiet vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=30 $ 95 kOhm, about 16 uA, recovers quiet within a cycle
+xr_sink quiet vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=15 $ 47.5 kOhm, about 32 uA, so the follower recovers quiet within a few ns
 
 * Sharpening inverter
 * The wide first stage drives only a minimum gate, which keeps the sharpener's delay from

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the specification and
 working concrete cases through it. A second set of cases (S1 to S6) came later from a reading of
 the plan and the specification, with nothing simulated, a third (L1 to L27) from a review of
-the first transistor loop, and a fourth (M1 to M12) from a review of the model, logic and corners. Each row gives the failing case, how bad
+the first transistor loop, and a fourth (M1 to M12, and M17) from a review of the model, logic and corners. Each row gives the failing case, how bad
 it is, what changed, and the test or run that covers it now. "Not built yet" means the covering
 test belongs to a part that does not exist yet, and that part stands in ``signoff/pending``.
 
@@ -176,8 +176,10 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
    * - L5
      - Single-finger devices over 100 µm stop the kit's binned library.
      - moderate
-     - Every device over 100 µm has fingers of at most 100 µm.
-     - Not run yet with the binned library, listed in ``signoff/pending``.
+     - Every device over 100 µm has fingers of at most 100 µm. Since the DTC was drawn, its
+       plate devices are one finger of at most 24 µm under each column of the array.
+     - The DTC's LVS in ``signoff/dtc.toml``; a run with the binned library is not built yet,
+       listed in ``signoff/pending``.
    * - L6
      - The pump's parking buffer could not hold a parked source, so the charge on +5 ns was
        63 % of Icp·Δt.
@@ -287,7 +289,8 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - The schematic figures of the layout comparison lose their wire loads.
      - minor
      - The comparison takes the last schematic run before the layout.
-     - Not built yet (the DTC layout).
+     - The README's table of schematic and extracted DTC figures, whose schematic column
+       comes from the clean-clone run on 7d9e2c5, with the wire-load estimates.
    * - L25
      - An off DTC plate floated, and its delay moved about 9 ps with its history.
      - serious
@@ -384,4 +387,15 @@ test belongs to a part that does not exist yet, and that part stands in ``signof
      - moderate
      - Scale each bit's keeper and switch parasitics with the bit.
      - dtc bench's ``dnl_lsb`` and ``largest_step_ps``; the project's row dtc_dnl in both
-       configurations; the DTC layout's comparison once it is drawn.
+       configurations, on the extracted layout; the README's comparison of schematic and
+       extracted figures.
+   * - M17
+     - DNL had no bound, the layout would bring back a fixed wire capacitance on the small
+       bits, and ``dtc_msb_open`` would reach no simulation once the DTC runs from its layout.
+     - moderate
+     - Row dtc_dnl ≤ 0.25 LSB in both configurations; each column's plate wiring grows with
+       its units and each column's own wiring outside the array is evened out
+       (``doc/failures/dtc-layout-column-wiring.md``); the circuit fault ``ring_sink_bypass``
+       in the bias replaces ``dtc_msb_open``.
+     - dtc_dnl on the extracted layout at tt, ss and ff; ``make plate-caps``; the faults
+       ``ring_sink_bypass`` (bias_ring_noise) and ``dtc_plate_via`` (LVS).

@@ -431,11 +431,11 @@ proc periphery {} {
     set x [expr {$x + 6.71 + 1.0}]
 
     # Add the sink resistor
-    set y [expr {$::row_top - 35.5}]
-    device sky130_fd_pr__res_xhigh_po_0p69 {w 0.69 l 30 viagl 100} $x $y
+    set y [expr {$::row_top - 20.5}]
+    device sky130_fd_pr__res_xhigh_po_0p69 {w 0.69 l 15 viagl 100} $x $y
     pin quiet m1 [expr {$x + 0.91}] [expr {$y + 0.6}]
-    strap [expr {$x + 0.91}] [expr {$y + 34.5}] $::rail_vss
-    strap $x [expr {$y + 35.0}] $::rail_vss
+    strap [expr {$x + 0.91}] [expr {$y + 19.5}] $::rail_vss
+    strap $x [expr {$y + 20.0}] $::rail_vss
     set x [expr {$x + 2.03 + 1.2}]
 
     # Add the native follower
@@ -454,10 +454,8 @@ proc periphery {} {
     tie sharp_n
     guard sharp_n $::rail_vss
     gate sharp_n ramp
-    strip sharp_n right sharp_b
     tie sharp_p
     gate sharp_p ramp
-    strip sharp_p right sharp_b
     strip sharp_p ring quiet
 
     # Add the second sharpener stage, the output stage and the late inverter
@@ -467,14 +465,33 @@ proc periphery {} {
     set x [expr {[mos output_n n 2 [expr {$x + 0.21}]] + 0.4}]
     set x [expr {[mos late1_n n 0.42 [expr {$x + 0.21}]] + 0.5}]
     set x [mos late1_p p 0.84 [expr {$x + 0.265}]]
-    inverter sharp2 sharp_b sharp
+    foreach {name rail} [list sharp2_n $::rail_vss sharp2_p $::rail_vdd] {
+        tie $name
+        guard $name $rail
+        strip $name right sharp
+    }
+
+    # Join the first stage's drains to the second stage's gates right beside them
+    # sharp_b must stay a few femtofarads: a long wire makes the first stage's delay follow the
+    # ramp's slope, which bends the curve, and one beside quiet kicks quiet at every decision.
+    set low [expr {$::row_top - 3.0}]
+    foreach {name side} {sharp_n right sharp_p right} {
+        contact via1 [field $name $side] $low
+        rect m1 [expr {[field $name $side] - 0.13}] [expr {$low - 0.19}] [expr {[field $name $side] + 0.13}] [expr {$low + 0.19}]
+    }
+    foreach name {sharp2_n sharp2_p} {
+        set gate_x [field $name gate]
+        rect m1 [expr {$gate_x - 0.145}] $low [expr {$gate_x + 0.145}] [field $name gate_top]
+        contact via1 $gate_x $low
+    }
+    rect m2 [expr {[field sharp_n right] - 0.13}] [expr {$low - 0.19}] [expr {[field sharp2_p gate] + 0.13}] [expr {$low + 0.19}]
     inverter output sharp ref_dly
     inverter late1 ref_dly late_b
     pin ref_dly port [field late1_n gate] 0
 
     # Add the delay inverter and run its drains up the left side onto the ramp sheet
     set x [expr {[mos delay_p p 72 [expr {$x + 0.265}]] + 0.5}]
-    set x [expr {[mos delay_n lvt 6.5 [expr {$x + 0.21}]] + 0.4}]
+    set x [expr {[mos delay_n lvt 8 [expr {$x + 0.21}]] + 0.4}]
     foreach name {delay_p delay_n} rail [list $::rail_vdd $::rail_vss] {
         tie $name
         guard $name $rail
@@ -524,7 +541,7 @@ proc periphery {} {
     # Route the analog group below the delay PMOS
     set periphery_left -60.0
     set channel_top [expr {[field delay_p bottom] - 1.0}]
-    channel {ramp drive ref_b fall stop_b late_b sharp_b sharp ref_dly quiet quiet_gate ref} $channel_top
+    channel {ramp drive ref_b fall stop_b late_b sharp ref_dly quiet quiet_gate ref} $channel_top
 
     puts "periphery: analog group routed"
 

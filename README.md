@@ -222,7 +222,8 @@ falls 1.95 to 1.98 ns after ref_dly at tt, ss and ff).
 Each block is a hand-written SPICE subcircuit in `circuits/`, one a file. `circuits/pll_core.spice`
 only wires them and is not a cell of its own. Every figure comes from the kit's continuous
 ("combined") device models, which signoff uses. Every device wider than 100 µm now has
-fingers of at most 100 µm, but no bench has yet been run with the kit's binned library.
+fingers of at most 100 µm, but no bench has yet been run with the kit's binned library
+(`binned_library` in `signoff/pending`).
 
 | Cell | Ports |
 |---|---|
@@ -237,6 +238,46 @@ fingers of at most 100 µm, but no bench has yet been run with the kit's binned 
 | prescaler | vdd vss vco mc pout |
 | swallow_counter | vdd vss pout vco s0 s1 s2 mc div |
 | output_buffer | vdd vss vco clk_out |
+
+## DTC layout
+
+The DTC is the one drawn block. `layout/dtc.tcl` places the kit's Magic device generators and
+wires them into `layout/dtc.mag`, which `make layout` writes (about 3 s) and which is not
+committed. Every bench of both configurations simulates the DTC from the netlist that signoff
+extracts from it (capacitance only), and the other blocks from their schematics.
+`doc/dtc_layout.png` is drawn by `make layout-picture`.
+
+![DTC layout](doc/dtc_layout.png)
+
+The unit capacitors (2 by 2 µm MIM) form one array of 39 columns of 32, with a ring of dummies
+whose top plates are tied to the ramp. The ramp is the array's bottom plate, one metal3 sheet,
+and each column's top plates are joined by a plate line on metal4 that runs between two ramp
+strips. Bits 5 to 9 fill whole columns, placed in mirror pairs about the centre column (bit 5),
+so a linear gradient in either direction cancels in each of them. Bits 0 to 4 are one shorter
+column each, next to the centre, with dummies above them. Their centroids lie up to 15 µm to
+the side and 56 µm below the array's centre, so a gradient of 1 % per mm moves bit 4, the
+largest of them, by less than 0.01 LSB. The fixed load fills the two outermost columns.
+
+Under every column sit its own switch and keepers, sized per unit like the schematic's, so a
+column's plate wiring and its devices both grow with its units. Each column has its own plate
+net, and the schematic draws the bank the same way (`dtc_column`, one per column, and
+`dtc_driver`, one per bit). The wiring that each column has outside the array (its way out
+through the dummy row, its drop to the devices and the bar across their drains) is the same
+for every column. A vss plate under each plate line makes that wiring add as much to a
+column's weight as it takes away, because the small bits have far more columns per unit than
+the large ones (`doc/failures/dtc-layout-column-wiring.md`). `make plate-caps` reads the
+plate capacitances of the extracted layout and prints the step error that they give at each
+carry.
+
+The drivers, the reference buffer, the delay inverter, the quiet supply and the sharpener lie
+below the bank, and each bit's driver lands on its own gate and code_b tracks.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | RESULT_DRC |
+| LVS, Magic and signoff's match | RESULT_LVS |
+| Extraction, capacitance only | RESULT_PEX |
+| Size | RESULT_SIZE |
 
 ## Benches
 
