@@ -16,10 +16,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 # The DTC's layout, written by its script, and a GDS of it for the picture
 layout:
-	$(MAGIC) layout/dtc.tcl
 	mkdir -p build/layout
+	$(MAGIC) layout/dtc.tcl > build/layout/dtc.log 2>&1; \
+	  grep -q "^layout/dtc.mag written" build/layout/dtc.log || { tail -20 build/layout/dtc.log; exit 1; }
+	grep -E "^(periphery|layout)" build/layout/dtc.log
 	echo 'load layout/dtc.mag; gds write build/layout/dtc.gds; quit -noprompt' > build/layout/gds.tcl
-	$(MAGIC) build/layout/gds.tcl
+	$(MAGIC) build/layout/gds.tcl > build/layout/gds.log 2>&1 || { tail -20 build/layout/gds.log; exit 1; }
+	echo "build/layout/dtc.gds written"
 
 # Plate capacitances of the extracted layout and the bit weights' errors they give
 plate-caps: layout

@@ -79,12 +79,15 @@ xp_delay ramp drive vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 
 * The sharpener's threshold moved with vdd and set most of the DTC's supply sensitivity.
 * Its first stage runs from a native follower whose gate is vdd through a 1.8 us filter, so
 * a 10 MHz ripple reaches the threshold about 100 times weaker (estimate), while a slow
-* supply change still passes and is trimmed with the gain.
+* supply change still passes and is trimmed with the gain. The follower's bias sets how fast
+* quiet settles after each decision: with a 95 kOhm sink, the first edge after a large code
+* change came 1.1 ps late at ss on the extracted layout, and a larger decoupling capacitor
+* made it three times worse. 47.5 kOhm doubles the bias and takes that memory out.
 xr_quiet vdd quiet_gate vss sky130_fd_pr__res_xhigh_po w=0.69 l=317 $ 1 MOhm
 xc_quiet quiet_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 xn_follower vdd quiet_gate quiet vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ native, so quiet sits near 0.25 V below vdd
 xc_decouple quiet vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds quiet through the trip
-xr_sink quiet vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=15 $ 47.5 kOhm, about 32 uA, so the follower recovers quiet within a few ns
+xr_sink quiet vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=15 $ 47.5 kOhm, the follower's bias
 
 * Sharpening inverter
 * The wide first stage drives only a minimum gate, which keeps the sharpener's delay from

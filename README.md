@@ -270,14 +270,43 @@ plate capacitances of the extracted layout and prints the step error that they g
 carry.
 
 The drivers, the reference buffer, the delay inverter, the quiet supply and the sharpener lie
-below the bank, and each bit's driver lands on its own gate and code_b tracks.
+below the bank, and each bit's driver lands on its own gate and code_b tracks. The sharpener's
+first-stage output is drawn right beside it, because a long wire there made the delay follow the
+ramp's slope and gave quiet a memory of the last code (`doc/failures/dtc-layout-sharpener-wiring.md`).
+Drawing the block moved three of its devices. The delay NMOS went from 6.5 to 8 µm, because the
+extracted ramp carries about 0.5 pF more than the schematic's 40 fF estimate, and the sink under
+quiet from 95 to 47.5 kΩ. Neither is a wire-load estimate, so the schematic has them too.
+
+The table compares the DTC's figures from its schematic and from its extracted layout. The
+schematic column is the clean-clone run of `.ci/run` on commit 7d9e2c5, the last before the
+layout, with the schematic's wire-load estimates and its 6.5 µm delay NMOS and 95 kΩ sink. The
+extracted column is the clean-clone run on commit 3c44e0b: the dtc bench of `signoff/dtc.toml`
+and the spur bench of `signoff/txclk.toml`, whose model is fitted to the extracted DTC.
+
+| Figure | Limit | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
+|---|---|---|---|
+| dtc.range_ns | ≥ 1.25 ns | 2.466 / 3.963 / 1.556 | 2.416 / 3.751 / 1.589 |
+| dtc.lsb_ps | ≤ 6 ps at ss (budget) | 2.411 / 3.874 / 1.521 | 2.361 / 3.666 / 1.553 |
+| dtc.dnl_lsb | ≤ 0.25 LSB | 0.120 / 0.156 / 0.190 | 0.140 / 0.133 / 0.182 |
+| dtc.inl_ps, end point | ≤ 10 ps (budget) | 4.522 / 3.007 / 3.939 | 8.488 / 7.580 / 5.829 |
+| dtc.largest_step_ps | | 2.70 / 4.48 / 1.81 | 2.64 / 4.00 / 1.82 |
+| spur.spur_dbc, after trim | ≤ −30 dBc | −44.28 / −46.39 / −45.61 | −45.25 / −44.35 / −41.81 |
+
+The extracted INL is about twice the schematic's and stays within the DTC's 10 ps budget. The
+spur bench fits its model's DTC curve to its own deck of the extracted netlist, so the spur rows
+include it.
+
+`signoff run signoff/dtc.toml` judges the drawn block. In the clean-clone run of `.ci/run` on
+commit 3c44e0b it ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | RESULT_DRC |
-| LVS, Magic and signoff's match | RESULT_LVS |
-| Extraction, capacitance only | RESULT_PEX |
-| Size | RESULT_SIZE |
+| drc, the kit's KLayout deck and Magic's full rules | passed, 29 s |
+| lvs, Magic's extraction against `circuits/dtc.spice` | passed, 26 s |
+| pex, capacitance only | passed, 26 s |
+| spec, dtc_range and dtc_dnl at tt, ss and ff on the extracted netlist | passed, 1030 s |
+| faults, `dtc_plate_via` (a via2 in place of the plate drop's via3, caught by lvs) | passed, 85 s |
+| Area (dtc.area_um2) | 71,628 µm², 268 by 267 µm |
 
 ## Benches
 
@@ -582,6 +611,31 @@ and `signoff/pending` keeps the halving as ci_cpu_half.
 Two budgets are set aside for what follows: the DTC layout's checks and the extracted DTC in
 every bench may add at most 20 CPU minutes, and the logic's OpenROAD flow at most 20, so the
 whole run stays near 83 CPU minutes, about 42 minutes of wall time on a 2-core machine.
+
+### What the DTC layout costs
+
+The machine of the session that drew the DTC is much slower: the dtc bench on the schematic of
+commit 381105b took 210 CPU s at tt alone on it, against 37 s in the table above. The table
+gives each bench's CPU seconds at tt, from `signoff sim signoff/txclk.toml BENCH --corner tt -j 1`
+on commit 381105b (schematic DTC) and on the layout of this revision (extracted DTC), the two
+run side by side. The extracted figures for the model, spur and loop benches come from the
+layout before its sharpener was redrawn, which has the same devices and nearly the same wiring.
+
+| Bench, tt | Runs in CI | Schematic DTC | Extracted DTC |
+|---|---|---|---|
+| dtc | 6: both configurations | 281 | 538 |
+| model | 3 | 1135 | 1315 |
+| spur | 3, and its five mismatch samples at tt | 761 | 961 |
+| loop | 3 | 3442 | 3943 |
+
+The layout's own checks add about 80 s of wall time (drc 29 s, lvs 26 s and pex 26 s in the
+clean-clone run on 3c44e0b) and the planted layout fault 85 s. The extracted DTC costs more
+because every column has its own switch and keepers (108 plate devices where the schematic had
+30 device lines), and because the 308 dummy capacitors and about 600 wire capacitors come
+along. Counting each bench's difference at tt for every corner it runs at, the layout adds
+about RESULT_ADD CPU minutes to a run of `.ci/run` on this machine, RESULT_SHARE of the run's
+RESULT_TOTAL CPU minutes. On the machine on which the 20 CPU-minute share was set, which ran the
+dtc bench 5.7 to 7.6 times faster, that is about RESULT_SCALED CPU minutes.
 
 Earlier sessions' machines took 50 to 97 minutes of wall time for nearly the same benches (549
 CPU minutes for commit cabd1dd on one of them), so only runs made side by side on one machine
