@@ -13,11 +13,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc hole {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    erase $layer
-}
-
 # Place one generator cell with its lower left corner at x y
 set ::generated [dict create]
 set ::placed 0
