@@ -32,6 +32,20 @@ def limits(name):
     return rows
 
 
+def drawn_cells(name):
+    """For each bench of a configuration, the drawn cells that it simulates from their extraction."""
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    library = config.get("library", {})
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
+    benches = {}
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        benches[bench["name"]] = drawn & set([cells] if isinstance(cells, str) else cells)
+    return benches
+
+
 def read_values(path):
     """Values of each row at each place, as the run's values.csv gives them."""
     if not path.is_file():
@@ -75,7 +89,7 @@ def render(commit, runs):
         "column says which netlist the figures come from.",
         "",
     ]
-    for name, (rows, table, netlists) in runs.items():
+    for name, (rows, table, netlists, benches) in runs.items():
         places = sorted({where for row in table.values() for where in row},
                         key=lambda where: ((["tt", "ss", "ff"] + [where]).index(where), where))
         lines += [f"## {name}", "",
@@ -85,7 +99,7 @@ def render(commit, runs):
             values = table.get(row, {})
             where = " | ".join(cell(values.get(place, []), spec.corners is None or place in spec.corners)
                                for place in places)
-            source = ", ".join(sorted(netlists.get(row, []))) or "none"
+            source = origin(netlists.get(row, []), benches.get(spec.figure.split(".")[0], set()))
             bound = spec.bound + " (stretch)" * spec.stretch
             lines.append(f"| {row} | {spec.figure} | {bound} | {spec.unit} | {where} | {source} |")
         lines.append("")
@@ -97,13 +111,26 @@ README_START = "<!-- results table: written by doc/results.py, do not edit by ha
 README_END = "<!-- end of results table -->"
 
 
-def source(figure, netlists):
+def origin(netlists, drawn=frozenset()):
+    """The netlists a figure comes from, naming the drawn cells that a schematic run took extracted."""
+    parts = []
+    for netlist in sorted(set(netlists) - {"configured", "none"}):
+        if netlist == "layout":
+            parts.append("extracted layout")
+        elif netlist == "schematic" and drawn:
+            parts.append(f"schematic, {' and '.join(sorted(drawn))} extracted")
+        else:
+            parts.append(netlist)
+    return " and ".join(parts) or "none"
+
+
+def source(figure, netlists, drawn=frozenset()):
     """What a row's figure comes from: the model fitted to the blocks, the RTL, the flow or a netlist."""
     kind = SOURCES.get(figure.split(".")[0])
-    netlist = " and ".join(sorted(netlists - {"configured", "none"})) or "none"
     if kind == "model":
-        return f"model ({netlist} blocks)"
-    return kind or netlist
+        netlist = " and ".join(sorted(set(netlists) - {"configured", "none"})) or "none"
+        return f"model ({netlist} blocks{''.join(f', {cell} extracted' for cell in sorted(drawn))})"
+    return kind or origin(netlists, drawn)
 
 
 def summary_cell(values, corner, corners):
@@ -135,15 +162,15 @@ def render_summary(commit, runs):
         "| Row | What it holds | Limit | tt | ss | ff | From |",
         "|---|---|---|---|---|---|---|",
     ]
-    for name, (rows, table, netlists) in runs.items():
+    for name, (rows, table, netlists, benches) in runs.items():
         for row, spec in rows.items():
             label = row if name == CONFIGS[0] else f"{row} ({name} configuration)"
             where = " | ".join(summary_cell(table.get(row, {}), corner, spec.corners) for corner in ("tt", "ss", "ff"))
             printed = spec.bound == "printed"
             limit = spec.bound if printed or not spec.unit else f"{spec.bound} {spec.unit}"
             limit = ", ".join([limit] + [spec.unit] * (printed and bool(spec.unit)) + ["stretch"] * spec.stretch)
-            origin = source(spec.figure, netlists.get(row, set()))
-            lines.append(f"| {label} | {spec.about} | {limit} | {where} | {origin} |")
+            made = source(spec.figure, netlists.get(row, set()), benches.get(spec.figure.split(".")[0], set()))
+            lines.append(f"| {label} | {spec.about} | {limit} | {where} | {made} |")
     lines.append(README_END)
     return "\n".join(lines)
 
@@ -168,7 +195,8 @@ def main():
     build = Path(arguments.build).resolve()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=build.parent.parent, capture_output=True,
                             text=True, check=True).stdout.strip()
-    runs = {name: (limits(name), *read_values(build / name / "spec" / "values.csv")) for name in CONFIGS}
+    runs = {name: (limits(name), *read_values(build / name / "spec" / "values.csv"), drawn_cells(name))
+            for name in CONFIGS}
     Path(arguments.output).write_text(render(commit, runs))
     print(f"results: wrote {arguments.output} from commit {commit}")
     write_readme(Path(arguments.readme), render_summary(commit, runs))

@@ -36,3 +36,17 @@ def test_readme_markers(tmp_path):
     readme.write_text(f"head\n{results.README_START}\nold\n{results.README_END}\ntail\n")
     results.write_readme(readme, f"{results.README_START}\nnew\n{results.README_END}")
     assert readme.read_text() == f"head\n{results.README_START}\nnew\n{results.README_END}\ntail\n"
+
+
+def test_drawn_cells_name_their_extraction():
+    assert results.origin({"layout"}) == "extracted layout"
+    assert results.origin({"schematic"}, {"dtc"}) == "schematic, dtc extracted"
+    assert results.source("spur.spur_dbc", {"schematic"}, {"dtc"}) == "model (schematic blocks, dtc extracted)"
+    assert results.source("vco.lowest_ghz", {"schematic"}, set()) == "schematic"
+
+
+def test_benches_of_both_configurations_know_the_drawn_dtc():
+    txclk = results.drawn_cells("txclk")
+    assert txclk["loop"] == {"dtc"} and txclk["dtc"] == {"dtc"}
+    assert txclk["vco"] == set()
+    assert results.drawn_cells("dtc")["dtc"] == {"dtc"}

@@ -24,7 +24,7 @@ Every row of the specification and of the project's own configuration, with its 
 and ff:
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
-From the clean-clone run of `.ci/run` on commit 7d9e2c5. A row whose figure is a mismatch
+From the clean-clone run of `.ci/run` on commit 3c44e0b. A row whose figure is a mismatch
 statistic gives it under the corner its samples ran at, and a row held at fewer corners
 leaves the others empty. Open rows and their reasons are listed in `signoff/pending`.
 
@@ -34,25 +34,25 @@ leaves the others empty. Open rows and their reasons are listed in `signoff/pend
 | tuning_high | Highest band reaches 1.00 GHz inside the control window | ≥ 1 GHz | 1.401 | 1.082 | 1.785 | schematic |
 | band_overlap | Overlap of adjacent bands, share of the narrower band's span | ≥ 10 % | 47.71 | 33.09 | 57.79 | schematic |
 | pushing | Ring frequency pushing, peak-to-peak, 20 mVpp 10 MHz ripple on vdd | ≤ 0.1 % | 0.0143 | 0.0232 | 0.0114 | schematic |
-| dtc_range | DTC range, at least one output period at 0.80 GHz | ≥ 1.25 ns | 2.466 | 3.963 | 1.556 | schematic |
-| jitter | Integrated random jitter, 10 kHz to 25 MHz, 912.5 MHz (model estimate) | ≤ 15 ps | 11.56 | 13.41 | 10.25 | model (schematic blocks) |
-| jitter_stretch | Integrated random jitter, stretch (model estimate) | ≤ 12 ps, stretch | 11.56 | 13.41 | 10.25 | model (schematic blocks) |
-| ripple_jitter | Deterministic jitter from 20 mVpp 10 MHz ripple, peak-to-peak (model) | ≤ 25 ps | 6.558 | 10.13 | 3.693 | model (schematic blocks) |
-| bandwidth | Closed-loop bandwidth at 16, 18.25 and 20 (model) | ≥ 1.5 and ≤ 3 MHz | 2.118 to 2.766 | 1.826 to 2.688 | 2.194 to 2.635 | model (schematic blocks) |
-| peaking | Closed-loop peaking at 16, 18.25 and 20 (model) | ≤ 2 dB | 1.246 to 1.406 | 1.181 to 1.297 | 1.488 to 1.64 | model (schematic blocks) |
-| spur | Worst in-band fractional spur after LMS trim (model) | ≤ -30 dBc | -44.28 | -46.39 | -45.61 | model (schematic blocks) |
-| spur_mismatch | Worst in-band fractional spur after LMS trim, with mismatch (model) | ≤ -30 dBc | -49.29 to -44.58 (5 samples) |  |  | model (schematic blocks) |
-| spur_stretch | Worst in-band fractional spur after LMS trim, stretch (model) | ≤ -35 dBc, stretch | -44.28 | -46.39 | -45.61 | model (schematic blocks) |
-| spur_untrimmed | Worst in-band fractional spur with the DTC gain at its untrimmed code (model) | printed, dBc, stretch | -14.91 | -2.088 | -5.116 | model (schematic blocks) |
-| lock_time | Cold-start lock time, reset to lock, band search included (model) | printed, us, stretch | 58.78 | 63.9 | 69.02 | model (schematic blocks) |
-| lms_time | LMS convergence time of the DTC gain, from lock (model) | printed, us, stretch | 0.4 | 10.44 | 13.68 | model (schematic blocks) |
-| lock_typical_phase | Locked: largest phase error over the last 20 reference cycles, typical | ≤ 100 ps | 10.04 |  |  | schematic |
-| lock_typical_frequency | Locked: output frequency error over the last 20 reference cycles, typical | ≤ 200 ppm | 11.82 |  |  | schematic |
-| lock_phase | Locked: largest phase error over the last 20 reference cycles | ≤ 100 ps | 10.04 | 14.7 | 10.99 | schematic |
-| lock_frequency | Locked: output frequency error over the last 20 reference cycles | ≤ 200 ppm | 11.82 | 8.535 | 13.18 | schematic |
-| power | Analog power at 1.00 GHz, transistors | ≤ 22 mW | 4.974 |  |  | schematic |
-| model_phase_step | Model against transistors, phase-step response | ≤ 20 % | 1.431 | 3.354 | 3.323 | schematic |
-| model_frequency_step | Model against transistors, frequency-step response | ≤ 20 % | 1.117 | 2.512 | 2.527 | schematic |
+| dtc_range | DTC range, at least one output period at 0.80 GHz | ≥ 1.25 ns | 2.416 | 3.75 | 1.589 | schematic, dtc extracted |
+| jitter | Integrated random jitter, 10 kHz to 25 MHz, 912.5 MHz (model estimate) | ≤ 15 ps | 11.56 | 13.41 | 10.25 | model (schematic blocks, dtc extracted) |
+| jitter_stretch | Integrated random jitter, stretch (model estimate) | ≤ 12 ps, stretch | 11.56 | 13.41 | 10.25 | model (schematic blocks, dtc extracted) |
+| ripple_jitter | Deterministic jitter from 20 mVpp 10 MHz ripple, peak-to-peak (model) | ≤ 25 ps | 6.95 | 10.43 | 4.108 | model (schematic blocks, dtc extracted) |
+| bandwidth | Closed-loop bandwidth at 16, 18.25 and 20 (model) | ≥ 1.5 and ≤ 3 MHz | 2.118 to 2.766 | 1.826 to 2.688 | 2.194 to 2.635 | model (schematic blocks, dtc extracted) |
+| peaking | Closed-loop peaking at 16, 18.25 and 20 (model) | ≤ 2 dB | 1.246 to 1.406 | 1.181 to 1.297 | 1.488 to 1.64 | model (schematic blocks, dtc extracted) |
+| spur | Worst in-band fractional spur after LMS trim (model) | ≤ -30 dBc | -45.25 | -44.35 | -41.81 | model (schematic blocks, dtc extracted) |
+| spur_mismatch | Worst in-band fractional spur after LMS trim, with mismatch (model) | ≤ -30 dBc | -44.64 to -43.98 (5 samples) |  |  | model (schematic blocks, dtc extracted) |
+| spur_stretch | Worst in-band fractional spur after LMS trim, stretch (model) | ≤ -35 dBc, stretch | -45.25 | -44.35 | -41.81 | model (schematic blocks, dtc extracted) |
+| spur_untrimmed | Worst in-band fractional spur with the DTC gain at its untrimmed code (model) | printed, dBc, stretch | -14.19 | -3.254 | -5.365 | model (schematic blocks, dtc extracted) |
+| lock_time | Cold-start lock time, reset to lock, band search included (model) | printed, us, stretch | 58.78 | 63.9 | 69.02 | model (schematic blocks, dtc extracted) |
+| lms_time | LMS convergence time of the DTC gain, from lock (model) | printed, us, stretch | 2.52 | 9.16 | 13.62 | model (schematic blocks, dtc extracted) |
+| lock_typical_phase | Locked: largest phase error over the last 20 reference cycles, typical | ≤ 100 ps | 45.62 |  |  | schematic, dtc extracted |
+| lock_typical_frequency | Locked: output frequency error over the last 20 reference cycles, typical | ≤ 200 ppm | 9.394 |  |  | schematic, dtc extracted |
+| lock_phase | Locked: largest phase error over the last 20 reference cycles | ≤ 100 ps | 45.62 | 71.34 | 26.39 | schematic, dtc extracted |
+| lock_frequency | Locked: output frequency error over the last 20 reference cycles | ≤ 200 ppm | 9.394 | 9.226 | 8.463 | schematic, dtc extracted |
+| power | Analog power at 1.00 GHz, transistors | ≤ 22 mW | 5.404 |  |  | schematic, dtc extracted |
+| model_phase_step | Model against transistors, phase-step response | ≤ 20 % | 9.006 | 13.75 | 8.326 | schematic, dtc extracted |
+| model_frequency_step | Model against transistors, frequency-step response | ≤ 20 % | 8.13 | 11.79 | 7.259 | schematic, dtc extracted |
 | logic_bench | Logic bench failures, loops closed around the model | ≤ 0 | 0 |  |  | RTL |
 | logic_reset | Outputs unknown after reset | ≤ 0 | 0 |  |  | RTL |
 | logic_routing | Routing violations | ≤ 0 | no value |  |  | flow |
@@ -60,31 +60,35 @@ leaves the others empty. Open rows and their reasons are listed in `signoff/pend
 | logic_hold | Worst hold slack, slow and fast libraries, 5 % derate | ≥ 0 ns | no value |  |  | flow |
 | logic_power | Logic power at 1.00 GHz, from the flow | printed, mW, stretch | no value |  |  | flow |
 | sampler_offset_sigma | Sampler offset at trim code 32, sigma over fixed-seed mismatch samples, at most the 30-sample tt sigma that the logic bench's offset_3sigma cases cover | ≤ 5.6 ps | 4.662 (sigma of 10 samples) |  |  | schematic |
-| dtc_dnl | Worst DTC DNL at the major carries and the steps next to both ends, in end-point LSB | ≤ 0.25 LSB | 0.12 | 0.156 | 0.19 | schematic |
+| dtc_dnl | Worst DTC DNL at the major carries and the steps next to both ends, in end-point LSB | ≤ 0.25 LSB | 0.136 | 0.13 | 0.189 | schematic, dtc extracted |
 | bias_ring_noise | Bias output noise current into the ring's reference at 1 MHz, sized from the 15 ps jitter limit at ss | ≤ 3.2 pA/rtHz | 2.05 | 2.063 | 2.1 | schematic |
-| dtc_range (dtc configuration) | DTC range on the extracted layout, at least one output period at 0.80 GHz | ≥ 1.25 ns | 2.466 | 3.963 | 1.556 | schematic |
-| dtc_dnl (dtc configuration) | Worst DTC DNL at the major carries and the steps next to both ends, in end-point LSB, on the extracted layout | ≤ 0.25 LSB | 0.124 | 0.154 | 0.196 | schematic |
+| dtc_range (dtc configuration) | DTC range on the extracted layout, at least one output period at 0.80 GHz | ≥ 1.25 ns | 2.416 | 3.751 | 1.589 | extracted layout |
+| dtc_dnl (dtc configuration) | Worst DTC DNL at the major carries and the steps next to both ends, in end-point LSB, on the extracted layout | ≤ 0.25 LSB | 0.14 | 0.133 | 0.182 | extracted layout |
 <!-- end of results table -->
 
 ## Getting started
 
 You need the tools of this machine image (ngspice 45 with its d_cosim library, Icarus Verilog,
-Verilator with a C++ compiler, the SKY130 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose
+Verilator with a C++ compiler, Magic with the SKY130 kit under `$PDK_ROOT`, and KLayout's Python
+module in `$PYTHON_EXE` for the layout picture) and `signoff`, the project's sign-off command. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which holds every row and part not met or not built yet.
 
 | Command | What it does |
 |---|---|
-| `make test` | the test suite that CI runs (pytest, about a minute) |
+| `make layout` | writes `layout/dtc.mag` from `layout/dtc.tcl`, and a GDS of it in `build/layout` |
+| `make test` | builds the layout, then the test suite that CI runs (pytest, about a minute) |
 | `make signoff` | `signoff run` on `signoff/txclk.toml` and `signoff/dtc.toml` |
 | `make results` | writes `doc/results.md` and the results table above from the last sign-off run |
 | `make blocks` | the block benches that no locked row reads, at tt, ss and ff |
 | `make logic` | the logic bench by hand |
 | `make logic-long` | the logic cases too long for CI, recorded in `doc/logic_long.md` |
 | `make sampler-offset` | the sampler's offset under 30 mismatch samples at tt, ss and ff, written to `doc/sampler_offset.md` |
+| `make plate-caps` | the DTC's plate capacitances from its extracted layout and the carry errors they give |
+| `make layout-picture` | redraws `doc/dtc_layout.png` |
 | `make loop CORNER=tt` | the loop bench, then the whole 1.6 µs transistor run from its locked start |
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, then `signoff run` on both
+CI (`.ci/run`) installs the Python packages, runs `make test` (which builds the layout), then `signoff run` on both
 configurations, prints `signoff/pending`, and prints its wall time and the CPU time of
 everything it ran.
 
@@ -243,8 +247,9 @@ fingers of at most 100 µm, but no bench has yet been run with the kit's binned 
 
 The DTC is the one drawn block. `layout/dtc.tcl` places the kit's Magic device generators and
 wires them into `layout/dtc.mag`, which `make layout` writes (about 3 s) and which is not
-committed. Every bench of both configurations simulates the DTC from the netlist that signoff
-extracts from it (capacitance only), and the other blocks from their schematics.
+committed. Every bench that holds the DTC, in both configurations, simulates it from the
+netlist that signoff extracts from its layout (capacitance only), and the other blocks from
+their schematics.
 `doc/dtc_layout.png` is drawn by `make layout-picture`.
 
 ![DTC layout](doc/dtc_layout.png)
@@ -486,33 +491,42 @@ the whole 1.6 µs transistor run at tt.
 `doc/results.md` holds every row at tt, ss and ff from a clean-clone run of `.ci/run`, written by
 `doc/results.py` together with the table at the top of this page. Rows still open are listed,
 with their reasons and best figures, in `signoff/pending`. The table below gives more of the
-benches' own figures from the clean-clone run of `.ci/run` on commit 7d9e2c5 (schematic, and the
-model fitted to the schematic's blocks).
+benches' own figures from the clean-clone run of `.ci/run` on commit 3c44e0b, with the DTC
+extracted from its layout and every other block from its schematic (and the model fitted to
+those blocks).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | model.jitter_ps (estimate) | ≤ 15 ps | 11.56 | 13.41 | 10.25 |
 | model.jitter_feed_ps / jitter_ring_ps | | 10.22 / 5.372 | 11.83 / 6.243 | 8.876 / 5.080 |
-| model.ripple_jitter_ps | ≤ 25 ps | 6.558 | 10.13 | 3.693 |
-| model.lock_time_us / lms_time_us, cold start at N = 18.25 | printed | 58.78 / 0.4 | 63.9 / 10.44 | 69.02 / 13.68 |
-| spur.spur_dbc, after trim | ≤ −30 dBc | −44.28 | −46.39 | −45.61 |
-| spur.untrimmed_spur_dbc | printed | −14.91 | −2.088 | −5.116 |
-| spur.g_error_pct | | −0.5106 | 0.3794 | 0.303 |
-| dtc.range_ns / lsb_ps | ≥ 1.25 ns | 2.466 / 2.411 | 3.963 / 3.874 | 1.556 / 1.521 |
-| dtc.dnl_lsb / inl_ps / largest_step_ps | ≤ 0.25 LSB | 0.120 / 4.522 / 2.70 | 0.156 / 3.007 / 4.48 | 0.190 / 3.939 / 1.81 |
+| model.ripple_jitter_ps | ≤ 25 ps | 6.95 | 10.43 | 4.108 |
+| model.lock_time_us / lms_time_us, cold start at N = 18.25 | printed | 58.78 / 2.52 | 63.9 / 9.16 | 69.02 / 13.62 |
+| spur.spur_dbc, after trim | ≤ −30 dBc | −45.25 | −44.35 | −41.81 |
+| spur.untrimmed_spur_dbc | printed | −14.19 | −3.254 | −5.365 |
+| spur.g_error_pct | | −0.3756 | −0.3476 | −0.3423 |
+| dtc.range_ns / lsb_ps, extracted | ≥ 1.25 ns | 2.416 / 2.361 | 3.750 / 3.666 | 1.589 / 1.553 |
+| dtc.dnl_lsb / inl_ps / largest_step_ps, extracted | ≤ 0.25 LSB | 0.140 / 8.488 / 2.64 | 0.133 / 7.580 / 4.00 | 0.182 / 5.829 / 1.82 |
 | pushing.pushing_pct, after drift removal / raw | ≤ 0.1 % | 0.0143 / 0.0369 | 0.0232 / 0.1053 | 0.0114 / 0.0160 |
-| loop: band, κ, G | | 8, 0.1378 /V, 1823 | 13, 0.1157 /V, 1133 | 2, 0.1503 /V, 2892 |
-| loop.start_drift_ppm_per_100ns, step runs' start | ≤ 50 | −2.32 | −4.58 | −2.97 |
-| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 10.04 | 14.70 | 10.99 |
-| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 11.83 | 8.535 | 13.18 |
-| loop.phase_step_error_pct | ≤ 20 % | 1.431 | 3.354 | 3.323 |
-| loop.frequency_step_error_pct | ≤ 20 % | 1.117 | 2.512 | 2.527 |
-| loop.start_charge_fc, beyond the pump curve at edge 0 | printed | −4.540 | −5.608 | −14.77 |
-| loop.power_mw, N = 20 at 1.00 GHz | ≤ 22 mW | 4.974 | | |
+| loop: band, κ, G | | 8, 0.1378 /V, 1858 | 13, 0.1157 /V, 1196 | 2, 0.1503 /V, 2828 |
+| loop.start_drift_ppm_per_100ns, step runs' start | ≤ 50 | −2.32 | −4.58 | −4.38 |
+| loop.phase_error_ps, settling run, last 20 cycles | ≤ 100 ps | 45.62 | 71.34 | 26.39 |
+| loop.mean_phase_error_ps, the same cycles | printed | 40.80 | 65.68 | 24.62 |
+| loop.frequency_error_ppm, settling run | ≤ 200 ppm | 9.394 | 9.226 | 8.463 |
+| loop.phase_step_error_pct | ≤ 20 % | 9.006 | 13.75 | 8.326 |
+| loop.frequency_step_error_pct | ≤ 20 % | 8.130 | 11.79 | 7.259 |
+| loop.start_charge_fc, beyond the pump curve at edge 0 | printed | −24.64 | −29.98 | −21.48 |
+| loop.power_mw, N = 20 at 1.00 GHz | ≤ 22 mW | 5.404 | | |
 
-Under the five mismatch samples at tt the trimmed spur reads −45.83, −46.73, −44.58, −49.29 and
-−47.57 dBc. The jitter is mostly the ring's feed, as before. The lms_time_us of 0.4 µs at tt means
-that the preset G lies within the gain loop's first moves of its settled value at N = 18.25.
+The dtc rows here are the dtc bench of `signoff/dtc.toml`; the same bench in `signoff/txclk.toml`
+reads within 0.01 LSB and 0.03 ps of them. Under the five mismatch samples at tt the trimmed spur reads
+−44.23, −43.98, −44.29, −44.64 and −44.39 dBc.
+
+With the DTC extracted, the loop locks with a mean offset between ref_dly and div that it did not
+have on the schematic (6.6 ps at tt), and the model's step errors grew from 1.1 to 3.4 % to 7.3
+to 13.8 %. Every row still holds, the phase error with less margin, and the cause is not traced
+yet (`lock_phase_offset` in `signoff/pending`). The extracted ref_dly carries 30 fF of wiring
+where the schematic estimated 2 fF, and 6.3 fF of it couples to sharp and 4.4 fF to late_b,
+which switch against it.
 
 ### Before and after the bench repairs
 
@@ -633,9 +647,11 @@ clean-clone run on 3c44e0b) and the planted layout fault 85 s. The extracted DTC
 because every column has its own switch and keepers (108 plate devices where the schematic had
 30 device lines), and because the 308 dummy capacitors and about 600 wire capacitors come
 along. Counting each bench's difference at tt for every corner it runs at, the layout adds
-about RESULT_ADD CPU minutes to a run of `.ci/run` on this machine, RESULT_SHARE of the run's
-RESULT_TOTAL CPU minutes. On the machine on which the 20 CPU-minute share was set, which ran the
-dtc bench 5.7 to 7.6 times faster, that is about RESULT_SCALED CPU minutes.
+about 89 CPU minutes to a run of `.ci/run` on this machine. The clean-clone run on 3c44e0b took
+6411 s and 523 CPU minutes, the last 56 minutes of it beside a second run, so the layout is
+about a sixth of it. On the machine on which the 20 CPU-minute share was set, which ran the
+dtc bench 5.7 to 7.6 times faster, the same work would take about 12 to 16 CPU minutes, but
+that was not measured (`layout_cpu` in `signoff/pending`).
 
 Earlier sessions' machines took 50 to 97 minutes of wall time for nearly the same benches (549
 CPU minutes for commit cabd1dd on one of them), so only runs made side by side on one machine
