@@ -590,6 +590,11 @@ system): 28 s of tests, 322 s of specification rows and 73 s of planted faults, 
 configuration beside them. That is inside the 45 minutes and 200 core-minutes that CI aims at,
 and on a 2-core machine the same CPU would take about 22 minutes.
 
+The session that drew the DTC had a much slower machine. There the clean-clone run on commit
+3c44e0b, with the DTC extracted, took 6411 s (107 minutes) and 523 CPU minutes, the last 56
+minutes of it beside a second run, close to CI's 120-minute limit (`ci_time` in
+`signoff/pending`). The section below gives what the layout itself costs.
+
 This machine is a virtual one whose speed drifts by up to a quarter within an hour (the same
 dtc bench took 35 and 43 CPU s at tt an hour apart), so before and after were measured side by
 side. Started together, the clean-clone runs of d1964e9 and 7d9e2c5 spent 67.9 and 55.3
