@@ -591,9 +591,11 @@ configuration beside them. That is inside the 45 minutes and 200 core-minutes th
 and on a 2-core machine the same CPU would take about 22 minutes.
 
 The session that drew the DTC had a much slower machine. There the clean-clone run on commit
-3c44e0b, with the DTC extracted, took 6411 s (107 minutes) and 523 CPU minutes, the last 56
-minutes of it beside a second run, close to CI's 120-minute limit (`ci_time` in
-`signoff/pending`). The section below gives what the layout itself costs.
+3c44e0b, with the DTC extracted, took 6411 s (107 minutes) and 523 CPU minutes, and the one on
+88cf8ea, with the same circuits and layout, 5332 s (89 minutes) and 516 CPU minutes. The two
+ran side by side for 56 minutes, and they printed the same figures to the last digit. Either
+is close to CI's 120-minute limit (`ci_time` in `signoff/pending`). The section below gives what
+the layout itself costs.
 
 This machine is a virtual one whose speed drifts by up to a quarter within an hour (the same
 dtc bench took 35 and 43 CPU s at tt an hour apart), so before and after were measured side by
