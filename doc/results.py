@@ -128,8 +128,7 @@ def source(figure, netlists, drawn=frozenset()):
     """What a row's figure comes from: the model fitted to the blocks, the RTL, the flow or a netlist."""
     kind = SOURCES.get(figure.split(".")[0])
     if kind == "model":
-        netlist = " and ".join(sorted(set(netlists) - {"configured", "none"})) or "none"
-        return f"model ({netlist} blocks{''.join(f', {cell} extracted' for cell in sorted(drawn))})"
+        return f"model ({origin(netlists)} blocks{''.join(f', {cell} extracted' for cell in sorted(drawn))})"
     return kind or origin(netlists, drawn)
 
 
